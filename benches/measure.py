@@ -1,0 +1,338 @@
+import cmath
+import math
+import os
+import sys
+
+CODES_MAIN = (0, 9, 18, 27, 32, 45, 54, 63)
+FULL_SCALE = 63
+RUNNING_CURRENT = 1e-6  # a reference below this has not started; the limit is 5 uA
+SETTLED_LSB = 0.01  # largest move of a held DNL level over the last quarter of its dwell
+
+
+class MeasureError(Exception):
+    pass
+
+
+# DATA FILES
+
+def read_columns(path, names):
+    """Read a whitespace table whose first line names its columns; return {name: [floats]}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing data file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"empty data file {path}")
+    header, rows = lines[0], lines[1:]
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: repeated column names {header}")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+    table = {name: [] for name in header}
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(row)} fields, expected {len(header)}")
+        for name, field in zip(header, row):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {field!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {field}")
+            table[name].append(value)
+    return table
+
+
+# WAVEFORMS
+
+def window_mean(time, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], trapezoidal."""
+    if stop <= start:
+        raise MeasureError("empty averaging window")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"waveform does not cover {start:g} to {stop:g} s")
+    area = 0.0
+    for i in range(1, len(time)):
+        left, right = max(time[i - 1], start), min(time[i], stop)
+        if right <= left:
+            continue
+        span = time[i] - time[i - 1]
+        at_left = values[i - 1] + (values[i] - values[i - 1]) * (left - time[i - 1]) / span
+        at_right = values[i - 1] + (values[i] - values[i - 1]) * (right - time[i - 1]) / span
+        area += 0.5 * (at_left + at_right) * (right - left)
+    return area / (stop - start)
+
+
+def settle_time(time, values, start, stop, final, tolerance=0.01):
+    """Time from `start` until `values` last enters the band final*(1 +- tolerance), before `stop`.
+
+    Returns (seconds, settled). The band edge is found by interpolation between the last sample
+    outside the band and the next one. A waveform still outside the band at `stop` gives the whole
+    window as a lower bound, with settled False.
+    """
+    indices = [i for i, t in enumerate(time) if start <= t < stop]
+    if len(indices) < 2:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
+    band = abs(final) * tolerance
+    outside = [i for i in indices if abs(values[i] - final) > band]
+    if not outside:
+        return 0.0, True
+    last = outside[-1]
+    if last == indices[-1]:
+        return stop - start, False
+    error_out = abs(values[last] - final) - band
+    error_in = abs(values[last + 1] - final) - band
+    fraction = error_out / (error_out - error_in)
+    return time[last] + fraction * (time[last + 1] - time[last]) - start, True
+
+
+def interpolate(time, values, at):
+    """Linear interpolation of a sampled waveform at one time inside it."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:g} s is outside the waveform")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span == 0:
+        return values[high]
+    return values[low] + (values[high] - values[low]) * (at - time[low]) / span
+
+
+def largest_excursion(time, values, start, stop, reference):
+    """Largest |values - reference| between start and stop."""
+    picked = [abs(v - reference) for t, v in zip(time, values) if start <= t <= stop]
+    if not picked:
+        raise MeasureError(f"no samples between {start:g} and {stop:g} s")
+    return max(picked)
+
+
+# TRANSFER CURVES
+
+def step_size(low, high, codes=FULL_SCALE):
+    """Average step of a DAC from its end points."""
+    return (high - low) / codes
+
+
+def largest_dnl(levels):
+    """Largest |DNL| in LSB of a list of output levels at consecutive codes, end-point LSB."""
+    if len(levels) < 3:
+        raise MeasureError("DNL needs at least three codes")
+    lsb = step_size(levels[0], levels[-1], len(levels) - 1)
+    if lsb <= 0:
+        raise MeasureError("output does not rise with the code")
+    return max(abs((levels[k + 1] - levels[k]) / lsb - 1.0) for k in range(len(levels) - 1))
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees of a loop gain T(f) given as complex samples, T large and positive at low f."""
+    if len(freq) != len(loop_gain) or len(freq) < 2:
+        raise MeasureError("loop gain needs matching frequency and gain samples")
+    if abs(loop_gain[0]) <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+    phases = [math.degrees(cmath.phase(loop_gain[0]))]
+    for value in loop_gain[1:]:
+        step = math.degrees(cmath.phase(value)) - phases[-1]
+        step -= 360.0 * round(step / 360.0)
+        phases.append(phases[-1] + step)
+    for i in range(1, len(freq)):
+        above, below = abs(loop_gain[i - 1]), abs(loop_gain[i])
+        if above > 1 >= below:
+            position = math.log(above) / (math.log(above) - math.log(below))
+            phase = phases[i - 1] + position * (phases[i] - phases[i - 1])
+            return 180.0 + phase
+    raise MeasureError("loop gain never falls through unity")
+
+
+def rejection_db(gain):
+    """Supply rejection in dB from the complex gain supply to output."""
+    magnitude = abs(gain)
+    if magnitude == 0:
+        raise MeasureError("zero supply gain: the output is not connected")
+    return -20.0 * math.log10(magnitude)
+
+
+# BENCHES
+
+def _path(folder, name):
+    return os.path.join(folder, name)
+
+
+def _print(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def bench_reference(folder):
+    data = read_columns(_path(folder, "reference.dat"), ["time", "iref", "iinj"])
+    stop = data["time"][-1]
+    _print("iref_ua", 1e6 * window_mean(data["time"], data["iref"], stop - 10e-6, stop))
+    _print("injector_na", 1e9 * abs(window_mean(data["time"], data["iinj"], stop - 10e-6, stop)))
+
+
+def bench_startup(folder):
+    data = read_columns(_path(folder, "startup.dat"), ["time", "iref"])
+    events = read_columns(_path(folder, "startup_events.dat"), ["ramp", "disable", "enable", "stop"])
+    ramp, disable, enable, stop = (events[name][0] for name in ("ramp", "disable", "enable", "stop"))
+    time, current = data["time"], data["iref"]
+
+    # Final values are read over 5 us that end 1 us before the next event. A reference that
+    # never reaches RUNNING_CURRENT has not started, and its whole window is printed as a bound.
+    results = {}
+    for name, start, end in (("ramp", ramp, disable), ("enable", enable, stop)):
+        final = window_mean(time, current, end - 6e-6, end - 1e-6)
+        if final < RUNNING_CURRENT:
+            results[name] = (end - start, False, final)
+        else:
+            results[name] = (*settle_time(time, current, start, end, final), final)
+
+    for name, (seconds, settled, final) in results.items():
+        _print(f"{name}_settle_us", 1e6 * seconds)
+        _print(f"{name}_settled", 1.0 if settled else 0.0)
+    _print("settle_us", 1e6 * max(seconds for seconds, _, _ in results.values()))
+    _print("iref_ua", 1e6 * results["ramp"][2])
+
+
+def bench_enable(folder):
+    ops = read_columns(_path(folder, "enable_ops.dat"), ["enable_a", "enable_b", "ivdd", "pin_a", "pin_b", "iref"])
+    wave = read_columns(_path(folder, "enable.dat"), ["time", "pin_a", "out_a"])
+    state = {(int(a), int(b)): k for k, (a, b) in enumerate(zip(ops["enable_a"], ops["enable_b"]))}
+    for needed in ((0, 0), (1, 0), (1, 1)):
+        if needed not in state:
+            raise MeasureError(f"no operating point with en_a, en_b = {needed}")
+    off, a_only, both = state[(0, 0)], state[(1, 0)], state[(1, 1)]
+    off_gates = [abs(ops["pin_a"][off]), abs(ops["pin_b"][off]), abs(ops["pin_b"][a_only])]
+    static = abs(ops["pin_a"][both] - ops["pin_a"][a_only])
+    time = wave["time"]
+    moving = largest_excursion(time, wave["pin_a"], time[0], time[-1], wave["pin_a"][0])
+    glitch = largest_excursion(time, wave["out_a"], time[0], time[-1], wave["out_a"][0])
+    _print("iref_ua", 1e6 * ops["iref"][a_only])
+    _print("off_current_na", 1e9 * abs(ops["ivdd"][off]))
+    _print("off_gate_mv", 1e3 * max(off_gates))
+    _print("disturb_mv", 1e3 * max(static, moving))
+    _print("buffer_glitch_mv", 1e3 * glitch)
+
+
+def _by_code(ops):
+    return {int(code): k for k, code in enumerate(ops["code"])}
+
+
+def bench_whole(folder):
+    names = ["code", "iref", "tap_a", "out_a", "pin_a", "tap_b", "out_b", "pin_b"]
+    ops = read_columns(_path(folder, "whole_ops.dat"), names)
+    power = read_columns(_path(folder, "whole_power.dat"), ["time", "vdd", "ivdd"])
+    row = _by_code(ops)
+    missing = [code for code in CODES_MAIN if code not in row]
+    if missing:
+        raise MeasureError(f"no operating point at codes {missing}")
+    for channel in "ab":
+        gate = ops[f"pin_{channel}"]
+        _print("lsb_mv", 1e3 * step_size(gate[row[0]], gate[row[FULL_SCALE]]))
+    gate_error = max(abs(ops[f"pin_{c}"][row[code]] - ops[f"tap_{c}"][row[code]])
+                     for c in "ab" for code in CODES_MAIN)
+    buffer_error = max(abs(ops[f"out_{c}"][row[code]] - ops[f"tap_{c}"][row[code]])
+                       for c in "ab" for code in (0, FULL_SCALE))
+    _print("gate_error_mv", 1e3 * gate_error)
+    _print("buffer_error_mv", 1e3 * buffer_error)
+    _print("iref_ua", 1e6 * min(ops["iref"]))
+    time = power["time"]
+    watts = [-v * i for v, i in zip(power["vdd"], power["ivdd"])]
+    _print("power_uw", 1e6 * window_mean(time, watts, time[-1] - 10e-6, time[-1]))
+
+
+def held_levels(time, code, values, dwell, codes):
+    """Level of `values` at the end of each code's dwell, checked for settling within the dwell."""
+    levels = []
+    for k in range(codes):
+        late = interpolate(time, values, (k + 0.95) * dwell)
+        early = interpolate(time, values, (k + 0.7) * dwell)
+        held = interpolate(time, code, (k + 0.95) * dwell)
+        if abs(held - k) > 1e-3:
+            raise MeasureError(f"code {k} is not held at {(k + 0.95) * dwell:g} s")
+        levels.append((late, early))
+    lsb = step_size(levels[0][0], levels[-1][0], codes - 1)
+    for k, (late, early) in enumerate(levels):
+        if abs(late - early) > SETTLED_LSB * abs(lsb):
+            raise MeasureError(f"code {k} still moves by {abs(late - early):.3g} V late in its dwell")
+    return [late for late, _ in levels]
+
+
+def bench_dnl(folder):
+    data = read_columns(_path(folder, "dnl.dat"), ["time", "code", "iref", "out_a", "out_b"])
+    dwell = read_columns(_path(folder, "dnl_dwell.dat"), ["dwell"])["dwell"][0]
+    codes = FULL_SCALE + 1
+    if data["time"][-1] < codes * dwell * 0.999:
+        raise MeasureError("the staircase does not reach the last code")
+    worst = 0.0
+    for channel in "ab":
+        levels = held_levels(data["time"], data["code"], data[f"out_{channel}"], dwell, codes)
+        worst = max(worst, largest_dnl(levels))
+    _print("dnl_lsb", worst)
+    _print("iref_ua", 1e6 * min(data["iref"]))
+
+
+def bench_psrr(folder):
+    data = read_columns(_path(folder, "psrr.dat"), ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"])
+    ops = read_columns(_path(folder, "psrr_op.dat"), ["iref"])
+    if abs(data["frequency"][0] - 1e6) > 1.0:
+        raise MeasureError("supply rejection must be read at 1 MHz")
+    worst = min(rejection_db(complex(data[f"pin_{c}_re"][0], data[f"pin_{c}_im"][0])) for c in "ab")
+    _print("psrr_db", worst)
+    _print("iref_ua", 1e6 * ops["iref"][0])
+
+
+def bench_noise(folder):
+    totals = read_columns(_path(folder, "noise.dat"), ["iref", "noise_a", "noise_b"])
+    _print("noise_uvrms", 1e6 * max(totals["noise_a"][0], totals["noise_b"][0]))
+    _print("iref_ua", 1e6 * totals["iref"][0])
+
+
+def bench_stability(folder):
+    ops = read_columns(_path(folder, "stability_codes.dat"), ["code", "iref"])
+    margins = []
+    for code in (int(c) for c in ops["code"]):
+        data = read_columns(_path(folder, f"stability_{code}.dat"),
+                           ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
+        gain = [-complex(ore, oim) / complex(ire, iim) for ore, oim, ire, iim in
+                zip(data["out_re"], data["out_im"], data["inn_re"], data["inn_im"])]
+        margins.append(phase_margin(data["frequency"], gain))
+        _print(f"phase_margin_code{code}_deg", margins[-1])
+    if sorted(int(c) for c in ops["code"]) != [0, 32, 63]:
+        raise MeasureError("stability must be run at codes 0, 32 and 63")
+    _print("phase_margin_deg", min(margins))
+    _print("iref_ua", 1e6 * min(ops["iref"]))
+
+
+BENCHES = {
+    "reference": bench_reference,
+    "startup": bench_startup,
+    "enable": bench_enable,
+    "whole": bench_whole,
+    "dnl": bench_dnl,
+    "psrr": bench_psrr,
+    "noise": bench_noise,
+    "stability": bench_stability,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,44 @@
+lerbias whole circuit: operating points at eight codes, then power-up at mid code
+.include spice/lerbias_channel.spice
+.include spice/lerbias.spice
+.include benches/lna_stub.spice
+.include benches/harness.spice
+.include benches/nodeset.spice
+
+* The dc values serve the operating points, the ramps the power-up.
+vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+ven_a en_a_in 0 dc {vdd} pwl(0 0 10u {vdd})
+ven_b en_b_in 0 dc {vdd} pwl(0 0 10u {vdd})
+
+.control
+set wr_singlescale
+
+* OPERATING POINTS
+* wrdata appends one row per code under this header; its first column is the plot's scale.
+echo "scale code iref tap_a out_a pin_a tap_b out_b pin_b" > whole_ops.dat
+set appendwrite
+foreach value 0 9 18 27 45 54 63 32
+  alter vcode dc = $value
+  op
+  let code = $value
+  let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let tap_a = v(xdut.xcha.tap)
+  let out_a = v(xdut.xcha.out)
+  let pin_a = v(gate_a)
+  let tap_b = v(xdut.xchb.tap)
+  let out_b = v(xdut.xchb.out)
+  let pin_b = v(gate_b)
+  wrdata whole_ops.dat code iref tap_a out_a pin_a tap_b out_b pin_b
+end
+
+* POWER-UP AT MID CODE
+* The loop above ends at mid code.
+unset appendwrite
+set wr_vecnames
+save v(vdd) i(vvdd)
+tran 20n 60u 0 100n
+let vdd = v(vdd)
+let ivdd = i(vvdd)
+wrdata whole_power.dat vdd ivdd
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the specification and the
+plan. They worked concrete cases by hand against the kit's model cards, and every finding below was
+fixed in the plan before the circuit was drawn. A second reading of the plan added R12 and R13.
+Each row names the bench, row or fault that now covers it, or its entry in ``signoff/pending``
+where that part is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 mirror load (threshold near 1.17 V at ss and -40 C) puts the buffer pair's drains
+       below its sources at code 63 and 1.62 V, so the first stage loses its gain at the top codes.
+     - serious
+     - pfet_01v8_lvt for the buffer's load and output device, and no pfet_01v8 source-gate drop
+       stacked on an NMOS gate-source drop anywhere.
+     - ``buffer_accuracy`` at slow (codes 0 and 63, whole bench); the crossings run is pending
+       (``crossings``).
+   * - R2
+     - The noise budget left out the reference and mirror. A current error reaches tap k as
+       dI (k R_unit + 1/gm_rep), so noisy core devices integrate to 63 to 150 uVrms at the fast corner.
+     - serious
+     - Core at K = 8 with I R_s of at least 70 mV, long L and large area; mirror outputs long with
+       an overdrive of at least 0.25 V; an RC on the shared gate line in reserve.
+     - ``noise`` row, with the real reference and mirror in the bench, at every corner.
+   * - R3
+     - The planned layout fault (one string unit drawn twice as long) moves DNL by 0.43 LSB, under
+       the 0.5 LSB limit, so a fixed-seed run would often miss it.
+     - serious
+     - The layout fault becomes a VDD strap drawn across the C_f array, about 0.6 pF onto the gate
+       net, which drops supply rejection to about 36 dB.
+     - Pending with the channel layout (``layout_fault``).
+   * - R4
+     - A fault planted in a schematic that is drawn later reaches no simulation once the block is
+       extracted, and no fault moved a model figure.
+     - serious
+     - R_s at half length in lerbias_ref, which stays schematic, so I_ref and the step double.
+     - Fault ``rs_half_length`` on ``iref_typical``; its effect on the model is pending
+       (``lerbias:spec:model_agreement``).
+   * - R5
+     - An injector that injects whenever the core is off fights the power-down clamps with a few
+       microamps for as long as the IP is off.
+     - minor
+     - The injector is gated by the OR of the enables, and both pbias and nbias are clamped.
+     - ``off_current`` row (enable bench).
+   * - R6
+     - 1 uA of start-up current left flowing into the running core moves I_ref by 5 to 10%.
+     - minor
+     - Residue of at most 0.1 uA at the fast corner, leakage of the off injector included.
+     - ``injector_residue`` row (reference bench).
+   * - R7
+     - No bench ran an enable edge, so the clamp release, a restart on a 0-to-1 edge of the OR and
+       one channel's disturbance of the other were never exercised.
+     - minor
+     - The startup bench restarts channel A alone after both enables were low, and the enable bench
+       toggles en_b while A runs.
+     - ``startup`` (worst of the ramp and the enable edge) and ``cross_disturb``; the sweep of the
+       low time from 1 us to 1 ms is pending (``enable_low_time_sweep``).
+   * - R8
+     - The plan named a native device that is not in the kit.
+     - minor
+     - The fallback is nfet_03v3_nvt, with about 8 times the pair area for equal flicker noise.
+     - Nothing to run; the plan was corrected.
+   * - R9
+     - DNL was expected at all three corners, but a row with samples and no corner list is judged
+       at the typical corner only.
+     - minor
+     - The 20 mismatch samples run at tt, and slow and fast run nominal once in the crossings run.
+     - ``dnl`` row at tt; the nominal corner runs are pending (``crossings``).
+   * - R10
+     - Near I R_s = 50 mV the core is close to weak inversion, where the step follows absolute
+       temperature rather than 1/(uCox R).
+     - minor
+     - The core is sized in moderate inversion and the model takes the step from simulation at
+       each corner.
+     - ``lsb_mv`` is printed at every corner by the whole bench; the model is pending.
+   * - R11
+     - An aggressor run from power-up needs 1.44 ms of 50 MHz logic, beyond a run's time-out.
+     - minor
+     - DC rows come from operating points at each code, which print I_ref, and the aggressor starts
+       from the operating point.
+     - CI wall time is recorded in the README; the aggressor bench is pending (``aggressor_bench``).
+   * - R12
+     - The start-up figure was timed from a supply ramp with both enables high. A start-up that
+       answers only a supply ramp leaves the core at zero current after an enable edge, and a
+       disabled gate clamped to the wrong rail turns its LNA stage hard on, with no row failing.
+     - serious
+     - settle_us is the worse of the ramp start and an en_a start after both enables were low;
+       disabled gates and the off current have rows of their own.
+     - ``startup``, ``off_gate`` and ``off_current``.
+   * - R13
+     - Extracting the DAC, buffer and filter one by one leaves the wiring between them out of every
+       netlist. A VDD rail beside the gate wire adding 0.5 pF drops rejection at 1 MHz to about
+       38 dB while the blocks alone still show 56 dB.
+     - serious
+     - The whole drawn lerbias_channel is extracted as one cell, checked by DRC and LVS as one cell,
+       and its netlist serves every row held on the extracted channel.
+     - Pending with the channel layout (``channel_layout``).

@@ -1,0 +1,386 @@
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+def write(folder, name, header, rows):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+# DATA FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "none.dat"), ["time"])
+
+
+def test_garbled_number_fails(tmp_path):
+    (tmp_path / "bad.dat").write_text("time iref\n0 1e-6\n1e-6 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "bad.dat"), ["time", "iref"])
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "short.dat").write_text("time iref\n0 1e-6\n1e-6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "short.dat"), ["time", "iref"])
+
+
+def test_nan_fails(tmp_path):
+    (tmp_path / "nan.dat").write_text("time iref\n0 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "nan.dat"), ["time", "iref"])
+
+
+def test_missing_column_and_repeated_header_fail(tmp_path):
+    (tmp_path / "a.dat").write_text("time iref\n0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "a.dat"), ["time", "iinj"])
+    (tmp_path / "b.dat").write_text("iref time iref\n0 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "b.dat"), ["time"])
+
+
+def test_header_only_fails(tmp_path):
+    (tmp_path / "a.dat").write_text("time iref\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "a.dat"), ["time"])
+
+
+# WAVEFORMS
+
+def test_window_mean_of_a_ramp():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert measure.window_mean(time, [0.0, 1.0, 2.0, 3.0], 1.0, 3.0) == pytest.approx(2.0)
+    assert measure.window_mean(time, [0.0, 1.0, 2.0, 3.0], 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_window_mean_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
+
+
+def exponential(tau, start, stop, steps, final=1.0):
+    time = [stop * k / steps for k in range(steps + 1)]
+    values = [0.0 if t < start else final * (1.0 - math.exp(-(t - start) / tau)) for t in time]
+    return time, values
+
+
+def test_settle_time_of_a_single_pole():
+    tau = 2e-6
+    time, values = exponential(tau, 0.0, 50e-6, 5000)
+    seconds, settled = measure.settle_time(time, values, 0.0, 50e-6, 1.0)
+    assert settled
+    assert seconds == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_counts_from_the_start_event():
+    tau = 1e-6
+    time, values = exponential(tau, 10e-6, 40e-6, 6000)
+    seconds, settled = measure.settle_time(time, values, 10e-6, 40e-6, 1.0)
+    assert settled
+    assert seconds == pytest.approx(tau * math.log(100), rel=1e-3)
+
+
+def test_settle_time_sees_a_late_overshoot():
+    time = [k * 1e-6 for k in range(41)]
+    values = [1.0] * 41
+    values[30] = 1.05
+    seconds, settled = measure.settle_time(time, values, 0.0, 40e-6, 1.0)
+    assert seconds == pytest.approx(30.8e-6, rel=1e-3)
+
+
+def test_settle_time_not_settled_gives_the_window():
+    time, values = exponential(10e-6, 0.0, 20e-6, 200)
+    assert measure.settle_time(time, values, 0.0, 20e-6, 1.0) == (20e-6, False)
+
+
+def test_settle_time_without_samples_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time([0.0, 1.0], [0.0, 1.0], 2.0, 3.0, 1.0)
+
+
+def test_largest_excursion():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert measure.largest_excursion(time, [1.0, 1.2, 0.7, 1.0], 0.0, 3.0, 1.0) == pytest.approx(0.3)
+    assert measure.largest_excursion(time, [1.0, 0.7, 1.2, 1.0], 0.0, 3.0, 1.0) == pytest.approx(0.3)
+
+
+# TRANSFER CURVES
+
+def test_dnl_of_an_ideal_and_a_faulty_string():
+    ideal = [0.6 + 0.005 * k for k in range(64)]
+    assert measure.largest_dnl(ideal) == pytest.approx(0.0, abs=1e-9)
+    faulty = list(ideal)
+    for k in range(33, 64):
+        faulty[k] += 0.0025
+    lsb = (faulty[-1] - faulty[0]) / 63
+    assert measure.largest_dnl(faulty) == pytest.approx(0.0075 / lsb - 1.0, rel=1e-6)
+
+
+def test_dnl_of_a_falling_curve_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_dnl([1.0 - 0.005 * k for k in range(64)])
+
+
+def two_pole(gain, pole1, pole2):
+    freq = [10 ** (k / 40) for k in range(0, 40 * 9)]
+    return freq, [gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2)) for f in freq]
+
+
+def reference_margin(gain, pole1, pole2):
+    low, high = 1.0, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = abs(gain / ((1 + 1j * middle / pole1) * (1 + 1j * middle / pole2)))
+        low, high = (middle, high) if value > 1 else (low, middle)
+    return 180.0 - math.degrees(math.atan(low / pole1) + math.atan(low / pole2))
+
+
+def test_phase_margin_of_two_poles():
+    for pole2 in (1e6, 3e6, 10e6):
+        freq, gain = two_pole(1e4, 100.0, pole2)
+        assert measure.phase_margin(freq, gain) == pytest.approx(reference_margin(1e4, 100.0, pole2), abs=0.5)
+
+
+def test_phase_margin_of_three_poles_past_minus_180():
+    freq = [10 ** (k / 40) for k in range(0, 40 * 9)]
+    gain = [1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e5) ** 2) for f in freq]
+    assert measure.phase_margin(freq, gain) < 0
+
+
+def test_phase_margin_without_crossing_fails():
+    freq, gain = two_pole(0.5, 100.0, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, gain)
+    freq, gain = two_pole(1e4, 1e12, 1e13)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, gain)
+
+
+def test_rejection():
+    assert measure.rejection_db(0.01) == pytest.approx(40.0)
+    assert measure.rejection_db(cmath.rect(0.001, 1.0)) == pytest.approx(60.0)
+    with pytest.raises(measure.MeasureError):
+        measure.rejection_db(0.0)
+
+
+# BENCHES
+
+def whole_files(folder, channel_a_offset, channel_b_offset):
+    header = ["scale", "code", "iref", "tap_a", "out_a", "pin_a", "tap_b", "out_b", "pin_b"]
+    rows = []
+    for code in measure.CODES_MAIN:
+        tap = 0.6 + 0.005 * code
+        rows.append([0.0, code, 10e-6, tap, tap + channel_a_offset, tap + channel_a_offset,
+                     tap, tap + channel_b_offset, tap + channel_b_offset])
+    write(folder, "whole_ops.dat", header, rows)
+    time = [k * 1e-6 for k in range(61)]
+    write(folder, "whole_power.dat", ["time", "vdd", "ivdd"], [[t, 1.8, -100e-6] for t in time])
+
+
+@pytest.mark.parametrize("offsets", [(1e-3, 4e-3), (4e-3, 1e-3)])
+def test_whole_picks_the_worse_channel(tmp_path, capsys, offsets):
+    whole_files(str(tmp_path), *offsets)
+    measure.bench_whole(str(tmp_path))
+    found = figures(capsys)
+    assert found["gate_error_mv"] == [pytest.approx(4.0)]
+    assert found["buffer_error_mv"] == [pytest.approx(4.0)]
+    assert found["lsb_mv"] == [pytest.approx(5.0), pytest.approx(5.0)]
+    assert found["power_uw"] == [pytest.approx(180.0)]
+
+
+def test_whole_without_a_code_fails(tmp_path):
+    whole_files(str(tmp_path), 0.0, 0.0)
+    lines = open(tmp_path / "whole_ops.dat").read().splitlines()
+    (tmp_path / "whole_ops.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+@pytest.mark.parametrize("gains", [(0.02, 0.005), (0.005, 0.02)])
+def test_psrr_picks_the_worse_channel(tmp_path, capsys, gains):
+    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
+          [[1e6, gains[0], 0.0, 0.0, -gains[1]]])
+    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, 10e-6]])
+    measure.bench_psrr(str(tmp_path))
+    assert figures(capsys)["psrr_db"] == [pytest.approx(-20 * math.log10(0.02))]
+
+
+def test_psrr_at_the_wrong_frequency_fails(tmp_path):
+    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
+          [[1e5, 0.01, 0.0, 0.01, 0.0]])
+    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, 10e-6]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(str(tmp_path))
+
+
+@pytest.mark.parametrize("totals", [(30e-6, 45e-6), (45e-6, 30e-6)])
+def test_noise_picks_the_worse_channel(tmp_path, capsys, totals):
+    write(str(tmp_path), "noise.dat", ["scale", "iref", "noise_a", "noise_b"], [[0.0, 10e-6, *totals]])
+    measure.bench_noise(str(tmp_path))
+    assert figures(capsys)["noise_uvrms"] == [pytest.approx(45.0)]
+
+
+def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64):
+    rows = []
+    steps = 40
+    for k in range(codes):
+        levels = [0.6 + 0.005 * k + (0.0025 if bump and k >= 33 else 0.0) for bump in bumps]
+        previous = [0.6 + 0.005 * (k - 1) + (0.0025 if bump and k - 1 >= 33 else 0.0)
+                    for bump in bumps] if k else levels
+        for j in range(steps):
+            t = k * dwell + dwell * j / steps
+            settle = math.exp(-(t - k * dwell) / tau)
+            outs = [level + (old - level) * settle for level, old in zip(levels, previous)]
+            rows.append([t, k, 10e-6, *outs])
+    write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b"], rows)
+    write(folder, "dnl_dwell.dat", ["dwell"], [[dwell]])
+
+
+@pytest.mark.parametrize("bumps", [(True, False), (False, True)])
+def test_dnl_bench_picks_the_worse_channel(tmp_path, capsys, bumps):
+    staircase(str(tmp_path), bumps)
+    measure.bench_dnl(str(tmp_path))
+    lsb = (0.315 + 0.0025) / 63
+    assert figures(capsys)["dnl_lsb"] == [pytest.approx(0.0075 / lsb - 1.0, rel=1e-3)]
+
+
+def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
+    staircase(str(tmp_path), (False, False), tau=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dnl(str(tmp_path))
+
+
+def test_dnl_bench_with_a_short_staircase_fails(tmp_path):
+    staircase(str(tmp_path), (False, False), codes=63)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dnl(str(tmp_path))
+
+
+def test_interpolate():
+    assert measure.interpolate([0.0, 1.0, 3.0], [0.0, 2.0, 0.0], 2.0) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
+
+
+def stability_files(folder, poles):
+    write(folder, "stability_codes.dat", ["scale", "code", "iref"],
+          [[0.0, code, 10e-6] for code in (0, 32, 63)])
+    for code, pole2 in zip((0, 32, 63), poles):
+        freq, gain = two_pole(1e4, 100.0, pole2)
+        rows = []
+        for f, t in zip(freq, gain):
+            inn = 1.0 / (1.0 + t)
+            out = -t * inn
+            rows.append([f, out.real, out.imag, inn.real, inn.imag])
+        write(folder, f"stability_{code}.dat", ["frequency", "out_re", "out_im", "inn_re", "inn_im"], rows)
+
+
+@pytest.mark.parametrize("poles", [(1e6, 3e6, 10e6), (10e6, 3e6, 1e6)])
+def test_stability_picks_the_worst_code(tmp_path, capsys, poles):
+    stability_files(str(tmp_path), poles)
+    measure.bench_stability(str(tmp_path))
+    assert figures(capsys)["phase_margin_deg"] == [pytest.approx(reference_margin(1e4, 100.0, 1e6), abs=0.5)]
+
+
+def startup_files(folder, tau_ramp, tau_enable, running=True):
+    time = [k * 10e-9 for k in range(11001)]
+    current = []
+    for t in time:
+        if not running:
+            current.append(1e-12)
+        elif t < 50e-6:
+            current.append(10e-6 * (1 - math.exp(-t / tau_ramp)))
+        elif t < 70e-6:
+            current.append(0.0)
+        else:
+            current.append(10e-6 * (1 - math.exp(-(t - 70e-6) / tau_enable)))
+    write(folder, "startup.dat", ["time", "iref"], zip(time, current))
+    write(folder, "startup_events.dat", ["ramp", "disable", "enable", "stop"], [[0.0, 50e-6, 70e-6, 110e-6]])
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6), (2e-6, 1e-6)])
+def test_startup_takes_the_slower_start(tmp_path, capsys, taus):
+    startup_files(str(tmp_path), *taus)
+    measure.bench_startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["settle_us"] == [pytest.approx(2.0 * math.log(100), rel=1e-2)]
+    assert found["ramp_settle_us"] == [pytest.approx(taus[0] * 1e6 * math.log(100), rel=1e-2)]
+    assert found["ramp_settled"] == [1.0]
+
+
+def test_startup_that_never_starts_prints_the_window(tmp_path, capsys):
+    startup_files(str(tmp_path), 1e-6, 1e-6, running=False)
+    measure.bench_startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["settle_us"] == [pytest.approx(50.0)]
+    assert found["ramp_settled"] == [0.0]
+    assert found["enable_settled"] == [0.0]
+
+
+def test_startup_still_moving_at_the_next_event_is_not_settled(tmp_path, capsys):
+    startup_files(str(tmp_path), 30e-6, 1e-6)
+    measure.bench_startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["ramp_settled"] == [0.0]
+    assert found["settle_us"] == [pytest.approx(50.0)]
+
+
+def enable_files(folder, static, moving):
+    write(folder, "enable_ops.dat", ["scale", "enable_a", "enable_b", "ivdd", "pin_a", "pin_b", "iref"],
+          [[0.0, 0, 0, -20e-9, 1e-4, 2e-4, 0.0],
+           [0.0, 1, 0, -150e-6, 0.8, 3e-4, 10e-6],
+           [0.0, 1, 1, -200e-6, 0.8 + static, 0.8, 10e-6]])
+    time = [k * 1e-6 for k in range(151)]
+    pin = [0.8 + (moving if 10 <= k < 60 else 0.0) for k in range(151)]
+    write(folder, "enable.dat", ["time", "pin_a", "out_a"], zip(time, pin, pin))
+
+
+@pytest.mark.parametrize("pair", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_enable_takes_the_larger_disturbance(tmp_path, capsys, pair):
+    enable_files(str(tmp_path), *pair)
+    measure.bench_enable(str(tmp_path))
+    found = figures(capsys)
+    assert found["disturb_mv"] == [pytest.approx(0.5)]
+    assert found["off_current_na"] == [pytest.approx(20.0)]
+    assert found["off_gate_mv"] == [pytest.approx(0.3)]
+
+
+def test_enable_without_the_off_state_fails(tmp_path):
+    enable_files(str(tmp_path), 0.0, 0.0)
+    lines = open(tmp_path / "enable_ops.dat").read().splitlines()
+    (tmp_path / "enable_ops.dat").write_text("\n".join([lines[0]] + lines[2:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_enable(str(tmp_path))
+
+
+def test_reference_reads_the_last_ten_microseconds(tmp_path, capsys):
+    time = [k * 1e-6 for k in range(81)]
+    write(str(tmp_path), "reference.dat", ["time", "iref", "iinj"],
+          [[t, 10e-6 if t >= 70e-6 else 5e-6, 2e-11] for t in time])
+    measure.bench_reference(str(tmp_path))
+    found = figures(capsys)
+    assert found["iref_ua"] == [pytest.approx(10.0)]
+    assert found["injector_na"] == [pytest.approx(0.02)]
+
+
+def test_unknown_bench_is_refused():
+    assert measure.main(["measure.py", "nothing"]) == 2

@@ -1,0 +1,364 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -520 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -480 0 0 {name=p3 lab=en_a}
+C {ipin.sym} -400 -440 0 0 {name=p4 lab=en_b}
+C {opin.sym} -400 -400 0 1 {name=p5 lab=pbias}
+C {opin.sym} -400 -360 0 1 {name=p6 lab=nbias}
+T {BETA MULTIPLIER CORE} 0 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1
+W=40
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -570 0 1 {name=l1 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 -630 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VDD}
+T {unit, same as mirror output} 110 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MC1
+W=40
+L=8
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -420 0 1 {name=l5 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 -450 0 0 {name=l6 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 20 -480 0 1 {name=l7 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=VDD}
+T {cascode, weak inversion} 110 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN1
+W=40
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 0 1 {name=l9 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} -20 -300 0 0 {name=l10 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 -270 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {moderate inversion, low 1/f} 110 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2
+W=40
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -570 0 1 {name=l13 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 380 -600 0 0 {name=l14 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 420 -630 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -600 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MC2
+W=40
+L=8
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -420 0 1 {name=l17 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 380 -450 0 0 {name=l18 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 420 -480 0 1 {name=l19 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 420 -450 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MN2
+W=40
+L=4
+nf=1
+mult=8
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 -330 0 1 {name=l21 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 420 -270 0 1 {name=l23 sig_type=std_logic lab=source}
+C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {K = 8} 510 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 -150 0 0 {name=RS
+W=1.41
+L=34.2
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 420 -180 0 1 {name=l25 sig_type=std_logic lab=source}
+C {lab_pin.sym} 420 -120 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 -150 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {R_s about 8.2 kOhm, I R_s about 82 mV at tt} 460 -160 0 0 0.2 0.2 {}
+T {CASCODE BIAS} 800 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=MB
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -570 0 1 {name=l28 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 780 -600 0 0 {name=l29 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 820 -630 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -600 0 1 {name=l31 sig_type=std_logic lab=VDD}
+T {same unit as MBA and MBB in lerbias_mirror} 910 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MS
+W=5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -480 0 1 {name=l32 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 780 -450 0 0 {name=l33 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 820 -420 0 1 {name=l34 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 -450 0 1 {name=l35 sig_type=std_logic lab=VSS}
+T {1.25 uA, 1/8 of MN1} 910 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=MEN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -330 0 1 {name=l36 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 780 -300 0 0 {name=l37 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 -270 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -300 0 1 {name=l39 sig_type=std_logic lab=VSS}
+T {matches the channel switch in lerbias_mirror} 910 -310 0 0 0.2 0.2 {}
+T {ENABLE LOGIC} 1200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=MPA
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -570 0 1 {name=l40 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 1180 -600 0 0 {name=l41 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} 1220 -630 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -600 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -450 0 0 {name=MPB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -420 0 1 {name=l44 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 -450 0 0 {name=l45 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1220 -480 0 1 {name=l46 sig_type=std_logic lab=nor_mid}
+C {lab_pin.sym} 1220 -450 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -300 0 0 {name=MNA
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -330 0 1 {name=l48 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 -300 0 0 {name=l49 sig_type=std_logic lab=en_a}
+C {lab_pin.sym} 1220 -270 0 1 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -300 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=MNB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -180 0 1 {name=l52 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 -150 0 0 {name=l53 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1220 -120 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 -150 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MPE
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -570 0 1 {name=l56 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1580 -600 0 0 {name=l57 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 -630 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -600 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -450 0 0 {name=MNE
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -480 0 1 {name=l60 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1580 -450 0 0 {name=l61 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 -420 0 1 {name=l62 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -450 0 1 {name=l63 sig_type=std_logic lab=VSS}
+T {POWER-DOWN CLAMPS} 1600 -330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -250 0 0 {name=MCP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -220 0 1 {name=l64 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1580 -250 0 0 {name=l65 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1620 -280 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -250 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MCN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 -130 0 1 {name=l68 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1580 -100 0 0 {name=l69 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1620 -70 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -100 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 50 0 0 {name=MCV
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 80 0 1 {name=l72 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1580 50 0 0 {name=l73 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1620 20 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 50 0 1 {name=l75 sig_type=std_logic lab=VDD}
+T {turns the cascodes off to cut leakage} 1710 40 0 0 0.2 0.2 {}
+T {START-UP} 2000 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MSU
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -570 0 1 {name=l76 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1980 -600 0 0 {name=l77 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2020 -630 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 -600 0 1 {name=l79 sig_type=std_logic lab=VDD}
+T {weak pull-up, 0.3 to 0.85 uA} 2110 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -450 0 0 {name=MSN
+W=5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -480 0 1 {name=l80 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1980 -450 0 0 {name=l81 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2020 -420 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -450 0 1 {name=l83 sig_type=std_logic lab=VSS}
+T {1/8 of MN1, trips near 8 times the pull-up current} 2110 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MSD
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -330 0 1 {name=l84 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1980 -300 0 0 {name=l85 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2020 -270 0 1 {name=l86 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 -300 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPK
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -570 0 1 {name=l88 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2380 -600 0 0 {name=l89 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -630 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -600 0 1 {name=l91 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MNK
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -480 0 1 {name=l92 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2380 -450 0 0 {name=l93 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -420 0 1 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -450 0 1 {name=l95 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MINJ
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -270 0 1 {name=l96 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 2380 -300 0 0 {name=l97 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2420 -330 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -300 0 1 {name=l99 sig_type=std_logic lab=VDD}
+T {injects into nbias only while sense is high} 2510 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MINJV
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -180 0 1 {name=l100 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2380 -150 0 0 {name=l101 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -120 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
+T {pulls the cascode gate low during the kick so the cascodes conduct at once} 2510 -160 0 0 0.2 0.2 {}

@@ -1,0 +1,78 @@
+# lerbias
+
+lerbias is the gate-bias generator for the two gain stages of a wideband receiver LNA on SKY130 (1.8 V supply, shared with digital logic). A beta-multiplier reference sits in a quiet corner of the die, and its current, not a gate voltage, is carried to each stage by a wide-swing cascoded PMOS mirror. Digital noise coupled onto the long route therefore arrives as a small current error rather than as a gate-voltage error. At each stage the current flows through a 64-unit res_high_po string stacked on a diode-connected replica of the LNA device, so code 0 sits at the replica's V_GS and every code adds one step of nominally 5 mV. A two-stage Miller buffer copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor filters it into the LNA gate.
+
+```
+            VDD (shared with digital)
+             |
+ en_a,en_b ->[ lerbias_ref ]--pbias,nbias-->[ lerbias_mirror ]==idac_a,ibias_a==> route ==> channel A
+             beta multiplier, start-up       wide-swing cascoded     ==idac_b,ibias_b==> route ==> channel B
+                                             PMOS outputs
+
+ lerbias_channel (one per stage):
+   idac --> string top
+            [ 64 x res_high_po ]  taps 0..63 --[ 6-level TG tree ]-- tap --> [ lerbias_buffer ]--out--[ R_f ]--+-- gate
+            [ replica nfet_01v8, diode ]  = tap 0             code[5:0]              ibias, en                 [ C_f ]
+             |                                                                                                 |
+            VSS                                                                                               VSS
+```
+
+## Results
+
+The figures below come from `signoff run signoff/lerbias.toml` (the run that `make check` makes) on the sources as committed here, 2026-12-20, on this machine with 8 cores. Every block is simulated from its schematic netlist with estimated wire loads. No layout has been extracted yet, so the rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) are met on the schematic only. The run took 6 min 49 s of wall time. Its verdict was SIGNOFF OPEN, with only the model row open.
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| iref (uA) | 5 to 20 | 10.04 | 7.25 | 13.66 |
+| iref_typical (uA) | 9 to 11 at tt | 10.04 | | |
+| startup (us) | at most 20 | 11.45 | 14.53 | 9.19 |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.033 | | |
+| psrr (dB) | at least 40 (stretch 50) | 70.1 | 67.7 | 70.5 |
+| noise (uVrms) | at most 60 | 8.7 | 7.0 | 10.7 |
+| buffer_accuracy (mV) | at most 10 at slow | | 0.31 | |
+| power (uW) | at most 300 at tt | 191.6 | | |
+| lsb_typical (mV) | 4.5 to 5.5 at tt | 5.016 | | |
+| gate_tracking (mV) | at most 10 | 0.26 | 0.31 | 0.32 |
+| buffer_phase_margin (deg) | at least 60 | 83.7 | 80.6 | 81.0 |
+| model_agreement (mV) | at most 2 | not built | not built | not built |
+| injector_residue (nA) | at most 100 | below 0.001 | below 0.001 | below 0.001 |
+| off_current (nA) | at most 100 | 1.1 | 0.8 | 11.1 |
+| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | below 0.001 |
+| cross_disturb (mV) | at most 1 | 0.023 | 0.010 | 0.042 |
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The last four rows are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, and the move of channel A's gate while channel B is switched. Both planted faults (start-up injectors left unconnected, R_s at half length) were caught in the same run.
+
+What is not built yet is listed in `signoff/pending`: the model, the channel layout and its fault, the aggressor bench, the crossings run, the enable low-time sweep and the datasheet.
+
+## Setting up and running
+
+The machine needs the `signoff` command, ngspice, xschem and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest). Two commands set up a fresh machine and run the project:
+
+```
+bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench at the typical corner
+bash .ci/install && make check                         # the tests, then signoff run on every configuration
+```
+
+`make check` is what CI runs (`.ci/run`). It runs the measurement tests, builds every netlist from the xschem sources, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+While designing, `make sim BENCH=NAME CORNER=tt|slow|fast` runs one bench at one corner.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter |
+| `spice/` | lerbias_channel and the top cell lerbias, with estimated route loads |
+| `benches/` | ngspice decks, the LNA stub, the pin drivers and `measure.py`, which turns each deck's data into figures |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
+| `doc/` | design review and design failures |
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V; VSS is the LNA's local ground |
+| en_a, en_b | input | channel enables, 1.8 V CMOS, static; the reference runs while either is high |
+| code_a[5:0], code_b[5:0] | input | 6-bit binary codes, static |
+| gate_a, gate_b | output | gate bias into the LNA's own gate-feed resistor, pulled to VSS while disabled |

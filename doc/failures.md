@@ -1,0 +1,28 @@
+# Design failures
+
+Each note gives what failed, why, and what changed. Figures are from schematic simulation at the corner named.
+
+## Reference and mirror
+
+- **Mirror outputs 5% off the reference current.** The output units sit at a source-drain voltage of 0.2 to 0.36 V under their cascodes, near triode, while an uncascoded reference diode sat at its full V_SG. The reference's PMOS pair now has matching cascodes, and the outputs agree with I_ref within 0.05%.
+- **Start-up took 25 to 41 us.** The injector into nbias alone had to charge the cascode gate line through the weak cascode-bias branch. MINJV now pulls the cascode gate low while the sense node is high, and start-up from the 10 us ramp takes 9 to 15 us.
+- **Reference logic leaked 37 nA at fast.** The enable NOR and inverter were at L = 0.15 um. They are at L = 0.5 um now.
+- **Disabled mirror outputs leaked 31 nA per channel at fast.** Pulling only the cascode gate to VDD leaves an lvt cascode at V_GS = 0, which still conducts at 85 C. Each output now has a pass switch and a pull-down to VSS when its channel is off.
+- **Switching one channel disturbed the other.** A shared cascode bias passed to each channel through a switch shared its charge with the newly enabled line. Each channel now has its own cascode-bias branch.
+
+## DAC
+
+- **String top at 1.016 V at slow.** The first replica (W = 40 um) ran at too high a current density. It is 24 fingers of 4 um (W = 96 um) now, which puts the string top at 0.987 V at slow against the 1.0 V budget.
+- **Switch path of 538 kOhm at slow.** Transmission gates of W = 0.42 um and L = 0.5 um fell into their dead zone near 0.83 V at 1.62 V. They are nfet_01v8_lvt W = 0.84 um, L = 0.15 um and pfet_01v8_lvt W = 1.5 um, L = 0.35 um now (157 kOhm worst path).
+
+## Buffer
+
+- **Low first-stage gain with L = 2 um in the input pair.** The pair's output conductance limited the gain. The pair is at L = 4 um now, and the open-loop gain is 74 to 76 dB over the corners.
+
+## Whole circuit
+
+- **Off current of 162 nA at fast, against 100 nA.** Each DAC's bit inverters (L = 0.15 um) leaked 37 nA, and each buffer's lvt output stage leaked 39 nA with its gate at VDD. The bit inverters and the buffer's enable inverter are at L = 0.5 um now, and a standard-threshold header (MH) cuts the output stage from VDD while the channel is off. The off current is 11 nA at fast. The header's drop adds about 0.3 mV of systematic buffer offset, well inside the 10 mV limits.
+
+## Test faults
+
+- **The first start-up fault was not caught.** With only MINJ disconnected, the reference still started in 13 us through MINJV, which also acts as an injector. The planted fault now leaves both injectors unconnected, and the reference then stays at zero current at every corner.
