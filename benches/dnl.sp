@@ -10,8 +10,8 @@ ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
 
 * CODE STAIRCASE
-* Each code is held for one dwell, with 10 ns edges. A transient staircase is used because the
-* kit's HSPICE mode makes every point of a .dc sweep restart with gmin stepping.
+* Each code is held for one dwell, with 10 ns edges. A transient staircase is used because, in
+* the HSPICE mode set for the kit, every point of a .dc sweep restarts with gmin stepping.
 .param dwell=3u
 .csparam dwell={dwell}
 
