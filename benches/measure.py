@@ -138,6 +138,8 @@ def phase_margin(freq, loop_gain):
     if abs(loop_gain[0]) <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
     phases = [math.degrees(cmath.phase(loop_gain[0]))]
+    if abs(phases[0]) > 45.0:
+        raise MeasureError(f"loop gain starts at {phases[0]:.0f} degrees: the loop is not negative feedback")
     for value in loop_gain[1:]:
         step = math.degrees(cmath.phase(value)) - phases[-1]
         step -= 360.0 * round(step / 360.0)
@@ -325,7 +327,10 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure: SIGNOFF_DIR names no run folder", file=sys.stderr)
+        return 1
     try:
         BENCHES[argv[1]](folder)
     except MeasureError as error:

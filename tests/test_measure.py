@@ -166,6 +166,12 @@ def test_phase_margin_of_three_poles_past_minus_180():
     assert measure.phase_margin(freq, gain) < 0
 
 
+def test_phase_margin_of_an_inverted_loop_fails():
+    freq, gain = two_pole(1e4, 100.0, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(freq, [-value for value in gain])
+
+
 def test_phase_margin_without_crossing_fails():
     freq, gain = two_pole(0.5, 100.0, 1e6)
     with pytest.raises(measure.MeasureError):
@@ -384,3 +390,13 @@ def test_reference_reads_the_last_ten_microseconds(tmp_path, capsys):
 
 def test_unknown_bench_is_refused():
     assert measure.main(["measure.py", "nothing"]) == 2
+
+
+def test_run_without_a_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "noise"]) == 1
+
+
+def test_run_with_an_empty_run_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 1
