@@ -59,7 +59,7 @@ While designing, `make sim BENCH=NAME CORNER=tt|slow|fast` runs one bench at one
 
 ## Benches
 
-Every bench instantiates the whole circuit (`benches/harness.spice`) with its pins driven through 1 kOhm and each gate pin loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`.
+Every bench but stability instantiates the whole circuit (`benches/harness.spice`). Its pins are driven through 1 kOhm and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -70,7 +70,7 @@ Every bench instantiates the whole circuit (`benches/harness.spice`) with its pi
 | dnl | a staircase through all 64 codes on both channels, read at the buffer outputs | dnl |
 | psrr | .ac from VDD to both gate pins at mid code, read at 1 MHz | psrr, psrr_stretch |
 | noise | .noise at both gate pins at mid code, 1 kHz to 10 MHz | noise |
-| stability | channel A built from its blocks with the follower loop opened at the buffer's inverting input, codes 0, 32 and 63 | buffer_phase_margin |
+| stability | the reference, the mirror and channel A built from its blocks, with the follower loop opened at the buffer's inverting input, codes 0, 32 and 63 | buffer_phase_margin |
 
 The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPICE compatibility mode that signoff sets for the kit, every .dc point of this circuit restarted with gmin stepping and took about 4 s, while the staircase takes about 70 s for all 64 codes. The measurement checks that each level has settled within 1% of an LSB before it is used.
 
