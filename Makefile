@@ -1,15 +1,17 @@
 CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/lerbias_channel.gds
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/lerbias.toml
 BENCH ?= whole
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists sim signoff test check clean
+.PHONY: all netlists layout sim signoff test check clean
 .DELETE_ON_ERROR:
 
-all: netlists
+all: netlists layout
 
 # NETLISTS
 # xschem wants a writable HOME of its own; undo_type memory keeps parallel runs apart.
@@ -23,15 +25,33 @@ build/netlist/%.spice: xschem/%.sch
 	  -o . $(abspath $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subckt $*"; exit 1; }
 
+# The drawn channel's schematic for LVS: its own level with the three leaves below it.
+build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/lerbias_dac.spice build/netlist/lerbias_buffer.spice build/netlist/lerbias_filter.spice
+	cat $^ > $@
+
+# LAYOUT
+layout: $(LAYOUT)
+
+$(LAYOUT): $(wildcard layout/*.tcl)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lerbias_channel.tcl) < /dev/null > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
+	@grep -h "^channel area" build/layout/magic.log
+
+build/layout/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
+	$(PYTHON_EXE) layout/render_layout.py $< $@
+
 # ONE BENCH AT ONE CORNER
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # SIGN-OFF
 # Every configuration in signoff/ is run whole; the limits files are only included.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -42,3 +62,24 @@ check: test signoff
 
 clean:
 	rm -rf build spec
+
+# CROSSINGS AND ENABLE SWEEP
+# Outside CI. Both keep every printed figure in a log under build/ and fail on any failed run or missed row.
+CROSSINGS := cold_high,hot_low,fast_cold,slow_hot,res_high_ff,res_low_ss,sf_cold,fs_cold
+CROSSING_BENCHES := reference startup enable whole match psrr noise stability settle
+LOW_TIMES := 1u,3u,10u,30u,100u,300u,1m
+
+.PHONY: crossings enable-sweep
+crossings enable-sweep: SHELL := /bin/bash
+crossings enable-sweep: .SHELLFLAGS := -o pipefail -c
+
+# dnl runs nominal here; its mismatch samples stay at tt in CI.
+crossings: netlists
+	@mkdir -p build
+	{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; status=$$?; \
+	  signoff sim benches/crossings.toml dnl --samples 0 --corner slow,fast,$(CROSSINGS) -j 6 --out build/crossings_dnl || status=1; \
+	  exit $$status; } 2>&1 | tee build/crossings.log
+
+enable-sweep: netlists
+	@mkdir -p build
+	signoff sim $(CONFIG) startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log

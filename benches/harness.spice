@@ -7,24 +7,23 @@ xdut vdd 0 en_a en_b
 + gate_a gate_b lerbias
 
 * PIN DRIVERS
-* Enables and code bits come from 1.8 V CMOS through 1 kOhm. Both channels take
-* their code from the voltage of vcode (0 to 63 V). Benches alter its dc value, and the
-* dnl bench replaces its PWL with a staircase.
+* Enables and code bits come from 1.8 V CMOS through 1 kOhm. Every code source sits at
+* mid code (32). Operating points alter the dc values; transients use the PWL, which
+* a bench may replace with one of its own whose edges last 2 ns.
 ren_a en_a_in en_a 1k
 ren_b en_b_in en_b 1k
-vcode code_value 0 dc 32 pwl(0 32 1 32)
-bcode_a5 code_a5_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-bcode_a4 code_a4_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-bcode_a3 code_a3_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-bcode_a2 code_a2_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-bcode_a1 code_a1_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-bcode_a0 code_a0_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
-bcode_b5 code_b5_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-bcode_b4 code_b4_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-bcode_b3 code_b3_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-bcode_b2 code_b2_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-bcode_b1 code_b1_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-bcode_b0 code_b0_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
+vcode_a5 code_a5_in 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vcode_a4 code_a4_in 0 dc 0 pwl(0 0 1 0)
+vcode_a3 code_a3_in 0 dc 0 pwl(0 0 1 0)
+vcode_a2 code_a2_in 0 dc 0 pwl(0 0 1 0)
+vcode_a1 code_a1_in 0 dc 0 pwl(0 0 1 0)
+vcode_a0 code_a0_in 0 dc 0 pwl(0 0 1 0)
+vcode_b5 code_b5_in 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vcode_b4 code_b4_in 0 dc 0 pwl(0 0 1 0)
+vcode_b3 code_b3_in 0 dc 0 pwl(0 0 1 0)
+vcode_b2 code_b2_in 0 dc 0 pwl(0 0 1 0)
+vcode_b1 code_b1_in 0 dc 0 pwl(0 0 1 0)
+vcode_b0 code_b0_in 0 dc 0 pwl(0 0 1 0)
 rcode_a5 code_a5_in code_a5 1k
 rcode_a4 code_a4_in code_a4 1k
 rcode_a3 code_a3_in code_a3 1k

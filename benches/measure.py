@@ -7,6 +7,8 @@ CODES_MAIN = (0, 9, 18, 27, 32, 45, 54, 63)
 FULL_SCALE = 63
 RUNNING_CURRENT = 1e-6  # a reference below this has not started; the limit is 5 uA
 SETTLED_LSB = 0.01  # largest move of a held DNL level over the last quarter of its dwell
+LOOP_START_GAIN = 100.0  # 40 dB: where a loop gain read from the closed loop is trusted
+FOLLOWING = 0.01  # largest |H - 1| of a working follower at the lowest frequency
 
 
 class MeasureError(Exception):
@@ -131,26 +133,103 @@ def largest_dnl(levels):
     return max(abs((levels[k + 1] - levels[k]) / lsb - 1.0) for k in range(len(levels) - 1))
 
 
-def phase_margin(freq, loop_gain):
-    """Phase margin in degrees of a loop gain T(f) given as complex samples, T large and positive at low f."""
-    if len(freq) != len(loop_gain) or len(freq) < 2:
-        raise MeasureError("loop gain needs matching frequency and gain samples")
-    if abs(loop_gain[0]) <= 1:
-        raise MeasureError("loop gain is below unity at the lowest frequency")
-    phases = [math.degrees(cmath.phase(loop_gain[0]))]
-    if abs(phases[0]) > 45.0:
-        raise MeasureError(f"loop gain starts at {phases[0]:.0f} degrees: the loop is not negative feedback")
-    for value in loop_gain[1:]:
+def unwrapped_phase(values):
+    """Phase in degrees of complex samples, unwrapped from the first sample."""
+    phases = [math.degrees(cmath.phase(values[0]))]
+    for value in values[1:]:
         step = math.degrees(cmath.phase(value)) - phases[-1]
         step -= 360.0 * round(step / 360.0)
         phases.append(phases[-1] + step)
-    for i in range(1, len(freq)):
+    return phases
+
+
+def follower_loop_gain(closed_loop):
+    """Loop gain T = H / (1 - H) of a unity follower from its closed-loop response H."""
+    return [gain / (1.0 - gain) for gain in closed_loop]
+
+
+def first_crossing(freq, loop_gain, start_gain=LOOP_START_GAIN):
+    """Index and (frequency, phase) of the first fall of |T| through unity, phase unwrapped.
+
+    The phase is unwrapped from the first sample at or below start_gain. Far above it, a loop
+    gain read from a closed-loop response is lost in the follower's common-mode error, so its
+    phase there says nothing. At start_gain a negative-feedback loop is past its dominant pole
+    and lags by 45 to 135 degrees.
+    """
+    if len(freq) != len(loop_gain) or len(freq) < 2:
+        raise MeasureError("loop gain needs matching frequency and gain samples")
+    if abs(loop_gain[0]) <= start_gain:
+        raise MeasureError(f"loop gain is below {start_gain:g} at the lowest frequency")
+    start = next((i for i, value in enumerate(loop_gain) if abs(value) <= start_gain), None)
+    if start is None:
+        raise MeasureError(f"loop gain never falls to {start_gain:g}")
+    phases = unwrapped_phase(loop_gain[start:])
+    if not -135.0 <= phases[0] <= -45.0:
+        raise MeasureError(f"loop gain lags by {-phases[0]:.0f} degrees at {start_gain:g}: not a negative-feedback loop")
+    for i in range(start + 1, len(freq)):
         above, below = abs(loop_gain[i - 1]), abs(loop_gain[i])
         if above > 1 >= below:
             position = math.log(above) / (math.log(above) - math.log(below))
-            phase = phases[i - 1] + position * (phases[i] - phases[i - 1])
-            return 180.0 + phase
+            low, high = phases[i - 1 - start], phases[i - start]
+            frequency = math.exp(math.log(freq[i - 1]) + position * (math.log(freq[i]) - math.log(freq[i - 1])))
+            return i, frequency, low + position * (high - low)
     raise MeasureError("loop gain never falls through unity")
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees at the first unity crossing of the loop gain T(f)."""
+    _, _, phase = first_crossing(freq, loop_gain)
+    return 180.0 + phase
+
+
+def gain_margin(freq, loop_gain):
+    """Smallest -20 log |T| in dB where T's phase passes 180 degrees (mod 360) above its first crossing."""
+    index, _, _ = first_crossing(freq, loop_gain)
+    margins = []
+    for i in range(index, len(freq)):
+        before, after = loop_gain[i - 1], loop_gain[i]
+        if before.real < 0 and after.real < 0 and (before.imag > 0) != (after.imag > 0):
+            position = before.imag / (before.imag - after.imag)
+            magnitude = math.exp(math.log(abs(before)) + position * (math.log(abs(after)) - math.log(abs(before))))
+            margins.append(-20.0 * math.log10(magnitude))
+    if not margins:
+        raise MeasureError("the loop gain's phase never reaches 180 degrees in the band")
+    return min(margins)
+
+
+def peaking_db(freq, closed_loop, loop_gain, decades=1.0):
+    """Largest closed-loop gain in dB, up to `decades` above the loop's first crossing, and above it.
+
+    Beyond a decade past the crossing the loop no longer shapes the response: what reaches the
+    output there is fed forward around the loop (the input pair's gate capacitance), so it is
+    returned apart as the second value.
+    """
+    _, crossing, _ = first_crossing(freq, loop_gain)
+    limit = crossing * 10 ** decades
+    inside = [abs(h) for f, h in zip(freq, closed_loop) if f <= limit]
+    outside = [abs(h) for f, h in zip(freq, closed_loop) if f > limit]
+    if not outside:
+        raise MeasureError(f"the sweep ends below {limit:.3g} Hz")
+    return 20.0 * math.log10(max(inside)), 20.0 * math.log10(max(outside))
+
+
+def step_response(time, values, start):
+    """Overshoot in percent of the step and time to settle within 1% of it, for a step at `start`.
+
+    The level before the step is the mean over the half microsecond before it, and the final
+    level the mean over the last microsecond.
+    """
+    before = window_mean(time, values, start - 0.5e-6, start - 1e-9)
+    final = window_mean(time, values, time[-1] - 1e-6, time[-1])
+    step = final - before
+    if abs(step) < 1e-4:
+        raise MeasureError(f"the step is only {abs(step) * 1e3:.3g} mV")
+    sign = 1.0 if step > 0 else -1.0
+    overshoot = max(sign * (v - final) for t, v in zip(time, values) if t >= start)
+    seconds, settled = settle_time(time, values, start, time[-1] - 1e-6, final, 0.01 * abs(step / final))
+    if not settled:
+        raise MeasureError("the step response has not settled a microsecond before the end")
+    return 100.0 * max(overshoot, 0.0) / abs(step), seconds
 
 
 def rejection_db(gain):
@@ -248,6 +327,30 @@ def bench_whole(folder):
     _print("power_uw", 1e6 * window_mean(time, watts, time[-1] - 10e-6, time[-1]))
 
 
+def bench_match(folder):
+    ops = read_columns(_path(folder, "match_ops.dat"), ["code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"])
+    row = _by_code(ops)
+    if 0 not in row or FULL_SCALE not in row:
+        raise MeasureError("matching needs operating points at codes 0 and 63")
+    steps = [step_size(ops[f"pin_{c}"][row[0]], ops[f"pin_{c}"][row[FULL_SCALE]]) for c in "ab"]
+    if min(steps) <= 0:
+        raise MeasureError("a gate does not rise with the code")
+    offset = max(abs(ops[f"pin_{c}"][row[code]] - ops[f"tap_{c}"][row[code]]) for c in "ab" for code in (0, FULL_SCALE))
+    _print("step_mismatch_pct", 100.0 * abs(steps[0] - steps[1]) / (0.5 * (steps[0] + steps[1])))
+    _print("offset_mv", 1e3 * offset)
+    _print("iref_ua", 1e6 * min(ops["iref"]))
+
+
+def bench_channel(folder):
+    ops = read_columns(_path(folder, "channel_ops.dat"), ["code", "tap", "out", "pin"])
+    row = _by_code(ops)
+    if 0 not in row or FULL_SCALE not in row:
+        raise MeasureError("the channel needs operating points at codes 0 and 63")
+    _print("lsb_mv", 1e3 * step_size(ops["pin"][row[0]], ops["pin"][row[FULL_SCALE]]))
+    _print("buffer_error_mv", 1e3 * max(abs(ops["out"][k] - ops["tap"][k]) for k in row.values()))
+    _print("gate_error_mv", 1e3 * max(abs(ops["pin"][k] - ops["tap"][k]) for k in row.values()))
+
+
 def held_levels(time, code, values, dwell, codes):
     """Level of `values` at the end of each code's dwell, checked for settling within the dwell."""
     levels = []
@@ -297,18 +400,74 @@ def bench_noise(folder):
 
 def bench_stability(folder):
     ops = read_columns(_path(folder, "stability_codes.dat"), ["code", "iref"])
-    margins = []
-    for code in (int(c) for c in ops["code"]):
-        data = read_columns(_path(folder, f"stability_{code}.dat"),
-                           ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
-        gain = [-complex(ore, oim) / complex(ire, iim) for ore, oim, ire, iim in
-                zip(data["out_re"], data["out_im"], data["inn_re"], data["inn_im"])]
-        margins.append(phase_margin(data["frequency"], gain))
-        _print(f"phase_margin_code{code}_deg", margins[-1])
     if sorted(int(c) for c in ops["code"]) != [0, 32, 63]:
         raise MeasureError("stability must be run at codes 0, 32 and 63")
-    _print("phase_margin_deg", min(margins))
+    phase, gain, peaking, beyond = [], [], [], []
+    for code in (int(c) for c in ops["code"]):
+        data = read_columns(_path(folder, f"stability_{code}.dat"),
+                           ["frequency", "out_re", "out_im", "tap_re", "tap_im"])
+        closed = [complex(ore, oim) / complex(tre, tim) for ore, oim, tre, tim in
+                  zip(data["out_re"], data["out_im"], data["tap_re"], data["tap_im"])]
+        if abs(closed[0] - 1.0) > FOLLOWING:
+            raise MeasureError(f"code {code}: the output does not follow the tap (gain {abs(closed[0]):.4g})")
+        loop = follower_loop_gain(closed)
+        phase.append(phase_margin(data["frequency"], loop))
+        gain.append(gain_margin(data["frequency"], loop))
+        loop_peaking, fed_forward = peaking_db(data["frequency"], closed, loop)
+        peaking.append(loop_peaking)
+        beyond.append(fed_forward)
+        _print(f"phase_margin_code{code}_deg", phase[-1])
+        _print(f"gain_margin_code{code}_db", gain[-1])
+        _print(f"peaking_code{code}_db", peaking[-1])
+    _print("phase_margin_deg", min(phase))
+    _print("gain_margin_db", min(gain))
+    _print("peaking_db", max(peaking))
+    _print("feedforward_gain_db", max(beyond))
+
+    start = read_columns(_path(folder, "stability_step.dat"), ["start"])["start"][0]
+    overshoot, settle = [], []
+    for code in (0, FULL_SCALE):
+        data = read_columns(_path(folder, f"stability_step_{code}.dat"), ["time", "out", "tap"])
+        percent, seconds = step_response(data["time"], data["out"], start)
+        overshoot.append(percent)
+        settle.append(seconds)
+        _print(f"overshoot_code{code}_pct", percent)
+        _print(f"step_settle_code{code}_ns", 1e9 * seconds)
+    _print("overshoot_pct", max(overshoot))
+    _print("step_settle_ns", 1e9 * max(settle))
     _print("iref_ua", 1e6 * min(ops["iref"]))
+
+
+def bench_settle(folder):
+    data = read_columns(_path(folder, "settle.dat"), ["time", "pin_a", "pin_b"])
+    events = read_columns(_path(folder, "settle_events.dat"), ["rise", "fall", "stop"])
+    rise, fall, stop = (events[name][0] for name in ("rise", "fall", "stop"))
+    time = data["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasureError("the transient ends before its last event")
+
+    # Each level is read over the last 20 us before the next event and must have stopped moving
+    # (SETTLED_LSB of a step over the 100 us before that), or its settling time would mean nothing.
+    worst = {"powerup": 0.0, "rise": 0.0, "fall": 0.0}
+    for channel in "ab":
+        pin = data[f"pin_{channel}"]
+        segments = {"powerup": (0.0, rise), "rise": (rise, fall), "fall": (fall, stop)}
+        finals = {name: window_mean(time, pin, end - 20e-6, end) for name, (_, end) in segments.items()}
+        lsb = step_size(finals["powerup"], finals["rise"])
+        if lsb <= 0:
+            raise MeasureError(f"channel {channel}: the gate does not rise with the code")
+        for name, (begin, end) in segments.items():
+            earlier = window_mean(time, pin, end - 120e-6, end - 100e-6)
+            if abs(finals[name] - earlier) > SETTLED_LSB * lsb:
+                raise MeasureError(f"channel {channel}: the gate still moves at the end of the {name} segment")
+            seconds, settled = settle_time(time, pin, begin, end - 20e-6, finals[name],
+                                           0.5 * lsb / abs(finals[name]))
+            if not settled:
+                raise MeasureError(f"channel {channel}: the gate never settles in the {name} segment")
+            worst[name] = max(worst[name], seconds)
+    for name, seconds in worst.items():
+        _print(f"settle_{name}_us", 1e6 * seconds)
+    _print("settle_us", 1e6 * max(worst.values()))
 
 
 BENCHES = {
@@ -316,10 +475,13 @@ BENCHES = {
     "startup": bench_startup,
     "enable": bench_enable,
     "whole": bench_whole,
+    "match": bench_match,
+    "channel": bench_channel,
     "dnl": bench_dnl,
     "psrr": bench_psrr,
     "noise": bench_noise,
     "stability": bench_stability,
+    "settle": bench_settle,
 }
 
 

@@ -1,8 +1,10 @@
-lerbias buffer stability: loop gain of channel A's follower at codes 0, 32 and 63
+lerbias buffer stability: channel A's follower from its closed-loop response at codes 0, 32 and 63
+.include spice/lerbias_channel.spice
 .include benches/lna_stub.spice
 
-* Channel A is built from its blocks here so that the follower loop can be opened at inn.
-* vbreak adds the test signal in series; inn is a MOS gate, so T = -v(out)/v(inn).
+* The reference, the mirror and channel A, with a test current into the string top. The tap
+* moves with it and the follower's loop gain is T = H / (1 - H), H = v(out) / v(tap), so the
+* loop is never opened and the drawn channel is read as extracted.
 vvdd vdd 0 dc {vdd}
 ven en_in 0 dc {vdd}
 ren en_in en 1k
@@ -14,27 +16,24 @@ croute_idac idac 0 0.1p
 rroute_ibias ibias_src ibias 200
 croute_ibias_src ibias_src 0 0.1p
 croute_ibias ibias 0 0.1p
-xdac vdd 0 idac code5 code4 code3 code2 code1 code0 tap lerbias_dac
-xbuffer vdd 0 en ibias tap inn out lerbias_buffer
-vbreak inn out dc 0 ac 1
-xfilter out gate 0 lerbias_filter
-ctap_wire tap 0 15f
-cout_wire out 0 20f
-cgate_wire gate 0 30f
+xcha vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
 xstub gate lna_drain 0 lna_stub
 vlna lna_drain 0 dc 1.8
+
+* TEST CURRENT
+* The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges.
+iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
 * Running-state hints for the reference
 .nodeset v(pbias)={vdd-0.78} v(nbias)=0.61 v(xref.vcas)={vdd-0.88} v(xref.source)=0.08
 
 * CODE PINS
-vcode code_value 0 dc 0
-bcode5 code5_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 32) - 2 * floor((v(code_value) + 0.5) / 64))
-bcode4 code4_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 16) - 2 * floor((v(code_value) + 0.5) / 32))
-bcode3 code3_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 8) - 2 * floor((v(code_value) + 0.5) / 16))
-bcode2 code2_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 4) - 2 * floor((v(code_value) + 0.5) / 8))
-bcode1 code1_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 2) - 2 * floor((v(code_value) + 0.5) / 4))
-bcode0 code0_in 0 v = {vdd} * (floor((v(code_value) + 0.5) / 1) - 2 * floor((v(code_value) + 0.5) / 2))
+vcode5 code5_in 0 dc 0
+vcode4 code4_in 0 dc 0
+vcode3 code3_in 0 dc 0
+vcode2 code2_in 0 dc 0
+vcode1 code1_in 0 dc 0
+vcode0 code0_in 0 dc 0
 rcode5 code5_in code5 1k
 rcode4 code4_in code4 1k
 rcode3 code3_in code3 1k
@@ -44,10 +43,16 @@ rcode0 code0_in code0 1k
 
 .control
 set wr_singlescale
+let supply = @vvdd[dc]
+
+* LOOP GAIN
 * wrdata appends one row per code under this header; its first column is the plot's scale.
 echo "scale code iref" > stability_codes.dat
 foreach value 0 32 63
-  alter vcode dc = $value
+  foreach bit 0 1 2 3 4 5
+    let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vcode$bit dc = $&level
+  end
   op
   let code = $value
   let iref = @m.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -56,12 +61,28 @@ foreach value 0 32 63
   unset appendwrite
   set wr_vecnames
   ac dec 20 10 1g
-  let out_re = real(v(out))
-  let out_im = imag(v(out))
-  let inn_re = real(v(inn))
-  let inn_im = imag(v(inn))
-  wrdata stability_{$value}.dat out_re out_im inn_re inn_im
+  let out_re = real(v(xcha.out))
+  let out_im = imag(v(xcha.out))
+  let tap_re = real(v(xcha.tap))
+  let tap_im = imag(v(xcha.tap))
+  wrdata stability_{$value}.dat out_re out_im tap_re tap_im
   unset wr_vecnames
 end
+
+* SMALL STEP
+set wr_vecnames
+foreach value 0 63
+  foreach bit 0 1 2 3 4 5
+    let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vcode$bit dc = $&level
+  end
+  save v(xcha.out) v(xcha.tap)
+  tran 5n 6u 0 20n
+  let out = v(xcha.out)
+  let tap = v(xcha.tap)
+  wrdata stability_step_{$value}.dat out tap
+end
+echo "start" > stability_step.dat
+echo "2e-6" >> stability_step.dat
 .endc
 .end

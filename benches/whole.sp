@@ -17,8 +17,13 @@ set wr_singlescale
 * wrdata appends one row per code under this header; its first column is the plot's scale.
 echo "scale code iref tap_a out_a pin_a tap_b out_b pin_b" > whole_ops.dat
 set appendwrite
+let supply = @vvdd[dc]
 foreach value 0 9 18 27 45 54 63 32
-  alter vcode dc = $value
+  foreach bit 0 1 2 3 4 5
+    let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vcode_a$bit dc = $&level
+    alter vcode_b$bit dc = $&level
+  end
   op
   let code = $value
   let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
@@ -32,7 +37,7 @@ foreach value 0 9 18 27 45 54 63 32
 end
 
 * POWER-UP AT MID CODE
-* The loop above ends at mid code.
+* The code sources' PWL holds mid code.
 unset appendwrite
 set wr_vecnames
 save v(vdd) i(vvdd)

@@ -104,3 +104,61 @@ where that part is not built yet.
      - The whole drawn lerbias_channel is extracted as one cell, checked by DRC and LVS as one cell,
        and its netlist serves every row held on the extracted channel.
      - Pending with the channel layout (``channel_layout``).
+
+Review of the first landed circuit
+----------------------------------
+
+The landed schematic was read as netlists and waveforms (loop gain at three codes and corners,
+supply rejection from 1 kHz to 1 GHz, the gate noise spectrum, the start-up and enable transients
+and the whole bench's operating points). These findings were fixed after the first circuit landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The stability bench broke the loop at the buffer's inverting input with a series source and
+       read only the first unity crossing. Above 20 MHz the reading climbed back to about +24 dB,
+       because the input pair's gate capacitance (about 7 pF a device) feeds the tap forward to the
+       output, so a real second crossing would have passed unseen. The break also cannot be made
+       inside a drawn cell.
+     - serious
+     - The loop gain now comes from the closed-loop response, T = H / (1 - H) with
+       H = v(out) / v(tap), driven by a test current into the string top, so it runs on the
+       extracted channel. The bench prints the phase margin at the first crossing, the gain margin
+       at every 180 degree crossing above it, the closed-loop peaking up to a decade above the
+       crossing (and the fed-forward gain beyond), and a 0.5 uA step's overshoot and settling at
+       codes 0 and 63.
+     - ``buffer_phase_margin``, ``buffer_gain_margin`` and ``buffer_overshoot`` (stability bench).
+   * - R15
+     - XMN2 (m = 8, the core's 1:8 ratio) and the mirror's multiplied cascode-bias devices shared
+       one mismatch draw each, so a mismatch run understated the spread of I_ref and of each
+       channel's currents.
+     - minor
+     - Every matched copy is a separate instance (XMN2[7:0], and the mirror's MB, MS, MEN and
+       MCB per channel), and two sampled rows were added.
+     - ``step_mismatch`` and ``buffer_offset`` (match bench, 20 samples at tt).
+   * - R16
+     - Code pins came from B-sources with floor(), so every code edge was instantaneous.
+     - minor
+     - Every code bit is its own source with a 2 ns edge through 1 kOhm. Enables already had
+       2 ns edges.
+     - dnl, settle and every bench through ``benches/harness.spice``.
+   * - R17
+     - R_f C_f is about 150 us, and no bench showed the gate pin settling.
+     - minor
+     - A settle bench powers up at code 0 and steps the code 0 to 63 and back, each held 2 ms,
+       and prints the time to half an LSB.
+     - ``gate_settle`` (settle bench).
+   * - R18
+     - On the schematic nothing couples VDD to the gate net, so rejection rises without bound
+       above 10 MHz and the 1 MHz figure has no layout behind it.
+     - serious
+     - None on the schematic. The rows held on the extracted channel come from its extraction
+       (R13), including the coupling of its wiring.
+     - ``psrr`` on the extracted channel, and the planted layout fault on ``psrr``.

@@ -6,10 +6,4 @@ xdac VDD VSS idac code[5] code[4] code[3] code[2] code[1] code[0] tap lerbias_da
 xbuffer VDD VSS en ibias tap out out lerbias_buffer
 xfilter out gate VSS lerbias_filter
 
-* ESTIMATED WIRE LOADS
-* Schematic only: these stand in for the channel's wiring until it is extracted.
-ctap_wire tap VSS 15f
-cout_wire out VSS 20f
-cgate_wire gate VSS 30f
-
 .ends lerbias_channel

@@ -162,7 +162,7 @@ def test_phase_margin_of_two_poles():
 
 def test_phase_margin_of_three_poles_past_minus_180():
     freq = [10 ** (k / 40) for k in range(0, 40 * 9)]
-    gain = [1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 1e5) ** 2) for f in freq]
+    gain = [1e6 / ((1 + 1j * f / 1) * (1 + 1j * f / 1e5) ** 2) for f in freq]
     assert measure.phase_margin(freq, gain) < 0
 
 
@@ -287,24 +287,125 @@ def test_interpolate():
         measure.interpolate([0.0, 1.0], [0.0, 1.0], 1.5)
 
 
-def stability_files(folder, poles):
+def three_pole(pole2, pole3=1e8):
+    freq = [10 ** (k / 40) for k in range(0, 40 * 9)]
+    return freq, [1e4 / ((1 + 1j * f / 100.0) * (1 + 1j * f / pole2) * (1 + 1j * f / pole3)) for f in freq]
+
+
+def reference_gain_margin(pole2, pole3=1e8):
+    low, high = pole2 * 0.01, pole3 * 100
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        phase = math.atan(middle / 100.0) + math.atan(middle / pole2) + math.atan(middle / pole3)
+        low, high = (middle, high) if phase < math.pi else (low, middle)
+    value = abs(1e4 / ((1 + 1j * low / 100.0) * (1 + 1j * low / pole2) * (1 + 1j * low / pole3)))
+    return -20 * math.log10(value)
+
+
+def second_order_step(time, start, before, step, damping, omega):
+    values = []
+    for t in time:
+        if t < start:
+            values.append(before)
+            continue
+        s = t - start
+        root = math.sqrt(1 - damping ** 2)
+        decay = math.exp(-damping * omega * s)
+        values.append(before + step * (1 - decay * (math.cos(omega * root * s) + damping / root * math.sin(omega * root * s))))
+    return values
+
+
+def stability_files(folder, poles, damping=(0.7, 0.7)):
     write(folder, "stability_codes.dat", ["scale", "code", "iref"],
           [[0.0, code, 10e-6] for code in (0, 32, 63)])
     for code, pole2 in zip((0, 32, 63), poles):
-        freq, gain = two_pole(1e4, 100.0, pole2)
+        freq, gain = three_pole(pole2)
         rows = []
         for f, t in zip(freq, gain):
-            inn = 1.0 / (1.0 + t)
-            out = -t * inn
-            rows.append([f, out.real, out.imag, inn.real, inn.imag])
-        write(folder, f"stability_{code}.dat", ["frequency", "out_re", "out_im", "inn_re", "inn_im"], rows)
+            tap = 0.2 + 0.1j
+            out = tap * t / (1.0 + t)
+            rows.append([f, out.real, out.imag, tap.real, tap.imag])
+        write(folder, f"stability_{code}.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
+    time = [k * 5e-9 for k in range(1201)]
+    for code, zeta in zip((0, 63), damping):
+        out = second_order_step(time, 2e-6, 0.6, 0.005, zeta, 2 * math.pi * 3e6)
+        write(folder, f"stability_step_{code}.dat", ["time", "out", "tap"], [[t, v, 0.6] for t, v in zip(time, out)])
+    write(folder, "stability_step.dat", ["start"], [[2e-6]])
 
 
 @pytest.mark.parametrize("poles", [(1e6, 3e6, 10e6), (10e6, 3e6, 1e6)])
 def test_stability_picks_the_worst_code(tmp_path, capsys, poles):
     stability_files(str(tmp_path), poles)
     measure.bench_stability(str(tmp_path))
-    assert figures(capsys)["phase_margin_deg"] == [pytest.approx(reference_margin(1e4, 100.0, 1e6), abs=0.5)]
+    found = figures(capsys)
+    freq, gain = three_pole(1e6)
+    assert found["phase_margin_deg"] == [pytest.approx(measure.phase_margin(freq, gain), abs=1e-3)]
+    assert 40 < found["phase_margin_deg"][0] < 60
+    assert found["gain_margin_db"] == [pytest.approx(reference_gain_margin(1e6), abs=0.2)]
+
+
+def test_phase_margin_of_three_poles_matches_two_pole_margin_when_the_third_is_far():
+    freq, gain = three_pole(1e6, 1e12)
+    assert measure.phase_margin(freq, gain) == pytest.approx(reference_margin(1e4, 100.0, 1e6), abs=0.5)
+
+
+def test_gain_margin_of_three_poles():
+    for pole2 in (1e6, 3e6):
+        freq, gain = three_pole(pole2)
+        assert measure.gain_margin(freq, gain) == pytest.approx(reference_gain_margin(pole2), abs=0.2)
+
+
+def test_gain_margin_without_a_phase_crossover_fails():
+    freq, gain = two_pole(1e4, 100.0, 1e6)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_margin(freq, gain)
+
+
+def test_follower_loop_gain_inverts_the_closed_loop():
+    for value in (1e4, 3 - 2j, -0.5j):
+        assert measure.follower_loop_gain([value / (1 + value)])[0] == pytest.approx(value)
+
+
+def test_peaking_splits_at_a_decade_above_the_crossing():
+    freq, gain = three_pole(1e6)
+    closed = [t / (1 + t) for t in gain]
+    closed[-1] = 2.0  # a feed-forward bump at the top of the sweep
+    inside, outside = measure.peaking_db(freq, closed, gain)
+    assert inside == pytest.approx(20 * math.log10(max(abs(h) for f, h in zip(freq, closed) if f < 1e6)), abs=0.5)
+    assert outside == pytest.approx(20 * math.log10(2.0))
+
+
+def test_stability_of_a_follower_that_does_not_follow_fails(tmp_path):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    data = measure.read_columns(str(tmp_path / "stability_32.dat"), ["frequency", "out_re", "out_im", "tap_re", "tap_im"])
+    rows = [[f, -ore, -oim, tre, tim] for f, ore, oim, tre, tim in
+            zip(data["frequency"], data["out_re"], data["out_im"], data["tap_re"], data["tap_im"])]
+    write(str(tmp_path), "stability_32.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("damping", [(0.3, 0.95), (0.95, 0.3)])
+def test_stability_step_picks_the_larger_overshoot(tmp_path, capsys, damping):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6), damping)
+    measure.bench_stability(str(tmp_path))
+    found = figures(capsys)
+    expected = 100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.3 ** 2))
+    assert found["overshoot_pct"] == [pytest.approx(expected, rel=0.02)]
+
+
+def test_step_response_of_a_falling_step():
+    time = [k * 5e-9 for k in range(1201)]
+    values = second_order_step(time, 2e-6, 0.6, -0.005, 0.5, 2 * math.pi * 3e6)
+    percent, seconds = measure.step_response(time, values, 2e-6)
+    assert percent == pytest.approx(100 * math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=0.02)
+    assert 0 < seconds < 1e-6
+
+
+def test_step_response_without_a_step_fails():
+    time = [k * 5e-9 for k in range(1201)]
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(time, [0.6] * len(time), 2e-6)
 
 
 def startup_files(folder, tau_ramp, tau_enable, running=True):
@@ -400,3 +501,90 @@ def test_run_without_a_run_folder_fails(monkeypatch):
 def test_run_with_an_empty_run_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "psrr"]) == 1
+
+
+def settle_files(folder, taus, stop=6e-3):
+    time = [k * 2e-6 for k in range(int(stop / 2e-6) + 1)]
+    low, high = 0.6, 0.6 + 63 * 0.005
+    columns = []
+    for tau in taus:
+        pin = []
+        for t in time:
+            if t < 2e-3:
+                pin.append(low * (1 - math.exp(-t / tau)))
+            elif t < 4e-3:
+                pin.append(high + (low - high) * math.exp(-(t - 2e-3) / tau))
+            else:
+                pin.append(low + (high - low) * math.exp(-(t - 4e-3) / tau))
+        columns.append(pin)
+    write(folder, "settle.dat", ["time", "pin_a", "pin_b"], zip(time, *columns))
+    write(folder, "settle_events.dat", ["rise", "fall", "stop"], [[2e-3, 4e-3, stop]])
+
+
+@pytest.mark.parametrize("taus", [(150e-6, 100e-6), (100e-6, 150e-6)])
+def test_settle_takes_the_slower_channel(tmp_path, capsys, taus):
+    settle_files(str(tmp_path), taus)
+    measure.bench_settle(str(tmp_path))
+    found = figures(capsys)
+    half_lsb = 0.0025
+    assert found["settle_powerup_us"] == [pytest.approx(150 * math.log(0.6 / half_lsb), rel=0.01)]
+    assert found["settle_rise_us"] == [pytest.approx(150 * math.log(0.315 / half_lsb), rel=0.01)]
+    assert found["settle_us"] == found["settle_powerup_us"]
+
+
+def test_settle_still_moving_at_an_event_fails(tmp_path):
+    settle_files(str(tmp_path), (600e-6, 100e-6))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle(str(tmp_path))
+
+
+def test_settle_cut_short_fails(tmp_path):
+    settle_files(str(tmp_path), (150e-6, 100e-6), stop=5e-3)
+    write(str(tmp_path), "settle_events.dat", ["rise", "fall", "stop"], [[2e-3, 4e-3, 6e-3]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle(str(tmp_path))
+
+
+def match_files(folder, step_a, step_b, offset_a, offset_b):
+    rows = []
+    for code in (0, 63):
+        tap = 0.6 + 0.005 * code
+        rows.append([0.0, code, 10e-6, tap, 0.55 + step_a * code + offset_a, tap, 0.55 + step_b * code + offset_b])
+    for row in rows:
+        row[3] = row[4] - offset_a
+        row[5] = row[6] - offset_b
+    write(folder, "match_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"], rows)
+
+
+@pytest.mark.parametrize("pair", [((0.005, 0.0051), (1e-3, -3e-3)), ((0.0051, 0.005), (-3e-3, 1e-3))])
+def test_match_takes_the_step_difference_and_the_larger_offset(tmp_path, capsys, pair):
+    (step_a, step_b), (offset_a, offset_b) = pair
+    match_files(str(tmp_path), step_a, step_b, offset_a, offset_b)
+    measure.bench_match(str(tmp_path))
+    found = figures(capsys)
+    assert found["step_mismatch_pct"] == [pytest.approx(100 * 0.0001 / 0.00505, rel=1e-4)]
+    assert found["offset_mv"] == [pytest.approx(3.0, rel=1e-6)]
+
+
+def test_match_without_code_63_fails(tmp_path):
+    write(str(tmp_path), "match_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"],
+          [[0.0, 0, 10e-6, 0.6, 0.6, 0.6, 0.6]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_match(str(tmp_path))
+
+
+@pytest.mark.parametrize("errors", [(2e-3, -5e-3), (-5e-3, 2e-3)])
+def test_channel_takes_the_larger_error(tmp_path, capsys, errors):
+    rows = [[0.0, 0, 0.55, 0.55 + errors[0], 0.55 + errors[0]],
+            [0.0, 63, 0.865, 0.865 + errors[1], 0.865 + errors[1]]]
+    write(str(tmp_path), "channel_ops.dat", ["scale", "code", "tap", "out", "pin"], rows)
+    measure.bench_channel(str(tmp_path))
+    found = figures(capsys)
+    assert found["buffer_error_mv"] == [pytest.approx(5.0)]
+    assert found["lsb_mv"] == [pytest.approx(1e3 * (0.315 + errors[1] - errors[0]) / 63)]
+
+
+def test_channel_without_code_0_fails(tmp_path):
+    write(str(tmp_path), "channel_ops.dat", ["scale", "code", "tap", "out", "pin"], [[0.0, 63, 0.8, 0.8, 0.8]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_channel(str(tmp_path))

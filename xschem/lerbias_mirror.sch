@@ -43,11 +43,11 @@ C {lab_pin.sym} -20 -450 0 0 {name=l6 sig_type=std_logic lab=en_a}
 C {lab_pin.sym} 20 -420 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS} 400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MBA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MBA[1:0]
 W=1
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -57,11 +57,11 @@ C {lab_pin.sym} 380 -600 0 0 {name=l10 sig_type=std_logic lab=vcas_a}
 C {lab_pin.sym} 420 -630 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 510 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MSA
+C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MSA[1:0]
 W=5
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -71,11 +71,11 @@ C {lab_pin.sym} 380 -450 0 0 {name=l14 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 -420 0 1 {name=l15 sig_type=std_logic lab=tail_a}
 C {lab_pin.sym} 420 -450 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {2.5 uA, 1/4 of MN1} 510 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MENA
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MENA[1:0]
 W=1
 L=0.5
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -183,11 +183,11 @@ C {lab_pin.sym} 1380 -600 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1420 -630 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {half unit, 5 uA} 1510 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=MCBA
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=MCBA[4:0]
 W=40
 L=8
 nf=1
-mult=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -264,11 +264,11 @@ C {lab_pin.sym} 1980 -450 0 0 {name=l70 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 2020 -420 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -450 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS} 2400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -600 0 0 {name=MBB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -600 0 0 {name=MBB[1:0]
 W=1
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -278,11 +278,11 @@ C {lab_pin.sym} 2380 -600 0 0 {name=l74 sig_type=std_logic lab=vcas_b}
 C {lab_pin.sym} 2420 -630 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -600 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 2510 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MSB
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MSB[1:0]
 W=5
 L=4
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -292,11 +292,11 @@ C {lab_pin.sym} 2380 -450 0 0 {name=l78 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2420 -420 0 1 {name=l79 sig_type=std_logic lab=tail_b}
 C {lab_pin.sym} 2420 -450 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {2.5 uA, 1/4 of MN1} 2510 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=MENB
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=MENB[1:0]
 W=1
 L=0.5
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -404,11 +404,11 @@ C {lab_pin.sym} 3380 -600 0 0 {name=l110 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 3420 -630 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3420 -600 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {half unit, 5 uA} 3510 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -450 0 0 {name=MCBB
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -450 0 0 {name=MCBB[4:0]
 W=40
 L=8
 nf=1
-mult=5
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X

@@ -79,11 +79,11 @@ C {lab_pin.sym} 420 -420 0 1 {name=l17 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 380 -450 0 0 {name=l18 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 420 -480 0 1 {name=l19 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 420 -450 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MN2[7:0]
 W=40
 L=4
 nf=1
-mult=8
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -1,0 +1,36 @@
+lerbias matching: both channels at codes 0 and 63, for mismatch samples
+.include spice/lerbias_channel.spice
+.include spice/lerbias.spice
+.include benches/lna_stub.spice
+.include benches/harness.spice
+.include benches/nodeset.spice
+
+vvdd vdd 0 dc {vdd}
+ven_a en_a_in 0 dc {vdd}
+ven_b en_b_in 0 dc {vdd}
+
+.control
+set wr_singlescale
+
+* OPERATING POINTS
+* wrdata appends one row per code under this header; its first column is the plot's scale.
+echo "scale code iref tap_a pin_a tap_b pin_b" > match_ops.dat
+set appendwrite
+let supply = @vvdd[dc]
+foreach value 0 63
+  foreach bit 0 1 2 3 4 5
+    let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vcode_a$bit dc = $&level
+    alter vcode_b$bit dc = $&level
+  end
+  op
+  let code = $value
+  let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let tap_a = v(xdut.xcha.tap)
+  let pin_a = v(gate_a)
+  let tap_b = v(xdut.xchb.tap)
+  let pin_b = v(gate_b)
+  wrdata match_ops.dat code iref tap_a pin_a tap_b pin_b
+end
+.endc
+.end

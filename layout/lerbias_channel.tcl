@@ -1,0 +1,158 @@
+set layout_dir [file dirname [file normalize [info script]]]
+foreach block {dac buffer filter} {
+    source [file join $layout_dir lerbias_$block.tcl]
+}
+units microns
+
+namespace eval lerbias_channel {
+    variable gap 10.0    ;# between blocks: room for two metal3 jogs, and well spacing
+    variable origin      ;# lower-left corner of each placed block
+    variable size        ;# width and height of each block
+    variable ports       ;# each block's port boxes in its own coordinates
+}
+
+# HELPERS
+
+proc lerbias_channel::rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc lerbias_channel::via2 {x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    sky130::via2_draw
+}
+
+# Size and ports of a block, read right after it is drawn: findlabel only searches the
+# cell that was last edited, and a cell loaded again is not searched.
+proc lerbias_channel::survey {cell names} {
+    variable size
+    variable ports
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    dict set size $cell [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    foreach name $names {
+        box -1um -1um -1um -1um
+        findlabel $name
+        set found [box values]
+        if {$found eq {-1 -1 -1 -1}} {
+            error "$cell has no port $name"
+        }
+        dict set ports $cell $name $found
+    }
+}
+
+# A block's port in the channel's coordinates
+proc lerbias_channel::pin {cell name} {
+    variable origin
+    variable ports
+    lassign [dict get $ports $cell $name] x1 y1 x2 y2
+    lassign [dict get $origin $cell] dx dy
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc lerbias_channel::place {cell x y} {
+    variable origin
+    dict set origin $cell [list $x $y]
+    load lerbias_channel
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+}
+
+# Horizontal metal2 from a port's edge to a metal3 column at x, then the column from
+# the port's height to y_to. The via sits on the metal2 track.
+proc lerbias_channel::jog {port x y_to} {
+    lassign $port x1 y1 x2 y2
+    set column 0.8
+    set y_mid [expr {($y1 + $y2) / 2.0}]
+    if {$x > $x2} {
+        rect metal2 $x1 $y1 [expr {$x + $column}] $y2
+    } else {
+        rect metal2 $x $y1 $x2 $y2
+    }
+    rect metal3 $x [expr {min($y_mid, $y_to) - 0.4}] [expr {$x + $column}] [expr {max($y_mid, $y_to) + 0.4}]
+    via2 $x [expr {$y_mid - 0.2}] [expr {$x + $column}] [expr {$y_mid + 0.2}]
+}
+
+proc lerbias_channel::label_port {name layer port} {
+    lassign $port x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# BLOCKS
+lerbias_dac_draw
+lerbias_channel::survey lerbias_dac {VDD VSS idac tap code[5] code[4] code[3] code[2] code[1] code[0]}
+lerbias_buffer_draw
+lerbias_channel::survey lerbias_buffer {VDD VSS en ibias inp inn out}
+lerbias_filter_draw
+lerbias_channel::survey lerbias_filter {VSS in gate}
+
+namespace eval lerbias_channel {
+    lassign [dict get $size lerbias_dac] dac_width dac_height
+    lassign [dict get $size lerbias_buffer] buffer_width buffer_height
+    lassign [dict get $size lerbias_filter] filter_width filter_height
+    set buffer_x [expr {$dac_width + $gap}]
+    set filter_x [expr {$buffer_x + $buffer_width + $gap}]
+    set width [expr {$filter_x + $filter_width}]
+    set height [expr {max($dac_height, $buffer_height, $filter_height)}]
+
+    load lerbias_channel
+    place lerbias_dac 0 0
+    place lerbias_buffer $buffer_x 0
+    place lerbias_filter $filter_x 0
+    load lerbias_channel
+
+    # VSS
+    # The blocks' bottom rails are joined into one metal2 rail.
+    rect metal2 0 0 $width 3.0
+    label_port VSS metal2 [list [expr {$dac_width + 1}] 0 [expr {$buffer_x - 1}] 3.0]
+
+    # VDD
+    # The DAC's and the buffer's top rails meet in the first gap. No VDD reaches the filter.
+    set dac_vdd [pin lerbias_dac VDD]
+    set buffer_vdd [pin lerbias_buffer VDD]
+    set column [expr {$dac_width + $gap - 3.0}]
+    rect metal2 $dac_width [lindex $dac_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
+    rect metal2 $column [lindex $buffer_vdd 1] $buffer_x [lindex $buffer_vdd 3]
+    rect metal3 $column [lindex $buffer_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
+    via2 $column [lindex $buffer_vdd 1] [expr {$column + 2.0}] [lindex $buffer_vdd 3]
+    via2 $column [lindex $dac_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
+    label_port VDD metal2 [list [expr {$dac_width + 0.5}] [lindex $dac_vdd 1] [expr {$dac_width + 2.0}] [lindex $dac_vdd 3]]
+
+    # TAP
+    set inp [pin lerbias_buffer inp]
+    jog [pin lerbias_dac tap] [expr {$dac_width + 2.0}] [expr {([lindex $inp 1] + [lindex $inp 3]) / 2.0}]
+    jog $inp [expr {$dac_width + 2.0}] [expr {([lindex $inp 1] + [lindex $inp 3]) / 2.0}]
+    label tap c metal3
+
+    # OUT
+    # The follower's feedback (inn) and the filter's input meet the output on one column.
+    set column [expr {$buffer_x + $buffer_width + 3.0}]
+    set filter_in [pin lerbias_filter in]
+    set out [pin lerbias_buffer out]
+    set out_mid [expr {([lindex $out 1] + [lindex $out 3]) / 2.0}]
+    jog $out $column $out_mid
+    jog [pin lerbias_buffer inn] $column $out_mid
+    jog $filter_in $column $out_mid
+    label out c metal3
+
+    # PORTS
+    label_port gate metal2 [pin lerbias_filter gate]
+    label_port idac metal2 [pin lerbias_dac idac]
+    foreach name {en ibias} {
+        lassign [pin lerbias_buffer $name] x1 y1 x2 y2
+        label_port $name metal3 [list $x1 0 $x2 1.0]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        label_port code\[$bit\] metal2 [pin lerbias_dac code\[$bit\]]
+    }
+
+    load lerbias_channel
+    select top cell
+    puts [format "channel area %.0f um2 (%.1f x %.1f um)" [expr {$width * $height}] $width $height]
+}
+
+gds write lerbias_channel.gds
+quit -noprompt
