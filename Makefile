@@ -7,6 +7,7 @@ CONFIG := signoff/lerbias.toml
 BENCH ?= whole
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all netlists layout sim signoff test check clean
 .DELETE_ON_ERROR:
@@ -40,7 +41,8 @@ $(LAYOUT): $(wildcard layout/*.tcl)
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
 	@grep -h "^channel area" build/layout/magic.log
 
-build/layout/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
+# The committed picture of the drawn channel
+doc/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
 	$(PYTHON_EXE) layout/render_layout.py $< $@
 
 # ONE BENCH AT ONE CORNER
@@ -64,7 +66,11 @@ clean:
 	rm -rf build spec
 
 # CROSSINGS AND ENABLE SWEEP
-# Outside CI. Both keep every printed figure in a log under build/ and fail on any failed run or missed row.
+# Outside CI. Both keep every printed figure in a log under build/, for doc/crossings.md, and
+# fail on any run that gave no value. signoff sim judges the tt-only rows (iref_typical,
+# lsb_typical, power) at every corner it is given, so row verdicts are read from the log
+# rather than taken from its exit status.
+RUN_FAILED := not measured|exited with|runs failed|runs gave no value
 CROSSINGS := cold_high,hot_low,fast_cold,slow_hot,res_high_ff,res_low_ss,sf_cold,fs_cold
 CROSSING_BENCHES := reference startup enable whole match psrr noise stability settle
 LOW_TIMES := 1u,3u,10u,30u,100u,300u,1m
@@ -74,12 +80,14 @@ crossings enable-sweep: SHELL := /bin/bash
 crossings enable-sweep: .SHELLFLAGS := -o pipefail -c
 
 # dnl runs nominal here; its mismatch samples stay at tt in CI.
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build
-	{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; status=$$?; \
-	  signoff sim benches/crossings.toml dnl --samples 0 --corner slow,fast,$(CROSSINGS) -j 6 --out build/crossings_dnl || status=1; \
-	  exit $$status; } 2>&1 | tee build/crossings.log
+	{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	  signoff sim benches/crossings.toml dnl --samples 0 --corner slow,fast,$(CROSSINGS) -j 6 --out build/crossings_dnl; \
+	  true; } 2>&1 | tee build/crossings.log
+	@! grep -E "$(RUN_FAILED)" build/crossings.log
 
-enable-sweep: netlists
+enable-sweep: netlists layout
 	@mkdir -p build
-	signoff sim $(CONFIG) startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log
+	signoff sim $(CONFIG) startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log; true
+	@! grep -E "$(RUN_FAILED)" build/enable_sweep.log

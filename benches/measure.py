@@ -7,6 +7,7 @@ CODES_MAIN = (0, 9, 18, 27, 32, 45, 54, 63)
 FULL_SCALE = 63
 RUNNING_CURRENT = 1e-6  # a reference below this has not started; the limit is 5 uA
 SETTLED_LSB = 0.01  # largest move of a held DNL level over the last quarter of its dwell
+HELD_CODE = 0.05  # largest distance of the pins' code from the one meant (trapezoidal ringing on the pins is a few mV)
 LOOP_START_GAIN = 100.0  # 40 dB: where a loop gain read from the closed loop is trusted
 FOLLOWING = 0.01  # largest |H - 1| of a working follower at the lowest frequency
 
@@ -358,7 +359,7 @@ def held_levels(time, code, values, dwell, codes):
         late = interpolate(time, values, (k + 0.95) * dwell)
         early = interpolate(time, values, (k + 0.7) * dwell)
         held = interpolate(time, code, (k + 0.95) * dwell)
-        if abs(held - k) > 1e-3:
+        if abs(held - k) > HELD_CODE:
             raise MeasureError(f"code {k} is not held at {(k + 0.95) * dwell:g} s")
         levels.append((late, early))
     lsb = step_size(levels[0][0], levels[-1][0], codes - 1)

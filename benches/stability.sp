@@ -46,6 +46,8 @@ set wr_singlescale
 let supply = @vvdd[dc]
 
 * LOOP GAIN
+* The sweep stops at 100 MHz, about thirty times the crossing. Above it the test current
+* reaches the tap 70 dB down or more, and the output is fed through parasitic paths instead.
 * wrdata appends one row per code under this header; its first column is the plot's scale.
 echo "scale code iref" > stability_codes.dat
 foreach value 0 32 63
@@ -60,7 +62,7 @@ foreach value 0 32 63
   wrdata stability_codes.dat code iref
   unset appendwrite
   set wr_vecnames
-  ac dec 20 10 1g
+  ac dec 20 10 100meg
   let out_re = real(v(xcha.out))
   let out_im = imag(v(xcha.out))
   let tap_re = real(v(xcha.tap))

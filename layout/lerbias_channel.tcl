@@ -2,7 +2,6 @@ set layout_dir [file dirname [file normalize [info script]]]
 foreach block {dac buffer filter} {
     source [file join $layout_dir lerbias_$block.tcl]
 }
-units microns
 
 namespace eval lerbias_channel {
     variable gap 10.0    ;# between blocks: room for two metal3 jogs, and well spacing
@@ -28,6 +27,8 @@ proc lerbias_channel::via2 {x1 y1 x2 y2} {
 proc lerbias_channel::survey {cell names} {
     variable size
     variable ports
+    set saved [units]
+    units microns
     select top cell
     lassign [box values] x1 y1 x2 y2
     dict set size $cell [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
@@ -40,6 +41,7 @@ proc lerbias_channel::survey {cell names} {
         }
         dict set ports $cell $name $found
     }
+    units $saved
 }
 
 # A block's port in the channel's coordinates
@@ -105,21 +107,24 @@ namespace eval lerbias_channel {
     load lerbias_channel
 
     # VSS
-    # The blocks' bottom rails are joined into one metal2 rail.
-    rect metal2 0 0 $width 3.0
+    # The blocks' bottom rails are joined across the gaps. The DAC's rail is broken around
+    # its code pins, so nothing is drawn over it.
+    rect metal2 $dac_width 0 $buffer_x 3.0
+    rect metal2 [expr {$buffer_x + $buffer_width}] 0 $filter_x 3.0
     label_port VSS metal2 [list [expr {$dac_width + 1}] 0 [expr {$buffer_x - 1}] 3.0]
 
     # VDD
-    # The DAC's and the buffer's top rails meet in the first gap. No VDD reaches the filter.
-    set dac_vdd [pin lerbias_dac VDD]
-    set buffer_vdd [pin lerbias_buffer VDD]
+    # The DAC's and the buffer's top rails (3 um of metal2 each) meet on a metal3 column in
+    # the first gap. No VDD reaches the filter.
+    set dac_vdd [expr {[lindex [pin lerbias_dac VDD] 3] - 3.0}]
+    set buffer_vdd [expr {[lindex [pin lerbias_buffer VDD] 3] - 3.0}]
     set column [expr {$dac_width + $gap - 3.0}]
-    rect metal2 $dac_width [lindex $dac_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
-    rect metal2 $column [lindex $buffer_vdd 1] $buffer_x [lindex $buffer_vdd 3]
-    rect metal3 $column [lindex $buffer_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
-    via2 $column [lindex $buffer_vdd 1] [expr {$column + 2.0}] [lindex $buffer_vdd 3]
-    via2 $column [lindex $dac_vdd 1] [expr {$column + 2.0}] [lindex $dac_vdd 3]
-    label_port VDD metal2 [list [expr {$dac_width + 0.5}] [lindex $dac_vdd 1] [expr {$dac_width + 2.0}] [lindex $dac_vdd 3]]
+    rect metal2 $dac_width $dac_vdd [expr {$column + 2.0}] [expr {$dac_vdd + 3.0}]
+    rect metal2 $column $buffer_vdd $buffer_x [expr {$buffer_vdd + 3.0}]
+    rect metal3 $column $buffer_vdd [expr {$column + 2.0}] [expr {$dac_vdd + 3.0}]
+    via2 $column [expr {$buffer_vdd + 0.2}] [expr {$column + 2.0}] [expr {$buffer_vdd + 2.8}]
+    via2 $column [expr {$dac_vdd + 0.2}] [expr {$column + 2.0}] [expr {$dac_vdd + 2.8}]
+    label_port VDD metal2 [list [expr {$dac_width + 0.5}] $dac_vdd [expr {$dac_width + 2.0}] [expr {$dac_vdd + 3.0}]]
 
     # TAP
     set inp [pin lerbias_buffer inp]
@@ -150,7 +155,6 @@ namespace eval lerbias_channel {
     }
 
     load lerbias_channel
-    select top cell
     puts [format "channel area %.0f um2 (%.1f x %.1f um)" [expr {$width * $height}] $width $height]
 }
 

@@ -245,7 +245,7 @@ def test_noise_picks_the_worse_channel(tmp_path, capsys, totals):
     assert figures(capsys)["noise_uvrms"] == [pytest.approx(45.0)]
 
 
-def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64):
+def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda k, j: 0.0):
     rows = []
     steps = 40
     for k in range(codes):
@@ -256,7 +256,7 @@ def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64):
             t = k * dwell + dwell * j / steps
             settle = math.exp(-(t - k * dwell) / tau)
             outs = [level + (old - level) * settle for level, old in zip(levels, previous)]
-            rows.append([t, k, 10e-6, *outs])
+            rows.append([t, k + code_error(k, j), 10e-6, *outs])
     write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b"], rows)
     write(folder, "dnl_dwell.dat", ["dwell"], [[dwell]])
 
@@ -267,6 +267,18 @@ def test_dnl_bench_picks_the_worse_channel(tmp_path, capsys, bumps):
     measure.bench_dnl(str(tmp_path))
     lsb = (0.315 + 0.0025) / 63
     assert figures(capsys)["dnl_lsb"] == [pytest.approx(0.0075 / lsb - 1.0, rel=1e-3)]
+
+
+def test_dnl_bench_takes_pins_that_ring_by_a_few_millivolts(tmp_path, capsys):
+    staircase(str(tmp_path), (False, False), code_error=lambda k, j: 0.004 * (-1) ** j)
+    measure.bench_dnl(str(tmp_path))
+    assert figures(capsys)["dnl_lsb"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+def test_dnl_bench_refuses_a_code_that_is_not_held(tmp_path):
+    staircase(str(tmp_path), (False, False), code_error=lambda k, j: 1.0 if k == 40 else 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_dnl(str(tmp_path))
 
 
 def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
