@@ -22,8 +22,8 @@ where that part is not built yet.
      - serious
      - pfet_01v8_lvt for the buffer's load and output device, and no pfet_01v8 source-gate drop
        stacked on an NMOS gate-source drop anywhere.
-     - ``buffer_accuracy`` at slow (codes 0 and 63, whole bench); the crossings run is pending
-       (``crossings``).
+     - ``buffer_accuracy`` at slow (codes 0 and 63, whole bench, extracted channel), and the
+       crossings run in ``doc/crossings.md``.
    * - R2
      - The noise budget left out the reference and mirror. A current error reaches tap k as
        dI (k R_unit + 1/gm_rep), so noisy core devices integrate to 63 to 150 uVrms at the fast corner.
@@ -37,7 +37,8 @@ where that part is not built yet.
      - serious
      - The layout fault becomes a VDD strap drawn across the C_f array, about 0.6 pF onto the gate
        net, which drops supply rejection to about 36 dB.
-     - Pending with the channel layout (``layout_fault``).
+     - Fault ``vdd_strap_over_cf`` on ``psrr``: a metal5 strap from VDD over the C_f array drops
+       the extracted channel's rejection to about 35 dB.
    * - R4
      - A fault planted in a schematic that is drawn later reaches no simulation once the block is
        extracted, and no fault moved a model figure.
@@ -63,7 +64,7 @@ where that part is not built yet.
      - The startup bench restarts channel A alone after both enables were low, and the enable bench
        toggles en_b while A runs.
      - ``startup`` (worst of the ramp and the enable edge) and ``cross_disturb``; the sweep of the
-       low time from 1 us to 1 ms is pending (``enable_low_time_sweep``).
+       low time from 1 us to 1 ms (``make enable-sweep``) is recorded in ``doc/crossings.md``.
    * - R8
      - The plan named a native device that is not in the kit.
      - minor
@@ -74,7 +75,7 @@ where that part is not built yet.
        at the typical corner only.
      - minor
      - The 20 mismatch samples run at tt, and slow and fast run nominal once in the crossings run.
-     - ``dnl`` row at tt; the nominal corner runs are pending (``crossings``).
+     - ``dnl`` row at tt; slow, fast and the crossings nominal in ``doc/crossings.md``.
    * - R10
      - Near I R_s = 50 mV the core is close to weak inversion, where the step follows absolute
        temperature rather than 1/(uCox R).
@@ -103,7 +104,9 @@ where that part is not built yet.
      - serious
      - The whole drawn lerbias_channel is extracted as one cell, checked by DRC and LVS as one cell,
        and its netlist serves every row held on the extracted channel.
-     - Pending with the channel layout (``channel_layout``).
+     - ``signoff/lerbias_channel.toml`` (DRC, LVS and extraction of the one cell), and the
+       ``lerbias_channel`` layout key in ``signoff/lerbias.toml``, which makes every bench
+       simulate that extraction.
 
 Review of the first landed circuit
 ----------------------------------
@@ -135,6 +138,15 @@ and the whole bench's operating points). These findings were fixed after the fir
        crossing (and the fed-forward gain beyond), and a 0.5 uA step's overshoot and settling at
        codes 0 and 63.
      - ``buffer_phase_margin``, ``buffer_gain_margin`` and ``buffer_overshoot`` (stability bench).
+       The closed-loop reading was compared once with the series-source break on the schematic
+       (``signoff sim signoff/lerbias.toml stability``, both decks, 2026-12-20): phase margins at
+       codes 0, 32 and 63 were 87.3, 83.7 and 84.0 degrees by the break and 89.2, 92.8 and 93.9 by
+       the closed loop at tt, and 83.6, 81.0 and 82.3 against 78.1, 84.6 and 85.8 at fast. The
+       two differ by the fed-forward signal, which the closed loop counts as loop gain. The
+       sweep stops at 100 MHz, because above it the test current reaches the tap 70 dB down
+       and a reading from signals near the solver's floor gave a false 180 degree crossing
+       (-10.7 dB of gain margin at slow on the extracted channel, with 2.4% overshoot in the
+       step).
    * - R15
      - XMN2 (m = 8, the core's 1:8 ratio) and the mirror's multiplied cascode-bias devices shared
        one mismatch draw each, so a mismatch run understated the spread of I_ref and of each

@@ -46,20 +46,26 @@ What is not built yet is listed in `signoff/pending`: the model, the channel lay
 
 ## Setting up and running
 
-The machine needs the `signoff` command, ngspice, xschem and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest). Two commands set up a fresh machine and run the project:
+The machine needs the `signoff` command, ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
 
 ```
 bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench at the typical corner
 bash .ci/install && make check                         # the tests, then signoff run on every configuration
 ```
 
-`make check` is what CI runs (`.ci/run`). It runs the measurement tests, builds every netlist from the xschem sources, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`. signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+`make check` is what CI runs (`.ci/run`). It runs the measurement tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
 
-While designing, `make sim BENCH=NAME CORNER=tt|slow|fast` runs one bench at one corner.
+| target | what it does |
+|---|---|
+| `make sim BENCH=NAME CORNER=tt` | one bench at one corner (tt, slow or fast), while designing |
+| `make layout` | draws lerbias_channel into `build/layout/lerbias_channel.gds` and prints its area |
+| `make doc/lerbias_channel.png` | the picture of the drawn channel |
+| `make crossings` | every bench once at eight crossings of process, supply, temperature and passives (outside CI, recorded in `doc/crossings.md`) |
+| `make enable-sweep` | the start-up bench with both enables low for 1 us to 1 ms (outside CI, recorded in `doc/crossings.md`) |
 
 ## Benches
 
-Every bench but stability instantiates the whole circuit (`benches/harness.spice`). Its pins are driven through 1 kOhm and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`.
+Every bench but stability and channel instantiates the whole circuit (`benches/harness.spice`). Its pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -67,12 +73,31 @@ Every bench but stability instantiates the whole circuit (`benches/harness.spice
 | startup | the supply ramp with both enables high, then both enables low and en_a raised alone | startup (the slower of the two starts) |
 | enable | operating points with both channels off, A alone and both on, then en_b pulsed while A runs | off_current, off_gate, cross_disturb |
 | whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63, then power-up at mid code | lsb_typical, gate_tracking, buffer_accuracy, power |
-| dnl | a staircase through all 64 codes on both channels, read at the buffer outputs | dnl |
+| match | operating points at codes 0 and 63, 20 mismatch samples at tt | step_mismatch, buffer_offset |
+| dnl | a staircase through all 64 codes on both channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
 | psrr | .ac from VDD to both gate pins at mid code, read at 1 MHz | psrr, psrr_stretch |
 | noise | .noise at both gate pins at mid code, 1 kHz to 10 MHz | noise |
-| stability | the reference, the mirror and channel A built from its blocks, with the follower loop opened at the buffer's inverting input, codes 0, 32 and 63 | buffer_phase_margin |
+| stability | the reference, the mirror and channel A with a test current into the string top, codes 0, 32 and 63 | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
+| settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
+| channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
+
+The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
 
 The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPICE compatibility mode that signoff sets for the kit, every .dc point of this circuit restarted with gmin stepping and took about 4 s, while the staircase takes about 70 s for all 64 codes. The measurement checks that each level has settled within 1% of an LSB before it is used.
+
+## Layout
+
+One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`), places the three blocks left to right with 10 um gaps, and joins them on metal2 and metal3. Every device comes from the kit's Magic generators. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
+
+![drawn lerbias_channel](doc/lerbias_channel.png)
+
+| block | size (um) | what is drawn |
+|---|---|---|
+| lerbias_dac | 60.9 x 250.5 | the 64 string units as one column in one orientation, two dummies at each end, one p+ ring, every tap taken out on the right; the replica's 24 fingers right below the string with a dummy at each end; one tree column per level, each switch beside the taps it serves; the bit inverters in the tree columns |
+| lerbias_buffer | 87.5 x 84.5 | the input pair as a cross-coupled quad of 5-finger quarters with dummy fingers at the row ends, in a p+ ring; the mirror loads interdigitated; the tail pair side by side; C_c as a 2 x 2 MIM array over the pair; every PMOS in one n-well with an n+ ring |
+| lerbias_filter | 112.0 x 258.0 | R_f as 16 serpentine strips of 250 um with a dummy strip at each side, under the C_f array; C_f as 4 x 8 MIM units whose bottom plates and a metal3 sheet are VSS; no VDD anywhere in the block |
+
+The channel measures 280.4 um x 258.0 um, 72,343 um2. The three blocks alone take 51,545 um2, of which the 40 pF of C_f takes 28,896 um2, so the aim of 50,000 um2 is not met.
 
 ## Layout of the repository
 
@@ -80,10 +105,11 @@ The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPI
 |---|---|
 | `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter |
 | `spice/` | lerbias_channel and the top cell lerbias, with estimated route loads |
-| `benches/` | ngspice decks, the LNA stub, the pin drivers and `measure.py`, which turns each deck's data into figures |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the Magic Tcl scripts of the drawn channel, and `render_layout.py`, which makes its picture |
+| `benches/` | ngspice decks, the LNA stub, the pin drivers, `measure.py`, which turns each deck's data into figures, and `crossings.toml` |
+| `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, the crossings record and the picture of the channel |
 
 ## Pins
 

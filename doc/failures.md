@@ -23,6 +23,15 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 
 - **Off current of 162 nA at fast, against 100 nA.** Each DAC's bit inverters (L = 0.15 um) leaked 37 nA, and each buffer's lvt output stage leaked 39 nA with its gate at VDD. The bit inverters and the buffer's enable inverter are at L = 0.5 um now, and a standard-threshold header (MH) cuts the output stage from VDD while the channel is off. The off current is 11 nA at fast. The header's drop adds about 0.3 mV of systematic buffer offset, well inside the 10 mV limits.
 
+## Layout
+
+- **The first channel assembly drew a broken DAC and no vias.** The top script switched Magic to micron units before the blocks were drawn. The DAC's script and the kit's via helpers read box sizes in internal units, so the string came out with 4 resistors in place of 68 and every via2 was refused (LVS found the tap and out nets open). Micron units are now set only while a block's size and ports are read, and the drawn channel passes DRC and LVS as one cell.
+
+## Benches
+
+- **Gain margin of -10.7 dB at slow on the extracted channel.** The stability sweep ran to 1 GHz. Above a few hundred megahertz the test current reached the tap 100 dB down, and T = H / (1 - H) computed from signals near the solver's floor crossed 180 degrees at about 800 MHz. The step response overshot by 2.4% only. The sweep now stops at 100 MHz, about thirty times the crossing, and the gain margin is 8.9 to 12.7 dB on the extracted channel.
+- **The DNL staircase failed at 9 of 10 nominal corners in the crossings run.** Its check that the pins hold each code allowed 0.001 code, and the trapezoidal integrator left the pins ringing by a few millivolts from one time point to the next (code 15.9956 and 16.0044 at slow). The check now allows 0.05 code, which still refuses a wrong code.
+
 ## Test faults
 
 - **The first start-up fault was not caught.** With only MINJ disconnected, the reference still started in 13 us through MINJV, which also acts as an injector. The planted fault now leaves both injectors unconnected, and the reference then stays at zero current at every corner.
