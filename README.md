@@ -19,30 +19,38 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `signoff run signoff/lerbias.toml` (the run that `make check` makes) on the sources as committed here, 2026-12-20, on this machine with 8 cores. Every block is simulated from its schematic netlist with estimated wire loads. No layout has been extracted yet, so the rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) are met on the schematic only. The run took 6 min 49 s of wall time. Its verdict was SIGNOFF OPEN, with only the model row open.
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 66481da, 2026-12-20, on this machine with 8 cores, in 12 min 49 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference and the mirror stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. `signoff/lerbias.toml` gave SIGNOFF OPEN with only the model row open, and `signoff/lerbias_channel.toml` gave SIGNOFF PASS (DRC clean in both decks, LVS matched).
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | iref (uA) | 5 to 20 | 10.04 | 7.25 | 13.66 |
 | iref_typical (uA) | 9 to 11 at tt | 10.04 | | |
 | startup (us) | at most 20 | 11.45 | 14.53 | 9.19 |
-| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.033 | | |
-| psrr (dB) | at least 40 (stretch 50) | 70.1 | 67.7 | 70.5 |
-| noise (uVrms) | at most 60 | 8.7 | 7.0 | 10.7 |
-| buffer_accuracy (mV) | at most 10 at slow | | 0.31 | |
+| dnl (LSB), extracted | at most 0.5, 20 mismatch samples at tt | 0.039 | | |
+| psrr (dB), extracted | at least 40 (stretch 50) | 69.7 | 67.4 | 70.1 |
+| noise (uVrms), extracted | at most 60 | 8.4 | 6.7 | 10.2 |
+| buffer_accuracy (mV), extracted | at most 10 at slow | | 0.30 | |
 | power (uW) | at most 300 at tt | 191.6 | | |
 | lsb_typical (mV) | 4.5 to 5.5 at tt | 5.016 | | |
-| gate_tracking (mV) | at most 10 | 0.26 | 0.31 | 0.32 |
-| buffer_phase_margin (deg) | at least 60 | 83.7 | 80.6 | 81.0 |
+| gate_tracking (mV) | at most 10 | 0.25 | 0.30 | 0.31 |
+| buffer_phase_margin (deg) | at least 60 | 81.1 | 87.4 | 70.1 |
 | model_agreement (mV) | at most 2 | not built | not built | not built |
 | injector_residue (nA) | at most 100 | below 0.001 | below 0.001 | below 0.001 |
-| off_current (nA) | at most 100 | 1.1 | 0.8 | 11.1 |
+| off_current (nA) | at most 100 | 1.2 | 0.9 | 11.6 |
 | off_gate (mV) | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | at most 1 | 0.023 | 0.010 | 0.042 |
+| cross_disturb (mV) | at most 1 | 0.022 | 0.010 | 0.039 |
+| buffer_gain_margin (dB) | at least 6 | 10.5 | 12.7 | 8.9 |
+| buffer_overshoot (%) | at most 10 | 1.9 | 2.4 | 4.5 |
+| gate_settle (us) | at most 1500 | 911 | 1168 | 689 |
+| step_mismatch (%) | at most 2, 20 mismatch samples at tt | 1.17 | | |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.76 | | |
+| channel_accuracy (mV), extracted channel alone | at most 10 | 0.25 | 0.40 | 0.23 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The last four rows are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, and the move of channel A's gate while channel B is switched. Both planted faults (start-up injectors left unconnected, R_s at half length) were caught in the same run.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 36.0 dB). The drawn channel covers 72,343 um2.
 
-What is not built yet is listed in `signoff/pending`: the model, the channel layout and its fault, the aggressor bench, the crossings run, the enable low-time sweep and the datasheet.
+The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were run outside CI on the extracted channel and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only.
+
+What is not built yet is listed in `signoff/pending`: the model, the aggressor bench and the datasheet.
 
 ## Setting up and running
 
@@ -97,7 +105,7 @@ One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one 
 | lerbias_buffer | 87.5 x 84.5 | the input pair as a cross-coupled quad of 5-finger quarters with dummy fingers at the row ends, in a p+ ring; the mirror loads interdigitated; the tail pair side by side; C_c as a 2 x 2 MIM array over the pair; every PMOS in one n-well with an n+ ring |
 | lerbias_filter | 112.0 x 258.0 | R_f as 16 serpentine strips of 250 um with a dummy strip at each side, under the C_f array; C_f as 4 x 8 MIM units whose bottom plates and a metal3 sheet are VSS; no VDD anywhere in the block |
 
-The channel measures 280.4 um x 258.0 um, 72,343 um2. The three blocks alone take 51,545 um2, of which the 40 pF of C_f takes 28,896 um2, so the aim of 50,000 um2 is not met.
+The channel measures 280.4 um x 258.0 um, 72,343 um2, against an aim of 50,000 um2 that is not met. The three blocks alone take 51,545 um2, of which the filter with its 40 pF of single MIM takes 28,896 um2, and about 18,000 um2 above the buffer is empty. Stacking a second MIM (cap_mim_m3_2, between metal4 and metal5) over C_f and C_c would halve their area; it is not drawn.
 
 ## Layout of the repository
 
