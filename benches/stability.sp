@@ -1,24 +1,14 @@
 lerbias buffer stability: channel A's follower from its closed-loop response at codes 0, 32 and 63
 .include spice/lerbias_channel.spice
 .include benches/lna_stub.spice
+.include benches/channel_pins.spice
 
 * The reference, the mirror and channel A, with a test current into the string top. The tap
 * moves with it and the follower's loop gain is T = H / (1 - H), H = v(out) / v(tap), so the
 * loop is never opened and the drawn channel is read as extracted.
 vvdd vdd 0 dc {vdd}
-ven en_in 0 dc {vdd}
-ren en_in en 1k
 xref vdd 0 en 0 pbias nbias lerbias_ref
 xmirror vdd 0 en 0 pbias nbias idac_src ibias_src idac_b ibias_b lerbias_mirror
-rroute_idac idac_src idac 200
-croute_idac_src idac_src 0 0.1p
-croute_idac idac 0 0.1p
-rroute_ibias ibias_src ibias 200
-croute_ibias_src ibias_src 0 0.1p
-croute_ibias ibias 0 0.1p
-xcha vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
-xstub gate lna_drain 0 lna_stub
-vlna lna_drain 0 dc 1.8
 
 * TEST CURRENT
 * The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges.
@@ -26,20 +16,6 @@ iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
 * Running-state hints for the reference
 .nodeset v(pbias)={vdd-0.78} v(nbias)=0.61 v(xref.vcas)={vdd-0.88} v(xref.source)=0.08
-
-* CODE PINS
-vcode5 code5_in 0 dc 0
-vcode4 code4_in 0 dc 0
-vcode3 code3_in 0 dc 0
-vcode2 code2_in 0 dc 0
-vcode1 code1_in 0 dc 0
-vcode0 code0_in 0 dc 0
-rcode5 code5_in code5 1k
-rcode4 code4_in code4 1k
-rcode3 code3_in code3 1k
-rcode2 code2_in code2 1k
-rcode1 code1_in code1 1k
-rcode0 code0_in code0 1k
 
 .control
 set wr_singlescale

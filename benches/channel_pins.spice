@@ -1,0 +1,34 @@
+* Channel A on its own with its pin drivers, route loads and LNA load
+* Benches define vvdd (node vdd) and drive idac_src and ibias_src. Enable and code bits come
+* from 1.8 V CMOS through 1 kOhm; every code source sits at code 0 until a bench alters it.
+
+xcha vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
+
+* ESTIMATED ROUTES
+* 200 Ohm and 0.2 pF per current line, split as a pi section
+rroute_idac idac_src idac 200
+croute_idac_src idac_src 0 0.1p
+croute_idac idac 0 0.1p
+rroute_ibias ibias_src ibias 200
+croute_ibias_src ibias_src 0 0.1p
+croute_ibias ibias 0 0.1p
+
+* PIN DRIVERS
+ven en_in 0 dc {vdd}
+ren en_in en 1k
+vcode5 code5_in 0 dc 0
+vcode4 code4_in 0 dc 0
+vcode3 code3_in 0 dc 0
+vcode2 code2_in 0 dc 0
+vcode1 code1_in 0 dc 0
+vcode0 code0_in 0 dc 0
+rcode5 code5_in code5 1k
+rcode4 code4_in code4 1k
+rcode3 code3_in code3 1k
+rcode2 code2_in code2 1k
+rcode1 code1_in code1 1k
+rcode0 code0_in code0 1k
+
+* LNA LOAD
+xstub gate lna_drain 0 lna_stub
+vlna lna_drain 0 dc 1.8

@@ -19,32 +19,32 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 66481da, 2026-12-20, on this machine with 8 cores, in 12 min 49 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference and the mirror stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. `signoff/lerbias.toml` gave SIGNOFF OPEN with only the model row open, and `signoff/lerbias_channel.toml` gave SIGNOFF PASS (DRC clean in both decks, LVS matched).
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 1cfe7d3, 2026-12-20, on this machine with 8 cores, in 13 min 06 s of wall time (an earlier clean-clone run on 66481da gave the same figures). One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference and the mirror stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. `signoff/lerbias.toml` gave SIGNOFF OPEN with only the model row open, and `signoff/lerbias_channel.toml` gave SIGNOFF PASS (DRC clean in both decks, LVS matched).
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| iref (uA) | 5 to 20 | 10.04 | 7.25 | 13.66 |
-| iref_typical (uA) | 9 to 11 at tt | 10.04 | | |
-| startup (us) | at most 20 | 11.45 | 14.53 | 9.19 |
-| dnl (LSB), extracted | at most 0.5, 20 mismatch samples at tt | 0.039 | | |
-| psrr (dB), extracted | at least 40 (stretch 50) | 69.7 | 67.4 | 70.1 |
-| noise (uVrms), extracted | at most 60 | 8.4 | 6.7 | 10.2 |
-| buffer_accuracy (mV), extracted | at most 10 at slow | | 0.30 | |
-| power (uW) | at most 300 at tt | 191.6 | | |
-| lsb_typical (mV) | 4.5 to 5.5 at tt | 5.016 | | |
-| gate_tracking (mV) | at most 10 | 0.25 | 0.30 | 0.31 |
-| buffer_phase_margin (deg) | at least 60 | 81.1 | 87.4 | 70.1 |
-| model_agreement (mV) | at most 2 | not built | not built | not built |
-| injector_residue (nA) | at most 100 | below 0.001 | below 0.001 | below 0.001 |
-| off_current (nA) | at most 100 | 1.2 | 0.9 | 11.6 |
-| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | at most 1 | 0.022 | 0.010 | 0.039 |
-| buffer_gain_margin (dB) | at least 6 | 10.5 | 12.7 | 8.9 |
-| buffer_overshoot (%) | at most 10 | 1.9 | 2.4 | 4.5 |
-| gate_settle (us) | at most 1500 | 911 | 1168 | 689 |
-| step_mismatch (%) | at most 2, 20 mismatch samples at tt | 1.17 | | |
-| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.76 | | |
-| channel_accuracy (mV), extracted channel alone | at most 10 | 0.25 | 0.40 | 0.23 |
+| row | netlists | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.25 | 13.66 |
+| iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11 at tt | 10.04 | | |
+| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.53 | 9.19 |
+| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.039 | | |
+| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 (stretch 50) | 69.7 | 67.4 | 70.1 |
+| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.4 | 6.7 | 10.2 |
+| buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10 at slow | | 0.30 | |
+| power (uW) | extracted channels, schematic reference and mirror | at most 300 at tt | 191.6 | | |
+| lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5 at tt | 5.016 | | |
+| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.25 | 0.30 | 0.31 |
+| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 81.1 | 87.4 | 70.1 |
+| model_agreement (mV) | model (not built) | at most 2 | not built | not built | not built |
+| injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | below 0.001 | below 0.001 | below 0.001 |
+| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.2 | 0.9 | 11.6 |
+| off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
+| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.022 | 0.010 | 0.039 |
+| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.5 | 12.7 | 8.9 |
+| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.9 | 2.4 | 4.5 |
+| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 911 | 1168 | 689 |
+| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.17 | | |
+| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.76 | | |
+| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.25 | 0.40 | 0.23 |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 36.0 dB). The drawn channel covers 72,343 um2.
 
@@ -73,7 +73,7 @@ bash .ci/install && make check                         # the tests, then signoff
 
 ## Benches
 
-Every bench but stability and channel instantiates the whole circuit (`benches/harness.spice`). Its pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
+Every bench but stability and channel instantiates the whole circuit (`benches/harness.spice`); those two build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`). Its pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
 
 | bench | what it runs | rows |
 |---|---|---|
