@@ -91,3 +91,25 @@ enable-sweep: netlists layout
 	@mkdir -p build
 	signoff sim $(CONFIG) startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log; true
 	@! grep -E "$(RUN_FAILED)" build/enable_sweep.log
+
+# MODEL RECORDS
+# Outside CI. model-report runs the model bench at every corner and writes the full linearity,
+# rejection and noise records under build/model. model-fault copies the tree, plants R_s at half
+# length there, and prints the model's step at tt with and without it.
+MODEL_FAULT := build/model_fault
+
+.PHONY: model-report model-fault
+
+model-report: netlists layout
+	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/model
+	$(PYTHON) -m model.report build/model
+
+model-fault: netlists layout
+	rm -rf $(MODEL_FAULT)
+	mkdir -p $(MODEL_FAULT)/src
+	git ls-files -z --cached --others --exclude-standard | tar --null -T - -cf - | tar -xf - -C $(MODEL_FAULT)/src
+	cd $(MODEL_FAULT)/src && patch -p1 < tests/faults/rs_half_length.patch
+	$(MAKE) -C $(MODEL_FAULT)/src netlists layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_FAULT)/clean
+	cd $(MODEL_FAULT)/src && signoff sim $(CONFIG) model --corner tt --out build/model
+	$(PYTHON) -m model.report step $(MODEL_FAULT)/clean $(MODEL_FAULT)/src/build/model

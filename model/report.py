@@ -1,0 +1,192 @@
+import glob
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+from .channel import FULL_SCALE, MID_CODE, Channel, integrate
+from .spice import ModelError
+
+CORNERS = ("tt", "slow", "fast")
+REJECTION_BAND = (1e3, 100e6)
+NOISE_BAND = (1e3, 10e6)
+REJECTION_CODES = (0, MID_CODE, FULL_SCALE)
+
+
+# PARAMETERS
+
+def load(path):
+    if not os.path.isfile(path):
+        raise ModelError(f"missing model parameters {path}")
+    try:
+        with open(path) as handle:
+            stored = json.load(handle)
+        channels = {name: Channel.from_dict(values) for name, values in stored["channels"].items()}
+    except (ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: {error}") from None
+    if sorted(channels) != ["a", "b"]:
+        raise ModelError(f"{path}: expected channels a and b, found {sorted(channels)}")
+    return stored, channels
+
+
+def corner_files(folder):
+    """params.json of each corner under a signoff sim run folder, in corner order."""
+    found = {}
+    for path in glob.glob(os.path.join(folder, "spec", "model", "*", "params.json")):
+        found[os.path.basename(os.path.dirname(path))] = path
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise ModelError(f"{folder}: no model run at {', '.join(missing)}")
+    return [(corner, found[corner]) for corner in CORNERS]
+
+
+# RECORDS
+
+def linearity(channels):
+    """Per channel: lsb, INL and DNL at every code."""
+    return {name: channel.linearity() for name, channel in channels.items()}
+
+
+def worst(values_by_channel):
+    """Largest magnitude over every channel's array, with its sign."""
+    best = None
+    for values in values_by_channel.values():
+        index = int(np.argmax(np.abs(values)))
+        if best is None or abs(values[index]) > abs(best):
+            best = float(values[index])
+    return best
+
+
+def band(freq, low, high):
+    return (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+
+
+def write_linearity(path, records):
+    with open(path, "w") as handle:
+        handle.write("code," + ",".join(f"inl_{c}_lsb,dnl_{c}_lsb" for c in records) + "\n")
+        for code in range(FULL_SCALE + 1):
+            handle.write(f"{code}," + ",".join(f"{inl[code]:.5f},{dnl[code]:.5f}" for _, inl, dnl in records.values()) + "\n")
+
+
+def write_rejection(path, channels):
+    freq = channels["a"].ac_freq
+    keep = band(freq, *REJECTION_BAND)
+    rejection = {code: np.min([-20.0 * np.log10(np.abs(channel.supply_gain(code))) for channel in channels.values()], axis=0)
+                 for code in REJECTION_CODES}
+    with open(path, "w") as handle:
+        handle.write("frequency_hz," + ",".join(f"code{code}_db" for code in REJECTION_CODES) + "\n")
+        for k in np.nonzero(keep)[0]:
+            handle.write(f"{freq[k]:.6g}," + ",".join(f"{rejection[code][k]:.3f}" for code in REJECTION_CODES) + "\n")
+
+
+def noisier(channels):
+    return max(channels.values(), key=lambda channel: channel.noise_rms(MID_CODE)["total"])
+
+
+def write_noise(path, channel):
+    sources = channel.noise(MID_CODE)
+    freq = channel.noise_freq
+    keep = band(freq, *NOISE_BAND)
+    total = sum(sources.values())
+    with open(path, "w") as handle:
+        handle.write("frequency_hz," + ",".join(f"{name}_nv_rthz" for name in sources) + ",total_nv_rthz\n")
+        for k in np.nonzero(keep)[0]:
+            handle.write(f"{freq[k]:.6g}," + ",".join(f"{1e9 * math.sqrt(d[k]):.4g}" for d in sources.values())
+                         + f",{1e9 * math.sqrt(total[k]):.4g}\n")
+    rms = {name: 1e6 * math.sqrt(integrate(freq[keep], density[keep])) for name, density in sources.items()}
+    rms["total"] = 1e6 * math.sqrt(integrate(freq[keep], total[keep]))
+    return rms
+
+
+def summarise(corner, stored, channels, folder):
+    records = linearity(channels)
+    write_linearity(os.path.join(folder, f"linearity_{corner}.csv"), records)
+    write_rejection(os.path.join(folder, f"rejection_{corner}.csv"), channels)
+    rms = write_noise(os.path.join(folder, f"noise_{corner}.csv"), noisier(channels))
+    sigma_dnl, sigma_inl = channels["a"].random_dnl_lsb()
+    figures = stored.get("figures", {})
+    if "gate_error_mv" not in figures:
+        raise ModelError(f"{corner}: the model run printed no gate_error_mv")
+    return {
+        "corner": corner,
+        "lsb_mv": 1e3 * min(lsb for lsb, _, _ in records.values()),
+        "inl_lsb": worst({name: inl for name, (_, inl, _) in records.items()}),
+        "dnl_lsb": worst({name: dnl for name, (_, _, dnl) in records.items()}),
+        "dnl_sigma_lsb": sigma_dnl,
+        "inl_sigma_lsb": sigma_inl,
+        "psrr_1mhz_db": min(channel.psrr_db(MID_CODE) for channel in channels.values()),
+        "noise": rms,
+        "gate_error_mv": figures["gate_error_mv"],
+    }
+
+
+# TABLE
+
+COLUMNS = (
+    ("gate error vs transistors (mV)", lambda s: f"{s['gate_error_mv']:.4f}"),
+    ("step (mV)", lambda s: f"{s['lsb_mv']:.3f}"),
+    ("worst INL (LSB)", lambda s: f"{s['inl_lsb']:+.4f}"),
+    ("worst DNL (LSB)", lambda s: f"{s['dnl_lsb']:+.5f}"),
+    ("random DNL sigma (LSB)", lambda s: f"{s['dnl_sigma_lsb']:.4f}"),
+    ("random INL sigma, mid string (LSB)", lambda s: f"{s['inl_sigma_lsb']:.4f}"),
+    ("rejection at 1 MHz, mid code (dB)", lambda s: f"{s['psrr_1mhz_db']:.1f}"),
+    ("noise 1 kHz to 10 MHz, mid code (uVrms)", lambda s: f"{s['noise']['total']:.2f}"),
+    ("  replica and switch tree", lambda s: f"{s['noise']['replica_tree']:.2f}"),
+    ("  string", lambda s: f"{s['noise']['string']:.2f}"),
+    ("  reference and mirror", lambda s: f"{s['noise']['reference_mirror']:.2f}"),
+    ("  buffer", lambda s: f"{s['noise']['buffer']:.2f}"),
+    ("  filter resistor", lambda s: f"{s['noise']['filter_resistor']:.2f}"),
+)
+
+
+def table(summaries):
+    lines = ["| model figure | " + " | ".join(s["corner"] for s in summaries) + " |",
+             "|---|" + "---|" * len(summaries)]
+    for label, show in COLUMNS:
+        lines.append(f"| {label} | " + " | ".join(show(s) for s in summaries) + " |")
+    return "\n".join(lines)
+
+
+def report(folder):
+    summaries = []
+    for corner, path in corner_files(folder):
+        stored, channels = load(path)
+        summaries.append(summarise(corner, stored, channels, folder))
+    text = table(summaries)
+    with open(os.path.join(folder, "model_figures.md"), "w") as handle:
+        handle.write(text + "\n")
+    print("model figures")
+    print(text)
+
+
+def step(clean, faulty):
+    """The model's step at tt from two run folders, without and with a planted fault."""
+    steps = []
+    for folder in (clean, faulty):
+        path = os.path.join(folder, "spec", "model", "tt", "params.json")
+        _, channels = load(path)
+        steps.append(1e3 * min(channel.linearity()[0] for channel in channels.values()))
+    print(f"model step at tt without the fault = {steps[0]:.4f} mV")
+    print(f"model step at tt with the fault = {steps[1]:.4f} mV")
+    return steps
+
+
+def main(argv):
+    try:
+        if len(argv) == 2:
+            report(argv[1])
+        elif len(argv) == 4 and argv[1] == "step":
+            step(argv[2], argv[3])
+        else:
+            print("usage: python3 -m model.report RUN_FOLDER | step CLEAN_FOLDER FAULT_FOLDER", file=sys.stderr)
+            return 2
+    except (ModelError, ValueError) as error:
+        print(f"model report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
