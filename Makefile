@@ -113,3 +113,37 @@ model-fault: netlists layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_FAULT)/clean
 	cd $(MODEL_FAULT)/src && signoff sim $(CONFIG) model --corner tt --out build/model
 	$(PYTHON) -m model.report step $(MODEL_FAULT)/clean $(MODEL_FAULT)/src/build/model
+
+# DATASHEET PLOTS
+# Outside CI. Every simulation runs from doc/plots/plots.toml into its own folder under
+# $(PLOT_RUNS), and each picture names the folder that it was drawn from. signoff sim judges
+# the rows of the benches it runs, so a failed row stops the recipe as a failed run does.
+PLOT_CONFIG := doc/plots/plots.toml
+PLOT_RUNS ?= build/plots
+PLOT_TEMPS := -40,-20,0,27,50,70,85
+
+define DRAW_PLOTS
+$(PYTHON) doc/plots/plot_gate.py $(PLOT_RUNS)/nominal doc/plots/gate.png
+$(PYTHON) doc/plots/plot_dnl.py $(PLOT_RUNS)/nominal $(PLOT_RUNS)/dnl_mismatch doc/plots/dnl.png
+$(PYTHON) doc/plots/plot_settle.py $(PLOT_RUNS)/nominal doc/plots/settle.png
+$(PYTHON) doc/plots/plot_psrr.py $(PLOT_RUNS)/spectra doc/plots/psrr.png
+$(PYTHON) doc/plots/plot_noise.py $(PLOT_RUNS)/spectra doc/plots/noise.png
+$(PYTHON) doc/plots/plot_lna.py $(PLOT_RUNS)/spectra doc/plots/lna.png
+$(PYTHON) doc/plots/plot_step_temperature.py $(PLOT_RUNS)/temperature doc/plots/step_temperature.png
+endef
+
+.PHONY: plots plot-pictures
+plots: SHELL := /bin/bash
+plots: .SHELLFLAGS := -o pipefail -c
+
+plots: netlists layout
+	@mkdir -p $(PLOT_RUNS)
+	signoff sim $(PLOT_CONFIG) dnl settle --samples 0 --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/nominal 2>&1 | tee $(PLOT_RUNS)/nominal.log
+	signoff sim $(PLOT_CONFIG) psrr_sweep noise_density lna_sweep --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/spectra 2>&1 | tee $(PLOT_RUNS)/spectra.log
+	signoff sim $(PLOT_CONFIG) step_temperature --corner tt,slow,fast --at temp=$(PLOT_TEMPS) -j 2 --out $(PLOT_RUNS)/temperature 2>&1 | tee $(PLOT_RUNS)/temperature.log
+	signoff sim $(PLOT_CONFIG) dnl --corner tt -j 2 --out $(PLOT_RUNS)/dnl_mismatch 2>&1 | tee $(PLOT_RUNS)/dnl_mismatch.log
+	$(DRAW_PLOTS)
+
+# Redraws every picture from runs already made.
+plot-pictures:
+	$(DRAW_PLOTS)

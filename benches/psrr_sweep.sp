@@ -1,0 +1,34 @@
+lerbias supply rejection spectrum: VDD to both gate pins at mid code, 1 kHz to 100 MHz
+.include spice/lerbias_channel.spice
+.include spice/lerbias.spice
+.include benches/lna_stub.spice
+.include benches/harness.spice
+.include benches/nodeset.spice
+
+vvdd vdd 0 dc {vdd} ac 1
+ven_a en_a_in 0 dc {vdd}
+ven_b en_b_in 0 dc {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref_ua = 1e6 * iref
+print iref_ua
+wrdata psrr_sweep_op.dat iref
+ac dec 20 1k 100meg
+let pin_a_re = real(v(gate_a))
+let pin_a_im = imag(v(gate_a))
+let pin_b_re = real(v(gate_b))
+let pin_b_im = imag(v(gate_b))
+wrdata psrr_sweep.dat pin_a_re pin_a_im pin_b_re pin_b_im
+
+* SPOT FIGURES
+let rejection_a = -db(v(gate_a))
+let rejection_b = -db(v(gate_b))
+meas ac psrr_a_1k_db find rejection_a at=1k
+meas ac psrr_a_1meg_db find rejection_a at=1meg
+meas ac psrr_b_1meg_db find rejection_b at=1meg
+.endc
+.end

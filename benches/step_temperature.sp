@@ -1,0 +1,55 @@
+lerbias step against temperature: operating points at codes 0 and 63
+.include spice/lerbias_channel.spice
+.include spice/lerbias.spice
+.include benches/lna_stub.spice
+.include benches/harness.spice
+.include benches/nodeset.spice
+
+vvdd vdd 0 dc {vdd}
+ven_a en_a_in 0 dc {vdd}
+ven_b en_b_in 0 dc {vdd}
+
+.control
+set wr_singlescale
+
+* Spot figures are kept in the constants plot, where they outlive the operating points.
+setplot const
+let pin_a_0 = 0
+let pin_a_63 = 0
+let pin_b_0 = 0
+let pin_b_63 = 0
+let iref = 0
+let drop = 0
+
+echo "scale code iref gm_ref drop pin_a pin_b" > step_temperature.dat
+set appendwrite
+let supply = @vvdd[dc]
+foreach value 0 63
+  foreach bit 0 1 2 3 4 5
+    let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
+    alter vcode_a$bit dc = $&level
+    alter vcode_b$bit dc = $&level
+  end
+  op
+  let code = $value
+  let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let gm_ref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[gm]
+  let drop = v(xdut.xref.source)
+  let pin_a = v(gate_a)
+  let pin_b = v(gate_b)
+  wrdata step_temperature.dat code iref gm_ref drop pin_a pin_b
+  let const.pin_a_$value = pin_a
+  let const.pin_b_$value = pin_b
+  let const.iref = iref
+  let const.drop = drop
+end
+
+* SPOT FIGURES
+setplot const
+let lsb_a_mv = 1e3 * (pin_a_63 - pin_a_0) / 63
+let lsb_b_mv = 1e3 * (pin_b_63 - pin_b_0) / 63
+let iref_ua = 1e6 * iref
+let drop_mv = 1e3 * drop
+print lsb_a_mv lsb_b_mv iref_ua drop_mv
+.endc
+.end

@@ -1,0 +1,66 @@
+import sys
+
+import numpy as np
+
+import runs
+from plot_gate import levels
+
+LIMIT = 0.5  # LSB, the specification's DNL bound
+
+
+def dnl(gate):
+    lsb = (gate[-1] - gate[0]) / 63
+    return np.diff(gate) / lsb - 1.0
+
+
+def plot(nominal, mismatch=None, output=None):
+    panels = 2 if mismatch else 1
+    fig, axes = runs.figure(1, panels, squeeze=False)
+    codes = np.arange(1, 64)
+
+    left = axes[0][0]
+    for corner in runs.CORNERS:
+        color = runs.COLORS[corner]
+        values = {channel: dnl(levels(nominal, corner, channel)) for channel in "ab"}
+        worst = max(np.abs(line).max() for line in values.values())
+        left.plot(codes, values["a"], color=color, linewidth=1, label=f"{corner}: worst {worst:.4f} LSB")
+        left.plot(codes, values["b"], color=color, linestyle=":", linewidth=1)
+        print(f"nominal {corner}: worst |DNL| {worst:.4f} LSB over both channels")
+    left.set_title("Nominal, solid A, dotted B", fontsize=10)
+    left.set_ylabel("DNL (LSB)")
+
+    words = f"nominal at tt, slow and fast from {nominal}"
+    if mismatch:
+        right = axes[0][1]
+        names = runs.samples(mismatch, "dnl", "tt")
+        if not names:
+            raise runs.RunError(f"no tt samples in {mismatch}")
+        curves = {(name, channel): dnl(levels(mismatch, name, channel)) for name in names for channel in "ab"}
+        stack = np.array(list(curves.values()))
+        (name, channel), worst_curve = max(curves.items(), key=lambda item: np.abs(item[1]).max())
+        k = int(np.argmax(np.abs(worst_curve)))
+        worst, where = abs(worst_curve[k]), f"{name}, channel {channel.upper()}, code {k + 1}"
+        right.fill_between(codes, stack.min(axis=0), stack.max(axis=0), color="0.8", step="mid",
+                           label=f"range of {len(curves)} curves")
+        right.plot(codes, 3 * stack.std(axis=0), color="0.4", linewidth=0.8, label="3 sigma per code")
+        right.plot(codes, -3 * stack.std(axis=0), color="0.4", linewidth=0.8)
+        right.plot(codes, worst_curve, color="tab:purple", linewidth=0.8,
+                   label=f"worst: {name.replace('_', ' ')}, {channel.upper()}")
+        right.set_title(f"tt, {len(names)} mismatch samples, worst {worst:.3f} LSB", fontsize=9)
+        print(f"mismatch tt: {len(names)} samples, worst |DNL| {worst:.4f} LSB at {where}")
+        words += f", and {len(names)} mismatch samples at tt from {mismatch}"
+
+    # The limit lies far outside both panels, so each is scaled to its own data.
+    for axis in axes[0]:
+        top = max(abs(value) for value in axis.get_ylim())
+        axis.set_ylim(-top, top)
+        axis.set_xlabel("code")
+        axis.set_xlim(0, 64)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, loc="lower right")
+    runs.save(fig, f"Extracted channel with schematic reference and mirror. DNL of the held buffer outputs, end-point LSB (limit +-{LIMIT} LSB, off scale). "
+                   f"Runs: {words}.", output)
+
+
+if __name__ == "__main__":
+    sys.exit(runs.main(plot, sys.argv, "NOMINAL_RUN [MISMATCH_RUN]", (1, 2)))
