@@ -147,3 +147,13 @@ plots: netlists layout
 # Redraws every picture from runs already made.
 plot-pictures:
 	$(DRAW_PLOTS)
+
+# AGGRESSOR AT SLOW AND FAST
+# Outside CI; the figures are kept in build/aggressor_corners.log.
+.PHONY: aggressor-corners
+aggressor-corners: SHELL := /bin/bash
+aggressor-corners: .SHELLFLAGS := -o pipefail -c
+aggressor-corners: netlists layout
+	@mkdir -p build
+	signoff sim $(CONFIG) aggressor --corner slow,fast -j 2 --out build/aggressor_corners 2>&1 | tee build/aggressor_corners.log
+	@! grep -E "$(RUN_FAILED)" build/aggressor_corners.log

@@ -10,6 +10,10 @@ SETTLED_LSB = 0.01  # largest move of a held DNL level over the last quarter of 
 HELD_CODE = 0.05  # largest distance of the pins' code from the one meant (trapezoidal ringing on the pins is a few mV)
 LOOP_START_GAIN = 100.0  # 40 dB: where a loop gain read from the closed loop is trusted
 FOLLOWING = 0.01  # largest |H - 1| of a working follower at the lowest frequency
+COUNT_READ = 0.01  # largest distance of the counter's decoded value from the count expected mid-cycle
+START_MATCH = 1e-7  # largest gap in V between an operating point and the transient's first sample
+ROUTE_MATCH = 1e-3  # largest gap in V between the two routes' quiet gate pins, which share devices and code
+RIPPLE_FLOOR = 1e-9  # V rms; below it a gate ripple is rounding, and no ratio is formed against it
 
 
 class MeasureError(Exception):
@@ -115,6 +119,30 @@ def largest_excursion(time, values, start, stop, reference):
     if not picked:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     return max(picked)
+
+
+def ac_rms(time, values, start, stop):
+    """Rms of a sampled waveform about its own mean over [start, stop], trapezoidal."""
+    mean = window_mean(time, values, start, stop)
+    power = window_mean(time, [(v - mean) ** 2 for v in values], start, stop)
+    return math.sqrt(power), mean
+
+
+def check_counter(time, count, period, release, edge, stop, bits):
+    """Raise unless a binary counter reads 0 from reset release to its first clock edge and then
+    one more, modulo 2**bits, in the middle of every clock period up to `stop`."""
+    if not release < edge < stop:
+        raise MeasureError("the counter's reset, first edge and end are out of order")
+    cycles = int((stop - edge) / period - 0.5) + 1
+    if cycles < 2 ** bits:
+        raise MeasureError(f"{cycles} clock periods do not take a {bits}-bit counter through a whole turn")
+    checks = [(0.5 * (release + edge), 0)]
+    checks += [(edge + (k + 0.5) * period, (k + 1) % 2 ** bits) for k in range(cycles)]
+    for at, expected in checks:
+        read = interpolate(time, count, at)
+        if abs(read - expected) > COUNT_READ:
+            raise MeasureError(f"the counter reads {read:g} at {at:g} s, expected {expected}")
+    return cycles
 
 
 # TRANSFER CURVES
@@ -471,6 +499,49 @@ def bench_settle(folder):
     _print("settle_us", 1e6 * max(worst.values()))
 
 
+def bench_aggressor(folder):
+    routes = ("current", "voltage")
+    pins = [f"{node}_{route}" for node in ("gate", "out") for route in routes]
+    ops = read_columns(_path(folder, "aggressor_op.dat"), ["iref_current", "iref_voltage", "vdd_shared"] + pins)
+    data = read_columns(_path(folder, "aggressor.dat"), ["time", "vdd_shared", "count"] + pins)
+    events = read_columns(_path(folder, "aggressor_events.dat"),
+                          ["period", "release", "edge", "start", "stop", "bits"])
+    period, release, edge, start, stop, bits = (events[name][0] for name in
+                                                ("period", "release", "edge", "start", "stop", "bits"))
+    time = data["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasureError("the transient ends before its window")
+    check_counter(time, data["count"], period, release, edge, time[-1], int(bits))
+    if abs(ops["gate_current"][0] - ops["gate_voltage"][0]) > ROUTE_MATCH:
+        raise MeasureError("the two routes bias channel A differently at the operating point")
+
+    # Ripple is read against the operating point, which the transient must start from, so the
+    # gate's slow drift counts in the peak and the shift; the rms is of the AC part alone. The
+    # buffer output's mean shift is where the gate pin settles after the filter's ~1 ms, so the
+    # disturbance is the larger of that shift and the gate's own excursion.
+    rms = {}
+    for route in routes:
+        gate, quiet = data[f"gate_{route}"], ops[f"gate_{route}"][0]
+        if abs(gate[0] - quiet) > START_MATCH:
+            raise MeasureError(f"{route} route: the transient does not start from the operating point")
+        rms[route], mean = ac_rms(time, gate, start, stop)
+        peak = largest_excursion(time, gate, start, stop, quiet)
+        settled = window_mean(time, data[f"out_{route}"], start, stop) - ops[f"out_{route}"][0]
+        _print(f"ripple_{route}_peak_uv", 1e6 * peak)
+        _print(f"ripple_{route}_rms_uv", 1e6 * rms[route])
+        _print(f"ripple_{route}_shift_uv", 1e6 * (mean - quiet))
+        _print(f"buffer_{route}_shift_uv", 1e6 * settled)
+        _print(f"disturb_{route}_uv", 1e6 * max(peak, abs(settled)))
+    if rms["current"] < RIPPLE_FLOOR:
+        raise MeasureError("no ripple on the current route's gate: the ratio is undefined")
+    _print("ripple_ratio", rms["voltage"] / rms["current"])
+
+    supply, quiet = data["vdd_shared"], ops["vdd_shared"][0]
+    _print("vdd_ripple_peak_mv", 1e3 * largest_excursion(time, supply, start, stop, quiet))
+    _print("vdd_ripple_rms_mv", 1e3 * ac_rms(time, supply, start, stop)[0])
+    _print("iref_ua", 1e6 * min(ops["iref_current"][0], ops["iref_voltage"][0]))
+
+
 BENCHES = {
     "reference": bench_reference,
     "startup": bench_startup,
@@ -483,6 +554,7 @@ BENCHES = {
     "noise": bench_noise,
     "stability": bench_stability,
     "settle": bench_settle,
+    "aggressor": bench_aggressor,
 }
 
 

@@ -600,3 +600,136 @@ def test_channel_without_code_0_fails(tmp_path):
     write(str(tmp_path), "channel_ops.dat", ["scale", "code", "tap", "out", "pin"], [[0.0, 63, 0.8, 0.8, 0.8]])
     with pytest.raises(measure.MeasureError):
         measure.bench_channel(str(tmp_path))
+
+
+# AGGRESSOR
+
+AGGRESSOR_QUIET = {"current": 0.7000, "voltage": 0.7004, "vdd": 1.7999}
+
+
+def aggressor_files(folder, ripple, iref=(10e-6, 10e-6), stop=1.5e-6, counter=None, first=None,
+                    buffer=(1e-3, -2e-3)):
+    """Gate pins with a 25 MHz sine and a shift from 100 ns on, ripple = {route: (amplitude, shift)};
+    buffer outputs with a 50 MHz sine and a shift, buffer = (current, voltage); the supply with a
+    50 MHz sine; a six-bit count that steps 2 ns after each clock edge."""
+    period, release, edge, start = 20e-9, 15e-9, 30e-9, 100e-9
+    time = [k * 1e-9 for k in range(int(round(stop / 1e-9)) + 1)]
+
+    def moving(t, amplitude, shift, frequency):
+        return shift + amplitude * math.sin(2 * math.pi * frequency * t) if t >= start else 0.0
+
+    def gate(route, t):
+        return AGGRESSOR_QUIET[route] + moving(t, *ripple[route], 25e6)
+
+    def count(t):
+        return 0 if t < edge + 2e-9 else (int((t - edge - 2e-9) / period) + 1) % 64
+
+    counter = counter or count
+    rows = [[t, gate("current", t), gate("voltage", t),
+             AGGRESSOR_QUIET["current"] + moving(t, 5e-3, buffer[0], 50e6),
+             AGGRESSOR_QUIET["voltage"] + moving(t, 5e-3, buffer[1], 50e6),
+             AGGRESSOR_QUIET["vdd"] + moving(t, 2e-3, -0.5e-3, 50e6), counter(t)] for t in time]
+    if first is not None:
+        rows[0][1] = first
+    write(folder, "aggressor.dat",
+          ["time", "gate_current", "gate_voltage", "out_current", "out_voltage", "vdd_shared", "count"], rows)
+    write(folder, "aggressor_op.dat",
+          ["vdd", "iref_current", "iref_voltage", "gate_current", "gate_voltage", "out_current", "out_voltage",
+           "vdd_shared"],
+          [[1.8, iref[0], iref[1], AGGRESSOR_QUIET["current"], AGGRESSOR_QUIET["voltage"],
+            AGGRESSOR_QUIET["current"], AGGRESSOR_QUIET["voltage"], AGGRESSOR_QUIET["vdd"]]])
+    write(folder, "aggressor_events.dat", ["period", "release", "edge", "start", "stop", "bits"],
+          [[period, release, edge, start, stop, 6]])
+
+
+def test_aggressor_reads_peak_rms_and_shift_of_both_routes(tmp_path, capsys):
+    aggressor_files(str(tmp_path), {"current": (2e-6, -3e-6), "voltage": (20e-6, 5e-6)})
+    measure.bench_aggressor(str(tmp_path))
+    found = figures(capsys)
+    assert found["ripple_current_peak_uv"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["ripple_current_rms_uv"] == [pytest.approx(math.sqrt(2), rel=1e-3)]
+    assert found["ripple_current_shift_uv"] == [pytest.approx(-3.0, rel=1e-3)]
+    assert found["ripple_voltage_peak_uv"] == [pytest.approx(25.0, rel=1e-3)]
+    assert found["ripple_voltage_rms_uv"] == [pytest.approx(10 * math.sqrt(2), rel=1e-3)]
+    assert found["ripple_voltage_shift_uv"] == [pytest.approx(5.0, rel=1e-3)]
+    assert found["ripple_ratio"] == [pytest.approx(10.0, rel=1e-3)]
+    assert found["buffer_current_shift_uv"] == [pytest.approx(1000.0, rel=1e-3)]
+    assert found["buffer_voltage_shift_uv"] == [pytest.approx(-2000.0, rel=1e-3)]
+    assert found["disturb_current_uv"] == [pytest.approx(1000.0, rel=1e-3)]
+    assert found["disturb_voltage_uv"] == [pytest.approx(2000.0, rel=1e-3)]
+    assert found["vdd_ripple_peak_mv"] == [pytest.approx(2.5, rel=1e-3)]
+    assert found["vdd_ripple_rms_mv"] == [pytest.approx(math.sqrt(2), rel=1e-3)]
+
+
+@pytest.mark.parametrize("buffer, expected", [((3e-6, -1e-6), (25.0, 6.0)), ((-30e-6, 1e-6), (30.0, 6.0))])
+def test_aggressor_disturbance_is_the_larger_of_gate_peak_and_settled_shift(tmp_path, capsys, buffer, expected):
+    aggressor_files(str(tmp_path), {"current": (20e-6, 5e-6), "voltage": (4e-6, 2e-6)}, buffer=buffer)
+    measure.bench_aggressor(str(tmp_path))
+    found = figures(capsys)
+    assert found["disturb_current_uv"] == [pytest.approx(expected[0], rel=1e-3)]
+    assert found["disturb_voltage_uv"] == [pytest.approx(expected[1], rel=1e-3)]
+
+
+def test_aggressor_ratio_follows_the_routes(tmp_path, capsys):
+    aggressor_files(str(tmp_path), {"current": (20e-6, 0.0), "voltage": (2e-6, 0.0)})
+    measure.bench_aggressor(str(tmp_path))
+    assert figures(capsys)["ripple_ratio"] == [pytest.approx(0.1, rel=1e-3)]
+
+
+@pytest.mark.parametrize("iref", [(9e-6, 11e-6), (11e-6, 9e-6)])
+def test_aggressor_prints_the_lower_reference(tmp_path, capsys, iref):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, iref=iref)
+    measure.bench_aggressor(str(tmp_path))
+    assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
+
+
+@pytest.mark.parametrize("counter", [
+    lambda t: 0,
+    lambda t: 0 if t < 32e-9 else (int((t - 32e-9) / 20e-9) + 1) % 64 & ~8,
+    lambda t: 0 if t < 32e-9 else (int((t - 32e-9) / 40e-9) + 1) % 64,
+    lambda t: 0 if t < 32e-9 else (int((t - 32e-9) / 20e-9) + 1) % 32,
+])
+def test_aggressor_refuses_a_counter_that_does_not_count(tmp_path, counter):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, counter=counter)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+def test_aggressor_too_short_for_a_whole_count_fails(tmp_path):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, stop=1.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+def test_aggressor_not_started_from_the_operating_point_fails(tmp_path):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)},
+                    first=AGGRESSOR_QUIET["current"] + 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+def test_aggressor_with_routes_biased_apart_fails(tmp_path):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)})
+    ops = tmp_path / "aggressor_op.dat"
+    header, row = ops.read_text().splitlines()
+    values = row.split()
+    values[4] = f"{AGGRESSOR_QUIET['current'] + 5e-3:.10e}"
+    ops.write_text(header + "\n" + " ".join(values) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+def test_aggressor_without_ripple_on_the_current_route_fails(tmp_path):
+    aggressor_files(str(tmp_path), {"current": (0.0, 0.0), "voltage": (4e-6, 0.0)})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+def test_aggressor_with_a_missing_or_garbled_file_fails(tmp_path):
+    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)})
+    (tmp_path / "aggressor_events.dat").write_text("period release edge start stop bits\n20e-9 15e-9 x 1e-7 1.5e-6 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+    (tmp_path / "aggressor_op.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
