@@ -1,9 +1,9 @@
 * lerbias top level rebuilt for the aggressor bench, with channel A's routes open to coupling
 
 * CURRENT ROUTE
-* As the product: channel A's idac and ibias lines are 200 Ohm and 0.2 pF pi sections, with
-* 5 pF on ibias at the channel end. Each line gets c_couple to one aggressor net, half at each
-* end of the section.
+* As the product: channel A's idac and ibias lines are 200 Ohm and 0.2 pF pi sections with
+* the decoupling at the channel end (10 pF on ibias, 5 pF on idac). Each line gets c_couple
+* to one aggressor net, half at each end of the section.
 .subckt aggressor_current VDD VSS en_a en_b
 + code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0]
 + code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0]
@@ -23,7 +23,8 @@ croute_ibias_a ibias_a VSS 0.1p
 ccouple_ibias_a_src ibias_a_src aggressor2 {c_couple/2}
 ccouple_ibias_a ibias_a aggressor2 {c_couple/2}
 
-xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xcdec_idac_a idac_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 xroutes_b VSS idac_b_src ibias_b_src idac_b ibias_b aggressor_routes
 xcha VDD VSS en_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel
 xchb VDD VSS en_b idac_b ibias_b code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0] gate_b lerbias_channel
@@ -36,8 +37,8 @@ xchb VDD VSS en_b idac_b ibias_b code_b[5] code_b[4] code_b[3] code_b[2] code_b[
 * cascode gate is an inner net of lerbias_mirror and is reached by its flattened name.
 * The mirror's own channel A outputs are left open. Their gates stay on pbias and vcas_a at
 * the quiet end, where they add capacitance that calms the gate lines, so this case is if
-* anything shown quieter than a real voltage-distributed design. The channel keeps its 5 pF on
-* ibias, as in the product.
+* anything shown quieter than a real voltage-distributed design. The channel keeps its
+* decoupling on ibias and idac, as in the product.
 .subckt aggressor_voltage VDD VSS en_a en_b
 + code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0]
 + code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0]
@@ -58,14 +59,15 @@ ccouple_vcas_a_src xmirror.vcas_a aggressor2 {c_couple/2}
 ccouple_vcas_a vcas_a aggressor2 {c_couple/2}
 xlocal_a VDD VSS en_a pbias_a vcas_a idac_a ibias_a aggressor_local_outputs
 
-xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xcdec_idac_a idac_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 xroutes_b VSS idac_b_src ibias_b_src idac_b ibias_b aggressor_routes
 xcha VDD VSS en_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel
 xchb VDD VSS en_b idac_b ibias_b code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0] gate_b lerbias_channel
 
 .ends aggressor_voltage
 
-* CHANNEL B CURRENT ROUTES AND BIAS DECOUPLING
+* CHANNEL B CURRENT ROUTES AND DECOUPLING
 .subckt aggressor_routes VSS idac_src ibias_src idac ibias
 rroute_idac idac_src idac 200
 croute_idac_src idac_src VSS 0.1p
@@ -73,7 +75,8 @@ croute_idac idac VSS 0.1p
 rroute_ibias ibias_src ibias 200
 croute_ibias_src ibias_src VSS 0.1p
 croute_ibias ibias VSS 0.1p
-xcdec_ibias ibias VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcdec_ibias ibias VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xcdec_idac idac VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 .ends aggressor_routes
 
 * LOCAL OUTPUT DEVICES

@@ -44,8 +44,9 @@ where that part is not built yet.
        extracted, and no fault moved a model figure.
      - serious
      - R_s at half length in lerbias_ref, which stays schematic, so I_ref and the step double.
-     - Fault ``rs_half_length`` on ``iref_typical``; its effect on the model is pending
-       (``lerbias:spec:model_agreement``).
+     - Fault ``rs_half_length`` on ``iref_typical``. ``make model-fault`` plants it in a copy of
+       the tree and runs the model bench there: the model's step moves from 5.016 mV to 11.042 mV
+       at tt, and the model still agrees with the transistors within 0.005 mV.
    * - R5
      - An injector that injects whenever the core is off fights the power-down clamps with a few
        microamps for as long as the IP is off.
@@ -88,7 +89,9 @@ where that part is not built yet.
      - minor
      - DC rows come from operating points at each code, which print I_ref, and the aggressor starts
        from the operating point.
-     - CI wall time is recorded in the README; the aggressor bench is pending (``aggressor_bench``).
+     - CI wall time is recorded in the README; the aggressor bench starts from the operating
+       point, runs 2 us at tt in CI (``aggressor_disturb``) and at slow and fast in
+       ``make aggressor-corners``.
    * - R12
      - The start-up figure was timed from a supply ramp with both enables high. A start-up that
        answers only a supply ramp leaves the core at zero current after an enable edge, and a
@@ -174,3 +177,15 @@ and the whole bench's operating points). These findings were fixed after the fir
      - None on the schematic. The rows held on the extracted channel come from its extraction
        (R13), including the coupling of its wiring.
      - ``psrr`` on the extracted channel, and the planted layout fault on ``psrr``.
+   * - R19
+     - The aggressor bench (a sky130_fd_sc_hd counter at 50 MHz on the shared supply, 20 fF from
+       a bus bit to each of channel A's current lines) moved channel A's buffer output by a steady
+       +406 uV at tt, where the reference sent as gate voltages settles to about -20 uV. A bus
+       edge moves the high-impedance node that each line feeds, and the follower rectifies the
+       25 MHz ripple. The gate reaches that level once the filter has settled.
+     - serious
+     - Decoupling at each channel end, in the top level: 10 pF of MIM on ibias, which holds the
+       buffer's tail and sink gates, and 5 pF on idac, which holds the string top. The bench runs
+       4 us so that the decoupled nodes have settled in its window.
+     - ``aggressor_disturb`` (aggressor bench, at most 60 uV at tt), and
+       ``make aggressor-corners``.

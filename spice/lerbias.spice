@@ -24,13 +24,15 @@ rroute_ibias_b ibias_b_src ibias_b 200
 croute_ibias_b_src ibias_b_src VSS 0.1p
 croute_ibias_b ibias_b VSS 0.1p
 
-* BIAS DECOUPLING
-* A bus edge coupled onto an ibias line kicks the buffer's tail and sink gates, and the
-* follower rectifies the 25 MHz ripple into a gate shift of about 0.46 mV. 5 pF of MIM at
-* the channel end of each ibias line holds those gates still. The same at the string top
-* was tried and made the gate ripple larger.
-xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
-xcdec_ibias_b ibias_b VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+* DECOUPLING AT THE CHANNEL ENDS
+* A bus edge coupled onto a current line moves the node that it feeds, and the follower
+* rectifies the 25 MHz ripple into a gate shift. Without these capacitors a counter bit with
+* 20 fF to each of channel A's lines shifted the gate by 0.4 mV (aggressor bench). 10 pF on
+* ibias holds the buffer's tail and sink gates, and 5 pF on the string top holds the tap.
+xcdec_ibias_a ibias_a VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xcdec_idac_a idac_a VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xcdec_ibias_b ibias_b VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
+xcdec_idac_b idac_b VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 
 * CHANNELS
 xcha VDD VSS en_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel
