@@ -118,6 +118,7 @@ model-fault: netlists layout
 # Outside CI. Every simulation runs from doc/plots/plots.toml into its own folder under
 # $(PLOT_RUNS), and each picture names the folder that it was drawn from. signoff sim judges
 # the rows of the benches it runs, so a failed row stops the recipe as a failed run does.
+# The aggressor's picture is drawn from make aggressor-corners, which must run first.
 PLOT_CONFIG := doc/plots/plots.toml
 PLOT_RUNS ?= build/plots
 PLOT_TEMPS := -40,-20,0,27,50,70,85
@@ -130,6 +131,7 @@ $(PYTHON) doc/plots/plot_psrr.py $(PLOT_RUNS)/spectra doc/plots/psrr.png
 $(PYTHON) doc/plots/plot_noise.py $(PLOT_RUNS)/spectra doc/plots/noise.png
 $(PYTHON) doc/plots/plot_lna.py $(PLOT_RUNS)/spectra doc/plots/lna.png
 $(PYTHON) doc/plots/plot_step_temperature.py $(PLOT_RUNS)/temperature doc/plots/step_temperature.png
+$(PYTHON) doc/plots/plot_aggressor.py build/aggressor_corners/spec/aggressor/tt doc/plots/aggressor.png
 endef
 
 .PHONY: plots plot-pictures
@@ -148,12 +150,13 @@ plots: netlists layout
 plot-pictures:
 	$(DRAW_PLOTS)
 
-# AGGRESSOR AT SLOW AND FAST
-# Outside CI; the figures are kept in build/aggressor_corners.log.
+# AGGRESSOR AT EVERY CORNER
+# Outside CI, where it runs at tt alone; the figures are kept in build/aggressor_corners.log,
+# and the datasheet's picture is drawn from the tt run.
 .PHONY: aggressor-corners
 aggressor-corners: SHELL := /bin/bash
 aggressor-corners: .SHELLFLAGS := -o pipefail -c
 aggressor-corners: netlists layout
 	@mkdir -p build
-	signoff sim $(CONFIG) aggressor --corner slow,fast -j 2 --out build/aggressor_corners 2>&1 | tee build/aggressor_corners.log
+	signoff sim $(CONFIG) aggressor --corner tt,slow,fast -j 3 --out build/aggressor_corners 2>&1 | tee build/aggressor_corners.log
 	@! grep -E "$(RUN_FAILED)" build/aggressor_corners.log

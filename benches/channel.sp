@@ -4,10 +4,12 @@ lerbias_channel alone: tap, buffer output and gate at codes 0 and 63 from bench 
 .include benches/channel_pins.spice
 
 * Bench currents stand in for the mirror outputs (10 uA into the string, 5 uA of buffer
-* bias), each through the estimated route from the reference.
+* bias), each through the estimated route from the reference, with the top level's
+* decoupling at the channel end.
 vvdd vdd 0 dc {vdd}
 iidac vdd idac_src dc 10u
 iibias vdd ibias_src dc 5u
+xcdec_idac idac 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 
 .control
 set wr_singlescale

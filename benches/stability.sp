@@ -11,7 +11,9 @@ xref vdd 0 en 0 pbias nbias lerbias_ref
 xmirror vdd 0 en 0 pbias nbias idac_src ibias_src idac_b ibias_b lerbias_mirror
 
 * TEST CURRENT
-* The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges.
+* The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges. The top
+* level's 5 pF at the string top is left out, so that the step reaches the tap faster than
+* the follower responds. It sits outside the follower's loop.
 iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
 * Running-state hints for the reference

@@ -116,6 +116,7 @@ def channel(header, netlist, root, currents, bias):
     return (_head("lerbias model: channel A alone from bench currents", header, netlist)
             + f""".include {root}/benches/lna_stub.spice
 .include {root}/benches/channel_pins.spice
+xcdec_idac idac 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 vvdd vdd 0 dc {{vdd}} ac 1
 iidac vdd idac_src dc {currents[0]:.6e} ac 0
 iibias vdd ibias_src dc {bias:.6e} ac 0

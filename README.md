@@ -54,7 +54,7 @@ What is not built yet is listed in `signoff/pending`: the model, the aggressor b
 
 ## Setting up and running
 
-The machine needs the `signoff` command, ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
+The machine needs the `signoff` command, ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest and NumPy). `make plots` also needs matplotlib (`python3 -m pip install matplotlib`). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
 
 ```
 bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench at the typical corner
@@ -70,6 +70,11 @@ bash .ci/install && make check                         # the tests, then signoff
 | `make doc/lerbias_channel.png` | the picture of the drawn channel |
 | `make crossings` | every bench once at eight crossings of process, supply, temperature and passives (outside CI, recorded in `doc/crossings.md`) |
 | `make enable-sweep` | the start-up bench with both enables low for 1 us to 1 ms (outside CI, recorded in `doc/crossings.md`) |
+| `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
+| `make model-fault` | plants R_s at half length in a copy of the tree and prints the model's step with and without it |
+| `make aggressor-corners` | the aggressor bench at tt, slow and fast (outside CI; CI runs it at tt) |
+| `make plots` | the datasheet's simulations into `build/plots/` and every picture in `doc/plots/` (outside CI; needs matplotlib) |
+| `make plot-pictures` | redraws the pictures from the runs already in `build/plots/` |
 
 ## Benches
 
@@ -88,6 +93,8 @@ Every bench but stability and channel instantiates the whole circuit (`benches/h
 | stability | the reference, the mirror and channel A with a test current into the string top, codes 0, 32 and 63 | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
+| model | a command bench (`python3 -m model.bench`): block simulations of the reference with its mirror and of channel A from bench currents, the Python model fitted to them, and the model against the whole circuit at the eight codes | model_agreement |
+| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 2 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
 
@@ -115,9 +122,11 @@ The channel measures 280.4 um x 258.0 um, 72,343 um2, against an aim of 50,000 u
 | `spice/` | lerbias_channel and the top cell lerbias, with estimated route loads |
 | `layout/` | the Magic Tcl scripts of the drawn channel, and `render_layout.py`, which makes its picture |
 | `benches/` | ngspice decks, the LNA stub, the pin drivers, `measure.py`, which turns each deck's data into figures, and `crossings.toml` |
+| `model/` | the Python model of gate bias, DAC error, supply rejection and noise, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurements, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, the crossings record and the picture of the channel |
+| `tests/` | tests of the measurements and of the model, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review, design failures, the crossings record and the picture of the channel |
+| `doc/plots/` | the datasheet's pictures, the script that draws each, and `plots.toml` with the plot-only benches |
 
 ## Pins
 
