@@ -30,7 +30,9 @@ where that part is not built yet.
      - serious
      - Core at K = 8 with I R_s of at least 70 mV, long L and large area; mirror outputs long with
        an overdrive of at least 0.25 V; an RC on the shared gate line in reserve.
-     - ``noise`` row, with the real reference and mirror in the bench, at every corner.
+     - ``noise`` row, with the real reference and mirror in the bench, at every corner, and the
+       model's noise breakdown (``make model-report``): the reference and mirror give 3.9 of the
+       8.4 uVrms at tt.
    * - R3
      - The planned layout fault (one string unit drawn twice as long) moves DNL by 0.43 LSB, under
        the 0.5 LSB limit, so a fixed-seed run would often miss it.
@@ -83,14 +85,16 @@ where that part is not built yet.
      - minor
      - The core is sized in moderate inversion and the model takes the step from simulation at
        each corner.
-     - ``lsb_mv`` is printed at every corner by the whole bench; the model is pending.
+     - ``lsb_mv`` is printed at every corner by the whole bench, the model bench fits the step at
+       every corner (``model_agreement``), and the datasheet gives the step against temperature.
+       Between -40 and 85 C the step rises as T^0.82 to T^0.85, nearer the weak-inversion law.
    * - R11
      - An aggressor run from power-up needs 1.44 ms of 50 MHz logic, beyond a run's time-out.
      - minor
      - DC rows come from operating points at each code, which print I_ref, and the aggressor starts
        from the operating point.
      - CI wall time is recorded in the README; the aggressor bench starts from the operating
-       point, runs 2 us at tt in CI (``aggressor_disturb``) and at slow and fast in
+       point, runs 4 us at tt in CI (``aggressor_disturb``) and at slow and fast in
        ``make aggressor-corners``.
    * - R12
      - The start-up figure was timed from a supply ramp with both enables high. A start-up that

@@ -19,38 +19,42 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 1cfe7d3, 2026-12-20, on this machine with 8 cores, in 13 min 06 s of wall time (an earlier clean-clone run on 66481da gave the same figures). One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference and the mirror stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. `signoff/lerbias.toml` gave SIGNOFF OPEN with only the model row open, and `signoff/lerbias_channel.toml` gave SIGNOFF PASS (DRC clean in both decks, LVS matched).
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit a5f039b, 2026-12-20, on this machine with 8 cores, in 27 min 12 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched).
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.25 | 13.66 |
-| iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11 at tt | 10.04 | | |
-| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.53 | 9.19 |
-| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.039 | | |
-| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 (stretch 50) | 69.7 | 67.4 | 70.1 |
-| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.4 | 6.7 | 10.2 |
-| buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10 at slow | | 0.30 | |
-| power (uW) | extracted channels, schematic reference and mirror | at most 300 at tt | 191.6 | | |
-| lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5 at tt | 5.016 | | |
-| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.25 | 0.30 | 0.31 |
-| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 81.1 | 87.4 | 70.1 |
-| model_agreement (mV) | model (not built) | at most 2 | not built | not built | not built |
+| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.247 | 13.66 |
+| iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11, at tt | 10.04 |  |  |
+| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.59 | 9.191 |
+| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.0343 |  |  |
+| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 70.93 | 67.92 | 71.19 |
+| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 70.93 | 67.92 | 71.19 |
+| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.37 | 6.732 | 10.24 |
+| buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10, at slow |  | 0.298 |  |
+| power (uW) | extracted channels, schematic reference and mirror | at most 300, at tt | 191.6 |  |  |
+| lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5, at tt | 5.016 |  |  |
+| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.247 | 0.298 | 0.31 |
+| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 83.96 | 88.99 | 74.69 |
+| model_agreement (mV) | model against extracted channels, schematic reference and mirror | at most 2 | 0.00166 | below 0.001 | 0.0111 |
 | injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | below 0.001 | below 0.001 | below 0.001 |
-| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.2 | 0.9 | 11.6 |
+| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.2 | 0.925 | 11.64 |
 | off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.022 | 0.010 | 0.039 |
-| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.5 | 12.7 | 8.9 |
-| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.9 | 2.4 | 4.5 |
-| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 911 | 1168 | 689 |
-| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.17 | | |
-| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.76 | | |
-| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.25 | 0.40 | 0.23 |
+| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0223 | 0.00998 | 0.0395 |
+| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.28 | 12.53 | 8.614 |
+| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.87 | 2.224 | 2.282 |
+| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 908.8 | 1165.9 | 687.4 |
+| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 29.21 |  |  |
+| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.249 |  |  |
+| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.421 |  |  |
+| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 36.0 dB). The drawn channel covers 72,343 um2.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 35.9 dB). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt. The drawn channel covers 72,343 um2.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were run outside CI on the extracted channel and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only.
+The aggressor bench also ran at slow and fast outside CI (`make aggressor-corners`, whose recipe then held those two corners, on commit 6d42b13, which has the circuit of a5f039b, into `build/aggressor_corners`). Channel A's gate disturbance was 37.0 uV at slow and 44.3 uV at fast against 60 uV, and 29.2 uV at tt in CI. With the same coupling, the copy whose reference reaches channel A as gate voltages gave 10.8, 15.4 and 9.7 uV at tt, slow and fast. The current route is therefore not the quieter one in this bench. The datasheet explains the bench and what it leaves out.
 
-What is not built yet is listed in `signoff/pending`: the model, the aggressor bench and the datasheet.
+The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were run outside CI on the extracted channel before the decoupling capacitors were added, and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only. The datasheet is `doc/datasheet.md`.
+
+`signoff/pending` is empty: every row is met, and every part of the specification is built.
 
 ## Setting up and running
 
@@ -78,7 +82,7 @@ bash .ci/install && make check                         # the tests, then signoff
 
 ## Benches
 
-Every bench but stability and channel instantiates the whole circuit (`benches/harness.spice`); those two build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`). Its pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
+Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the top level of its own (`benches/aggressor_top.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -94,7 +98,7 @@ Every bench but stability and channel instantiates the whole circuit (`benches/h
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
 | model | a command bench (`python3 -m model.bench`): block simulations of the reference with its mirror and of channel A from bench currents, the Python model fitted to them, and the model against the whole circuit at the eight codes | model_agreement |
-| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 2 us from the operating point | aggressor_disturb |
+| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 4 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
 
@@ -102,7 +106,7 @@ The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPI
 
 ## Layout
 
-One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`), places the three blocks left to right with 10 um gaps, and joins them on metal2 and metal3. Every device comes from the kit's Magic generators. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
+The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capacitors at each channel's ibias and idac inputs) is not drawn. One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`), places the three blocks left to right with 10 um gaps, and joins them on metal2 and metal3. Every device comes from the kit's Magic generators. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
 
 ![drawn lerbias_channel](doc/lerbias_channel.png)
 

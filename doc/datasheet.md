@@ -1,0 +1,247 @@
+# lerbias datasheet
+
+lerbias sets the gate bias of the two gain stages of a wideband receiver LNA on SKY130. A beta-multiplier reference with a res_high_po R_s makes about 10 uA, and wide-swing cascoded PMOS mirrors carry it as a current to each stage. There it flows through a 64-unit res_high_po string stacked on a diode-connected nfet_01v8 replica of the LNA device. Code 0 therefore sits at the replica's V_GS, which follows the LNA device's threshold over process and temperature, and every code adds one step of about 5 mV. A two-stage Miller follower copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor (pole near 1 kHz) filters it into the LNA's gate-feed resistor.
+
+    gate(code) = V_GS,replica(I_DAC) + code x I_DAC x R_unit + V_os,buffer
+
+Each figure below names its source: the extracted channel (both channels simulated from the Magic extraction of the drawn lerbias_channel, with the reference and mirror as schematic and estimated route loads), the schematic, or the Python model in `model/`, which is fitted to block simulations at each corner.
+
+The runs behind this sheet:
+
+| run | what it gives | made by |
+|---|---|---|
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit a5f039b, 2026-12-20 |
+| plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit 6d42b13, into `build/plots/` |
+| model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit a5f039b, into `build/model/` |
+| aggressor | the aggressor bench at slow and fast; the picture is drawn from the CI run's tt folder | `make aggressor-corners` (then at slow and fast only) on commit 6d42b13, into `build/aggressor_corners/` |
+
+Commits 6d42b13 and a5f039b hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V, shared with digital logic |
+| VSS | supply | the LNA's local ground; every gate bias is referred to it |
+| en_a, en_b | input | channel enables, 1.8 V CMOS, static. The reference and mirror run while either is high |
+| code_a[5:0], code_b[5:0] | input | 6-bit binary codes, static, no clock |
+| gate_a, gate_b | output | gate bias into the LNA's own gate-feed resistor (DC, no load current), pulled to VSS while the channel is disabled |
+
+| en_a | en_b | reference and mirror | gate_a | gate_b |
+|---|---|---|---|---|
+| 0 | 0 | off, 12 nA at most | VSS | VSS |
+| 1 | 0 | on | biased | VSS |
+| 0 | 1 | on | VSS | biased |
+| 1 | 1 | on | biased | biased |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| gate pin load | LNA gate-feed resistor into a MOS gate, no DC current | | | |
+| supply ramp | | 10 | | us |
+
+The corners of every table are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance).
+
+## Rows
+
+Every row of the specification and every row of our own, from the CI run. The worst value is over the three corners, or over the 20 mismatch samples for the sampled rows. Every figure comes from simulation with the drawn channel extracted and the reference and mirror as schematic, except model_agreement, which compares the model with that circuit, and channel_accuracy, which simulates the extracted channel alone from bench currents.
+
+| row | limit | tt | worst | netlists |
+|---|---|---|---|---|
+| iref (uA) | 5 to 20 | 10.04 | 7.247 | extracted channels, schematic reference and mirror |
+| iref_typical (uA) | 9 to 11, at tt | 10.04 | 10.04 | extracted channels, schematic reference and mirror |
+| startup (us) | at most 20 | 11.45 | 14.59 | extracted channels, schematic reference and mirror |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.0343 | 0.0343 | extracted channels, schematic reference and mirror |
+| psrr (dB) | at least 40 | 70.93 | 67.92 | extracted channels, schematic reference and mirror |
+| psrr_stretch (dB) | at least 50, stretch | 70.93 | 67.92 | extracted channels, schematic reference and mirror |
+| noise (uVrms) | at most 60 | 8.37 | 10.24 | extracted channels, schematic reference and mirror |
+| buffer_accuracy (mV) | at most 10, at slow |  | 0.298 | extracted channels, schematic reference and mirror |
+| power (uW) | at most 300, at tt | 191.6 | 191.6 | extracted channels, schematic reference and mirror |
+| lsb_typical (mV) | 4.5 to 5.5, at tt | 5.016 | 5.016 | extracted channels, schematic reference and mirror |
+| gate_tracking (mV) | at most 10 | 0.247 | 0.31 | extracted channels, schematic reference and mirror |
+| buffer_phase_margin (deg) | at least 60 | 83.96 | 74.69 | extracted channels, schematic reference and mirror |
+| model_agreement (mV) | at most 2 | 0.00166 | 0.0111 | model vs extracted channel |
+| injector_residue (nA) | at most 100 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
+| off_current (nA) | at most 100 | 1.2 | 11.64 | extracted channels, schematic reference and mirror |
+| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
+| cross_disturb (mV) | at most 1 | 0.0223 | 0.0395 | extracted channels, schematic reference and mirror |
+| buffer_gain_margin (dB) | at least 6 | 10.28 | 8.614 | extracted channels, schematic reference and mirror |
+| buffer_overshoot (%) | at most 10 | 1.87 | 2.282 | extracted channels, schematic reference and mirror |
+| gate_settle (us) | at most 1500 | 908.8 | 1165.9 | extracted channels, schematic reference and mirror |
+| aggressor_disturb (uV) | at most 60, at tt | 29.21 | 29.21 | extracted channels, schematic reference and mirror |
+| step_mismatch (%) | at most 2, 20 mismatch samples at tt | 1.249 | 1.249 | extracted channels, schematic reference and mirror |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.421 | 2.421 | extracted channels, schematic reference and mirror |
+| channel_accuracy (mV) | at most 10 | 0.247 | 0.396 | extracted channel |
+
+psrr_stretch is a stretch row and gates nothing. iref_typical, lsb_typical, power and aggressor_disturb are held at tt only, and buffer_accuracy at slow only.
+
+## Gate bias and step
+
+![gate voltage and step against code](plots/gate.png)
+
+The gate rises linearly with the code from the replica's V_GS. The step is I_DAC x R_unit, where R_unit is one string unit (about 500 Ohm) and I_DAC the mirrored reference current. R_unit/R_s is a ratio of like res_high_po resistors, so the step is the reference's drop across R_s scaled by about 1/16.3, and it does not follow the sheet resistance. The replica tracks the LNA device's threshold, so code 0 moves with process and temperature by the same amount as the LNA device's V_GS at that current density.
+
+| figure (extracted channel, nominal) | tt | slow | fast |
+|---|---|---|---|
+| gate at code 0 (V) | 0.5360 | 0.6254 | 0.4553 |
+| gate at code 32 (V) | 0.6966 | 0.7535 | 0.6481 |
+| gate at code 63 (V) | 0.8520 | 0.8777 | 0.8349 |
+| step, mean over 63 codes (mV) | 5.016 | 4.004 | 6.026 |
+| single steps, least to largest (mV) | 5.014 to 5.018 | 4.002 to 4.007 | 6.021 to 6.031 |
+
+These come from the dnl staircase run nominal in `make plots` (held buffer outputs, which equal the gate pins at DC because the gate draws no current). The Python model gives the same steps (5.016, 4.004 and 6.026 mV in `make model-report`) and agrees with the transistors on gate bias at the eight codes of the whole bench within 0.002, 0.0005 and 0.011 mV, against the 2 mV of model_agreement.
+
+## Step against temperature
+
+![step and reference drop against temperature](plots/step_temperature.png)
+
+The step follows the reference, so it is 4.0 mV at slow, 5.0 mV at tt and 6.0 mV at fast. Most of that spread is temperature, not process. At 27 C the three process corners give 4.89 to 5.20 mV, while the sign-off corners, at -40, 27 and 85 C, give 4.00 to 6.03 mV.
+
+| T (C) | tt step (mV) | tt I_ref (uA) | tt I_ref R_s (mV) | slow step (mV) | fast step (mV) |
+|---|---|---|---|---|---|
+| -40 | 4.127 | 8.447 | 66.9 | 4.004 | 4.287 |
+| 0 | 4.648 | 9.397 | 75.7 | 4.520 | 4.819 |
+| 27 | 5.016 | 10.040 | 81.8 | 4.885 | 5.195 |
+| 50 | 5.336 | 10.579 | 87.3 | 5.201 | 5.521 |
+| 85 | 5.829 | 11.373 | 95.7 | 5.689 | 6.026 |
+
+Here each process corner keeps its own supply and passives, and only the temperature is swept (`make plots`, step_temperature bench, schematic reference and mirror with the extracted channel). The step is the drop I_ref R_s divided by 16.3 within 1% over the whole sweep.
+
+Why it moves:
+- In a beta multiplier the drop across R_s is n U_T ln K in weak inversion, proportional to absolute temperature, and scales as 1/(u Cox R_s) in strong inversion. The core (K = 8) is sized in moderate inversion, with I R_s of 67 to 99 mV, which is 1.45 to 1.66 times U_T ln 8. The diode device's gm/I_D is about 0.6 of its weak-inversion value.
+- Across process at 27 C, R_s moves by 31% (7.0 to 9.2 kOhm) but the drop only by 6% (79.6 to 84.6 mV). The strong-inversion law would have moved it with R_s, so the core sits much nearer the weak-inversion law.
+- Across temperature the drop rises as T^0.82 to T^0.85 (absolute temperature) at every process corner, a little flatter than proportional to absolute temperature. As the core warms it moves further toward weak inversion (the ratio of the drop to U_T ln 8 falls from 1.60 to 1.49 at tt). We have not separated the mechanism behind the exponent below 1.
+
+This is the intended behaviour of the design. The step is the overdrive that each code adds to the LNA device, and the drain current and gm that result at each corner are given below. We have not run a temperature sweep of the LNA stage's gm.
+
+## LNA stage current and gm
+
+![LNA stub drain current and gm against code](plots/lna.png)
+
+The LNA stub of the benches is a 10 kOhm res_high_po gate-feed resistor into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on its own 1.8 V supply. gm is taken as the change of drain current between adjacent codes over the change of gate voltage (lna_sweep bench, operating points at every code of channel A, `make plots`).
+
+| code | tt I_D (uA) | tt gm (mS) | slow I_D (uA) | slow gm (mS) | fast I_D (uA) | fast gm (mS) |
+|---|---|---|---|---|---|---|
+| 0 | 29.7 | 0.68 | 20.8 | 0.61 | 49.6 | 0.96 |
+| 32 | 662 | 10.6 | 463 | 9.2 | 1129 | 15.0 |
+| 63 | 4282 | 35.5 | 2959 | 31.0 | 6852 | 43.7 |
+
+At code 0 the stage is in weak inversion. It draws about three times the replica's 10 uA scaled to 100 um, which we put down to drain-induced barrier lowering at L = 0.15 um (the stage's drain sits at 1.8 V, the replica's at its own V_GS). That cause was not separated in simulation. The code range covers the stage from 30 uA to about 4.3 mA at tt.
+
+## Linearity
+
+![DNL against code](plots/dnl.png)
+
+The string has no trim, so the code is the only adjustment. DNL is read from a staircase through all 64 codes at both buffer outputs, each code held until it has settled to 1% of an LSB.
+
+| figure | value | source |
+|---|---|---|
+| worst DNL, 20 mismatch samples at tt | 0.034 LSB | extracted channel, CI run |
+| worst DNL, nominal, tt / slow / fast | 0.0004 / 0.0007 / 0.0009 LSB | extracted channel, `make plots` |
+| worst INL, nominal, tt / slow / fast | 0.0011 / 0.0006 / 0.0035 LSB | model, `make model-report` |
+| expected DNL sigma from unit mismatch | 0.010 LSB (tt) | model, from the kit's res_high_po mismatch coefficients |
+| expected INL sigma at mid string | 0.040 LSB (tt) | model |
+
+The nominal DNL of about 0.001 LSB is at the resolution of the staircase's settling check. The kit gives res_high_po no voltage coefficient, so the model's small INL comes from the buffer offset, which varies with the input level. The mismatch spread is about 0.03 LSB per code (3 sigma), which agrees with the model's expected sigma of 0.010 LSB.
+
+## Supply rejection
+
+![supply rejection from 1 kHz to 100 MHz](plots/psrr.png)
+
+Supply rejection is taken from VDD to each gate pin at mid code, with the reference and mirror on the same supply.
+
+| frequency | tt | slow | fast | source |
+|---|---|---|---|---|
+| 1 kHz | 44.1 dB | 44.0 dB | 44.1 dB | extracted channel, psrr_sweep in `make plots` |
+| 1 MHz | 70.9 dB | 67.9 dB | 71.2 dB | extracted channel, CI (psrr row, at least 40 dB) |
+| 100 MHz | 144.4 dB | 146.1 dB | 142.7 dB | extracted channel, psrr_sweep in `make plots` |
+
+Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. The specification holds rejection at 1 MHz only. The model puts the 1 kHz figure at 57 dB at code 0 and 39 dB at code 63, because the string impedance that turns a supply-borne current error into a voltage grows with the code (`make model-report`, rejection records, model figures). Above 1 MHz the filter's second pole and the small coupling from VDD onto the gate net in the extraction take the rejection beyond 140 dB.
+
+## Noise
+
+![noise density at the gate pin](plots/noise.png)
+
+Noise is estimated by .noise at mid code on both gate pins from 1 kHz to 10 MHz, with the real reference and mirror. ngspice's devices are silent in transient, so this is a small-signal estimate.
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| integrated, 1 kHz to 10 MHz (uVrms) | 8.4 | 6.7 | 10.2 | extracted channel, CI (noise row, at most 60) |
+| density at 1 kHz (nV/rtHz) | 245 | 208 | 281 | extracted channel, noise_density in `make plots` |
+
+The model splits the total by source at mid code (`make model-report`, model figures):
+
+| source | tt | slow | fast |
+|---|---|---|---|
+| R_f (kT/C through the filter) | 6.83 | 5.35 | 8.45 |
+| reference and mirror current through the string | 3.86 | 3.27 | 4.70 |
+| replica and switch tree | 2.82 | 2.37 | 3.27 |
+| buffer | 0.80 | 0.68 | 0.94 |
+| string resistors | 0.43 | 0.34 | 0.53 |
+| total (uVrms) | 8.39 | 6.75 | 10.27 |
+
+The filter resistor sets the floor. The reference and mirror arrive with a gain that grows with the code, as dI (code R_unit + 1/gm_replica).
+
+## Settling
+
+![gate settling after power-up and code steps](plots/settle.png)
+
+The gate pin settles through R_f C_f (about 160 us at tt). The settle bench powers up at code 0 from a 10 us supply ramp, steps to code 63 at 2 ms and back to code 0 at 4 ms, and reads the time until the gate stays within half an LSB of its final value.
+
+| event | tt | slow | fast | source |
+|---|---|---|---|---|
+| power-up to code 0 (us) | 909 | 1166 | 687 | extracted channel, `make plots` |
+| code 0 to 63 (us) | 824 | 983 | 668 | extracted channel, `make plots` |
+| code 63 to 0 (us) | 815 | 1000 | 666 | extracted channel, `make plots` |
+
+The gate_settle row (at most 1500 us) holds the worst of the three at every corner in CI. The reference itself starts within 15 us of the supply ramp (startup row), so the filter sets the settling. A code change must therefore be allowed about 1 ms before the LNA is used at the new bias.
+
+## Digital aggressor
+
+![gate ripple with the reference sent as a current and as a gate voltage](plots/aggressor.png)
+
+The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd_sc_hd cells (dfrtp_1 flops, ha_1 carry, buf_2 bus drivers with 100 fF of bus per bit), clocked at 50 MHz, on the same VDD node as lerbias, fed from the bench supply through 1 Ohm. Two copies of lerbias share that node and the counter. In the product, channel A's idac and ibias lines carry currents. In the other copy the reference reaches channel A as gate voltages, with pbias and the cascode gate carried over the same 200 Ohm and 0.2 pF routes to a local copy of the mirror's output devices. Each of channel A's lines, in both copies, has 20 fF to a bus bit (bus0 for idac or pbias, bus1 for ibias or the cascode gate), about a bus wire beside the route for 200 um. The run starts from the operating point and lasts 4 us, and the figures are read over the last counter turn (1.28 us).
+
+| figure (channel A's gate) | tt | slow | fast |
+|---|---|---|---|
+| current route (the product): disturbance (uV) | 29.2 | 37.0 | 44.3 |
+| current route: gate excursion in the window (uV) | 2.75 | 2.38 | 3.80 |
+| gate-voltage route: disturbance (uV) | 10.8 | 15.4 | 9.69 |
+| gate-voltage route: gate excursion in the window (uV) | 3.72 | 3.12 | 4.49 |
+| gate rms ripple, gate-voltage over current route | 0.24 | 0.35 | 0.10 |
+| shared VDD ripple, peak (mV) | 0.70 | 0.37 | 1.18 |
+
+The disturbance is the larger of the gate's largest excursion from its operating point over the window and the buffer output's mean shift over the same window. tt comes from the CI run, slow and fast from `make aggressor-corners`, all on the extracted channel with the reference and mirror as schematic. The row aggressor_disturb holds the product's figure to 60 uV at tt, the specification's noise allowance.
+
+The gate pin itself moves by only a few microvolts in 4 us, because the filter takes about 1 ms to follow. The figure that matters is where the gate settles, which is the buffer output's mean. A bus edge moves the node that each line feeds (the string top, or the buffer's tail and sink gates), and the follower, which cannot follow a 25 MHz ripple, rectifies it into a steady shift. Before the decoupling at the channel ends was added, that shift was +406 uV at tt. The product now has 10 pF of MIM on each ibias line and 5 pF on each idac line at the channel end, in the top level. The gate-voltage lines are loaded by the mirror devices' picofarads of gate capacitance, so the voltage route settles near zero, but only after about 2 us.
+
+This bench shares one supply node between the reference and the channel, so it does not show the offset between the ground or supply of a distant reference and that of the LNA, which a gate voltage carries into the stage and a current does not. With equal coupling to a full-swing bus, the current route is not quieter than the voltage route here.
+
+## Layout
+
+![drawn lerbias_channel](lerbias_channel.png)
+
+One lerbias_channel (string, replica, switch tree, buffer and filter) is drawn in Magic from the kit's device generators, passes DRC (the kit's KLayout deck and Magic's full rules) and LVS as one cell, and is extracted (capacitance only) for every simulation. The reference, the mirror, the routes and the decoupling capacitors at each channel's current inputs (10 pF on ibias, 5 pF on idac) are not drawn.
+
+| block | size (um) |
+|---|---|
+| lerbias_dac | 60.9 x 250.5 |
+| lerbias_buffer | 87.5 x 84.5 |
+| lerbias_filter | 112.0 x 258.0 |
+| lerbias_channel | 280.4 x 258.0 (72,343 um2) |
+
+The 40 pF C_f alone is a 4 x 8 array of 25 x 25 um MIM units, and with R_f under it the filter takes 28,896 um2.
+
+## Limitations
+
+- The channel covers 72,343 um2 against an aim of 50,000 um2. A second MIM stacked over C_f and C_c (cap_mim_m3_2) would halve their area and is not drawn.
+- Only the channel is drawn. The reference, the mirror, the routes (estimated as 200 Ohm and 0.2 pF per line) and the bias decoupling capacitors are schematic, so every row of the whole circuit is met on the schematic for those parts.
+- The gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need.
+- Rejection at 1 kHz is 44 dB at mid code and, by the model, 39 dB at code 63. The specification holds it at 1 MHz only.
+- The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
+- Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
+- The aggressor bench couples 20 fF from each line to a full-swing bus bit and shares one supply node between the reference and the channel. Under it the current route is not quieter than the gate-voltage route. The bench does not model a supply or ground offset between a distant reference and the LNA, which is the case that sending a current is meant to serve.
+- The decoupling capacitors (10 pF and 5 pF per channel, about 7,400 um2 of MIM) are in the top level, which is not drawn.
