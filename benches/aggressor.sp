@@ -10,12 +10,13 @@ lerbias aggressor: counter toggling on the shared supply, reference sent as a cu
 * supply ripple and the same bus edges.
 * c_couple is a bus wire running beside a route for about 200 um at minimum metal spacing,
 * one tenth of the route's own 0.2 pF.
-.param c_couple=20f period=20n release=15n edge=30n stop=4u maxstep=2n
+.param c_couple=20f period=20n release=15n edge=30n stop=3u maxstep=2n
 .csparam maxstep={maxstep} period={period} release={release} edge={edge} stop={stop}
 
-* Ripple is read over the last whole turn of the counter (64 periods). The run lasts 4 us
-* because the decoupled line ends and the gate-voltage lines take about 2 us to settle after
-* the counter starts, and a shorter window reads that settling as a shift.
+* Ripple is read over the last whole turn of the counter (64 periods). The run lasts 3 us
+* because the decoupled line ends take about 1.5 us to settle after the counter starts, and an
+* earlier window reads that settling as a shift. The gate-voltage lines settle more slowly, so
+* their figures still hold some of it.
 .param start={stop-64*period}
 .csparam start={start}
 

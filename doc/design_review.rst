@@ -94,7 +94,7 @@ where that part is not built yet.
      - DC rows come from operating points at each code, which print I_ref, and the aggressor starts
        from the operating point.
      - CI wall time is recorded in the README; the aggressor bench starts from the operating
-       point, runs 4 us at tt in CI (``aggressor_disturb``) and at slow and fast in
+       point, runs 3 us at tt in CI (``aggressor_disturb``) and at slow and fast in
        ``make aggressor-corners``.
    * - R12
      - The start-up figure was timed from a supply ramp with both enables high. A start-up that
@@ -190,6 +190,6 @@ and the whole bench's operating points). These findings were fixed after the fir
      - serious
      - Decoupling at each channel end, in the top level: 10 pF of MIM on ibias, which holds the
        buffer's tail and sink gates, and 5 pF on idac, which holds the string top. The bench runs
-       4 us so that the decoupled nodes have settled in its window.
+       3 us so that the decoupled nodes have settled in its window.
      - ``aggressor_disturb`` (aggressor bench, at most 60 uV at tt), and
        ``make aggressor-corners``.

@@ -98,7 +98,7 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
 | model | a command bench (`python3 -m model.bench`): block simulations of the reference with its mirror and of channel A from bench currents, the Python model fitted to them, and the model against the whole circuit at the eight codes | model_agreement |
-| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 4 us from the operating point | aggressor_disturb |
+| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 3 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
 

@@ -203,7 +203,7 @@ The gate_settle row (at most 1500 us) holds the worst of the three at every corn
 
 ![gate ripple with the reference sent as a current and as a gate voltage](plots/aggressor.png)
 
-The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd_sc_hd cells (dfrtp_1 flops, ha_1 carry, buf_2 bus drivers with 100 fF of bus per bit), clocked at 50 MHz, on the same VDD node as lerbias, fed from the bench supply through 1 Ohm. Two copies of lerbias share that node and the counter. In the product, channel A's idac and ibias lines carry currents. In the other copy the reference reaches channel A as gate voltages, with pbias and the cascode gate carried over the same 200 Ohm and 0.2 pF routes to a local copy of the mirror's output devices. Each of channel A's lines, in both copies, has 20 fF to a bus bit (bus0 for idac or pbias, bus1 for ibias or the cascode gate), about a bus wire beside the route for 200 um. The run starts from the operating point and lasts 4 us, and the figures are read over the last counter turn (1.28 us).
+The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd_sc_hd cells (dfrtp_1 flops, ha_1 carry, buf_2 bus drivers with 100 fF of bus per bit), clocked at 50 MHz, on the same VDD node as lerbias, fed from the bench supply through 1 Ohm. Two copies of lerbias share that node and the counter. In the product, channel A's idac and ibias lines carry currents. In the other copy the reference reaches channel A as gate voltages, with pbias and the cascode gate carried over the same 200 Ohm and 0.2 pF routes to a local copy of the mirror's output devices. Each of channel A's lines, in both copies, has 20 fF to a bus bit (bus0 for idac or pbias, bus1 for ibias or the cascode gate), about a bus wire beside the route for 200 um. The run starts from the operating point and lasts 3 us in CI, and the figures are read over the last counter turn (1.28 us). The slow and fast runs below lasted 4 us.
 
 | figure (channel A's gate) | tt | slow | fast |
 |---|---|---|---|
@@ -216,7 +216,7 @@ The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd
 
 The disturbance is the larger of the gate's largest excursion from its operating point over the window and the buffer output's mean shift over the same window. tt comes from the CI run, slow and fast from `make aggressor-corners`, all on the extracted channel with the reference and mirror as schematic. The row aggressor_disturb holds the product's figure to 60 uV at tt, the specification's noise allowance.
 
-The gate pin itself moves by only a few microvolts in 4 us, because the filter takes about 1 ms to follow. The figure that matters is where the gate settles, which is the buffer output's mean. A bus edge moves the node that each line feeds (the string top, or the buffer's tail and sink gates), and the follower, which cannot follow a 25 MHz ripple, rectifies it into a steady shift. Before the decoupling at the channel ends was added, that shift was +406 uV at tt. The product now has 10 pF of MIM on each ibias line and 5 pF on each idac line at the channel end, in the top level. The gate-voltage lines are loaded by the mirror devices' picofarads of gate capacitance, so the voltage route settles near zero, but only after about 2 us.
+The gate pin itself moves by only a few microvolts in a few microseconds, because the filter takes about 1 ms to follow. The figure that matters is where the gate settles, which is the buffer output's mean. A bus edge moves the node that each line feeds (the string top, or the buffer's tail and sink gates), and the follower, which cannot follow a 25 MHz ripple, rectifies it into a steady shift. Before the decoupling at the channel ends was added, that shift was +406 uV at tt. The product now has 10 pF of MIM on each ibias line and 5 pF on each idac line at the channel end, in the top level. The gate-voltage lines are loaded by the mirror devices' picofarads of gate capacitance, so the voltage route settles near zero, but only after about 2 us, and its figure from the 3 us run at tt still holds part of that settling (it was 10.8 uV in a 4 us run on commit a5f039b).
 
 This bench shares one supply node between the reference and the channel, so it does not show the offset between the ground or supply of a distant reference and that of the LNA, which a gate voltage carries into the stage and a current does not. With equal coupling to a full-swing bus, the current route is not quieter than the voltage route here.
 

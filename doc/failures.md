@@ -23,7 +23,7 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 
 - **Off current of 162 nA at fast, against 100 nA.** Each DAC's bit inverters (L = 0.15 um) leaked 37 nA, and each buffer's lvt output stage leaked 39 nA with its gate at VDD. The bit inverters and the buffer's enable inverter are at L = 0.5 um now, and a standard-threshold header (MH) cuts the output stage from VDD while the channel is off. The off current is 11 nA at fast. The header's drop adds about 0.3 mV of systematic buffer offset, well inside the 10 mV limits.
 
-- **Bus coupling on the current lines moved the gate by 0.4 mV.** In the aggressor bench, 20 fF from a counter bit onto each of channel A's current lines made the follower rectify a 25 MHz ripple into a steady shift of its output, which the gate reaches once the filter has settled. With no decoupling the shift was +406 uV at tt, +459 uV with only the ibias line coupled and -55 uV with only idac. The reference sent as gate voltages settles to about -20 uV. 5 pF on each ibias line at the channel end gave 23 uV at tt and 83 uV at fast, but -388 uV at slow, where the idac line dominates (111 uV with idac uncoupled). 5 pF at the string top as well removed the idac part at slow. The product now has 10 pF on ibias and 5 pF on idac at each channel end, which settled to 30, 40 and 44 uV at tt, slow and fast over the last 0.32 us of a 2 us run. 20 pF and 10 pF settled lower but were still falling at 2 us. The run now lasts 4 us, because the decoupled nodes take about 2 us to settle and a 2 us window read that settling as a shift of up to 117 uV.
+- **Bus coupling on the current lines moved the gate by 0.4 mV.** In the aggressor bench, 20 fF from a counter bit onto each of channel A's current lines made the follower rectify a 25 MHz ripple into a steady shift of its output, which the gate reaches once the filter has settled. With no decoupling the shift was +406 uV at tt, +459 uV with only the ibias line coupled and -55 uV with only idac. The reference sent as gate voltages settles to about -20 uV. 5 pF on each ibias line at the channel end gave 23 uV at tt and 83 uV at fast, but -388 uV at slow, where the idac line dominates (111 uV with idac uncoupled). 5 pF at the string top as well removed the idac part at slow. The product now has 10 pF on ibias and 5 pF on idac at each channel end, which settled to 30, 40 and 44 uV at tt, slow and fast over the last 0.32 us of a 2 us run. 20 pF and 10 pF settled lower but were still falling at 2 us. The run now lasts 3 us, because the decoupled nodes take about 1.5 us to settle and the 2 us run's window, from 0.72 us, read that settling as a shift of up to 117 uV.
 
 ## Layout
 
