@@ -19,7 +19,7 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit a5f039b, 2026-12-20, on this machine with 8 cores, in 27 min 12 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched).
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit bcdcd57, 2026-12-21, on this machine with 8 cores and nothing else running, in 24 min 37 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched).
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -43,14 +43,14 @@ The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff
 | buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.28 | 12.53 | 8.614 |
 | buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.87 | 2.224 | 2.282 |
 | gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 908.8 | 1165.9 | 687.4 |
-| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 29.21 |  |  |
+| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 29.32 |  |  |
 | step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.249 |  |  |
 | buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.421 |  |  |
 | channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 35.9 dB). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt. The drawn channel covers 72,343 um2.
 
-The aggressor bench also ran at slow and fast outside CI (`make aggressor-corners`, whose recipe then held those two corners, on commit 6d42b13, which has the circuit of a5f039b, into `build/aggressor_corners`). Channel A's gate disturbance was 37.0 uV at slow and 44.3 uV at fast against 60 uV, and 29.2 uV at tt in CI. With the same coupling, the copy whose reference reaches channel A as gate voltages gave 10.8, 15.4 and 9.7 uV at tt, slow and fast. The current route is therefore not the quieter one in this bench. The datasheet explains the bench and what it leaves out.
+The aggressor bench also ran at slow and fast outside CI (`make aggressor-corners`, whose recipe then held those two corners, on commit 6d42b13, which has the circuit of bcdcd57, into `build/aggressor_corners`), and those runs lasted 4 us where CI's lasts 3 us. Channel A's gate disturbance was 37.0 uV at slow and 44.3 uV at fast against 60 uV, and 29.3 uV at tt in CI. With the same coupling, the copy whose reference reaches channel A as gate voltages gave 17.1 uV at tt (still settling at 3 us, and 10.8 uV in a 4 us run), and 15.4 and 9.7 uV at slow and fast. The current route is therefore not the quieter one in this bench. The datasheet explains the bench and what it leaves out.
 
 The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were run outside CI on the extracted channel before the decoupling capacitors were added, and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only. The datasheet is `doc/datasheet.md`.
 

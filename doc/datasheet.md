@@ -10,12 +10,12 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit a5f039b, 2026-12-20 |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit bcdcd57, 2026-12-21 |
 | plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit 6d42b13, into `build/plots/` |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit a5f039b, into `build/model/` |
-| aggressor | the aggressor bench at slow and fast; the picture is drawn from the CI run's tt folder | `make aggressor-corners` (then at slow and fast only) on commit 6d42b13, into `build/aggressor_corners/` |
+| aggressor | the aggressor bench at slow and fast; the picture is drawn from the CI run's tt folder (3 us) | `make aggressor-corners` (then at slow and fast only) on commit 6d42b13, into `build/aggressor_corners/` |
 
-Commits 6d42b13 and a5f039b hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use.
+Commits 6d42b13, a5f039b and bcdcd57 hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use, and bcdcd57 shortened the aggressor run from 4 us to 3 us.
 
 ## Pins
 
@@ -71,7 +71,7 @@ Every row of the specification and every row of our own, from the CI run. The wo
 | buffer_gain_margin (dB) | at least 6 | 10.28 | 8.614 | extracted channels, schematic reference and mirror |
 | buffer_overshoot (%) | at most 10 | 1.87 | 2.282 | extracted channels, schematic reference and mirror |
 | gate_settle (us) | at most 1500 | 908.8 | 1165.9 | extracted channels, schematic reference and mirror |
-| aggressor_disturb (uV) | at most 60, at tt | 29.21 | 29.21 | extracted channels, schematic reference and mirror |
+| aggressor_disturb (uV) | at most 60, at tt | 29.32 | 29.32 | extracted channels, schematic reference and mirror |
 | step_mismatch (%) | at most 2, 20 mismatch samples at tt | 1.249 | 1.249 | extracted channels, schematic reference and mirror |
 | buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.421 | 2.421 | extracted channels, schematic reference and mirror |
 | channel_accuracy (mV) | at most 10 | 0.247 | 0.396 | extracted channel |
@@ -207,12 +207,12 @@ The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd
 
 | figure (channel A's gate) | tt | slow | fast |
 |---|---|---|---|
-| current route (the product): disturbance (uV) | 29.2 | 37.0 | 44.3 |
-| current route: gate excursion in the window (uV) | 2.75 | 2.38 | 3.80 |
-| gate-voltage route: disturbance (uV) | 10.8 | 15.4 | 9.69 |
-| gate-voltage route: gate excursion in the window (uV) | 3.72 | 3.12 | 4.49 |
-| gate rms ripple, gate-voltage over current route | 0.24 | 0.35 | 0.10 |
-| shared VDD ripple, peak (mV) | 0.70 | 0.37 | 1.18 |
+| current route (the product): disturbance (uV) | 29.3 | 37.0 | 44.3 |
+| current route: gate excursion in the window (uV) | 2.60 | 2.38 | 3.80 |
+| gate-voltage route: disturbance (uV) | 17.1 | 15.4 | 9.69 |
+| gate-voltage route: gate excursion in the window (uV) | 3.68 | 3.12 | 4.49 |
+| gate rms ripple, gate-voltage over current route | 0.48 | 0.35 | 0.10 |
+| shared VDD ripple, peak (mV) | 0.72 | 0.37 | 1.18 |
 
 The disturbance is the larger of the gate's largest excursion from its operating point over the window and the buffer output's mean shift over the same window. tt comes from the CI run, slow and fast from `make aggressor-corners`, all on the extracted channel with the reference and mirror as schematic. The row aggressor_disturb holds the product's figure to 60 uV at tt, the specification's noise allowance.
 
