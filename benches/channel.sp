@@ -15,6 +15,8 @@ xcdec_idac idac 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
 set wr_singlescale
 let supply = @vvdd[dc]
 * wrdata appends one row per code under this header; its first column is the plot's scale.
+* Every plot is destroyed before each op, so a failed op leaves no vectors and the lets
+* after it are errors that void the run. The code is read back from the pins of that op.
 echo "scale code tap out pin" > channel_ops.dat
 set appendwrite
 foreach value 0 63
@@ -22,8 +24,9 @@ foreach value 0 63
     let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
     alter vcode$bit dc = $&level
   end
+  destroy all
   op
-  let code = $value
+  let code = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v(code4) + 32 * v(code5)) / const.supply
   let tap = v(xcha.tap)
   let out = v(xcha.out)
   let pin = v(gate)

@@ -14,6 +14,8 @@ set wr_singlescale
 
 * OPERATING POINTS
 * wrdata appends one row per code under this header; its first column is the plot's scale.
+* Every plot is destroyed before each op, so a failed op leaves no vectors and the lets
+* after it are errors that void the run. The code is read back from the pins of that op.
 echo "scale code iref tap_a pin_a tap_b pin_b" > match_ops.dat
 set appendwrite
 let supply = @vvdd[dc]
@@ -23,8 +25,9 @@ foreach value 0 63
     alter vcode_a$bit dc = $&level
     alter vcode_b$bit dc = $&level
   end
+  destroy all
   op
-  let code = $value
+  let code = (v(code_a0) + 2 * v(code_a1) + 4 * v(code_a2) + 8 * v(code_a3) + 16 * v(code_a4) + 32 * v(code_a5)) / const.supply
   let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
   let tap_a = v(xdut.xcha.tap)
   let pin_a = v(gate_a)

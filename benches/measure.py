@@ -14,6 +14,8 @@ COUNT_READ = 0.01  # largest distance of the counter's decoded value from the co
 START_MATCH = 1e-7  # largest gap in V between an operating point and the transient's first sample
 ROUTE_MATCH = 1e-3  # largest gap in V between the two routes' quiet gate pins, which share devices and code
 RIPPLE_FLOOR = 1e-9  # V rms; below it a gate ripple is rounding, and no ratio is formed against it
+R_UNIT_NOMINAL = 491.3  # Ohm, a 2.85 by 3.13 um res_high_po unit at the kit's nominal body (376.2) and head (115.1)
+SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
 
 
 class MeasureError(Exception):
@@ -279,6 +281,13 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def check_running(currents, where):
+    """Raise unless every reference current that a bench read is at least RUNNING_CURRENT."""
+    for current in currents:
+        if not current >= RUNNING_CURRENT:
+            raise MeasureError(f"{where}: the reference carries {1e6 * current:.3g} uA and has not started")
+
+
 def bench_reference(folder):
     data = read_columns(_path(folder, "reference.dat"), ["time", "iref", "iinj"])
     stop = data["time"][-1]
@@ -322,6 +331,7 @@ def bench_enable(folder):
     time = wave["time"]
     moving = largest_excursion(time, wave["pin_a"], time[0], time[-1], wave["pin_a"][0])
     glitch = largest_excursion(time, wave["out_a"], time[0], time[-1], wave["out_a"][0])
+    check_running([ops["iref"][a_only], ops["iref"][both]], "enable")
     _print("iref_ua", 1e6 * ops["iref"][a_only])
     _print("off_current_na", 1e9 * abs(ops["ivdd"][off]))
     _print("off_gate_mv", 1e3 * max(off_gates))
@@ -330,7 +340,17 @@ def bench_enable(folder):
 
 
 def _by_code(ops):
-    return {int(code): k for k, code in enumerate(ops["code"])}
+    """Row of each code. The decks read the code back from the pins of each operating point, so
+    a failed one that left the previous point's vectors shows up as a repeated code."""
+    rows = {}
+    for k, value in enumerate(ops["code"]):
+        code = round(value)
+        if abs(value - code) > HELD_CODE:
+            raise MeasureError(f"row {k + 1}: the pins read code {value:g}")
+        if code in rows:
+            raise MeasureError(f"code {code} appears twice: an operating point failed")
+        rows[code] = k
+    return rows
 
 
 def bench_whole(folder):
@@ -341,6 +361,18 @@ def bench_whole(folder):
     missing = [code for code in CODES_MAIN if code not in row]
     if missing:
         raise MeasureError(f"no operating point at codes {missing}")
+    check_running(ops["iref"], "whole")
+
+    # A running string spans 63 R_unit / R_UNIT_NOMINAL steps of its own reference, about 55 to
+    # 70 over the corners, while the step itself moves from about 3.6 to 6.5 mV.
+    step = R_UNIT_NOMINAL * 0.5 * (ops["iref"][row[0]] + ops["iref"][row[FULL_SCALE]])
+    for channel in "ab":
+        tap = ops[f"tap_{channel}"]
+        span = (tap[row[FULL_SCALE]] - tap[row[0]]) / step
+        if not SPAN_STEPS[0] <= span <= SPAN_STEPS[1]:
+            raise MeasureError(f"channel {channel}: taps 0 to 63 span {span:.3g} steps of the reference")
+        _print(f"span_{channel}_steps", span)
+
     for channel in "ab":
         gate = ops[f"pin_{channel}"]
         _print("lsb_mv", 1e3 * step_size(gate[row[0]], gate[row[FULL_SCALE]]))
@@ -361,6 +393,7 @@ def bench_match(folder):
     row = _by_code(ops)
     if 0 not in row or FULL_SCALE not in row:
         raise MeasureError("matching needs operating points at codes 0 and 63")
+    check_running(ops["iref"], "match")
     steps = [step_size(ops[f"pin_{c}"][row[0]], ops[f"pin_{c}"][row[FULL_SCALE]]) for c in "ab"]
     if min(steps) <= 0:
         raise MeasureError("a gate does not rise with the code")
@@ -403,6 +436,7 @@ def bench_dnl(folder):
     codes = FULL_SCALE + 1
     if data["time"][-1] < codes * dwell * 0.999:
         raise MeasureError("the staircase does not reach the last code")
+    check_running(data["iref"], "dnl")
     worst = 0.0
     for channel in "ab":
         levels = held_levels(data["time"], data["code"], data[f"out_{channel}"], dwell, codes)
@@ -416,21 +450,27 @@ def bench_psrr(folder):
     ops = read_columns(_path(folder, "psrr_op.dat"), ["iref"])
     if abs(data["frequency"][0] - 1e6) > 1.0:
         raise MeasureError("supply rejection must be read at 1 MHz")
+    check_running(ops["iref"], "psrr")
     worst = min(rejection_db(complex(data[f"pin_{c}_re"][0], data[f"pin_{c}_im"][0])) for c in "ab")
     _print("psrr_db", worst)
     _print("iref_ua", 1e6 * ops["iref"][0])
 
 
 def bench_noise(folder):
-    totals = read_columns(_path(folder, "noise.dat"), ["iref", "noise_a", "noise_b"])
+    totals = read_columns(_path(folder, "noise.dat"), ["iref_a", "iref_b", "noise_a", "noise_b"])
+    check_running([totals["iref_a"][0], totals["iref_b"][0]], "noise")
+    for channel in "ab":
+        if not totals[f"noise_{channel}"][0] > 0:
+            raise MeasureError(f"channel {channel}: the noise total is {totals[f'noise_{channel}'][0]:g}")
     _print("noise_uvrms", 1e6 * max(totals["noise_a"][0], totals["noise_b"][0]))
-    _print("iref_ua", 1e6 * totals["iref"][0])
+    _print("iref_ua", 1e6 * min(totals["iref_a"][0], totals["iref_b"][0]))
 
 
 def bench_stability(folder):
     ops = read_columns(_path(folder, "stability_codes.dat"), ["code", "iref"])
     if sorted(int(c) for c in ops["code"]) != [0, 32, 63]:
         raise MeasureError("stability must be run at codes 0, 32 and 63")
+    check_running(ops["iref"], "stability")
     phase, gain, peaking, beyond = [], [], [], []
     for code in (int(c) for c in ops["code"]):
         data = read_columns(_path(folder, f"stability_{code}.dat"),

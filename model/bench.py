@@ -17,6 +17,7 @@ GUESS_TOP = 0.9            # string top assumed for the first read of the mirror
 GUESS_BIAS = 0.7           # buffer bias pin assumed for the same read, V
 SECOND_CURRENT = 1.05      # the second bench current, as a ratio to the first
 REFIT = 0.02               # largest distance of the solved current from the fitted one
+CODE_READ = 0.05           # largest distance of a code read back from the pins from an integer
 
 
 # COMPARISON
@@ -29,10 +30,23 @@ def largest_error(model, transistors):
     return abs(model[worst] - transistors[worst]), worst
 
 
+def codes_read(table):
+    """Codes that the decks read back from the pins of each operating point, as integers."""
+    codes = []
+    for index, value in enumerate(table["code"]):
+        code = int(round(value))
+        if abs(value - code) > CODE_READ:
+            raise ModelError(f"row {index + 1}: the pins read code {value:g}")
+        codes.append(code)
+    return codes
+
+
 def rows_by_code(table, codes):
     rows = {}
-    for index, code in enumerate(table["code"]):
-        rows[int(round(code))] = index
+    for index, code in enumerate(codes_read(table)):
+        if code in rows:
+            raise ModelError(f"code {code} appears twice: an operating point failed")
+        rows[code] = index
     missing = [code for code in codes if code not in rows]
     if missing:
         raise ModelError(f"no operating point at codes {missing}")
@@ -83,8 +97,8 @@ def read_channel(corner, currents, bias):
     taps = [f"t{k}" for k in range(decks.STRING_TAPS)]
     string = read_table(corner.path("channel_string.dat"), ["istring", "top", "top_src", "bias_src"] + taps)
     ops = read_table(corner.path("channel_ops.dat"), ["istring", "code", "tap", "out", "pin"])
-    if len(string["istring"]) != 2 or len(ops["code"]) != 2 * len(decks.CHANNEL_CODES):
-        raise ModelError("the channel deck wrote too few operating points")
+    if len(string["istring"]) != 2 or codes_read(ops) != 2 * list(decks.CHANNEL_CODES):
+        raise ModelError("the channel deck did not write every code at both currents")
     return string, ops
 
 

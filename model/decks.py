@@ -1,4 +1,4 @@
-from .channel import FULL_SCALE, MID_CODE, code_bits
+from .channel import BITS, FULL_SCALE, MID_CODE, code_bits
 
 STRING_TAPS = FULL_SCALE + 1
 CHANNEL_CODES = (0, 16, 32, 48, 63)
@@ -11,6 +11,16 @@ OUTPUTS = ("idac_a", "ibias_a", "idac_b", "ibias_b")
 
 def _head(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
+
+
+def read_code(pins):
+    """Lines that clear every plot and run op, then read the code back from the pins `pins`+bit.
+
+    A failed op then leaves no vectors, so the lets after it are errors, and a label that came
+    from a previous plot is never written.
+    """
+    total = " + ".join(f"{2 ** bit} * v({pins}{bit})" for bit in range(BITS))
+    return f"destroy all\nop\nlet code = ({total}) / const.high"
 
 
 def code_lines(code, sources):
@@ -103,7 +113,7 @@ def channel(header, netlist, root, currents, bias):
         ops.append(f"alter iidac dc = {current:.6e}")
         for code in CHANNEL_CODES:
             ops.append(code_lines(code, ["vcode"]))
-            ops.append(f"op\nlet istring = {current:.6e}\nlet code = {code}\nlet tap = v(xcha.tap)\nlet out = v(xcha.out)\n"
+            ops.append(f"{read_code('code')}\nlet istring = {current:.6e}\nlet tap = v(xcha.tap)\nlet out = v(xcha.out)\n"
                        "let pin = v(gate)\nwrdata channel_ops.dat istring code tap out pin")
         ops.append(f"let top = v(idac)\nlet top_src = v(idac_src)\nlet bias_src = v(ibias_src)\n{taps}\n"
                    f"wrdata channel_string.dat istring top top_src bias_src {tap_names}")
@@ -162,7 +172,7 @@ def whole(header, netlist, root):
     ops = []
     for code in MAIN_CODES:
         ops.append(code_lines(code, ["vcode_a", "vcode_b"]))
-        ops.append(f"op\nlet code = {code}\nlet iref = {IREF}\n"
+        ops.append(f"{read_code('code_a')}\nlet iref = {IREF}\n"
                    "let tap_a = v(xdut.xcha.tap)\nlet pin_a = v(gate_a)\n"
                    "let tap_b = v(xdut.xchb.tap)\nlet pin_b = v(gate_b)\n"
                    "wrdata whole_ops.dat code iref tap_a pin_a tap_b pin_b")

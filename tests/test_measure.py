@@ -190,13 +190,13 @@ def test_rejection():
 
 # BENCHES
 
-def whole_files(folder, channel_a_offset, channel_b_offset):
+def whole_files(folder, channel_a_offset, channel_b_offset, steps=(0.005, 0.005), iref=10e-6, codes=None):
     header = ["scale", "code", "iref", "tap_a", "out_a", "pin_a", "tap_b", "out_b", "pin_b"]
     rows = []
-    for code in measure.CODES_MAIN:
-        tap = 0.6 + 0.005 * code
-        rows.append([0.0, code, 10e-6, tap, tap + channel_a_offset, tap + channel_a_offset,
-                     tap, tap + channel_b_offset, tap + channel_b_offset])
+    for code in codes or measure.CODES_MAIN:
+        tap_a, tap_b = (0.6 + step * code for step in steps)
+        rows.append([0.0, code, iref, tap_a, tap_a + channel_a_offset, tap_a + channel_a_offset,
+                     tap_b, tap_b + channel_b_offset, tap_b + channel_b_offset])
     write(folder, "whole_ops.dat", header, rows)
     time = [k * 1e-6 for k in range(61)]
     write(folder, "whole_power.dat", ["time", "vdd", "ivdd"], [[t, 1.8, -100e-6] for t in time])
@@ -221,6 +221,49 @@ def test_whole_without_a_code_fails(tmp_path):
         measure.bench_whole(str(tmp_path))
 
 
+@pytest.mark.parametrize("iref, steps", [(10e-6, (5e-3, 4e-3)), (10e-6, (4e-3, 5e-3)), (7e-6, (3.5e-3, 2.8e-3))])
+def test_whole_span_in_steps_of_the_reference(tmp_path, capsys, iref, steps):
+    whole_files(str(tmp_path), 0.0, 0.0, steps=steps, iref=iref)
+    measure.bench_whole(str(tmp_path))
+    found = figures(capsys)
+    # 63 x 5 mV over 10 uA x 491.3 Ohm is 64.12 steps, and 63 x 4 mV is 51.29
+    wide, narrow = (64.12, 51.29) if steps[0] > steps[1] else (51.29, 64.12)
+    assert found["span_a_steps"] == [pytest.approx(wide, rel=1e-3)]
+    assert found["span_b_steps"] == [pytest.approx(narrow, rel=1e-3)]
+
+
+@pytest.mark.parametrize("steps", [(0.005, 0.0), (0.0, 0.005), (0.005, 0.010), (0.0025, 0.005), (0.005, -0.005)])
+def test_whole_refuses_a_string_off_its_span(tmp_path, steps):
+    whole_files(str(tmp_path), 0.0, 0.0, steps=steps)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+def test_whole_refuses_a_dead_reference(tmp_path):
+    whole_files(str(tmp_path), 0.0, 0.0, steps=(1e-10, 1e-10), iref=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+    whole_files(str(tmp_path), 0.0, 0.0)
+    lines = open(tmp_path / "whole_ops.dat").read().splitlines()
+    fields = lines[3].split()
+    fields[2] = "5e-7"
+    (tmp_path / "whole_ops.dat").write_text("\n".join(lines[:3] + [" ".join(fields)] + lines[4:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+def test_whole_refuses_a_repeated_code(tmp_path):
+    whole_files(str(tmp_path), 0.0, 0.0, codes=(0, 9, 18, 27, 27, 45, 54, 63, 32))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+def test_whole_refuses_a_code_between_levels(tmp_path):
+    whole_files(str(tmp_path), 0.0, 0.0, codes=(0, 9, 18, 27, 45, 54, 63, 32, 40.5))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
 @pytest.mark.parametrize("gains", [(0.02, 0.005), (0.005, 0.02)])
 def test_psrr_picks_the_worse_channel(tmp_path, capsys, gains):
     write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
@@ -228,6 +271,19 @@ def test_psrr_picks_the_worse_channel(tmp_path, capsys, gains):
     write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, 10e-6]])
     measure.bench_psrr(str(tmp_path))
     assert figures(capsys)["psrr_db"] == [pytest.approx(-20 * math.log10(0.02))]
+
+
+@pytest.mark.parametrize("iref, passes", [(1.2e-6, True), (0.8e-6, False), (0.0, False)])
+def test_psrr_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
+    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
+          [[1e6, 0.01, 0.0, 0.01, 0.0]])
+    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, iref]])
+    if passes:
+        measure.bench_psrr(str(tmp_path))
+        assert figures(capsys)["iref_ua"] == [pytest.approx(1.2)]
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.bench_psrr(str(tmp_path))
 
 
 def test_psrr_at_the_wrong_frequency_fails(tmp_path):
@@ -238,14 +294,48 @@ def test_psrr_at_the_wrong_frequency_fails(tmp_path):
         measure.bench_psrr(str(tmp_path))
 
 
+def noise_file(folder, totals, irefs=(10e-6, 10e-6)):
+    write(folder, "noise.dat", ["onoise_total", "iref_a", "iref_b", "noise_a", "noise_b"],
+          [[totals[1], *irefs, *totals]])
+
+
 @pytest.mark.parametrize("totals", [(30e-6, 45e-6), (45e-6, 30e-6)])
 def test_noise_picks_the_worse_channel(tmp_path, capsys, totals):
-    write(str(tmp_path), "noise.dat", ["scale", "iref", "noise_a", "noise_b"], [[0.0, 10e-6, *totals]])
+    noise_file(str(tmp_path), totals)
     measure.bench_noise(str(tmp_path))
     assert figures(capsys)["noise_uvrms"] == [pytest.approx(45.0)]
 
 
-def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda k, j: 0.0):
+@pytest.mark.parametrize("irefs", [(9e-6, 11e-6), (11e-6, 9e-6)])
+def test_noise_prints_the_lower_reference(tmp_path, capsys, irefs):
+    noise_file(str(tmp_path), (30e-6, 45e-6), irefs)
+    measure.bench_noise(str(tmp_path))
+    assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
+
+
+@pytest.mark.parametrize("irefs", [(10e-6, 0.5e-6), (0.5e-6, 10e-6), (1e-12, 1e-12)])
+def test_noise_refuses_a_dead_reference(tmp_path, irefs):
+    noise_file(str(tmp_path), (30e-6, 45e-6), irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("totals", [(0.0, 45e-6), (45e-6, 0.0), (-1e-6, 45e-6), (45e-6, -1e-6)])
+def test_noise_refuses_a_total_that_is_not_positive(tmp_path, totals):
+    noise_file(str(tmp_path), totals)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(str(tmp_path))
+
+
+def test_noise_refuses_a_nan_total(tmp_path):
+    (tmp_path / "noise.dat").write_text("onoise_total iref_a iref_b noise_a noise_b\n"
+                                        "4.5e-05 1e-05 1e-05 nan 4.5e-05\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_noise(str(tmp_path))
+
+
+def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda k, j: 0.0,
+              iref=lambda k: 10e-6):
     rows = []
     steps = 40
     for k in range(codes):
@@ -256,7 +346,7 @@ def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda 
             t = k * dwell + dwell * j / steps
             settle = math.exp(-(t - k * dwell) / tau)
             outs = [level + (old - level) * settle for level, old in zip(levels, previous)]
-            rows.append([t, k + code_error(k, j), 10e-6, *outs])
+            rows.append([t, k + code_error(k, j), iref(k), *outs])
     write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b"], rows)
     write(folder, "dnl_dwell.dat", ["dwell"], [[dwell]])
 
@@ -285,6 +375,18 @@ def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
     staircase(str(tmp_path), (False, False), tau=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.bench_dnl(str(tmp_path))
+
+
+@pytest.mark.parametrize("iref, passes", [(lambda k: 1.5e-6, True), (lambda k: 0.5e-6 if k == 40 else 10e-6, False),
+                                          (lambda k: 1e-12, False)])
+def test_dnl_bench_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
+    staircase(str(tmp_path), (False, False), iref=iref)
+    if passes:
+        measure.bench_dnl(str(tmp_path))
+        assert figures(capsys)["iref_ua"] == [pytest.approx(1.5)]
+    else:
+        with pytest.raises(measure.MeasureError):
+            measure.bench_dnl(str(tmp_path))
 
 
 def test_dnl_bench_with_a_short_staircase_fails(tmp_path):
@@ -327,9 +429,9 @@ def second_order_step(time, start, before, step, damping, omega):
     return values
 
 
-def stability_files(folder, poles, damping=(0.7, 0.7)):
+def stability_files(folder, poles, damping=(0.7, 0.7), irefs=(10e-6, 10e-6, 10e-6)):
     write(folder, "stability_codes.dat", ["scale", "code", "iref"],
-          [[0.0, code, 10e-6] for code in (0, 32, 63)])
+          [[0.0, code, iref] for code, iref in zip((0, 32, 63), irefs)])
     for code, pole2 in zip((0, 32, 63), poles):
         freq, gain = three_pole(pole2)
         rows = []
@@ -354,6 +456,20 @@ def test_stability_picks_the_worst_code(tmp_path, capsys, poles):
     assert found["phase_margin_deg"] == [pytest.approx(measure.phase_margin(freq, gain), abs=1e-3)]
     assert 40 < found["phase_margin_deg"][0] < 60
     assert found["gain_margin_db"] == [pytest.approx(reference_gain_margin(1e6), abs=0.2)]
+
+
+@pytest.mark.parametrize("irefs", [(9e-6, 11e-6, 10e-6), (11e-6, 10e-6, 9e-6)])
+def test_stability_prints_the_lower_reference(tmp_path, capsys, irefs):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6), irefs=irefs)
+    measure.bench_stability(str(tmp_path))
+    assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
+
+
+@pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6, 10e-6), (10e-6, 10e-6, 0.5e-6)])
+def test_stability_refuses_a_dead_reference(tmp_path, irefs):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6), irefs=irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
 
 
 def test_phase_margin_of_three_poles_matches_two_pole_margin_when_the_third_is_far():
@@ -463,11 +579,11 @@ def test_startup_still_moving_at_the_next_event_is_not_settled(tmp_path, capsys)
     assert found["settle_us"] == [pytest.approx(50.0)]
 
 
-def enable_files(folder, static, moving):
+def enable_files(folder, static, moving, irefs=(10e-6, 10e-6)):
     write(folder, "enable_ops.dat", ["scale", "enable_a", "enable_b", "ivdd", "pin_a", "pin_b", "iref"],
           [[0.0, 0, 0, -20e-9, 1e-4, 2e-4, 0.0],
-           [0.0, 1, 0, -150e-6, 0.8, 3e-4, 10e-6],
-           [0.0, 1, 1, -200e-6, 0.8 + static, 0.8, 10e-6]])
+           [0.0, 1, 0, -150e-6, 0.8, 3e-4, irefs[0]],
+           [0.0, 1, 1, -200e-6, 0.8 + static, 0.8, irefs[1]]])
     time = [k * 1e-6 for k in range(151)]
     pin = [0.8 + (moving if 10 <= k < 60 else 0.0) for k in range(151)]
     write(folder, "enable.dat", ["time", "pin_a", "out_a"], zip(time, pin, pin))
@@ -481,6 +597,13 @@ def test_enable_takes_the_larger_disturbance(tmp_path, capsys, pair):
     assert found["disturb_mv"] == [pytest.approx(0.5)]
     assert found["off_current_na"] == [pytest.approx(20.0)]
     assert found["off_gate_mv"] == [pytest.approx(0.3)]
+
+
+@pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
+def test_enable_refuses_a_dead_reference_with_a_channel_on(tmp_path, irefs):
+    enable_files(str(tmp_path), 0.2e-3, 0.5e-3, irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_enable(str(tmp_path))
 
 
 def test_enable_without_the_off_state_fails(tmp_path):
@@ -557,11 +680,11 @@ def test_settle_cut_short_fails(tmp_path):
         measure.bench_settle(str(tmp_path))
 
 
-def match_files(folder, step_a, step_b, offset_a, offset_b):
+def match_files(folder, step_a, step_b, offset_a, offset_b, irefs=(10e-6, 10e-6), codes=(0, 63)):
     rows = []
-    for code in (0, 63):
+    for code, iref in zip(codes, irefs):
         tap = 0.6 + 0.005 * code
-        rows.append([0.0, code, 10e-6, tap, 0.55 + step_a * code + offset_a, tap, 0.55 + step_b * code + offset_b])
+        rows.append([0.0, code, iref, tap, 0.55 + step_a * code + offset_a, tap, 0.55 + step_b * code + offset_b])
     for row in rows:
         row[3] = row[4] - offset_a
         row[5] = row[6] - offset_b
@@ -576,6 +699,19 @@ def test_match_takes_the_step_difference_and_the_larger_offset(tmp_path, capsys,
     found = figures(capsys)
     assert found["step_mismatch_pct"] == [pytest.approx(100 * 0.0001 / 0.00505, rel=1e-4)]
     assert found["offset_mv"] == [pytest.approx(3.0, rel=1e-6)]
+
+
+@pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
+def test_match_refuses_a_dead_reference(tmp_path, irefs):
+    match_files(str(tmp_path), 0.005, 0.005, 0.0, 0.0, irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_match(str(tmp_path))
+
+
+def test_match_refuses_a_repeated_code(tmp_path):
+    match_files(str(tmp_path), 0.005, 0.005, 0.0, 0.0, (10e-6,) * 3, codes=(0, 0, 63))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_match(str(tmp_path))
 
 
 def test_match_without_code_63_fails(tmp_path):

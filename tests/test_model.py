@@ -193,6 +193,107 @@ def test_rows_by_code_needs_every_code():
         bench.rows_by_code({"code": np.array([0.0, 9.0])}, (0, 9, 18))
 
 
+def test_rows_by_code_takes_codes_read_from_the_pins():
+    rows = bench.rows_by_code({"code": np.array([63.0, 0.004, 9.0])}, (0, 9, 63))
+    assert rows == {63: 0, 0: 1, 9: 2}
+
+
+@pytest.mark.parametrize("codes", [[0.0, 9.0, 9.0, 18.0], [0.0, 9.0, 18.0, 0.0], [0.0, 9.0, 13.5, 18.0]])
+def test_rows_by_code_refuses_a_repeated_or_broken_code(codes):
+    with pytest.raises(ModelError):
+        bench.rows_by_code({"code": np.array(codes)}, (0, 9, 18))
+
+
+# OPERATING POINTS
+
+@pytest.mark.parametrize("iref", [0.5e-6, 0.0, -2e-6, float("nan")])
+def test_reference_below_the_running_current_is_refused(iref):
+    with pytest.raises(ModelError):
+        bench.reference_running(iref, "bench")
+
+
+def test_running_reference_passes():
+    bench.reference_running(1.5e-6, "bench")
+    bench.reference_running(10e-6, "bench")
+
+
+class FakeCorner:
+    """Stands in for a corner whose decks have already written their data files."""
+
+    def __init__(self, folder):
+        self.folder = str(folder)
+        self.header = "header.spice"
+        self.netlist = "netlist.spice"
+
+    def path(self, name):
+        return f"{self.folder}/{name}"
+
+    def run(self, name, text):
+        pass
+
+
+def write_table(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+
+
+def whole_tables(folder, irefs):
+    rows = [[0.0, code, iref, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code]
+            for code, iref in zip(decks.MAIN_CODES, irefs)]
+    write_table(folder / "whole_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"], rows)
+    write_table(folder / "whole_supply.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
+                [[1e6, 1e-3, 0.0, 1e-3, 0.0]])
+    for c in "ab":
+        write_table(folder / f"whole_noise_{c}.dat", ["frequency", "onoise_spectrum"], [[1e3, 1e-7]])
+
+
+def test_whole_circuit_with_a_running_reference_passes(tmp_path):
+    whole_tables(tmp_path, [10e-6] * 8)
+    ops, rows, _, _ = bench.run_whole(FakeCorner(tmp_path))
+    assert ops["pin_a"][rows[63]] == pytest.approx(0.55 + 63 * 5e-3)
+
+
+@pytest.mark.parametrize("dead", [0, 7])
+def test_whole_circuit_refuses_a_dead_reference_at_any_code(tmp_path, dead):
+    irefs = [10e-6] * 8
+    irefs[dead] = 0.5e-6
+    whole_tables(tmp_path, irefs)
+    with pytest.raises(ModelError):
+        bench.run_whole(FakeCorner(tmp_path))
+
+
+def channel_tables(folder, codes):
+    taps = [f"t{k}" for k in range(decks.STRING_TAPS)]
+    write_table(folder / "channel_string.dat", ["scale", "istring", "top", "top_src", "bias_src"] + taps,
+                [[0.0, current, 0.9, 0.95, 0.7] + [0.55 + 5e-3 * k for k in range(decks.STRING_TAPS)]
+                 for current in (10e-6, 10.5e-6)])
+    rows = [[0.0, current, code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code]
+            for current in (10e-6, 10.5e-6) for code in codes]
+    write_table(folder / "channel_ops.dat", ["scale", "istring", "code", "tap", "out", "pin"], rows)
+
+
+def test_channel_deck_with_every_code_passes(tmp_path):
+    channel_tables(tmp_path, decks.CHANNEL_CODES)
+    _, ops = bench.read_channel(FakeCorner(tmp_path), (10e-6, 10.5e-6), 5e-6)
+    assert list(ops["code"]) == 2 * list(decks.CHANNEL_CODES)
+
+
+@pytest.mark.parametrize("codes", [(0, 16, 16, 48, 63), (0, 16, 32, 48, 48), (0, 16, 32, 48)])
+def test_channel_deck_refuses_a_repeated_or_missing_code(tmp_path, codes):
+    channel_tables(tmp_path, codes)
+    with pytest.raises(ModelError):
+        bench.read_channel(FakeCorner(tmp_path), (10e-6, 10.5e-6), 5e-6)
+
+
+@pytest.mark.parametrize("text", [decks.whole("H", "N", "R"), decks.channel("H", "N", "R", (10e-6, 10.5e-6), 5e-6)])
+def test_every_operating_point_starts_with_no_plots(text):
+    lines = text.splitlines()
+    ops = [k for k, line in enumerate(lines) if line == "op"]
+    assert len(ops) >= 8
+    for k in ops:
+        assert lines[k - 1] == "destroy all"
+        assert lines[k + 1].startswith("let code = (1 * v(code")
+
+
 # INPUTS
 
 def test_missing_garbled_and_nan_tables_raise(tmp_path):
