@@ -18,6 +18,8 @@ compose states_b values 0 0 1
 
 * OPERATING POINTS
 * wrdata appends one row per point under this header; its first column is the plot's scale.
+* Every plot is destroyed before each op, so a failed op leaves no vectors and the lets
+* after it are errors that void the run.
 echo "scale enable_a enable_b ivdd pin_a pin_b iref" > enable_ops.dat
 set appendwrite
 let k = 0
@@ -26,6 +28,7 @@ while k < 3
   let level_b = const.states_b[const.k] * const.supply
   alter ven_a dc = $&level_a
   alter ven_b dc = $&level_b
+  destroy all
   op
   let enable_a = const.states_a[const.k]
   let enable_b = const.states_b[const.k]

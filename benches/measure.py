@@ -14,7 +14,7 @@ COUNT_READ = 0.01  # largest distance of the counter's decoded value from the co
 START_MATCH = 1e-7  # largest gap in V between an operating point and the transient's first sample
 ROUTE_MATCH = 1e-3  # largest gap in V between the two routes' quiet gate pins, which share devices and code
 RIPPLE_FLOOR = 1e-9  # V rms; below it a gate ripple is rounding, and no ratio is formed against it
-R_UNIT_NOMINAL = 491.3  # Ohm, a 2.85 by 3.13 um res_high_po unit at the kit's nominal body (376.2) and head (115.1)
+R_UNIT_NOMINAL = 491.3  # Ohm, one 2.85 by 3.13 um res_high_po unit, 376.2 of body at the kit's 317.4 Ohm/sq and 115.1 of heads
 SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
 
 
