@@ -363,8 +363,8 @@ def bench_whole(folder):
         raise MeasureError(f"no operating point at codes {missing}")
     check_running(ops["iref"], "whole")
 
-    # A running string spans 63 R_unit / R_UNIT_NOMINAL steps of its own reference, about 55 to
-    # 70 over the corners, while the step itself moves from about 3.6 to 6.5 mV.
+    # A running string spans 63 R_unit / R_UNIT_NOMINAL steps of its own reference, 57 at fast and
+    # 71 at slow (54 to 75 over the crossings), while the step itself moves from 4.0 to 6.0 mV.
     step = R_UNIT_NOMINAL * 0.5 * (ops["iref"][row[0]] + ops["iref"][row[FULL_SCALE]])
     for channel in "ab":
         tap = ops[f"tap_{channel}"]
