@@ -235,18 +235,23 @@ proc lerbias_buffer::draw {} {
     via3 17.5 60.9 17.9 61.3
 
     # MILLER CAPACITOR
-    # 2 x 2 MIM units over the input pair; bottom plates (out) joined on metal3,
-    # top plates (zero) on a metal4 bar above the array.
-    device XCC sky130_fd_pr__cap_mim_m3_1 23.54 12.4 w 25 l 25 nx 2 ny 2
-    set cap_x 23.54
-    set cap_top [expr {12.4 + 53.2}]
-    rect metal3 $cap_x 13.0 [expr {$cap_x + 54.92}] [expr {$cap_top - 0.6}]
-    rect metal3 [expr {$cap_x + 54.0}] 30.0 [lindex $strap_out 1] 34.0
-    foreach stub {12.44 40.5} {
-        rect metal4 [expr {$cap_x + $stub}] [expr {$cap_top - 0.3}] [expr {$cap_x + $stub + 0.52}] [expr {$cap_top + 1.1}]
+    # Two stacked MIM squares above the VDD rail, clear of every device. The zero node is
+    # the middle metal4, out is the metal3 below and the metal5 above.
+    rect metal4 17.2 60.8 42.0 61.8
+    rect metal4 41.0 60.8 42.0 87.4
+    rect metal3 29.3 87.3 84.7 112.7
+    rect metal4 29.36 87.36 81.14 112.64
+    rect metal5 29.5 87.5 84.5 112.5
+    foreach x {29.5 56.0} {
+        rect mimcap $x 87.5 [expr {$x + 25.0}] 112.5
+        rect mimcap2 $x 87.5 [expr {$x + 25.0}] 112.5
+        rect mimcc [expr {$x + 0.2}] 87.7 [expr {$x + 10.0}] 112.3
+        rect mim2cc [expr {$x + 15.0}] 87.7 [expr {$x + 24.8}] 112.3
     }
-    rect metal4 17.2 [expr {$cap_top + 0.3}] [expr {$cap_x + 41.02}] [expr {$cap_top + 1.1}]
-    rect metal4 17.2 60.8 18.2 [expr {$cap_top + 1.1}]
+    rect metal4 82.5 88.0 84.5 112.0
+    via3 82.7 88.5 84.3 111.5
+    box 82.7um 88.5um 84.3um 111.5um
+    sky130::via4_draw
 
     # PMOS ROW
     # XMO on the left and the matched loads on the right: XML1 and XML2 as
@@ -318,7 +323,7 @@ proc lerbias_buffer::draw {} {
         $strap_ibias 0.0  14.3 {3.3 4.1  10.6 11.4  13.66 14.16} \
         $strap_tail  7.5  59.2 {7.6 8.4  20.0 21.0  58.0 59.0} \
         $strap_first 17.5 72.1 {17.6 18.4  33.0 34.0  45.0 46.0  69.8 70.295  71.0 72.0} \
-        $strap_out   4.5  74.1 {4.6 5.4  73.0 74.0} \
+        $strap_out   4.5  87.5 {4.6 5.4  73.0 74.0} \
         $strap_fold  26.4 78.1 {26.5 27.5  51.5 52.5  69.8 70.295  77.0 78.0}]
     foreach {strap y1 y2 taps} $straps {
         rect metal3 [lindex $strap 0] $y1 [lindex $strap 1] $y2

@@ -96,7 +96,9 @@ namespace eval lerbias_channel {
     lassign [dict get $size lerbias_buffer] buffer_width buffer_height
     lassign [dict get $size lerbias_filter] filter_width filter_height
     set buffer_x [expr {$dac_width + $gap}]
-    set filter_x [expr {$buffer_x + $buffer_width + $gap}]
+    # The filter cell shares the buffer's origin: its capacitors sit above the buffer and
+    # R_f to its right.
+    set filter_x $buffer_x
     set width [expr {$filter_x + $filter_width}]
     set height [expr {max($dac_height, $buffer_height, $filter_height)}]
 
@@ -107,10 +109,9 @@ namespace eval lerbias_channel {
     load lerbias_channel
 
     # VSS
-    # The blocks' bottom rails are joined across the gaps. The DAC's rail is broken around
+    # The blocks' bottom rails are joined across the gap. The DAC's rail is broken around
     # its code pins, so nothing is drawn over it.
     rect metal2 $dac_width 0 $buffer_x 3.0
-    rect metal2 [expr {$buffer_x + $buffer_width}] 0 $filter_x 3.0
     label_port VSS metal2 [list [expr {$dac_width + 1}] 0 [expr {$buffer_x - 1}] 3.0]
 
     # VDD
@@ -144,7 +145,7 @@ namespace eval lerbias_channel {
     label out c metal3
 
     # PORTS
-    label_port gate metal2 [pin lerbias_filter gate]
+    label_port gate metal4 [pin lerbias_filter gate]
     label_port idac metal2 [pin lerbias_dac idac]
     foreach name {en ibias} {
         lassign [pin lerbias_buffer $name] x1 y1 x2 y2

@@ -78,10 +78,14 @@ C {lab_pin.sym} 520 -190 0 1 {name=l41 lab=first}
 C {lab_pin.sym} 520 -130 0 1 {name=l42 lab=zero}
 C {lab_pin.sym} 500 -160 0 0 {name=l43 lab=VSS}
 T {about 14 kOhm, zero near the second pole} 640 -165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -40 0 0 {name=CC[3:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -40 0 0 {name=CC[1:0] model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 -70 0 1 {name=l44 lab=zero}
 C {lab_pin.sym} 520 -10 0 1 {name=l45 lab=out}
-T {5 pF as four units} 640 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 760 -40 0 0 {name=CCU[1:0] model=cap_mim_m3_2 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 760 -70 0 1 {name=l120 lab=out}
+C {lab_pin.sym} 760 -10 0 1 {name=l121 lab=zero}
+T {5 pF as two stacked squares} 640 -45 0 0 0.2 0.2 {}
+T {upper half of each square, drawn over the lower half} 820 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -420 0 0 {name=MH W=8 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -450 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 280 -420 0 0 {name=l91 lab=enb}
