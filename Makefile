@@ -8,8 +8,10 @@ BENCH ?= whole
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+KLAYOUT ?= klayout
+CHECKS := build/checks
 
-.PHONY: all netlists layout sim signoff test check clean
+.PHONY: all netlists layout layout-checks capm10 antenna sim signoff test check clean
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -33,13 +35,46 @@ build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/l
 # LAYOUT
 layout: $(LAYOUT)
 
-$(LAYOUT): $(wildcard layout/*.tcl)
+$(LAYOUT): $(wildcard layout/lerbias_*.tcl)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lerbias_channel.tcl) < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
 	@grep -h "^channel area" build/layout/magic.log
+
+# OWN LAYOUT CHECKS
+# signoff's DRC has no capm.10 and runs no antenna rules, so both run here on the channel's
+# GDS. Each fails on any marker or violation, and on a run that left no complete report.
+layout-checks: capm10 antenna
+
+capm10: $(LAYOUT) layout/capm10.drc
+	@mkdir -p $(CHECKS)
+	@rm -f $(CHECKS)/capm10.xml
+	@$(KLAYOUT) -b -rd input=$(abspath $(LAYOUT)) -rd report=$(abspath $(CHECKS)/capm10.xml) \
+	  -r layout/capm10.drc > $(CHECKS)/capm10.log 2>&1 \
+	  || { tail -20 $(CHECKS)/capm10.log; echo "capm.10 did not run: KLayout failed"; exit 1; }
+	@grep -q "<name>capm.10</name>" $(CHECKS)/capm10.xml \
+	  || { echo "capm.10 did not run: no capm.10 section in $(CHECKS)/capm10.xml"; exit 1; }
+	@markers=$$(grep -c "<item>" $(CHECKS)/capm10.xml); \
+	  if [ "$$markers" -ne 0 ]; then echo "capm.10 violated: $$markers markers in $(CHECKS)/capm10.xml"; exit 1; fi; \
+	  echo "capm.10 clean: 0 markers"
+
+# The .ext files are written in their own folder, and the check must print its closing line.
+antenna: $(LAYOUT) layout/antenna.tcl
+	@rm -rf $(CHECKS)/antenna
+	@mkdir -p $(CHECKS)/antenna
+	@cd $(CHECKS)/antenna && CHANNEL_GDS=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/antenna.tcl) < /dev/null > antenna.log 2>&1 \
+	  || { tail -20 antenna.log; echo "antenna check did not run: Magic failed"; exit 1; }
+	@! grep -E "^Error|antenna check stopped" $(CHECKS)/antenna/antenna.log \
+	  || { echo "antenna check did not run: Magic error in $(CHECKS)/antenna/antenna.log"; exit 1; }
+	@grep -q "^antennacheck finished" $(CHECKS)/antenna/antenna.log && grep -q "^antenna check reached its end" $(CHECKS)/antenna/antenna.log \
+	  || { tail -20 $(CHECKS)/antenna/antenna.log; echo "antenna check did not run to its end"; exit 1; }
+	@violations=$$(grep -c "^Antenna violation" $(CHECKS)/antenna/antenna.log); \
+	  if [ "$$violations" -ne 0 ]; then grep -B1 -A2 "^Antenna violation" $(CHECKS)/antenna/antenna.log; \
+	  echo "antenna check violated: $$violations gates"; exit 1; fi; \
+	  echo "antenna check clean: 0 violations"
 
 # The committed picture of the drawn channel
 doc/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
@@ -60,7 +95,7 @@ signoff: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: test layout-checks signoff
 
 clean:
 	rm -rf build spec

@@ -237,20 +237,22 @@ proc lerbias_buffer::draw {} {
     # MILLER CAPACITOR
     # Two stacked MIM squares above the VDD rail, clear of every device. The zero node is
     # the middle metal4, out is the metal3 below and the metal5 above.
+    set cc_y 87.5
+    set cc_top [expr {$cc_y + 25.0}]
     rect metal4 17.2 60.8 42.0 61.8
-    rect metal4 41.0 60.8 42.0 87.4
-    rect metal3 29.3 87.3 84.7 112.7
-    rect metal4 29.36 87.36 81.14 112.64
-    rect metal5 29.5 87.5 84.5 112.5
+    rect metal4 41.0 60.8 42.0 [expr {$cc_y - 0.1}]
+    rect metal3 29.3 [expr {$cc_y - 0.2}] 84.7 [expr {$cc_top + 0.2}]
+    rect metal4 29.36 [expr {$cc_y - 0.14}] 81.14 [expr {$cc_top + 0.14}]
+    rect metal5 29.5 $cc_y 84.5 $cc_top
     foreach x {29.5 56.0} {
-        rect mimcap $x 87.5 [expr {$x + 25.0}] 112.5
-        rect mimcap2 $x 87.5 [expr {$x + 25.0}] 112.5
-        rect mimcc [expr {$x + 0.2}] 87.7 [expr {$x + 10.0}] 112.3
-        rect mim2cc [expr {$x + 15.0}] 87.7 [expr {$x + 24.8}] 112.3
+        rect mimcap $x $cc_y [expr {$x + 25.0}] $cc_top
+        rect mimcap2 $x $cc_y [expr {$x + 25.0}] $cc_top
+        rect mimcc [expr {$x + 0.2}] [expr {$cc_y + 0.2}] [expr {$x + 10.0}] [expr {$cc_top - 0.2}]
+        rect mim2cc [expr {$x + 15.0}] [expr {$cc_y + 0.2}] [expr {$x + 24.8}] [expr {$cc_top - 0.2}]
     }
-    rect metal4 82.5 88.0 84.5 112.0
-    via3 82.7 88.5 84.3 111.5
-    box 82.7um 88.5um 84.3um 111.5um
+    rect metal4 82.5 [expr {$cc_y + 0.5}] 84.5 [expr {$cc_top - 0.5}]
+    via3 82.7 [expr {$cc_y + 1.0}] 84.3 [expr {$cc_top - 1.0}]
+    box 82.7um [expr {$cc_y + 1.0}]um 84.3um [expr {$cc_top - 1.0}]um
     sky130::via4_draw
 
     # PMOS ROW
@@ -323,7 +325,7 @@ proc lerbias_buffer::draw {} {
         $strap_ibias 0.0  14.3 {3.3 4.1  10.6 11.4  13.66 14.16} \
         $strap_tail  7.5  59.2 {7.6 8.4  20.0 21.0  58.0 59.0} \
         $strap_first 17.5 72.1 {17.6 18.4  33.0 34.0  45.0 46.0  69.8 70.295  71.0 72.0} \
-        $strap_out   4.5  87.5 {4.6 5.4  73.0 74.0} \
+        $strap_out   4.5  $cc_y {4.6 5.4  73.0 74.0} \
         $strap_fold  26.4 78.1 {26.5 27.5  51.5 52.5  69.8 70.295  77.0 78.0}]
     foreach {strap y1 y2 taps} $straps {
         rect metal3 [lindex $strap 0] $y1 [lindex $strap 1] $y2

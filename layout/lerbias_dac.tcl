@@ -255,6 +255,13 @@ proc lerbias_dac_draw {} {
             rect metal1 [expr {$xp - 1.085}] [expr {$y - 0.1}] [expr {$xp - 0.28}] [expr {$y + 0.3}]
             rect metal1 [expr {$xp - 1.085}] [expr {$y - 0.1}] [expr {$xp - 0.8}] [expr {$ring_high + 0.1}]
 
+            # antenna diode on the code line, which is long metal3 with no driver in the cell
+            set x [expr {$origin + 4.6}]
+            device XDANT_$bit sky130_fd_pr__diode_pw2nd_05v5 $x 3.9 0 w 0.45 l 0.45
+            vwire metal1 $x 3.7 5.55 0.34
+            via1 $x 5.4
+            via2 $x 5.4
+
             # switch pairs
             for {set pair 0} {$pair < ($units >> $level)} {incr pair} {
                 set ya [node_y $bit [expr {2 * $pair}]]

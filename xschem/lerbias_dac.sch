@@ -47,6 +47,10 @@ C {lab_pin.sym} 1680 -200 0 0 {name=l20 lab=code[5:0]}
 C {lab_pin.sym} 1720 -170 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1720 -200 0 1 {name=l22 lab=VSS}
 T {L = 0.5 um to cut leakage at the fast corner while disabled} 1850 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2100 -120 0 0 {name=DANT[5:0] model=diode_pw2nd_05v5 area=0.2025 perim=1.8 spiceprefix=X}
+C {lab_pin.sym} 2100 -150 0 1 {name=l130 lab=code[5:0]}
+C {lab_pin.sym} 2100 -90 0 1 {name=l131 lab=VSS}
+T {antenna diodes, 0.45 x 0.45 um (area in um2, perim in um): each code line is long metal3 with no driver in the cell} 1850 -200 0 0 0.2 0.2 {}
 T {SELECTION TREE, code[0] at the taps, code[5] at the output} -20 -20 0 0 0.4 0.4 {}
 T {low-Vt switches stay on for taps near 1.0 V at 1.62 V supply} -20 20 0 0 0.2 0.2 {}
 T {n 0.84/0.15 and p 1.5/0.35 keep the path near 160 kOhm at slow} -20 40 0 0 0.2 0.2 {}

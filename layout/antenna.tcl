@@ -1,0 +1,23 @@
+# Magic's antenna check on the drawn channel. The channel's GDS is named by CHANNEL_GDS,
+# and the .ext files are written to the working folder.
+if {![file readable $env(CHANNEL_GDS)]} {
+    puts "antenna check stopped: cannot read $env(CHANNEL_GDS)"
+    quit -noprompt
+}
+gds read $env(CHANNEL_GDS)
+load lerbias_channel
+foreach block {lerbias_dac lerbias_buffer lerbias_filter} {
+    if {[lsearch [cellname list children lerbias_channel] $block] < 0} {
+        puts "antenna check stopped: lerbias_channel holds no $block"
+        quit -noprompt
+    }
+}
+
+# Connectivity is all that the check reads, so parasitics are not extracted.
+select top cell
+extract no all
+extract do local
+extract all
+antennacheck
+puts "antenna check reached its end"
+quit -noprompt
