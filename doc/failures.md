@@ -29,6 +29,9 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 
 - **The first channel assembly drew a broken DAC and no vias.** The top script switched Magic to micron units before the blocks were drawn. The DAC's script and the kit's via helpers read box sizes in internal units, so the string came out with 4 resistors in place of 68 and every via2 was refused (LVS found the tap and out nets open). Micron units are now set only while a block's size and ports are read, and the drawn channel passes DRC and LVS as one cell.
 
+- **The redrawn filter broke capm.2b_a and capm.11 by 1.3 um.** Magic places a cell by the lower-left corner of its bounding box, not by its origin, and the first stacked C_f array began 1.3 um right of the filter's origin. The filter therefore landed 1.3 um left of the buffer, with its metal3 plate 1.0 um from the VDD column. The filter's VSS rail now starts at its origin, under the buffer's own rail.
+- **The antenna diodes first simulated as 1.2 kA at 0.5 V.** The xschem diode symbol's template gives area in units of 1e-12 um2 (area=1e12 for 1 um2), while the kit's diode subcircuit and Magic's extraction take um2 and um. LVS matched either way. The schematic now states area=0.2025 and perim=1.8, as extracted, which gives 3.5 nA forward at 0.5 V and 1.8 pA reverse at 1.8 V at tt.
+
 ## Benches
 
 - **Gain margin of -10.7 dB at slow on the extracted channel.** The stability sweep ran to 1 GHz. Above a few hundred megahertz the test current reached the tap 100 dB down, and T = H / (1 - H) computed from signals near the solver's floor crossed 180 degrees at about 800 MHz. The step response overshot by 2.4% only. The sweep now stops at 100 MHz, about thirty times the crossing, and the gain margin is 8.9 to 12.7 dB on the extracted channel.
