@@ -245,10 +245,7 @@ proc lerbias_buffer::draw {} {
     rect metal4 29.36 [expr {$cc_y - 0.14}] 81.14 [expr {$cc_top + 0.14}]
     rect metal5 29.5 $cc_y 84.5 $cc_top
     foreach x {29.5 56.0} {
-        rect mimcap $x $cc_y [expr {$x + 25.0}] $cc_top
-        rect mimcap2 $x $cc_y [expr {$x + 25.0}] $cc_top
-        rect mimcc [expr {$x + 0.2}] [expr {$cc_y + 0.2}] [expr {$x + 10.0}] [expr {$cc_top - 0.2}]
-        rect mim2cc [expr {$x + 15.0}] [expr {$cc_y + 0.2}] [expr {$x + 24.8}] [expr {$cc_top - 0.2}]
+        lerbias_filter::stacked_mim $x $cc_y
     }
     rect metal4 82.5 [expr {$cc_y + 0.5}] 84.5 [expr {$cc_top - 0.5}]
     via3 82.7 [expr {$cc_y + 1.0}] 84.3 [expr {$cc_top - 1.0}]

@@ -21,6 +21,8 @@ proc lerbias_filter::via {type x1 y1 x2 y2} {
 # One stacked MIM square: cap_mim_m3_1 (metal3 to metal4) under cap_mim_m3_2 (metal4 to
 # metal5). The via3 field sits on the left and the via4 field on the right, so that no
 # via4 lands on a via3 (cap2m.8). The plates themselves are drawn by the caller.
+# The squares are painted rather than generated, because the kit generator puts a
+# bottom-plate contact beside every square, which would land on the shared middle plate.
 proc lerbias_filter::stacked_mim {x y} {
     variable unit
     rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
