@@ -39,8 +39,9 @@ where that part is not built yet.
      - serious
      - The layout fault becomes a VDD strap drawn across the C_f array, about 0.6 pF onto the gate
        net, which drops supply rejection to about 36 dB.
-     - Fault ``vdd_strap_over_cf`` on ``psrr``: a metal5 strap from VDD over the C_f array drops
-       the extracted channel's rejection to about 35 dB.
+     - Fault ``vdd_on_cf_plate`` on ``psrr`` (re-aimed under R29): the metal5 plate of one stacked
+       C_f square tied to VDD drops the extracted channel's rejection to 30.1 dB at every corner.
+       The first strap fault gave 34.0 to 35.9 dB on the single-MIM C_f.
    * - R4
      - A fault planted in a schematic that is drawn later reaches no simulation once the block is
        extracted, and no fault moved a model figure.
@@ -193,3 +194,117 @@ and the whole bench's operating points). These findings were fixed after the fir
        3 us so that the decoupled nodes have settled in its window.
      - ``aggressor_disturb`` (aggressor bench, at most 60 uV at tt), and
        ``make aggressor-corners``.
+
+Review of the drawn channel, the model and the aggressor bench
+--------------------------------------------------------------
+
+The signed-off two-channel design was read as layout, extracted netlist, decks and model code, and
+parts of it were rerun: the kit's capm.10 expressions and Magic's antenna check on the drawn
+channel, a psrr sweep of the extracted channel with inner nodes probed, the model bench at tt, and
+a bench with separate grids for the reference and the LNA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The capm.10 expressions of the SKY130 KLayout DRC deck (capm must not straddle nwell, diff,
+       tap, poly, li1 or met1) marked 1,364 edges on the drawn channel: C_f's units lay across
+       R_f's strips, contacts and guard tap, and C_c across the buffer's input pair. signoff's DRC
+       has no capm.10, so the channel passed it.
+     - serious
+     - C_f is 16 stacked squares (cap_mim_m3_1 under cap_mim_m3_2) above the buffer, with R_f in
+       its own serpentine column beside them, and C_c is two stacked squares above the buffer's
+       VDD rail. Nothing of nwell, diff, tap, poly, li or metal1 lies under a capm shape.
+     - ``make capm10`` in ``make check`` (the rule's six expressions on the channel's GDS, 0
+       markers), its planted case ``cc_over_input_pair`` in ``signoff/lerbias_channel.toml``
+       (C_c back over the pair, 302 markers), and the 'tool:' row in ``signoff/pending``.
+   * - R21
+     - AGGRESSOR_R21
+     - serious
+     - AGGRESSOR_R21_FIX
+     - AGGRESSOR_R21_COVER
+   * - R22
+     - The model's channel deck simulates the same extracted channel at a current iterated to the
+       mirror's, and interpolation between its own gate voltages agrees with the whole circuit
+       within 9.8 uV, so no error of the model's form could fail ``model_agreement``.
+     - serious
+     - Open. The model is to be rebuilt from leaf blocks alone (the reference with its mirror,
+       the string, the replica, the buffer and the filter) together with the third stage.
+     - Nothing yet: ``model_agreement`` is met, on the model as it stands.
+   * - R23
+     - psrr, noise, whole, match, dnl and stability printed I_ref without refusing a reference in
+       its zero-current state, which gives high rejection and little noise. The noise bench took
+       0 uVrms, and the whole and match decks labelled each operating point with the loop's code,
+       so a failed point that kept the previous vectors would have been written under the next
+       code. (ngspice 45 leaves an empty plot after a failed op, which signoff already voids.)
+     - serious
+     - Every bench that rests on an operating point, and the model, refuses I_ref below 1 uA
+       (the enable bench at its running points). Noise refuses a total that is not positive.
+       whole refuses tap(63) - tap(0) outside 50 to 80 steps of I_ref x 491.3 Ohm, which is 57 to
+       71 over the corners and 54 to 75 over the crossings. The decks destroy every plot before
+       each operating point and read the code back from the pins, and a repeated or broken code
+       is refused.
+     - Tests in ``tests/test_measure.py`` (whole span, dead reference in whole, psrr, noise, dnl,
+       stability, enable and match, non-positive and NaN noise, repeated and broken codes) and in
+       ``tests/test_model.py`` (dead reference at any code, repeated or missing channel codes, a
+       ``destroy all`` before every op of the model's decks).
+   * - R24
+     - AGGRESSOR_R24
+     - minor
+     - AGGRESSOR_R24_FIX
+     - AGGRESSOR_R24_COVER
+   * - R25
+     - C_f's top plates and the gate's metal4 were the highest conductors in the filter, so about
+       0.42 pF from a VDD strap that an integrator runs on metal5 would break the 40 dB row.
+     - serious
+     - The gate is the middle metal4 of the stacked C_f, with VSS on metal3 below and on a metal5
+       sheet over the whole filter, R_f and the gate wire included.
+     - ``psrr`` on the extracted channel (69.5, 67.3 and 69.2 dB at tt, slow and fast on the
+       redrawn channel, before the logic pins followed VDD), and the fault ``vdd_on_cf_plate``.
+   * - R26
+     - Drawing the core removes the device probes that ten benches and the model use for I_ref,
+       and the nodesets name inner nets of xref.
+     - serious
+     - Open. Probes move to a zero-volt source on a mirror output line and to labelled nets of
+       the core before the core is drawn.
+     - Nothing yet: the reference and mirror are still schematic.
+   * - R27
+     - The 5 pF at the string top, drawn inside the channel, would put a pole near 0.9 MHz below
+       the follower's crossing and hide its overshoot from the stability bench.
+     - minor
+     - Open. The decoupling is to be drawn as its own cell beside the channel. It stays in the
+       schematic top level today, outside the drawn channel, and the stability bench leaves it out.
+     - ``buffer_overshoot`` (stability bench, without the decoupling).
+   * - R28
+     - AGGRESSOR_R28
+     - serious
+     - AGGRESSOR_R28_FIX
+     - AGGRESSOR_R28_COVER
+   * - R29
+     - A metal5 VDD strap over the stacked C_f either shorts to its VSS top plate (a crash, which
+       is no catch) or couples a few fF against the 0.4 pF needed, so the layout fault no longer
+       fails psrr.
+     - serious
+     - The layout fault ties the metal5 plate of one stacked C_f square to VDD, about 1.27 pF onto
+       the gate. The core's faults stay schematic until the core is drawn.
+     - Fault ``vdd_on_cf_plate`` on ``psrr``: 30.1 dB at tt, slow and fast.
+   * - R30
+     - AGGRESSOR_R30
+     - minor
+     - AGGRESSOR_R30_FIX
+     - AGGRESSOR_R30_COVER
+   * - R31
+     - Magic's antenna check found the gates of XMINVP_5 at an effective ratio of 650 and XMINVN_4
+       at 431 on metal3, against 400: long code lines reach small inverter gates with no diode,
+       and signoff runs no antenna rules.
+     - minor
+     - A sky130_fd_pr__diode_pw2nd_05v5 (0.45 x 0.45 um) on every code line at the foot of its
+       tree column, held in the DAC's schematic as DANT[5:0].
+     - ``make antenna`` in ``make check`` (0 violations), and the 'tool:' row in
+       ``signoff/pending``.

@@ -58,20 +58,21 @@ The crossings of process, supply, temperature and passives, the nominal DNL at s
 
 ## Setting up and running
 
-The machine needs the `signoff` command, ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest and NumPy). `make plots` also needs matplotlib (`python3 -m pip install matplotlib`). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
+The machine needs the `signoff` command, ngspice, xschem, Magic, KLayout and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest and NumPy). `make plots` also needs matplotlib (`python3 -m pip install matplotlib`). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
 
 ```
 bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench at the typical corner
 bash .ci/install && make check                         # the tests, then signoff run on every configuration
 ```
 
-`make check` is what CI runs (`.ci/run`). It runs the measurement tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
+`make check` is what CI runs (`.ci/run`). It runs the measurement and model tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs the capm.10 and antenna checks on the channel, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
 
 | target | what it does |
 |---|---|
 | `make sim BENCH=NAME CORNER=tt` | one bench at one corner (tt, slow or fast), while designing |
 | `make layout` | draws lerbias_channel into `build/layout/lerbias_channel.gds` and prints its area |
 | `make doc/lerbias_channel.png` | the picture of the drawn channel |
+| `make layout-checks` | the own capm.10 check (`make capm10`) and Magic's antenna check (`make antenna`) on the drawn channel; part of `make check` |
 | `make crossings` | every bench once at eight crossings of process, supply, temperature and passives (outside CI, recorded in `doc/crossings.md`) |
 | `make enable-sweep` | the start-up bench with both enables low for 1 us to 1 ms (outside CI, recorded in `doc/crossings.md`) |
 | `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
@@ -106,17 +107,24 @@ The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPI
 
 ## Layout
 
-The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capacitors at each channel's ibias and idac inputs) is not drawn. One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`), places the three blocks left to right with 10 um gaps, and joins them on metal2 and metal3. Every device comes from the kit's Magic generators. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
+The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capacitors at each channel's ibias and idac inputs) is not drawn. One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`). The DAC is placed on the left and the buffer 10 um to its right. The filter cell shares the buffer's origin, so its capacitor array sits above the buffer and R_f runs in a column on the right. The blocks are joined on metal2 and metal3. Every transistor, resistor and diode comes from the kit's Magic generators. The MIM squares are painted in the script, because the kit's generator puts a bottom-plate contact beside every square, which would land on the shared middle plate of a stacked pair. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
 
 ![drawn lerbias_channel](doc/lerbias_channel.png)
 
 | block | size (um) | what is drawn |
 |---|---|---|
-| lerbias_dac | 60.9 x 250.5 | the 64 string units as one column in one orientation, two dummies at each end, one p+ ring, every tap taken out on the right; the replica's 24 fingers right below the string with a dummy at each end; one tree column per level, each switch beside the taps it serves; the bit inverters in the tree columns |
-| lerbias_buffer | 87.5 x 84.5 | the input pair as a cross-coupled quad of 5-finger quarters with dummy fingers at the row ends, in a p+ ring; the mirror loads interdigitated; the tail pair side by side; C_c as a 2 x 2 MIM array over the pair; every PMOS in one n-well with an n+ ring |
-| lerbias_filter | 112.0 x 258.0 | R_f as 16 serpentine strips of 250 um with a dummy strip at each side, under the C_f array; C_f as 4 x 8 MIM units whose bottom plates and a metal3 sheet are VSS; no VDD anywhere in the block |
+| lerbias_dac | 60.9 x 250.5 | the 64 string units as one column in one orientation, two dummies at each end, one p+ ring, every tap taken out on the right; the replica's 24 fingers right below the string with a dummy at each end; one tree column per level, each switch beside the taps it serves; the bit inverters in the tree columns, with an antenna diode on each code line at the foot of its column |
+| lerbias_buffer | 87.5 x 112.7 | the input pair as a cross-coupled quad of 5-finger quarters with dummy fingers at the row ends, in a p+ ring; the mirror loads interdigitated; the tail pair side by side; every PMOS in one n-well with an n+ ring; C_c as two stacked MIM squares above the VDD rail, clear of every device |
+| lerbias_filter | 111.5 x 258.0, over the buffer | C_f as 16 stacked squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer, with the gate on the middle metal4 and VSS on metal3 below and on a metal5 sheet above; R_f as 16 serpentine strips of 250 um with a dummy strip at each side, in its own column under the metal5 sheet; no VDD anywhere in the block |
 
-The channel measures 280.4 um x 258.0 um, 72,343 um2, against an aim of 50,000 um2 that is not met. The three blocks alone take 51,545 um2, of which the filter with its 40 pF of single MIM takes 28,896 um2, and about 18,000 um2 above the buffer is empty. Stacking a second MIM (cap_mim_m3_2, between metal4 and metal5) over C_f and C_c would halve their area; it is not drawn.
+The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um2.
+
+The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff, and each fails on any marker or violation and on a run that did not reach its end:
+
+- `make capm10` runs the six capm.10 expressions of the SKY130 KLayout DRC deck (sky130A.lydrc) on the channel's GDS (`layout/capm10.drc`). Its planted case, `tests/faults/cc_over_input_pair.patch`, puts C_c back over the input pair and is a [[fault]] of `signoff/lerbias_channel.toml`, which runs the check on a patched copy and expects the refusal.
+- `make antenna` runs Magic's antenna check (extract, then antennacheck) on the channel (`layout/antenna.tcl`).
+
+Both stand in for what signoff leaves out, and each has its 'tool:' row in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -224,20 +224,19 @@ This bench shares one supply node between the reference and the channel, so it d
 
 ![drawn lerbias_channel](lerbias_channel.png)
 
-One lerbias_channel (string, replica, switch tree, buffer and filter) is drawn in Magic from the kit's device generators, passes DRC (the kit's KLayout deck and Magic's full rules) and LVS as one cell, and is extracted (capacitance only) for every simulation. The reference, the mirror, the routes and the decoupling capacitors at each channel's current inputs (10 pF on ibias, 5 pF on idac) are not drawn.
+One lerbias_channel (string, replica, switch tree, buffer and filter) is drawn in Magic, passes DRC (the kit's KLayout deck and Magic's full rules) and LVS as one cell, and is extracted (capacitance only) for every simulation. Every transistor, resistor and diode comes from the kit's device generators, and the MIM squares are painted in the script. The reference, the mirror, the routes and the decoupling capacitors at each channel's current inputs (10 pF on ibias, 5 pF on idac) are not drawn.
 
 | block | size (um) |
 |---|---|
 | lerbias_dac | 60.9 x 250.5 |
-| lerbias_buffer | 87.5 x 84.5 |
-| lerbias_filter | 112.0 x 258.0 |
-| lerbias_channel | 280.4 x 258.0 (72,343 um2) |
+| lerbias_buffer | 87.5 x 112.7 |
+| lerbias_filter | 111.5 x 258.0, placed over the buffer |
+| lerbias_channel | 182.4 x 258.0 (47,059 um2) |
 
-The 40 pF C_f alone is a 4 x 8 array of 25 x 25 um MIM units, and with R_f under it the filter takes 28,896 um2.
+C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer. The gate net is the middle metal4, with VSS on metal3 below and on a metal5 sheet above, so a supply strap that an integrator runs over the channel on metal5 does not couple onto the gate. R_f runs in its own column beside the array. No MIM lies over nwell, diff, tap, poly, li1 or metal1 (capm.10 of the kit's periphery rules), and each code line has an antenna diode. Both rules are checked by the project (`make capm10`, `make antenna`), because signoff's DRC leaves them out.
 
 ## Limitations
 
-- The channel covers 72,343 um2 against an aim of 50,000 um2. A second MIM stacked over C_f and C_c (cap_mim_m3_2) would halve their area and is not drawn.
 - Only the channel is drawn. The reference, the mirror, the routes (estimated as 200 Ohm and 0.2 pF per line) and the bias decoupling capacitors are schematic, so every row of the whole circuit is met on the schematic for those parts.
 - The gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need.
 - Rejection at 1 kHz is 44 dB at mid code and, by the model, 39 dB at code 63. The specification holds it at 1 MHz only.
