@@ -86,7 +86,7 @@ An earlier run of the same command on the schematic failed at 9 of these 10 corn
 
 `benches/startup.sp` ramps VDD over 10 us with both enables high, takes both enables low at 50 us and raises en_a alone t_low later. It stops 40 us after en_a rises. The default t_low of 20 us gives the events used in CI (en_a at 70 us, stop at 110 us). `signoff sim ... --at t_low=...` sets the parameter.
 
-Run: `make enable-sweep` on commit bb605f3, 2026-12-20 from 19:46 to 20:00 UTC on 6 cores, with the extracted channel. It was not rerun after the decoupling capacitors, the redraw of the channel and the bench guards, because none of them touches the reference, the mirror or the enable path:
+Run: `make enable-sweep` on commit c1939f1 (the circuit of c189d9b), 2026-12-21 from 05:10 to 05:30 UTC, with 6 parallel runs on 8 cores while another simulation used up to 3 of them, with the extracted channel:
 
 ```
 signoff sim signoff/lerbias.toml startup --corner tt,slow,fast --at t_low=1u,3u,10u,30u,100u,300u,1m -j 6 --out build/enable_sweep
@@ -96,16 +96,16 @@ The output is in `build/enable_sweep.log`. The table gives the start after en_a 
 
 | t_low | tt (us) | slow (us) | fast (us) |
 |---|---|---|---|
-| 1 us | 2.56 | 2.46 | 3.39 |
-| 3 us | 2.47 | 2.20 | 3.37 |
-| 10 us | 3.67 | 2.29 | 3.35 |
-| 30 us | 3.78 | 2.30 | 3.34 |
-| 100 us | 3.79 | 2.33 | 3.32 |
-| 300 us | 3.78 | **5.67** | 3.32 |
-| 1 ms | 3.80 | 2.30 | 3.32 |
-| supply-ramp start, every t_low | 11.45 | 14.53 | 9.19 |
+| 1 us | 2.62 | 2.28 | 3.37 |
+| 3 us | 2.42 | 2.20 | 3.35 |
+| 10 us | 3.67 | 2.33 | 3.35 |
+| 30 us | 3.78 | 2.33 | 3.34 |
+| 100 us | 3.78 | **5.73** | 3.32 |
+| 300 us | 3.79 | 2.34 | 3.32 |
+| 1 ms | 3.78 | 2.35 | 3.32 |
+| supply-ramp start, every t_low | 11.45 | 14.60 | 9.19 |
 
-The startup row takes the slower of the two starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.53 us against 20 us, at every low time. The worst start from en_a is 5.67 us, at slow with 300 us low. Every run started and settled.
+The startup row takes the slower of the two starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.60 us against 20 us, at every low time. The worst start from en_a is 5.73 us, at slow with 100 us low. Every run started and settled. The earlier record on commit bb605f3, before the decoupling capacitors and the redraw, gave the same figures within 0.1 us, except that its slow outlier (5.67 us) fell at 300 us low.
 
 The low time hardly matters, because the clamps pull the reference current below 1% within a few tens of nanoseconds of the enables falling. Even 1 us low gives a full restart from zero current. The scatter of about 2 us comes from a second bump of 0.7 to 0.9% in the reference current, 4 to 6 us after en_a rises, which sits at the edge of the 1% band. The deck saves the reference current alone, so its source has not been traced.
 
@@ -113,4 +113,3 @@ The low time hardly matters, because the clamps pull the reference current below
 
 - DNL under mismatch runs at tt only (the dnl row in CI), not at the crossings.
 - The aggressor bench is not run at the crossings. It runs at tt in CI and at tt, slow and fast in `make aggressor-corners`.
-- The enable sweep was not rerun on c189d9b.
