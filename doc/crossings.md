@@ -105,7 +105,7 @@ The output is in `build/enable_sweep.log`. The table gives the start after en_a 
 | 1 ms | 3.78 | 2.35 | 3.32 |
 | supply-ramp start, every t_low | 11.45 | 14.60 | 9.19 |
 
-The startup row takes the slower of the two starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.60 us against 20 us, at every low time. The worst start from en_a is 5.73 us, at slow with 100 us low. Every run started and settled. The earlier record on commit bb605f3, before the decoupling capacitors and the redraw, gave the same figures within 0.1 us, except that its slow outlier (5.67 us) fell at 300 us low.
+The startup row takes the slower of the two starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.60 us against 20 us, at every low time. The worst start from en_a is 5.73 us, at slow with 100 us low. Every run started and settled. The earlier record on commit bb605f3, before the decoupling capacitors and the redraw, gave the same figures within 0.2 us, except that its slow outlier (5.67 us) fell at 300 us low.
 
 The low time hardly matters, because the clamps pull the reference current below 1% within a few tens of nanoseconds of the enables falling. Even 1 us low gives a full restart from zero current. The scatter of about 2 us comes from a second bump of 0.7 to 0.9% in the reference current, 4 to 6 us after en_a rises, which sits at the edge of the 1% band. The deck saves the reference current alone, so its source has not been traced.
 
