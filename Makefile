@@ -131,7 +131,7 @@ $(PYTHON) doc/plots/plot_psrr.py $(PLOT_RUNS)/spectra doc/plots/psrr.png
 $(PYTHON) doc/plots/plot_noise.py $(PLOT_RUNS)/spectra doc/plots/noise.png
 $(PYTHON) doc/plots/plot_lna.py $(PLOT_RUNS)/spectra doc/plots/lna.png
 $(PYTHON) doc/plots/plot_step_temperature.py $(PLOT_RUNS)/temperature doc/plots/step_temperature.png
-$(PYTHON) doc/plots/plot_aggressor.py build/aggressor_corners/spec/aggressor/tt doc/plots/aggressor.png
+$(PYTHON) doc/plots/plot_aggressor.py build/aggressor_corners/spec/aggressor_both/tt doc/plots/aggressor.png
 endef
 
 .PHONY: plots plot-pictures
@@ -151,12 +151,13 @@ plot-pictures:
 	$(DRAW_PLOTS)
 
 # AGGRESSOR AT EVERY CORNER
-# Outside CI, where it runs at tt alone; the figures are kept in build/aggressor_corners.log,
-# and the datasheet's picture is drawn from the tt run.
+# Outside CI, where it runs at tt with channel A alone. This runs both channels in each copy at
+# every corner, keeps the figures in build/aggressor_corners.log, and the datasheet's picture is
+# drawn from the tt run.
 .PHONY: aggressor-corners
 aggressor-corners: SHELL := /bin/bash
 aggressor-corners: .SHELLFLAGS := -o pipefail -c
 aggressor-corners: netlists layout
 	@mkdir -p build
-	signoff sim $(CONFIG) aggressor --corner tt,slow,fast -j 3 --out build/aggressor_corners 2>&1 | tee build/aggressor_corners.log
+	signoff sim benches/aggressor_corners.toml aggressor_both --corner tt,slow,fast -j 3 --out build/aggressor_corners 2>&1 | tee build/aggressor_corners.log
 	@! grep -E "$(RUN_FAILED)" build/aggressor_corners.log

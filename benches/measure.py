@@ -12,8 +12,10 @@ LOOP_START_GAIN = 100.0  # 40 dB: where a loop gain read from the closed loop is
 FOLLOWING = 0.01  # largest |H - 1| of a working follower at the lowest frequency
 COUNT_READ = 0.01  # largest distance of the counter's decoded value from the count expected mid-cycle
 START_MATCH = 1e-7  # largest gap in V between an operating point and the transient's first sample
-ROUTE_MATCH = 1e-3  # largest gap in V between the two routes' quiet gate pins, which share devices and code
-RIPPLE_FLOOR = 1e-9  # V rms; below it a gate ripple is rounding, and no ratio is formed against it
+ROUTE_MATCH = 1e-3  # largest gap in V between the two copies' stubs on ideal grids, which share devices and code
+IDEAL_GROUND = 1e-6  # largest ground difference in V between the two places on ideal grids
+ERROR_FLOOR = 1e-9  # V; below it an error is rounding, and no ratio is formed against it
+COPIES = ("current", "voltage")  # the product, and the reference sent as a gate voltage
 
 
 class MeasureError(Exception):
@@ -119,13 +121,6 @@ def largest_excursion(time, values, start, stop, reference):
     if not picked:
         raise MeasureError(f"no samples between {start:g} and {stop:g} s")
     return max(picked)
-
-
-def ac_rms(time, values, start, stop):
-    """Rms of a sampled waveform about its own mean over [start, stop], trapezoidal."""
-    mean = window_mean(time, values, start, stop)
-    power = window_mean(time, [(v - mean) ** 2 for v in values], start, stop)
-    return math.sqrt(power), mean
 
 
 def check_counter(time, count, period, release, edge, stop, bits):
@@ -500,46 +495,77 @@ def bench_settle(folder):
 
 
 def bench_aggressor(folder):
-    routes = ("current", "voltage")
-    pins = [f"{node}_{route}" for node in ("gate", "out") for route in routes]
-    ops = read_columns(_path(folder, "aggressor_op.dat"), ["iref_current", "iref_voltage", "vdd_shared"] + pins)
-    data = read_columns(_path(folder, "aggressor.dat"), ["time", "vdd_shared", "count"] + pins)
     events = read_columns(_path(folder, "aggressor_events.dat"),
-                          ["period", "release", "edge", "start", "stop", "bits"])
-    period, release, edge, start, stop, bits = (events[name][0] for name in
-                                                ("period", "release", "edge", "start", "stop", "bits"))
-    time = data["time"]
-    if time[-1] < stop * 0.999:
-        raise MeasureError("the transient ends before its window")
-    check_counter(time, data["count"], period, release, edge, time[-1], int(bits))
-    if abs(ops["gate_current"][0] - ops["gate_voltage"][0]) > ROUTE_MATCH:
-        raise MeasureError("the two routes bias channel A differently at the operating point")
+                          ["period", "release", "edge", "start", "stop", "bits", "channels"])
+    period, release, edge, start, stop, bits, count = (events[name][0] for name in
+                                                       ("period", "release", "edge", "start", "stop", "bits",
+                                                        "channels"))
+    if count not in (1, 2):
+        raise MeasureError(f"{count:g} channels: the bench builds one or two")
+    channels = "ab"[:int(count)]
+    pairs = [(channel, copy) for channel in channels for copy in COPIES]
+    waves = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out") for channel, copy in pairs]
+    op_columns = [f"iref_{copy}" for copy in COPIES] + [f"ground_{copy}" for copy in COPIES] + waves
+    grid_op = read_columns(_path(folder, "aggressor_grid_op.dat"), op_columns)
+    ideal_op = read_columns(_path(folder, "aggressor_ideal_op.dat"), op_columns)
 
-    # Ripple is read against the operating point, which the transient must start from, so the
-    # gate's slow drift counts in the peak and the shift; the rms is of the AC part alone. The
-    # buffer output's mean shift is where the gate pin settles after the filter's ~1 ms, so the
-    # disturbance is the larger of that shift and the gate's own excursion.
-    rms = {}
-    for route in routes:
-        gate, quiet = data[f"gate_{route}"], ops[f"gate_{route}"][0]
-        if abs(gate[0] - quiet) > START_MATCH:
-            raise MeasureError(f"{route} route: the transient does not start from the operating point")
-        rms[route], mean = ac_rms(time, gate, start, stop)
-        peak = largest_excursion(time, gate, start, stop, quiet)
-        settled = window_mean(time, data[f"out_{route}"], start, stop) - ops[f"out_{route}"][0]
-        _print(f"ripple_{route}_peak_uv", 1e6 * peak)
-        _print(f"ripple_{route}_rms_uv", 1e6 * rms[route])
-        _print(f"ripple_{route}_shift_uv", 1e6 * (mean - quiet))
-        _print(f"buffer_{route}_shift_uv", 1e6 * settled)
-        _print(f"disturb_{route}_uv", 1e6 * max(peak, abs(settled)))
-    if rms["current"] < RIPPLE_FLOOR:
-        raise MeasureError("no ripple on the current route's gate: the ratio is undefined")
-    _print("ripple_ratio", rms["voltage"] / rms["current"])
+    # Operating points
+    for words, op in (("on the grid", grid_op), ("on ideal grids", ideal_op)):
+        for copy in COPIES:
+            if op[f"iref_{copy}"][0] < RUNNING_CURRENT:
+                raise MeasureError(f"{copy} copy {words}: I_ref {op[f'iref_{copy}'][0]:g} A has not started")
+    for copy in COPIES:
+        if abs(ideal_op[f"ground_{copy}"][0]) > IDEAL_GROUND:
+            raise MeasureError(f"{copy} copy: the ideal grids still part the two places' grounds")
+        if abs(grid_op[f"ground_{copy}"][0]) <= IDEAL_GROUND:
+            raise MeasureError(f"{copy} copy: the grid parts the two places' grounds by nothing")
+    for channel in channels:
+        if abs(ideal_op[f"gs_{channel}_current"][0] - ideal_op[f"gs_{channel}_voltage"][0]) > ROUTE_MATCH:
+            raise MeasureError(f"channel {channel}: the two copies bias the stub differently on ideal grids")
 
-    supply, quiet = data["vdd_shared"], ops["vdd_shared"][0]
-    _print("vdd_ripple_peak_mv", 1e3 * largest_excursion(time, supply, start, stop, quiet))
-    _print("vdd_ripple_rms_mv", 1e3 * ac_rms(time, supply, start, stop)[0])
-    _print("iref_ua", 1e6 * min(ops["iref_current"][0], ops["iref_voltage"][0]))
+    # Errors against the same copy on ideal grids. The gate pin follows the buffer output
+    # through the filter's ~1 ms, so the buffer's window mean against the stub's VSS is where
+    # the stub's gate settles, and it counts in the error with the gate's own figures.
+    worst = {}
+    for run, first in (("grid", grid_op), ("coupling", ideal_op)):
+        data = read_columns(_path(folder, f"aggressor_{run}.dat"),
+                            ["time", "count"] + [f"ground_{copy}" for copy in COPIES] + waves)
+        time = data["time"]
+        if time[-1] < stop * 0.999:
+            raise MeasureError(f"the {run} transient ends before its window")
+        check_counter(time, data["count"], period, release, edge, time[-1], int(bits))
+        label = "" if run == "grid" else "coupling_"
+        for channel, copy in pairs:
+            name = f"{channel}_{copy}"
+            gate, quiet = data[f"gs_{name}"], ideal_op[f"gs_{name}"][0]
+            if abs(gate[0] - first[f"gs_{name}"][0]) > START_MATCH:
+                raise MeasureError(f"{run} run, {name}: the transient does not start from its operating point")
+            parts = {
+                "mean": window_mean(time, gate, start, stop) - quiet,
+                "peak": largest_excursion(time, gate, start, stop, quiet),
+                "settled": window_mean(time, data[f"out_{name}"], start, stop) - ideal_op[f"out_{name}"][0],
+            }
+            if run == "grid":
+                parts["static"] = grid_op[f"gs_{name}"][0] - quiet
+            for part, value in parts.items():
+                _print(f"{label}{part}_{name}_uv", 1e6 * value)
+            error = max(abs(value) for value in parts.values())
+            _print(f"{label}error_{name}_uv", 1e6 * error)
+            worst[(run, copy)] = max(worst.get((run, copy), 0.0), error)
+        if run == "grid":
+            for copy in COPIES:
+                ground = data[f"ground_{copy}"]
+                _print(f"ground_{copy}_mean_mv", 1e3 * window_mean(time, ground, start, stop))
+                _print(f"ground_{copy}_peak_mv", 1e3 * largest_excursion(time, ground, start, stop, 0.0))
+
+    _print("disturb_current_uv", 1e6 * worst[("grid", "current")])
+    _print("disturb_voltage_uv", 1e6 * worst[("grid", "voltage")])
+    _print("coupling_current_uv", 1e6 * worst[("coupling", "current")])
+    _print("coupling_voltage_uv", 1e6 * worst[("coupling", "voltage")])
+    if worst[("grid", "current")] < ERROR_FLOOR:
+        raise MeasureError("the product's error is below rounding: the ratio is undefined")
+    _print("error_ratio", worst[("grid", "voltage")] / worst[("grid", "current")])
+    _print("iref_ua", 1e6 * min(op[f"iref_{copy}"][0] for op in (grid_op, ideal_op) for copy in COPIES))
 
 
 BENCHES = {

@@ -604,81 +604,127 @@ def test_channel_without_code_0_fails(tmp_path):
 
 # AGGRESSOR
 
-AGGRESSOR_QUIET = {"current": 0.7000, "voltage": 0.7004, "vdd": 1.7999}
+AGGRESSOR_QUIET = 0.7  # stub gate-source voltage of both copies on ideal grids
+AGGRESSOR_FILES = ["aggressor_grid_op.dat", "aggressor_ideal_op.dat", "aggressor_grid.dat",
+                   "aggressor_coupling.dat", "aggressor_events.dat"]
 
 
-def aggressor_files(folder, ripple, iref=(10e-6, 10e-6), stop=1.5e-6, counter=None, first=None,
-                    buffer=(1e-3, -2e-3)):
-    """Gate pins with a 25 MHz sine and a shift from 100 ns on, ripple = {route: (amplitude, shift)};
-    buffer outputs with a 50 MHz sine and a shift, buffer = (current, voltage); the supply with a
-    50 MHz sine; a six-bit count that steps 2 ns after each clock edge."""
+def aggressor_files(folder, grid, coupling=None, channels=1, iref=None, stop=1.5e-6, counter=None,
+                    first=None, ideal_ground=0.0, grid_ground=1.5e-3, apart=0.0):
+    """Stub gate-source and buffer-output waves from 100 ns on, per {(channel, copy): (static, shift,
+    amplitude, settled)}: the grid's operating point lies `static` above the ideal one, the gate adds
+    `shift` and a 25 MHz sine of `amplitude`, and the buffer output adds `settled` and a 50 MHz sine of
+    5 mV. The coupling run starts from the ideal operating point. A six-bit count steps 2 ns after each
+    clock edge."""
     period, release, edge, start = 20e-9, 15e-9, 30e-9, 100e-9
+    pairs = [(channel, copy) for channel in "ab"[:channels] for copy in ("current", "voltage")]
+    coupling = coupling or {pair: (0.0, 1e-6, 1e-6, 0.0) for pair in pairs}
+    iref = iref or {}
     time = [k * 1e-9 for k in range(int(round(stop / 1e-9)) + 1)]
-
-    def moving(t, amplitude, shift, frequency):
-        return shift + amplitude * math.sin(2 * math.pi * frequency * t) if t >= start else 0.0
-
-    def gate(route, t):
-        return AGGRESSOR_QUIET[route] + moving(t, *ripple[route], 25e6)
 
     def count(t):
         return 0 if t < edge + 2e-9 else (int((t - edge - 2e-9) / period) + 1) % 64
 
+    def waves(table, t):
+        row = []
+        for kind in ("gs", "out"):
+            for pair in pairs:
+                static, shift, amplitude, settled = table[pair]
+                if kind == "gs":
+                    moving = shift + amplitude * math.sin(2 * math.pi * 25e6 * t)
+                else:
+                    moving = settled + 5e-3 * math.sin(2 * math.pi * 50e6 * t)
+                row.append(AGGRESSOR_QUIET + static + (moving if t >= start else 0.0))
+        return row
+
+    names = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out") for channel, copy in pairs]
+    header = ["time", "count", "ground_current", "ground_voltage"] + names
     counter = counter or count
-    rows = [[t, gate("current", t), gate("voltage", t),
-             AGGRESSOR_QUIET["current"] + moving(t, 5e-3, buffer[0], 50e6),
-             AGGRESSOR_QUIET["voltage"] + moving(t, 5e-3, buffer[1], 50e6),
-             AGGRESSOR_QUIET["vdd"] + moving(t, 2e-3, -0.5e-3, 50e6), counter(t)] for t in time]
-    if first is not None:
-        rows[0][1] = first
-    write(folder, "aggressor.dat",
-          ["time", "gate_current", "gate_voltage", "out_current", "out_voltage", "vdd_shared", "count"], rows)
-    write(folder, "aggressor_op.dat",
-          ["vdd", "iref_current", "iref_voltage", "gate_current", "gate_voltage", "out_current", "out_voltage",
-           "vdd_shared"],
-          [[1.8, iref[0], iref[1], AGGRESSOR_QUIET["current"], AGGRESSOR_QUIET["voltage"],
-            AGGRESSOR_QUIET["current"], AGGRESSOR_QUIET["voltage"], AGGRESSOR_QUIET["vdd"]]])
-    write(folder, "aggressor_events.dat", ["period", "release", "edge", "start", "stop", "bits"],
-          [[period, release, edge, start, stop, 6]])
+    for run, table, ground in (("grid", grid, grid_ground), ("coupling", coupling, ideal_ground)):
+        rows = [[t, counter(t), ground, ground] + waves(table, t) for t in time]
+        if first is not None and first[0] == run:
+            rows[0][4] += first[1]
+        write(folder, f"aggressor_{run}.dat", header, rows)
+    op_header = ["yes", "iref_current", "iref_voltage", "ground_current", "ground_voltage"] + names
+    for run, table, ground in (("grid", grid, grid_ground), ("ideal", None, ideal_ground)):
+        values = [1.0] + [iref.get((run, copy), 10e-6) for copy in ("current", "voltage")] + [ground, ground]
+        for kind in ("gs", "out"):
+            for pair in pairs:
+                level = AGGRESSOR_QUIET + (table[pair][0] if table else 0.0)
+                values.append(level + (apart if run == "ideal" and pair[1] == "voltage" else 0.0))
+        write(folder, f"aggressor_{run}_op.dat", op_header, [values])
+    write(folder, "aggressor_events.dat", ["period", "release", "edge", "start", "stop", "bits", "channels"],
+          [[period, release, edge, start, stop, 6, channels]])
 
 
-def test_aggressor_reads_peak_rms_and_shift_of_both_routes(tmp_path, capsys):
-    aggressor_files(str(tmp_path), {"current": (2e-6, -3e-6), "voltage": (20e-6, 5e-6)})
+QUIET_GRID = {("a", "current"): (2e-6, -1e-6, 3e-6, 4e-6), ("a", "voltage"): (-1.4e-3, -50e-6, 2e-3, 0.0)}
+
+
+def test_aggressor_reads_static_mean_peak_and_settled_errors_of_both_copies(tmp_path, capsys):
+    coupling = {("a", "current"): (0.0, 5e-6, 1e-6, -20e-6), ("a", "voltage"): (0.0, 1e-6, 8e-6, 2e-6)}
+    aggressor_files(str(tmp_path), QUIET_GRID, coupling)
     measure.bench_aggressor(str(tmp_path))
     found = figures(capsys)
-    assert found["ripple_current_peak_uv"] == [pytest.approx(5.0, rel=1e-3)]
-    assert found["ripple_current_rms_uv"] == [pytest.approx(math.sqrt(2), rel=1e-3)]
-    assert found["ripple_current_shift_uv"] == [pytest.approx(-3.0, rel=1e-3)]
-    assert found["ripple_voltage_peak_uv"] == [pytest.approx(25.0, rel=1e-3)]
-    assert found["ripple_voltage_rms_uv"] == [pytest.approx(10 * math.sqrt(2), rel=1e-3)]
-    assert found["ripple_voltage_shift_uv"] == [pytest.approx(5.0, rel=1e-3)]
-    assert found["ripple_ratio"] == [pytest.approx(10.0, rel=1e-3)]
-    assert found["buffer_current_shift_uv"] == [pytest.approx(1000.0, rel=1e-3)]
-    assert found["buffer_voltage_shift_uv"] == [pytest.approx(-2000.0, rel=1e-3)]
-    assert found["disturb_current_uv"] == [pytest.approx(1000.0, rel=1e-3)]
-    assert found["disturb_voltage_uv"] == [pytest.approx(2000.0, rel=1e-3)]
-    assert found["vdd_ripple_peak_mv"] == [pytest.approx(2.5, rel=1e-3)]
-    assert found["vdd_ripple_rms_mv"] == [pytest.approx(math.sqrt(2), rel=1e-3)]
+    expected = {
+        "static_a_current_uv": 2.0, "mean_a_current_uv": 1.0, "peak_a_current_uv": 4.0,
+        "settled_a_current_uv": 6.0, "error_a_current_uv": 6.0,
+        "static_a_voltage_uv": -1400.0, "mean_a_voltage_uv": -1450.0, "peak_a_voltage_uv": 3450.0,
+        "settled_a_voltage_uv": -1400.0, "error_a_voltage_uv": 3450.0,
+        "coupling_mean_a_current_uv": 5.0, "coupling_peak_a_current_uv": 6.0,
+        "coupling_settled_a_current_uv": -20.0, "coupling_error_a_current_uv": 20.0,
+        "coupling_mean_a_voltage_uv": 1.0, "coupling_peak_a_voltage_uv": 9.0,
+        "coupling_settled_a_voltage_uv": 2.0, "coupling_error_a_voltage_uv": 9.0,
+        "disturb_current_uv": 6.0, "disturb_voltage_uv": 3450.0,
+        "coupling_current_uv": 20.0, "coupling_voltage_uv": 9.0,
+        "error_ratio": 575.0, "ground_current_mean_mv": 1.5, "ground_voltage_peak_mv": 1.5, "iref_ua": 10.0,
+    }
+    for name, value in expected.items():
+        assert found[name] == [pytest.approx(value, rel=1e-3, abs=1e-6)], name
+    assert "coupling_static_a_current_uv" not in found
 
 
-@pytest.mark.parametrize("buffer, expected", [((3e-6, -1e-6), (25.0, 6.0)), ((-30e-6, 1e-6), (30.0, 6.0))])
-def test_aggressor_disturbance_is_the_larger_of_gate_peak_and_settled_shift(tmp_path, capsys, buffer, expected):
-    aggressor_files(str(tmp_path), {"current": (20e-6, 5e-6), "voltage": (4e-6, 2e-6)}, buffer=buffer)
+@pytest.mark.parametrize("errors, expected", [
+    ((30e-6, 0.0, 0.0, 0.0), 30.0),
+    ((-30e-6, 30e-6, 0.0, 0.0), 30.0),
+    ((0.0, -25e-6, 0.0, 0.0), 25.0),
+    ((0.0, 0.0, 25e-6, 0.0), 25.0),
+    ((0.0, 0.0, 0.0, -40e-6), 40.0),
+    ((5e-6, 0.0, 1e-6, 40e-6), 45.0),
+])
+def test_aggressor_error_is_the_largest_part(tmp_path, capsys, errors, expected):
+    aggressor_files(str(tmp_path), {("a", "current"): errors, ("a", "voltage"): (-1e-3, 0.0, 0.0, 0.0)})
     measure.bench_aggressor(str(tmp_path))
     found = figures(capsys)
-    assert found["disturb_current_uv"] == [pytest.approx(expected[0], rel=1e-3)]
-    assert found["disturb_voltage_uv"] == [pytest.approx(expected[1], rel=1e-3)]
+    assert found["disturb_current_uv"] == [pytest.approx(expected, rel=1e-3)]
+    assert found["disturb_voltage_uv"] == [pytest.approx(1000.0, rel=1e-3)]
 
 
-def test_aggressor_ratio_follows_the_routes(tmp_path, capsys):
-    aggressor_files(str(tmp_path), {"current": (20e-6, 0.0), "voltage": (2e-6, 0.0)})
+@pytest.mark.parametrize("larger", ["a", "b"])
+def test_aggressor_takes_the_worse_channel(tmp_path, capsys, larger):
+    grid = {(channel, copy): (1e-6, 0.0, 0.0, 0.0) for channel in "ab" for copy in ("current", "voltage")}
+    grid[(larger, "current")] = (-8e-6, 0.0, 0.0, 0.0)
+    grid[(larger, "voltage")] = (3e-6, 0.0, 0.0, 0.0)
+    aggressor_files(str(tmp_path), grid, channels=2)
     measure.bench_aggressor(str(tmp_path))
-    assert figures(capsys)["ripple_ratio"] == [pytest.approx(0.1, rel=1e-3)]
+    found = figures(capsys)
+    assert found["disturb_current_uv"] == [pytest.approx(8.0, rel=1e-3)]
+    assert found["disturb_voltage_uv"] == [pytest.approx(3.0, rel=1e-3)]
+    assert found["error_ratio"] == [pytest.approx(3.0 / 8.0, rel=1e-3)]
+    assert found[f"error_{larger}_current_uv"] == [pytest.approx(8.0, rel=1e-3)]
 
 
-@pytest.mark.parametrize("iref", [(9e-6, 11e-6), (11e-6, 9e-6)])
-def test_aggressor_prints_the_lower_reference(tmp_path, capsys, iref):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, iref=iref)
+@pytest.mark.parametrize("low", [("grid", "current"), ("grid", "voltage"), ("ideal", "current"),
+                                 ("ideal", "voltage")])
+def test_aggressor_refuses_a_reference_that_has_not_started(tmp_path, low):
+    aggressor_files(str(tmp_path), QUIET_GRID, iref={low: 0.5e-6})
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+@pytest.mark.parametrize("iref", [{("grid", "current"): 9e-6, ("ideal", "voltage"): 11e-6},
+                                  {("grid", "current"): 11e-6, ("ideal", "voltage"): 9e-6}])
+def test_aggressor_prints_the_lowest_reference(tmp_path, capsys, iref):
+    aggressor_files(str(tmp_path), QUIET_GRID, iref=iref)
     measure.bench_aggressor(str(tmp_path))
     assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
 
@@ -690,46 +736,55 @@ def test_aggressor_prints_the_lower_reference(tmp_path, capsys, iref):
     lambda t: 0 if t < 32e-9 else (int((t - 32e-9) / 20e-9) + 1) % 32,
 ])
 def test_aggressor_refuses_a_counter_that_does_not_count(tmp_path, counter):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, counter=counter)
+    aggressor_files(str(tmp_path), QUIET_GRID, counter=counter)
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
 
 
 def test_aggressor_too_short_for_a_whole_count_fails(tmp_path):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)}, stop=1.2e-6)
+    aggressor_files(str(tmp_path), QUIET_GRID, stop=1.2e-6)
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
 
 
-def test_aggressor_not_started_from_the_operating_point_fails(tmp_path):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)},
-                    first=AGGRESSOR_QUIET["current"] + 1e-6)
+@pytest.mark.parametrize("run", ["grid", "coupling"])
+def test_aggressor_not_started_from_the_operating_point_fails(tmp_path, run):
+    aggressor_files(str(tmp_path), QUIET_GRID, first=(run, 1e-6))
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
 
 
-def test_aggressor_with_routes_biased_apart_fails(tmp_path):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)})
-    ops = tmp_path / "aggressor_op.dat"
-    header, row = ops.read_text().splitlines()
-    values = row.split()
-    values[4] = f"{AGGRESSOR_QUIET['current'] + 5e-3:.10e}"
-    ops.write_text(header + "\n" + " ".join(values) + "\n")
+@pytest.mark.parametrize("grounds", [(1e-5, 1.5e-3), (0.0, 0.0)])
+def test_aggressor_needs_ideal_grids_ideal_and_the_grid_in_place(tmp_path, grounds):
+    aggressor_files(str(tmp_path), QUIET_GRID, ideal_ground=grounds[0], grid_ground=grounds[1])
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
 
 
-def test_aggressor_without_ripple_on_the_current_route_fails(tmp_path):
-    aggressor_files(str(tmp_path), {"current": (0.0, 0.0), "voltage": (4e-6, 0.0)})
+def test_aggressor_with_copies_biased_apart_fails(tmp_path):
+    aggressor_files(str(tmp_path), QUIET_GRID, apart=5e-3)
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
 
 
-def test_aggressor_with_a_missing_or_garbled_file_fails(tmp_path):
-    aggressor_files(str(tmp_path), {"current": (2e-6, 0.0), "voltage": (4e-6, 0.0)})
-    (tmp_path / "aggressor_events.dat").write_text("period release edge start stop bits\n20e-9 15e-9 x 1e-7 1.5e-6 6\n")
+def test_aggressor_without_a_product_error_fails(tmp_path):
+    aggressor_files(str(tmp_path), {("a", "current"): (0.0, 0.0, 0.0, 0.0), ("a", "voltage"): (1e-3, 0.0, 0.0, 0.0)})
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
-    (tmp_path / "aggressor_op.dat").unlink()
+
+
+@pytest.mark.parametrize("name", AGGRESSOR_FILES)
+def test_aggressor_with_a_missing_file_fails(tmp_path, name):
+    aggressor_files(str(tmp_path), QUIET_GRID)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_aggressor(str(tmp_path))
+
+
+@pytest.mark.parametrize("events", ["20e-9 15e-9 x 1e-7 1.5e-6 6 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 3",
+                                    "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 2"])
+def test_aggressor_with_garbled_events_fails(tmp_path, events):
+    aggressor_files(str(tmp_path), QUIET_GRID)
+    (tmp_path / "aggressor_events.dat").write_text("period release edge start stop bits channels\n" + events + "\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))

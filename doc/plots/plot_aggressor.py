@@ -30,40 +30,43 @@ def running_mean(time, values, span):
 
 
 def plot(folder, output):
-    columns = ["time", "gate_current", "gate_voltage", "out_current", "out_voltage", "vdd_shared"]
-    data = {name: np.array(values) for name, values in
-            measure.read_columns(os.path.join(folder, "aggressor.dat"), columns).items()}
-    ops = measure.read_columns(os.path.join(folder, "aggressor_op.dat"), columns[1:])
+    copies = (("current", "reference sent as a current (lerbias)", "tab:blue"),
+              ("voltage", "reference sent as a gate voltage", "tab:red"))
+    waves = [f"gs_a_{copy}" for copy, _, _ in copies]
+    columns = ["time", "ground_current", "ground_voltage"] + waves
+    ideal = measure.read_columns(os.path.join(folder, "aggressor_ideal_op.dat"), waves)
+    runs = {run: {name: np.array(values) for name, values in
+                  measure.read_columns(os.path.join(folder, f"aggressor_{run}.dat"), columns).items()}
+            for run in ("grid", "coupling")}
     events = measure.read_columns(os.path.join(folder, "aggressor_events.dat"), ["period", "start"])
     period, start = events["period"][0], events["start"][0]
-    time = data["time"]
-    routes = (("current", "reference sent as a current (lerbias)", "tab:blue"),
-              ("voltage", "reference sent as gate voltages", "tab:red"))
 
-    fig, (gate, buffer, supply) = plt.subplots(3, 1, sharex=True, figsize=(7.0, 5.6), dpi=100,
-                                               gridspec_kw={"height_ratios": (2, 2, 1)})
-    for route, words, color in routes:
-        gate.plot(1e6 * time, 1e6 * (data[f"gate_{route}"] - ops[f"gate_{route}"][0]),
-                  color=color, linewidth=0.8, label=words)
-        # Four clock periods hold every pattern of the two coupled bus bits.
-        mean = running_mean(time, data[f"out_{route}"], 4 * period)
-        buffer.plot(1e6 * time, 1e6 * (mean - ops[f"out_{route}"][0]), color=color, linewidth=0.8)
-    supply.plot(1e6 * time, 1e3 * (data["vdd_shared"] - ops["vdd_shared"][0]), color="0.3", linewidth=0.4)
+    fig, (grid, coupling, ground) = plt.subplots(3, 1, sharex=True, figsize=(7.0, 5.6), dpi=100,
+                                                 gridspec_kw={"height_ratios": (2, 2, 1)})
+    for copy, words, color in copies:
+        for axis, run in ((grid, "grid"), (coupling, "coupling")):
+            data = runs[run]
+            error = 1e6 * (data[f"gs_a_{copy}"] - ideal[f"gs_a_{copy}"][0])
+            axis.plot(1e6 * data["time"], error, color=color, linewidth=0.4, alpha=0.5)
+            # Four clock periods hold every pattern of the two lowest bus bits.
+            axis.plot(1e6 * data["time"], running_mean(data["time"], error, 4 * period), color=color,
+                      linewidth=1.0, label=words)
+        ground.plot(1e6 * runs["grid"]["time"], 1e3 * runs["grid"][f"ground_{copy}"], color=color, linewidth=0.4)
 
-    for axis in (gate, buffer, supply):
+    for axis in (grid, coupling, ground):
         axis.axvspan(0, 1e6 * start, color="0.9", zorder=0)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
-    gate.set_ylabel("gate A - op (uV)", fontsize=8)
-    gate.legend(fontsize=7, loc="best")
-    buffer.set_ylabel("buffer out, 80 ns\nmean - op (uV)", fontsize=8)
-    buffer.set_ylim(-200, 200)
-    supply.set_ylabel("shared VDD - op (mV)", fontsize=8)
-    supply.set_xlabel("time after the operating point (us)", fontsize=8)
-    supply.set_xlim(1e6 * time[0], 1e6 * time[-1])
-    fig.suptitle(f"Aggressor bench, extracted channel, {corner_words(folder)}", fontsize=9)
-    fig.text(0.01, 0.01, f"Run folder {folder}. Grey: before the measurement window. The gate follows the "
-             "buffer's mean with the filter's ~1 ms settling.", fontsize=6)
+    grid.set_yscale("symlog", linthresh=10)
+    grid.set_ylabel("on the grid:\nstub V_GS error (uV)", fontsize=8)
+    grid.legend(fontsize=7, loc="best")
+    coupling.set_ylabel("20 fF bus coupling,\nideal grids (uV)", fontsize=8)
+    ground.set_ylabel("VSS_lna - VSS_ref\n(mV)", fontsize=8)
+    ground.set_xlabel("time after the operating point (us)", fontsize=8)
+    ground.set_xlim(1e6 * runs["grid"]["time"][0], 1e6 * runs["grid"]["time"][-1])
+    fig.suptitle(f"Aggressor bench, channel A, extracted channel, {corner_words(folder)}", fontsize=9)
+    fig.text(0.01, 0.01, f"Run folder {folder}. Errors against the same copy on ideal grids; thin: as simulated, "
+             "thick: 80 ns mean. Grey: before the measurement window.", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(output)
     plt.close(fig)

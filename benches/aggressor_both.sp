@@ -1,0 +1,21 @@
+lerbias aggressor: the reference sent across the die as a current and as a gate voltage, channels A and B
+.include spice/lerbias_channel.spice
+.include benches/lna_stub.spice
+.include benches/aggressor_counter.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* benches/aggressor.sp with channel B added to both copies and en_b high
+.param channels=2
+.include benches/aggressor_die.spice
+.include benches/aggressor_channel_b.spice
+
+* REFERENCE PLACES
+xref_current vdd_ref_current vss_ref_current high_current high_current pbias_current nbias_current lerbias_ref
+xmirror_current vdd_ref_current vss_ref_current high_current high_current pbias_current nbias_current
++ idac_a_src_current ibias_a_src_current idac_b_src_current ibias_b_src_current lerbias_mirror
+xref_voltage vdd_ref_voltage vss_ref_voltage high_voltage high_voltage pbias_voltage nbias_voltage lerbias_ref
+xmirror_voltage vdd_ref_voltage vss_ref_voltage high_voltage high_voltage pbias_voltage nbias_voltage
++ idac_a_voltage ibias_a_voltage idac_b_voltage ibias_b_voltage lerbias_mirror
+
+.include benches/aggressor_run.spice
+.end
