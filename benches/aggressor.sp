@@ -9,8 +9,9 @@ lerbias aggressor: the reference sent across the die as a current and as a gate 
 * reference and mirror at the reference place and sends channel A its currents. The
 * alternative keeps the whole channel at the reference place and sends its gate pin to the
 * LNA over the same route. Stubs, pin cells and the counter sit at the LNA.
-* Channel B is left out to keep CI short (benches/aggressor_both.sp has it), and en_b is low.
-.param channels=1
+* Channel B and the coupling run are left out to keep CI short (benches/aggressor_both.sp has
+* both), and en_b is low.
+.param coupling_run=0 channels=1
 .include benches/aggressor_die.spice
 
 * REFERENCE PLACES

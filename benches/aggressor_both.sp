@@ -4,8 +4,8 @@ lerbias aggressor: the reference sent across the die as a current and as a gate 
 .include benches/aggressor_counter.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* benches/aggressor.sp with channel B added to both copies and en_b high
-.param channels=2
+* benches/aggressor.sp with channel B added to both copies, en_b high and the coupling run
+.param coupling_run=1 channels=2
 .include benches/aggressor_die.spice
 .include benches/aggressor_channel_b.spice
 

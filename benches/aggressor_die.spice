@@ -11,7 +11,7 @@
 * for about 200 um at minimum spacing. The grid run has the coupling capacitors at zero.
 .param c_couple=20f period=20n release=15n edge=30n stop=3u maxstep=2n
 .csparam maxstep={maxstep} period={period} release={release} edge={edge} stop={stop}
-.csparam c_couple={c_couple} channels={channels}
+.csparam c_couple={c_couple} channels={channels} coupling_run={coupling_run} half_vdd={vdd/2}
 
 * Errors are read over the last whole turn of the counter (64 periods). The decoupled
 * line ends take about 1.5 us to settle after the counter starts.

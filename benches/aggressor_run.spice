@@ -12,10 +12,10 @@ if $&channels = 2
   set couplings = ( $couplings ccouple_idac_b_src ccouple_idac_b ccouple_ibias_b_src ccouple_ibias_b ccouple_gate_b_src ccouple_gate_b )
 end
 
-* Gate-source voltage of each stub, buffer output against the stub's VSS, and the ground
-* difference between the two places
-let iref_current = 0
-let iref_voltage = 0
+* Each stub's gate pin against its VSS (gs), the buffer output against the same VSS (out),
+* and the stub device's own gate against its source (device). The device's drain sits on an
+* ideal bench supply, so a step of VSS_lna reaches the device's gate through C_gd and the
+* 10 kOhm feed whatever drives the pin. The error is therefore read at the pin.
 
 * OPERATING POINT ON THE GRID
 * The counter is held in reset here, so every latch has one solution.
@@ -27,9 +27,10 @@ let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )
 foreach channel $channel_list
   foreach copy current voltage
-    let gs_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    let gs_{$channel}_{$copy} = v(gate_{$channel}_{$copy}) - v(vss_lna_{$copy})
     let out_{$channel}_{$copy} = v(xch{$channel}_{$copy}.out) - v(vss_lna_{$copy})
-    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} )
+    let device_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} device_{$channel}_{$copy} )
   end
 end
 wrdata aggressor_grid_op.dat $columns
@@ -38,12 +39,14 @@ wrdata aggressor_grid_op.dat $columns
 * Steps are capped at 2 ns between the counter's edges. The solver's own points are written.
 save v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5)
 + v(vss_lna_current) v(vss_ref_current) v(vss_lna_voltage) v(vss_ref_voltage)
-+ v(xstub_a_current.lna_gate) v(xstub_a_voltage.lna_gate) v(xcha_current.out) v(xcha_voltage.out)
++ v(gate_a_current) v(gate_a_voltage) v(xcha_current.out) v(xcha_voltage.out)
++ v(xstub_a_current.lna_gate) v(xstub_a_voltage.lna_gate)
 if $&channels = 2
-  save v(xstub_b_current.lna_gate) v(xstub_b_voltage.lna_gate) v(xchb_current.out) v(xchb_voltage.out)
+  save v(gate_b_current) v(gate_b_voltage) v(xchb_current.out) v(xchb_voltage.out)
+  save v(xstub_b_current.lna_gate) v(xstub_b_voltage.lna_gate)
 end
 tran 10p $&stop 0 $&maxstep
-let half = @vvdd[dc] / 2
+let half = $&half_vdd
 let count = 0 * time
 foreach bit 0 1 2 3 4 5
   let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt half)
@@ -53,9 +56,10 @@ let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( count ground_current ground_voltage )
 foreach channel $channel_list
   foreach copy current voltage
-    let gs_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    let gs_{$channel}_{$copy} = v(gate_{$channel}_{$copy}) - v(vss_lna_{$copy})
     let out_{$channel}_{$copy} = v(xch{$channel}_{$copy}.out) - v(vss_lna_{$copy})
-    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} )
+    let device_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} device_{$channel}_{$copy} )
   end
 end
 wrdata aggressor_grid.dat $columns
@@ -75,34 +79,39 @@ let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )
 foreach channel $channel_list
   foreach copy current voltage
-    let gs_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    let gs_{$channel}_{$copy} = v(gate_{$channel}_{$copy}) - v(vss_lna_{$copy})
     let out_{$channel}_{$copy} = v(xch{$channel}_{$copy}.out) - v(vss_lna_{$copy})
-    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} )
+    let device_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} device_{$channel}_{$copy} )
   end
 end
 wrdata aggressor_ideal_op.dat $columns
 
 * TRANSIENT WITH BUS COUPLING ON IDEAL GRIDS
-foreach capacitor $couplings
-  alter $capacitor = $&c_couple
-end
-tran 10p $&stop 0 $&maxstep
-let count = 0 * time
-foreach bit 0 1 2 3 4 5
-  let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt half)
-end
-let ground_current = v(vss_lna_current) - v(vss_ref_current)
-let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
-set columns = ( count ground_current ground_voltage )
-foreach channel $channel_list
-  foreach copy current voltage
-    let gs_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
-    let out_{$channel}_{$copy} = v(xch{$channel}_{$copy}.out) - v(vss_lna_{$copy})
-    set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} )
+* The aggressor bench in CI leaves this run out (coupling_run=0) to keep its time.
+if $&coupling_run = 1
+  foreach capacitor $couplings
+    alter $capacitor = $&c_couple
   end
+  tran 10p $&stop 0 $&maxstep
+  let count = 0 * time
+  foreach bit 0 1 2 3 4 5
+    let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt half)
+  end
+  let ground_current = v(vss_lna_current) - v(vss_ref_current)
+  let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
+  set columns = ( count ground_current ground_voltage )
+  foreach channel $channel_list
+    foreach copy current voltage
+      let gs_{$channel}_{$copy} = v(gate_{$channel}_{$copy}) - v(vss_lna_{$copy})
+      let out_{$channel}_{$copy} = v(xch{$channel}_{$copy}.out) - v(vss_lna_{$copy})
+      let device_{$channel}_{$copy} = v(xstub_{$channel}_{$copy}.lna_gate) - v(vss_lna_{$copy})
+      set columns = ( $columns gs_{$channel}_{$copy} out_{$channel}_{$copy} device_{$channel}_{$copy} )
+    end
+  end
+  wrdata aggressor_coupling.dat $columns
 end
-wrdata aggressor_coupling.dat $columns
 
-echo "period release edge start stop bits channels" > aggressor_events.dat
-echo "$&period $&release $&edge $&start $&stop 6 $&channels" >> aggressor_events.dat
+echo "period release edge start stop bits channels coupling" > aggressor_events.dat
+echo "$&period $&release $&edge $&start $&stop 6 $&channels $&coupling_run" >> aggressor_events.dat
 .endc

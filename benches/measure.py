@@ -496,15 +496,16 @@ def bench_settle(folder):
 
 def bench_aggressor(folder):
     events = read_columns(_path(folder, "aggressor_events.dat"),
-                          ["period", "release", "edge", "start", "stop", "bits", "channels"])
-    period, release, edge, start, stop, bits, count = (events[name][0] for name in
-                                                       ("period", "release", "edge", "start", "stop", "bits",
-                                                        "channels"))
+                          ["period", "release", "edge", "start", "stop", "bits", "channels", "coupling"])
+    period, release, edge, start, stop, bits, count, coupling = (
+        events[name][0] for name in ("period", "release", "edge", "start", "stop", "bits", "channels", "coupling"))
     if count not in (1, 2):
         raise MeasureError(f"{count:g} channels: the bench builds one or two")
+    if coupling not in (0, 1):
+        raise MeasureError(f"coupling flag {coupling:g}: the bench runs the coupling transient or not (1 or 0)")
     channels = "ab"[:int(count)]
     pairs = [(channel, copy) for channel in channels for copy in COPIES]
-    waves = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out") for channel, copy in pairs]
+    waves = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out", "device") for channel, copy in pairs]
     op_columns = [f"iref_{copy}" for copy in COPIES] + [f"ground_{copy}" for copy in COPIES] + waves
     grid_op = read_columns(_path(folder, "aggressor_grid_op.dat"), op_columns)
     ideal_op = read_columns(_path(folder, "aggressor_ideal_op.dat"), op_columns)
@@ -523,11 +524,14 @@ def bench_aggressor(folder):
         if abs(ideal_op[f"gs_{channel}_current"][0] - ideal_op[f"gs_{channel}_voltage"][0]) > ROUTE_MATCH:
             raise MeasureError(f"channel {channel}: the two copies bias the stub differently on ideal grids")
 
-    # Errors against the same copy on ideal grids. The gate pin follows the buffer output
-    # through the filter's ~1 ms, so the buffer's window mean against the stub's VSS is where
-    # the stub's gate settles, and it counts in the error with the gate's own figures.
+    # Errors against the same copy on ideal grids, read at the stub's gate pin. The pin follows
+    # the buffer output through the filter's ~1 ms, so the buffer's window mean against the
+    # stub's VSS is where the pin settles, and it counts in the error with the pin's own
+    # figures. The device's own gate-source peak is printed apart: a VSS_lna step reaches it
+    # through its C_gd to the bench's drain supply, whatever drives the pin.
     worst = {}
-    for run, first in (("grid", grid_op), ("coupling", ideal_op)):
+    runs = [("grid", grid_op)] + ([("coupling", ideal_op)] if coupling else [])
+    for run, first in runs:
         data = read_columns(_path(folder, f"aggressor_{run}.dat"),
                             ["time", "count"] + [f"ground_{copy}" for copy in COPIES] + waves)
         time = data["time"]
@@ -551,6 +555,8 @@ def bench_aggressor(folder):
                 _print(f"{label}{part}_{name}_uv", 1e6 * value)
             error = max(abs(value) for value in parts.values())
             _print(f"{label}error_{name}_uv", 1e6 * error)
+            device = largest_excursion(time, data[f"device_{name}"], start, stop, ideal_op[f"device_{name}"][0])
+            _print(f"{label}device_peak_{name}_uv", 1e6 * device)
             worst[(run, copy)] = max(worst.get((run, copy), 0.0), error)
         if run == "grid":
             for copy in COPIES:
@@ -560,8 +566,9 @@ def bench_aggressor(folder):
 
     _print("disturb_current_uv", 1e6 * worst[("grid", "current")])
     _print("disturb_voltage_uv", 1e6 * worst[("grid", "voltage")])
-    _print("coupling_current_uv", 1e6 * worst[("coupling", "current")])
-    _print("coupling_voltage_uv", 1e6 * worst[("coupling", "voltage")])
+    if coupling:
+        _print("coupling_current_uv", 1e6 * worst[("coupling", "current")])
+        _print("coupling_voltage_uv", 1e6 * worst[("coupling", "voltage")])
     if worst[("grid", "current")] < ERROR_FLOOR:
         raise MeasureError("the product's error is below rounding: the ratio is undefined")
     _print("error_ratio", worst[("grid", "voltage")] / worst[("grid", "current")])

@@ -610,11 +610,11 @@ AGGRESSOR_FILES = ["aggressor_grid_op.dat", "aggressor_ideal_op.dat", "aggressor
 
 
 def aggressor_files(folder, grid, coupling=None, channels=1, iref=None, stop=1.5e-6, counter=None,
-                    first=None, ideal_ground=0.0, grid_ground=1.5e-3, apart=0.0):
+                    first=None, ideal_ground=0.0, grid_ground=1.5e-3, apart=0.0, coupling_run=1):
     """Stub gate-source and buffer-output waves from 100 ns on, per {(channel, copy): (static, shift,
-    amplitude, settled)}: the grid's operating point lies `static` above the ideal one, the gate adds
-    `shift` and a 25 MHz sine of `amplitude`, and the buffer output adds `settled` and a 50 MHz sine of
-    5 mV. The coupling run starts from the ideal operating point. A six-bit count steps 2 ns after each
+    amplitude, settled)}: the grid's operating point lies `static` above the ideal one, the gate pin adds
+    `shift` and a 25 MHz sine of `amplitude`, the device's gate the same shift and ten times the sine,
+    and the buffer output adds `settled` and a 50 MHz sine of 5 mV. The coupling run starts from the ideal operating point. A six-bit count steps 2 ns after each
     clock edge."""
     period, release, edge, start = 20e-9, 15e-9, 30e-9, 100e-9
     pairs = [(channel, copy) for channel in "ab"[:channels] for copy in ("current", "voltage")]
@@ -627,20 +627,22 @@ def aggressor_files(folder, grid, coupling=None, channels=1, iref=None, stop=1.5
 
     def waves(table, t):
         row = []
-        for kind in ("gs", "out"):
+        for kind in ("gs", "out", "device"):
             for pair in pairs:
                 static, shift, amplitude, settled = table[pair]
                 if kind == "gs":
                     moving = shift + amplitude * math.sin(2 * math.pi * 25e6 * t)
-                else:
+                elif kind == "out":
                     moving = settled + 5e-3 * math.sin(2 * math.pi * 50e6 * t)
+                else:
+                    moving = shift + 10 * amplitude * math.sin(2 * math.pi * 25e6 * t)
                 row.append(AGGRESSOR_QUIET + static + (moving if t >= start else 0.0))
         return row
 
-    names = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out") for channel, copy in pairs]
+    names = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out", "device") for channel, copy in pairs]
     header = ["time", "count", "ground_current", "ground_voltage"] + names
     counter = counter or count
-    for run, table, ground in (("grid", grid, grid_ground), ("coupling", coupling, ideal_ground)):
+    for run, table, ground in (("grid", grid, grid_ground), ("coupling", coupling, ideal_ground))[:1 + coupling_run]:
         rows = [[t, counter(t), ground, ground] + waves(table, t) for t in time]
         if first is not None and first[0] == run:
             rows[0][4] += first[1]
@@ -648,13 +650,14 @@ def aggressor_files(folder, grid, coupling=None, channels=1, iref=None, stop=1.5
     op_header = ["yes", "iref_current", "iref_voltage", "ground_current", "ground_voltage"] + names
     for run, table, ground in (("grid", grid, grid_ground), ("ideal", None, ideal_ground)):
         values = [1.0] + [iref.get((run, copy), 10e-6) for copy in ("current", "voltage")] + [ground, ground]
-        for kind in ("gs", "out"):
+        for kind in ("gs", "out", "device"):
             for pair in pairs:
                 level = AGGRESSOR_QUIET + (table[pair][0] if table else 0.0)
                 values.append(level + (apart if run == "ideal" and pair[1] == "voltage" else 0.0))
         write(folder, f"aggressor_{run}_op.dat", op_header, [values])
-    write(folder, "aggressor_events.dat", ["period", "release", "edge", "start", "stop", "bits", "channels"],
-          [[period, release, edge, start, stop, 6, channels]])
+    write(folder, "aggressor_events.dat",
+          ["period", "release", "edge", "start", "stop", "bits", "channels", "coupling"],
+          [[period, release, edge, start, stop, 6, channels, coupling_run]])
 
 
 QUIET_GRID = {("a", "current"): (2e-6, -1e-6, 3e-6, 4e-6), ("a", "voltage"): (-1.4e-3, -50e-6, 2e-3, 0.0)}
@@ -676,11 +679,22 @@ def test_aggressor_reads_static_mean_peak_and_settled_errors_of_both_copies(tmp_
         "coupling_settled_a_voltage_uv": 2.0, "coupling_error_a_voltage_uv": 9.0,
         "disturb_current_uv": 6.0, "disturb_voltage_uv": 3450.0,
         "coupling_current_uv": 20.0, "coupling_voltage_uv": 9.0,
+        "device_peak_a_current_uv": 31.0, "device_peak_a_voltage_uv": 21450.0,
+        "coupling_device_peak_a_voltage_uv": 81.0,
         "error_ratio": 575.0, "ground_current_mean_mv": 1.5, "ground_voltage_peak_mv": 1.5, "iref_ua": 10.0,
     }
     for name, value in expected.items():
         assert found[name] == [pytest.approx(value, rel=1e-3, abs=1e-6)], name
     assert "coupling_static_a_current_uv" not in found
+
+
+def test_aggressor_without_the_coupling_run_prints_the_grid_figures_alone(tmp_path, capsys):
+    aggressor_files(str(tmp_path), QUIET_GRID, coupling_run=0)
+    measure.bench_aggressor(str(tmp_path))
+    found = figures(capsys)
+    assert found["disturb_current_uv"] == [pytest.approx(6.0, rel=1e-3)]
+    assert found["error_ratio"] == [pytest.approx(575.0, rel=1e-3)]
+    assert not [name for name in found if name.startswith("coupling")]
 
 
 @pytest.mark.parametrize("errors, expected", [
@@ -781,10 +795,12 @@ def test_aggressor_with_a_missing_file_fails(tmp_path, name):
         measure.bench_aggressor(str(tmp_path))
 
 
-@pytest.mark.parametrize("events", ["20e-9 15e-9 x 1e-7 1.5e-6 6 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 3",
-                                    "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 2"])
+@pytest.mark.parametrize("events", ["20e-9 15e-9 x 1e-7 1.5e-6 6 1 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 3 1",
+                                    "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 2 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 1 2",
+                                    "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 1"])
 def test_aggressor_with_garbled_events_fails(tmp_path, events):
     aggressor_files(str(tmp_path), QUIET_GRID)
-    (tmp_path / "aggressor_events.dat").write_text("period release edge start stop bits channels\n" + events + "\n")
+    (tmp_path / "aggressor_events.dat").write_text("period release edge start stop bits channels coupling\n"
+                                                   + events + "\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
