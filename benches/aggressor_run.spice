@@ -46,10 +46,9 @@ if $&channels = 2
   save v(xstub_b_current.lna_gate) v(xstub_b_voltage.lna_gate)
 end
 tran 10p $&stop 0 $&maxstep
-let half = $&half_vdd
 let count = 0 * time
 foreach bit 0 1 2 3 4 5
-  let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt half)
+  let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt $&half_vdd)
 end
 let ground_current = v(vss_lna_current) - v(vss_ref_current)
 let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
@@ -96,7 +95,7 @@ if $&coupling_run = 1
   tran 10p $&stop 0 $&maxstep
   let count = 0 * time
   foreach bit 0 1 2 3 4 5
-    let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt half)
+    let count = count + 2^$bit * ((v(bus$bit) - v(vss_lna_current)) gt $&half_vdd)
   end
   let ground_current = v(vss_lna_current) - v(vss_ref_current)
   let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)

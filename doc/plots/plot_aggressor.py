@@ -35,16 +35,20 @@ def plot(folder, output):
     waves = [f"gs_a_{copy}" for copy, _, _ in copies]
     columns = ["time", "ground_current", "ground_voltage"] + waves
     ideal = measure.read_columns(os.path.join(folder, "aggressor_ideal_op.dat"), waves)
+    events = measure.read_columns(os.path.join(folder, "aggressor_events.dat"), ["period", "start", "coupling"])
+    period, start = events["period"][0], events["start"][0]
+    names = ("grid", "coupling") if events["coupling"][0] else ("grid",)
     runs = {run: {name: np.array(values) for name, values in
                   measure.read_columns(os.path.join(folder, f"aggressor_{run}.dat"), columns).items()}
-            for run in ("grid", "coupling")}
-    events = measure.read_columns(os.path.join(folder, "aggressor_events.dat"), ["period", "start"])
-    period, start = events["period"][0], events["start"][0]
+            for run in names}
 
-    fig, (grid, coupling, ground) = plt.subplots(3, 1, sharex=True, figsize=(7.0, 5.6), dpi=100,
-                                                 gridspec_kw={"height_ratios": (2, 2, 1)})
+    heights = (2, 2, 1) if "coupling" in runs else (2, 1)
+    fig, axes = plt.subplots(len(heights), 1, sharex=True, figsize=(7.0, 1.2 * sum(heights)), dpi=100,
+                             gridspec_kw={"height_ratios": heights})
+    grid, ground = axes[0], axes[-1]
+    coupling = axes[1] if "coupling" in runs else None
     for copy, words, color in copies:
-        for axis, run in ((grid, "grid"), (coupling, "coupling")):
+        for axis, run in zip(axes[:-1], names):
             data = runs[run]
             error = 1e6 * (data[f"gs_a_{copy}"] - ideal[f"gs_a_{copy}"][0])
             axis.plot(1e6 * data["time"], error, color=color, linewidth=0.4, alpha=0.5)
@@ -53,14 +57,15 @@ def plot(folder, output):
                       linewidth=1.0, label=words)
         ground.plot(1e6 * runs["grid"]["time"], 1e3 * runs["grid"][f"ground_{copy}"], color=color, linewidth=0.4)
 
-    for axis in (grid, coupling, ground):
+    for axis in axes:
         axis.axvspan(0, 1e6 * start, color="0.9", zorder=0)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
     grid.set_yscale("symlog", linthresh=10)
-    grid.set_ylabel("on the grid:\nstub V_GS error (uV)", fontsize=8)
+    grid.set_ylabel("on the grid: stub gate\n- VSS_lna error (uV)", fontsize=8)
     grid.legend(fontsize=7, loc="best")
-    coupling.set_ylabel("20 fF bus coupling,\nideal grids (uV)", fontsize=8)
+    if coupling is not None:
+        coupling.set_ylabel("20 fF bus coupling,\nideal grids (uV)", fontsize=8)
     ground.set_ylabel("VSS_lna - VSS_ref\n(mV)", fontsize=8)
     ground.set_xlabel("time after the operating point (us)", fontsize=8)
     ground.set_xlim(1e6 * runs["grid"]["time"][0], 1e6 * runs["grid"]["time"][-1])
