@@ -61,7 +61,11 @@ def plot(folder, output):
         axis.axvspan(0, 1e6 * start, color="0.9", zorder=0)
         axis.grid(alpha=0.3)
         axis.tick_params(labelsize=7)
-    grid.set_yscale("symlog", linthresh=10)
+    # The two copies differ by two decades, so both error panels are linear within 10 uV only.
+    for axis in axes[:-1]:
+        axis.set_yscale("symlog", linthresh=10)
+        low, high = axis.get_ylim()
+        axis.set_ylim(min(low, -20), max(high, 20))
     grid.set_ylabel("on the grid: stub gate\n- VSS_lna error (uV)", fontsize=8)
     grid.legend(fontsize=7, loc="best")
     if coupling is not None:
@@ -70,8 +74,8 @@ def plot(folder, output):
     ground.set_xlabel("time after the operating point (us)", fontsize=8)
     ground.set_xlim(1e6 * runs["grid"]["time"][0], 1e6 * runs["grid"]["time"][-1])
     fig.suptitle(f"Aggressor bench, channel A, extracted channel, {corner_words(folder)}", fontsize=9)
-    fig.text(0.01, 0.01, f"Run folder {folder}. Errors against the same copy on ideal grids; thin: as simulated, "
-             "thick: 80 ns mean. Grey: before the measurement window.", fontsize=6)
+    fig.text(0.01, 0.01, f"{folder}. Error against the same copy on ideal grids. Thin: as simulated, "
+             "thick: 80 ns mean. Grey: before the window.", fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(output)
     plt.close(fig)
