@@ -8,10 +8,11 @@
 .param r_strap={sheet_m4*strap_length/strap_width} r_pad=1
 
 * Bus coupling is its own run on ideal grids: c_couple is a bus wire running beside a route
-* for about 200 um at minimum spacing. The grid run has the coupling capacitors at zero.
+* for about 200 um at minimum spacing, half at each end of the route's pi section. The grid
+* run has the coupling capacitors at zero.
 .param c_couple=20f period=20n release=15n edge=30n stop=3u maxstep=2n
 .csparam maxstep={maxstep} period={period} release={release} edge={edge} stop={stop}
-.csparam c_couple={c_couple} channels={channels} coupling_run={coupling_run} half_vdd={vdd/2}
+.csparam c_couple_half={c_couple/2} channels={channels} coupling_run={coupling_run} half_vdd={vdd/2}
 
 * Errors are read over the last whole turn of the counter (64 periods). The decoupled
 * line ends take about 1.5 us to settle after the counter starts.

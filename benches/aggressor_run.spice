@@ -90,7 +90,7 @@ wrdata aggressor_ideal_op.dat $columns
 * The aggressor bench in CI leaves this run out (coupling_run=0) to keep its time.
 if $&coupling_run = 1
   foreach capacitor $couplings
-    alter $capacitor = $&c_couple
+    alter $capacitor = $&c_couple_half
   end
   tran 10p $&stop 0 $&maxstep
   let count = 0 * time
