@@ -225,10 +225,24 @@ a bench with separate grids for the reference and the LNA.
        markers), its planted case ``cc_over_input_pair`` in ``signoff/lerbias_channel.toml``
        (C_c back over the pair, 302 markers), and the 'tool:' row in ``signoff/pending``.
    * - R21
-     - AGGRESSOR_R21
+     - Both copies of the old aggressor bench shared one VDD node and an ideal ground, and the
+       alternative sent the PMOS gate voltages to a local mirror at the channel. No difference
+       between the ground and supply of the reference's place and the LNA's could appear, so
+       the bench showed the current route as the noisier one (29.3 uV against 17.1 uV at tt).
+       With 2 Ohm from each place to the pads and the digital current returning at the LNA, the
+       channel fed by current moved the stub's gate-source voltage by -1.2 uV mean and 4.6 uV
+       peak, and the same channel beside the reference with its gate wired over moved it by
+       -973 uV mean and 7.8 mV peak, on top of a static -1.17 mV from the stub's own current.
      - serious
-     - AGGRESSOR_R21_FIX
-     - AGGRESSOR_R21_COVER
+     - A new bench gives each copy a reference place and an LNA place, each joined to the pads
+       by a 2.35 Ohm metal4 strap per rail (20 um by 1000 um) behind 1 Ohm pads, with the
+       counter, the pin cells and the stub at the LNA. The alternative is the specification's:
+       the channel beside the reference, its gate pin wired to the stub. The figure is the
+       stub's gate pin against its own VSS, against the same copy on ideal grids, and bus
+       coupling runs apart.
+     - ``aggressor_disturb`` on the product (10.1 uV at tt in CI against 60 uV), with the
+       alternative's error (2.84 mV) and their ratio printed. ``make aggressor-corners`` runs
+       both channels and the coupling at tt, slow and fast (datasheet, Digital aggressor).
    * - R22
      - The model's channel deck simulates the same extracted channel at a current iterated to the
        mirror's, and interpolation between its own gate voltages agrees with the whole circuit
@@ -255,10 +269,15 @@ a bench with separate grids for the reference and the LNA.
        ``tests/test_model.py`` (dead reference at any code, repeated or missing channel codes, a
        ``destroy all`` before every op of the model's decks).
    * - R24
-     - AGGRESSOR_R24
+     - In the psrr and aggressor benches the code and enable pins came from ideal sources,
+       while on the chip a high pin is logic on the shared VDD. The extraction holds 2.8 fF
+       from code[5] to the tap and 4 to 13 fF from the lower bits to the tree and the string.
      - minor
-     - AGGRESSOR_R24_FIX
-     - AGGRESSOR_R24_COVER
+     - In the psrr benches both enables and code bit 5 carry the supply's ac signal. The
+       aggressor bench drives every pin from a sky130_fd_sc_hd__conb_1 tie cell on the LNA's
+       grid.
+     - ``psrr`` (70.91, 67.93 and 71.16 dB at tt, slow and fast against 70.94, 67.92 and 71.19
+       with quiet pins, on the channel before the redraw) and ``aggressor_disturb``.
    * - R25
      - C_f's top plates and the gate's metal4 were the highest conductors in the filter, so about
        0.42 pF from a VDD strap that an integrator runs on metal5 would break the 40 dB row.
@@ -282,10 +301,17 @@ a bench with separate grids for the reference and the LNA.
        schematic top level today, outside the drawn channel, and the stability bench leaves it out.
      - ``buffer_overshoot`` (stability bench, without the decoupling).
    * - R28
-     - AGGRESSOR_R28
+     - A ratio of the two copies' mean shifts would measure a bench constant: with the
+       counter's 20 uA mean through a 2.4 Ohm strap the ground moves about 47 uV, so the ratio
+       is about 4 dB, and its size follows the strap. Shifts taken from each copy's own
+       operating point also drop the static offset of the stubs' current in the grid, which is
+       what a current route removes.
      - serious
-     - AGGRESSOR_R28_FIX
-     - AGGRESSOR_R28_COVER
+     - Each copy's error is taken against the same copy on ideal grids, at the operating point
+       and over the window, so the static offset stays in. The ratio is printed, not a row,
+       and the coupling is reported apart.
+     - The aggressor bench's static, window-mean, peak and settled figures for both copies,
+       and ``error_ratio`` (280 at tt in CI, 179 to 245 with two channels over the corners).
    * - R29
      - A metal5 VDD strap over the stacked C_f either shorts to its VSS top plate (a crash, which
        is no catch) or couples a few fF against the 0.4 pF needed, so the layout fault no longer
@@ -295,10 +321,15 @@ a bench with separate grids for the reference and the LNA.
        the gate. The core's faults stay schematic until the core is drawn.
      - Fault ``vdd_on_cf_plate`` on ``psrr``: 30.1 dB at tt, slow and fast.
    * - R30
-     - AGGRESSOR_R30
+     - CI took 24 min 37 s, of which the aggressor at tt was 10 to 15 minutes. A third
+       channel, more configurations and faults, and an aggressor with twice the channels and
+       pin cells would take a run past its time-out.
      - minor
-     - AGGRESSOR_R30_FIX
-     - AGGRESSOR_R30_COVER
+     - In CI the aggressor runs channel A alone in each copy, one tie cell per copy, no pad
+       inductance, and no coupling run. Both channels and the coupling run are
+       ``make aggressor-corners``, with a 60-minute run limit.
+     - Timed runs: the aggressor at tt took 448 s against 876 s for the old bench on the
+       same machine. CI_WALL
    * - R31
      - Magic's antenna check found the gates of XMINVP_5 at an effective ratio of 650 and XMINVN_4
        at 431 on metal3, against 400: long code lines reach small inverter gates with no diode,

@@ -77,29 +77,29 @@ bash .ci/install && make check                         # the tests, then signoff
 | `make enable-sweep` | the start-up bench with both enables low for 1 us to 1 ms (outside CI, recorded in `doc/crossings.md`) |
 | `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
 | `make model-fault` | plants R_s at half length in a copy of the tree and prints the model's step with and without it |
-| `make aggressor-corners` | the aggressor bench at tt, slow and fast (outside CI; CI runs it at tt) |
+| `make aggressor-corners` | the aggressor bench with both channels and the bus-coupling run, at tt, slow and fast (outside CI, which runs channel A alone at tt) |
 | `make plots` | the datasheet's simulations into `build/plots/` and every picture in `doc/plots/` (outside CI; needs matplotlib) |
 | `make plot-pictures` | redraws the pictures from the runs already in `build/plots/` |
 
 ## Benches
 
-Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the top level of its own (`benches/aggressor_top.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref and steer the solver toward the running state with `benches/nodeset.spice`. The drawn channel is simulated from its extraction in every bench.
+Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the circuit on their own supply grids (`benches/aggressor_die.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref, steer the solver toward the running state with `benches/nodeset.spice`, and refuse a reference below 1 uA, which is its zero-current state. The noise bench also refuses a total that is not positive, and the whole bench a string whose taps 0 to 63 span fewer than 50 or more than 80 steps of I_ref x 491.3 Ohm (the nominal unit). The decks clear every plot before each operating point and read the code back from the pins, so a failed point can never be written under the next code's label. The drawn channel is simulated from its extraction in every bench.
 
 | bench | what it runs | rows |
 |---|---|---|
 | reference | power-up from a 10 us supply ramp at mid code | iref, iref_typical, injector_residue |
 | startup | the supply ramp with both enables high, then both enables low and en_a raised alone | startup (the slower of the two starts) |
 | enable | operating points with both channels off, A alone and both on, then en_b pulsed while A runs | off_current, off_gate, cross_disturb |
-| whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63, then power-up at mid code | lsb_typical, gate_tracking, buffer_accuracy, power |
+| whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63, then power-up at mid code; also prints each string's tap span in steps of I_ref x 491.3 Ohm | lsb_typical, gate_tracking, buffer_accuracy, power |
 | match | operating points at codes 0 and 63, 20 mismatch samples at tt | step_mismatch, buffer_offset |
 | dnl | a staircase through all 64 codes on both channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
-| psrr | .ac from VDD to both gate pins at mid code, read at 1 MHz | psrr, psrr_stretch |
+| psrr | .ac from VDD to both gate pins at mid code, read at 1 MHz; the high logic pins (both enables, code bit 5) follow VDD, as logic on the same supply would | psrr, psrr_stretch |
 | noise | .noise at both gate pins at mid code, 1 kHz to 10 MHz | noise |
 | stability | the reference, the mirror and channel A with a test current into the string top, codes 0, 32 and 63 | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
 | model | a command bench (`python3 -m model.bench`): block simulations of the reference with its mirror and of channel A from bench currents, the Python model fitted to them, and the model against the whole circuit at the eight codes | model_agreement |
-| aggressor | a sky130_fd_sc_hd counter toggling at 50 MHz on the shared VDD, fed through 1 Ohm, with two copies of lerbias: the product, and one whose reference reaches channel A as gate voltages; 20 fF from a bus bit to each of channel A's lines in both, 3 us from the operating point | aggressor_disturb |
+| aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
 

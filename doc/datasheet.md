@@ -13,7 +13,7 @@ The runs behind this sheet:
 | CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit bcdcd57, 2026-12-21 |
 | plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit 6d42b13, into `build/plots/` |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit a5f039b, into `build/model/` |
-| aggressor | the aggressor bench at slow and fast; the picture is drawn from the CI run's tt folder (3 us) | `make aggressor-corners` (then at slow and fast only) on commit 6d42b13, into `build/aggressor_corners/` |
+| aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/` |
 
 Commits 6d42b13, a5f039b and bcdcd57 hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use, and bcdcd57 shortened the aggressor run from 4 us to 3 us.
 
@@ -201,24 +201,32 @@ The gate_settle row (at most 1500 us) holds the worst of the three at every corn
 
 ## Digital aggressor
 
-![gate ripple with the reference sent as a current and as a gate voltage](plots/aggressor.png)
+![LNA stub gate error of both copies on the grid and with bus coupling](plots/aggressor.png)
 
-The aggressor bench puts a 6-bit counter of the kit's transistor-level sky130_fd_sc_hd cells (dfrtp_1 flops, ha_1 carry, buf_2 bus drivers with 100 fF of bus per bit), clocked at 50 MHz, on the same VDD node as lerbias, fed from the bench supply through 1 Ohm. Two copies of lerbias share that node and the counter. In the product, channel A's idac and ibias lines carry currents. In the other copy the reference reaches channel A as gate voltages, with pbias and the cascode gate carried over the same 200 Ohm and 0.2 pF routes to a local copy of the mirror's output devices. Each of channel A's lines, in both copies, has 20 fF to a bus bit (bus0 for idac or pbias, bus1 for ibias or the cascode gate), about a bus wire beside the route for 200 um. The run starts from the operating point and lasts 3 us in CI, and the figures are read over the last counter turn (1.28 us). The slow and fast runs below lasted 4 us.
+The reference sits in a quiet corner, about 1 mm from the LNA, and the supply grid between the two places carries the LNA's own current and the return current of digital logic. The aggressor bench builds that case twice. Each copy has a reference place (VDD_ref, VSS_ref) and an LNA place (VDD_lna, VSS_lna), each joined to the pads by one metal4 strap per rail, 20 um wide and 1000 um long (2.35 Ohm at the kit's typical 0.047 Ohm/sq), behind 1 Ohm pads. A 6-bit counter of the kit's transistor-level sky130_fd_sc_hd cells toggles at 50 MHz at the LNA place, and a sky130_fd_sc_hd__conb_1 tie cell there drives the code and enable pins at mid code. The LNA stub's source is on VSS_lna.
 
-| figure (channel A's gate) | tt | slow | fast |
-|---|---|---|---|
-| current route (the product): disturbance (uV) | 29.3 | 37.0 | 44.3 |
-| current route: gate excursion in the window (uV) | 2.60 | 2.38 | 3.80 |
-| gate-voltage route: disturbance (uV) | 17.1 | 15.4 | 9.69 |
-| gate-voltage route: gate excursion in the window (uV) | 3.68 | 3.12 | 4.49 |
-| gate rms ripple, gate-voltage over current route | 0.48 | 0.35 | 0.10 |
-| shared VDD ripple, peak (mV) | 0.72 | 0.37 | 1.18 |
+- In the product, the reference and mirror sit at the reference place, and channel A sits at the LNA, fed over the current routes with its decoupling.
+- In the alternative that the specification describes, the whole channel sits beside the reference, and its gate pin is wired to the LNA stub over the same 200 Ohm and 0.2 pF route.
 
-The disturbance is the larger of the gate's largest excursion from its operating point over the window and the buffer output's mean shift over the same window. tt comes from the CI run, slow and fast from `make aggressor-corners`, all on the extracted channel with the reference and mirror as schematic. The row aggressor_disturb holds the product's figure to 60 uV at tt, the specification's noise allowance.
+One counter runs on the product's grid, and its supply current is copied into the alternative's grid, so both copies carry the same aggressor current. The figure is the stub's gate pin against VSS_lna, taken as an error against the same copy with every pad and strap at 1 uOhm. It is read at the operating point (static), as a mean and a peak over the last counter turn of a 3 us run, and as the buffer output's mean over that window, where the pin settles once the 1 ms filter has followed. The largest of the four is the copy's error. Bus coupling (10 fF from a bus bit to each end of each route) runs separately on ideal grids, so that wire coupling is not taken for the mechanism.
 
-The gate pin itself moves by only a few microvolts in a few microseconds, because the filter takes about 1 ms to follow. The figure that matters is where the gate settles, which is the buffer output's mean. A bus edge moves the node that each line feeds (the string top, or the buffer's tail and sink gates), and the follower, which cannot follow a 25 MHz ripple, rectifies it into a steady shift. Before the decoupling at the channel ends was added, that shift was +406 uV at tt. The product now has 10 pF of MIM on each ibias line and 5 pF on each idac line at the channel end, in the top level. The gate-voltage lines are loaded by the mirror devices' picofarads of gate capacitance, so the voltage route settles near zero, but only after about 2 us, and its figure from the 3 us run at tt still holds part of that settling (it was 10.8 uV in a 4 us run on commit a5f039b).
+| figure (uV) | tt, CI | tt | slow | fast |
+|---|---|---|---|---|
+| product: static error | CI_STATIC_P | -18.0 | -14.7 | -27.4 |
+| product: settled error | CI_SETTLED_P | -18.5 | -15.1 | -27.9 |
+| product: error (aggressor_disturb) | CI_ERROR_P | 18.5 | 15.1 | 28.0 |
+| alternative: static error | CI_STATIC_V | -2739 | -1928 | -4656 |
+| alternative: error, the peak | CI_ERROR_V | 4195 | 2692 | 6861 |
+| ratio of the errors | CI_RATIO | 227 | 179 | 245 |
+| ground difference between the places, window mean | CI_GROUND | 3270 | 2300 | 5510 |
+| product with bus coupling, settled (channel A / B) | not run | 29.5 / 31.8 | 37.9 / 29.3 | 44.5 / 30.0 |
+| alternative with bus coupling, peak at the pin | not run | 8000 | 5800 | 10200 |
 
-This bench shares one supply node between the reference and the channel, so it does not show the offset between the ground or supply of a distant reference and that of the LNA, which a gate voltage carries into the stage and a current does not. With equal coupling to a full-swing bus, the current route is not quieter than the voltage route here.
+The first column is the CI run with channel A alone in each copy. The other three come from `make aggressor-corners`, with both channels in each copy (so twice the stub current in the grid), tt and fast on commit f6ca21f and slow rerun alone on commit 9719809 with a longer run limit, which changed nothing else. Channels A and B gave the same errors on the grid. Every figure is from the extracted channel with the reference, mirror, routes and decoupling as schematic.
+
+Each stub draws about 0.66 mA at mid code at tt into VSS_lna, so the LNA's ground sits 1.6 mV (one stub) to 3.3 mV (two) above the reference's. A gate voltage made beside the reference carries that difference into the stage whole, as a static error of about a third of a step per stub. The product makes its gate voltage against the LNA's own ground and is off by 10 to 30 uV, about 200 times less. The ratio follows the grid resistance, a bench constant, and is printed rather than held by a row. aggressor_disturb holds the product's error to 60 uV at tt.
+
+Bus coupling onto the routes is a separate mechanism. On the product's current lines it rectifies into a settled shift of 30 to 45 uV, which the 10 pF and 5 pF decoupling at the channel end keeps small. On the alternative's gate route it gives millivolt peaks at the pin that the stub's 10 kOhm feed and its gate capacitance only partly filter.
 
 ## Layout
 
@@ -242,5 +250,5 @@ C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40
 - Rejection at 1 kHz is 44 dB at mid code and, by the model, 39 dB at code 63. The specification holds it at 1 MHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
-- The aggressor bench couples 20 fF from each line to a full-swing bus bit and shares one supply node between the reference and the channel. Under it the current route is not quieter than the gate-voltage route. The bench does not model a supply or ground offset between a distant reference and the LNA, which is the case that sending a current is meant to serve.
+- The aggressor bench models the grid as one lumped strap per rail per place at the typical sheet resistance, with no pad inductance, on-die decoupling or substrate coupling, and a single 6-bit counter as the aggressor. The ratio between the routes follows that grid and is a property of the bench.
 - The decoupling capacitors (10 pF and 5 pF per channel, about 7,400 um2 of MIM) are in the top level, which is not drawn.

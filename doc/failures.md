@@ -37,6 +37,9 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 - **Gain margin of -10.7 dB at slow on the extracted channel.** The stability sweep ran to 1 GHz. Above a few hundred megahertz the test current reached the tap 100 dB down, and T = H / (1 - H) computed from signals near the solver's floor crossed 180 degrees at about 800 MHz. The step response overshot by 2.4% only. The sweep now stops at 100 MHz, about thirty times the crossing, and the gain margin is 8.9 to 12.7 dB on the extracted channel.
 - **The DNL staircase failed at 9 of 10 nominal corners in the crossings run.** Its check that the pins hold each code allowed 0.001 code, and the trapezoidal integrator left the pins ringing by a few millivolts from one time point to the next (code 15.9956 and 16.0044 at slow). The check now allows 0.05 code, which still refuses a wrong code.
 
+- **The coupling run of the new aggressor bench coupled twice the wire it meant.** Each route has a coupling capacitor at each end of its pi section, and the run set each of them to the full 20 fF, so every route saw 40 fF. The product's coupling figure read about 117 uV at tt. Each end now gets 10 fF, and the figure is 29.5 uV, close to the 29.3 uV of the old bench with the same 20 fF.
+- **The aggressor's slow run with both channels passed 30 minutes.** Its two transients (on the grid, then with bus coupling on ideal grids) took 2,031 s at slow, past signoff's default run limit, so `make aggressor-corners` stopped there. Its configuration now allows 60 minutes a run. CI's aggressor runs channel A alone without the coupling run and takes about 7.5 minutes at tt.
+
 ## Test faults
 
 - **The first start-up fault was not caught.** With only MINJ disconnected, the reference still started in 13 us through MINJV, which also acts as an injector. The planted fault now leaves both injectors unconnected, and the reference then stays at zero current at every corner.
