@@ -19,42 +19,42 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit bcdcd57, 2026-12-21, on this machine with 8 cores and nothing else running, in 24 min 37 s of wall time. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched).
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 09575b6, 2026-12-21, on this machine with 8 cores, in 26 min 04 s of wall time (with an empty HOME and CI=true; for its first 4 minutes one other ngspice run of `make aggressor-corners` shared the machine). One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 violations on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.247 | 13.66 |
 | iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11, at tt | 10.04 |  |  |
-| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.59 | 9.191 |
+| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.60 | 9.191 |
 | dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.0343 |  |  |
-| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 70.93 | 67.92 | 71.19 |
-| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 70.93 | 67.92 | 71.19 |
-| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.37 | 6.732 | 10.24 |
+| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 69.43 | 67.31 | 69.18 |
+| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 69.43 | 67.31 | 69.18 |
+| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.40 | 6.758 | 10.29 |
 | buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10, at slow |  | 0.298 |  |
 | power (uW) | extracted channels, schematic reference and mirror | at most 300, at tt | 191.6 |  |  |
 | lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5, at tt | 5.016 |  |  |
-| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.247 | 0.298 | 0.31 |
-| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 83.96 | 88.99 | 74.69 |
-| model_agreement (mV) | model against extracted channels, schematic reference and mirror | at most 2 | 0.00166 | below 0.001 | 0.0111 |
+| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.247 | 0.298 | 0.310 |
+| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 84.81 | 89.70 | 75.59 |
+| model_agreement (mV) | model against extracted channels, schematic reference and mirror | at most 2 | 0.00166 | below 0.001 | 0.0110 |
 | injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | below 0.001 | below 0.001 | below 0.001 |
 | off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.2 | 0.925 | 11.64 |
 | off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0223 | 0.00998 | 0.0395 |
-| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.28 | 12.53 | 8.614 |
-| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.87 | 2.224 | 2.282 |
-| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 908.8 | 1165.9 | 687.4 |
-| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 29.32 |  |  |
-| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.249 |  |  |
-| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.421 |  |  |
+| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0224 | 0.0100 | 0.0397 |
+| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.15 | 12.34 | 8.453 |
+| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.76 | 2.026 | 1.430 |
+| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 904.2 | 1160.8 | 683.5 |
+| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 10.16 |  |  |
+| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.154 |  |  |
+| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.436 |  |  |
 | channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. All three planted faults were caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), and a VDD strap drawn across the C_f array (psrr, 34.0 to 35.9 dB). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt. The drawn channel covers 72,343 um2.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. Every planted fault was caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), the metal5 plate of one stacked C_f square tied to VDD (psrr, 30.1 dB at every corner), and C_c drawn back over the buffer's input pair (refused by the own capm.10 check, in `signoff/lerbias_channel.toml`). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt, and the model still agrees with the transistors within 0.0054 mV (run on commit 9a591a3, whose circuit and benches are those of the CI run). The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
 
-The aggressor bench also ran at slow and fast outside CI (`make aggressor-corners`, whose recipe then held those two corners, on commit 6d42b13, which has the circuit of bcdcd57, into `build/aggressor_corners`), and those runs lasted 4 us where CI's lasts 3 us. Channel A's gate disturbance was 37.0 uV at slow and 44.3 uV at fast against 60 uV, and 29.3 uV at tt in CI. With the same coupling, the copy whose reference reaches channel A as gate voltages gave 17.1 uV at tt (still settling at 3 us, and 10.8 uV in a 4 us run), and 15.4 and 9.7 uV at slow and fast. The current route is therefore not the quieter one in this bench. The datasheet explains the bench and what it leaves out.
+In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 10.16 uV at tt in CI. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.84 mV (static -1.38 mV, the ground difference between the places), 279 times more. These two are printed figures, not rows. `make aggressor-corners` runs both channels in each copy and a separate bus-coupling run: the product's error was 18.5, 15.1 and 28.0 uV at tt, slow and fast, the alternative's 4.20, 2.69 and 6.86 mV (tt and fast on commit f6ca21f, slow rerun alone on 9719809 with a longer run limit). The datasheet gives the whole table and what the bench leaves out.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were run outside CI on the extracted channel before the decoupling capacitors were added, and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only. The datasheet is `doc/datasheet.md`.
+The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were rerun outside CI on the circuit of commit c189d9b (the redrawn channel, the bench guards and the psrr bench with its high pins on VDD, which the CI run holds too), and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only.
 
-`signoff/pending` is empty: every row is met, and every part of the specification is built.
+`signoff/pending` holds the two 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out. Every row of the specification is met, and every part of it is built.
 
 ## Setting up and running
 
