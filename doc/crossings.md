@@ -63,7 +63,7 @@ Figures closest to their limits:
 - The follower is weakest at hot_low and res_low_ss, where resistance and capacitance are low: 71.4 degrees of phase margin and 4.6% overshoot at hot_low. The run before the redraw (commit bb605f3, single MIM with C_c over the input pair) gave 66.1 degrees and 7.7% there, so moving C_c off the pair took about 5 degrees of parasitic loading away.
 - The tap span, which the whole bench now refuses outside 50 to 80 steps, is nearest its bound at fast_cold (53.9 steps).
 
-The previous record of this run, on commit bb605f3 before the decoupling capacitors and the redraw, met the same rows. psrr fell by 0.7 to 1.3 dB since then, mostly because the high logic pins now follow VDD in the psrr bench.
+The previous record of this run, on commit bb605f3 before the decoupling capacitors and the redraw, met the same rows. psrr fell by 0.7 to 1.3 dB since then. The redrawn filter accounts for nearly all of it (70.9 to 69.5 dB at tt, `signoff sim` of psrr alone), while the high logic pins following VDD moved it by less than 0.05 dB.
 
 ## DNL at slow, fast and the crossings
 
