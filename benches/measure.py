@@ -553,8 +553,7 @@ def bench_aggressor(folder):
     # Operating points
     for words, op in (("on the grid", grid_op), ("on ideal grids", ideal_op)):
         for copy in COPIES:
-            if op[f"iref_{copy}"][0] < RUNNING_CURRENT:
-                raise MeasureError(f"{copy} copy {words}: I_ref {op[f'iref_{copy}'][0]:g} A has not started")
+            check_running([op[f"iref_{copy}"][0]], f"aggressor, {copy} copy {words}")
     for copy in COPIES:
         if abs(ideal_op[f"ground_{copy}"][0]) > IDEAL_GROUND:
             raise MeasureError(f"{copy} copy: the ideal grids still part the two places' grounds")
