@@ -132,8 +132,8 @@ Both stand in for what signoff leaves out, and each has its 'tool:' row in `sign
 |---|---|
 | `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter |
 | `spice/` | lerbias_channel and the top cell lerbias, with estimated route loads |
-| `layout/` | the Magic Tcl scripts of the drawn channel, and `render_layout.py`, which makes its picture |
-| `benches/` | ngspice decks, the LNA stub, the pin drivers, `measure.py`, which turns each deck's data into figures, and `crossings.toml` |
+| `layout/` | the Magic Tcl scripts of the drawn channel, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), and `render_layout.py`, which makes its picture |
+| `benches/` | ngspice decks, the LNA stub, the pin drivers, `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `aggressor_corners.toml`) |
 | `model/` | the Python model of gate bias, DAC error, supply rejection and noise, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements and of the model, and the planted faults in `tests/faults/` |
