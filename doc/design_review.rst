@@ -329,8 +329,8 @@ a bench with separate grids for the reference and the LNA.
        inductance, and no coupling run. Both channels and the coupling run are
        ``make aggressor-corners``, with a 60-minute run limit.
      - Timed runs: the aggressor at tt took 448 s against 876 s for the old bench on the
-       same machine, and the whole of CI took 26 min 04 s on a clean clone of commit 09575b6
-       with 8 cores.
+       same machine, and the whole of CI took 25 min 16 s on a clean clone of commit cf7dcbf
+       with 8 cores and nothing else running.
    * - R31
      - Magic's antenna check found the gates of XMINVP_5 at an effective ratio of 650 and XMINVN_4
        at 431 on metal3, against 400: long code lines reach small inverter gates with no diode,

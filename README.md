@@ -19,7 +19,7 @@ lerbias is the gate-bias generator for the two gain stages of a wideband receive
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 09575b6, 2026-12-21, on this machine with 8 cores, in 26 min 04 s of wall time (with an empty HOME and CI=true; for its first 4 minutes one other ngspice run of `make aggressor-corners` shared the machine). One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 violations on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit cf7dcbf, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 25 min 16 s of wall time. An earlier clean-clone run on 09575b6, whose circuit and benches are the same, gave the same figures in 26 min 04 s. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 violations on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff
 | buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.436 |  |  |
 | channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. Every planted fault was caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), the metal5 plate of one stacked C_f square tied to VDD (psrr, 30.1 dB at every corner), and C_c drawn back over the buffer's input pair (refused by the own capm.10 check, in `signoff/lerbias_channel.toml`). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt, and the model still agrees with the transistors within 0.0054 mV (run on commit 9a591a3, whose circuit and benches are those of the CI run). The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. Every planted fault was caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), the metal5 plate of one stacked C_f square tied to VDD (psrr, 30.1 dB at every corner), and C_c drawn back over the buffer's input pair (refused by the own capm.10 check, in `signoff/lerbias_channel.toml`). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt, and the model still agrees with the transistors within 0.0054 mV (run on commit 9a591a3, whose circuit and model are those of the CI run). The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
 
 In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 10.16 uV at tt in CI. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.84 mV (static -1.38 mV, the ground difference between the places), 279 times more. These two are printed figures, not rows. `make aggressor-corners` runs both channels in each copy and a separate bus-coupling run: the product's error was 18.5, 15.1 and 28.0 uV at tt, slow and fast, the alternative's 4.20, 2.69 and 6.86 mV (tt and fast on commit f6ca21f, slow rerun alone on 9719809 with a longer run limit). The datasheet gives the whole table and what the bench leaves out.
 
