@@ -15,7 +15,7 @@ The runs behind this sheet:
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit a5f039b, into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/` |
 
-The plots and the model records were not rerun after the channel was redrawn with stacked MIM. They show the earlier single-MIM channel, whose figures lie within 1.5 dB of rejection and 0.1 uVrms of noise of the redrawn one at 1 MHz and in the CI rows. Commits 6d42b13, a5f039b and bcdcd57 hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use, and bcdcd57 shortened the aggressor run from 4 us to 3 us.
+The plots and the model records were not rerun after the channel was redrawn with stacked MIM. They show the earlier single-MIM channel, whose figures lie within 2.0 dB of rejection and 0.1 uVrms of noise of the redrawn one at 1 MHz and in the CI rows. Commits 6d42b13, a5f039b and bcdcd57 hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use, and bcdcd57 shortened the aggressor run from 4 us to 3 us.
 
 ## Pins
 
