@@ -1,10 +1,12 @@
 * lerbias with its pin drivers and LNA loads
-* Benches define vvdd (node vdd), ven_a (en_a_in) and ven_b (en_b_in).
+.include spice/lerbias_decap.spice
+* Benches define vvdd (node vdd), ven_a (en_a_in), ven_b (en_b_in) and ven_c (en_c_in).
 
-xdut vdd 0 en_a en_b
+xdut vdd 0 en_a en_b en_c
 + code_a5 code_a4 code_a3 code_a2 code_a1 code_a0
 + code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
-+ gate_a gate_b lerbias
++ code_c5 code_c4 code_c3 code_c2 code_c1 code_c0
++ gate_a gate_b gate_c lerbias
 
 * PIN DRIVERS
 * Enables and code bits come from 1.8 V CMOS through 1 kOhm. Every code source sits at
@@ -12,6 +14,7 @@ xdut vdd 0 en_a en_b
 * a bench may replace with one of its own whose edges last 2 ns.
 ren_a en_a_in en_a 1k
 ren_b en_b_in en_b 1k
+ren_c en_c_in en_c 1k
 vcode_a5 code_a5_in 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vcode_a4 code_a4_in 0 dc 0 pwl(0 0 1 0)
 vcode_a3 code_a3_in 0 dc 0 pwl(0 0 1 0)
@@ -24,6 +27,12 @@ vcode_b3 code_b3_in 0 dc 0 pwl(0 0 1 0)
 vcode_b2 code_b2_in 0 dc 0 pwl(0 0 1 0)
 vcode_b1 code_b1_in 0 dc 0 pwl(0 0 1 0)
 vcode_b0 code_b0_in 0 dc 0 pwl(0 0 1 0)
+vcode_c5 code_c5_in 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vcode_c4 code_c4_in 0 dc 0 pwl(0 0 1 0)
+vcode_c3 code_c3_in 0 dc 0 pwl(0 0 1 0)
+vcode_c2 code_c2_in 0 dc 0 pwl(0 0 1 0)
+vcode_c1 code_c1_in 0 dc 0 pwl(0 0 1 0)
+vcode_c0 code_c0_in 0 dc 0 pwl(0 0 1 0)
 rcode_a5 code_a5_in code_a5 1k
 rcode_a4 code_a4_in code_a4 1k
 rcode_a3 code_a3_in code_a3 1k
@@ -36,8 +45,15 @@ rcode_b3 code_b3_in code_b3 1k
 rcode_b2 code_b2_in code_b2 1k
 rcode_b1 code_b1_in code_b1 1k
 rcode_b0 code_b0_in code_b0 1k
+rcode_c5 code_c5_in code_c5 1k
+rcode_c4 code_c4_in code_c4 1k
+rcode_c3 code_c3_in code_c3 1k
+rcode_c2 code_c2_in code_c2 1k
+rcode_c1 code_c1_in code_c1 1k
+rcode_c0 code_c0_in code_c0 1k
 
 * LNA LOADS
 xstub_a gate_a lna_drain 0 lna_stub
 xstub_b gate_b lna_drain 0 lna_stub
+xstub_c gate_c lna_drain 0 lna_stub
 vlna lna_drain 0 dc 1.8

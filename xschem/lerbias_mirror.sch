@@ -8,12 +8,15 @@ C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -520 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=en_a}
 C {ipin.sym} -400 -440 0 0 {name=p4 lab=en_b}
+C {ipin.sym} -400 -120 0 0 {name=p11 lab=en_c}
 C {ipin.sym} -400 -400 0 0 {name=p5 lab=pbias}
 C {ipin.sym} -400 -360 0 0 {name=p6 lab=nbias}
 C {opin.sym} -400 -320 0 1 {name=p7 lab=idac_a}
 C {opin.sym} -400 -280 0 1 {name=p8 lab=ibias_a}
 C {opin.sym} -400 -240 0 1 {name=p9 lab=idac_b}
 C {opin.sym} -400 -200 0 1 {name=p10 lab=ibias_b}
+C {opin.sym} -400 -80 0 1 {name=p12 lab=idac_c}
+C {opin.sym} -400 -40 0 1 {name=p13 lab=ibias_c}
 T {CHANNEL A} 0 -750 0 0 0.4 0.4 {}
 T {ENABLE} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MIPA
@@ -456,3 +459,224 @@ C {lab_pin.sym} 3420 -30 0 1 {name=l125 sig_type=std_logic lab=cb_b}
 C {lab_pin.sym} 3380 0 0 0 {name=l126 sig_type=std_logic lab=en_b_n}
 C {lab_pin.sym} 3420 30 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 0 0 1 {name=l128 sig_type=std_logic lab=VSS}
+T {CHANNEL C} 4000 -750 0 0 0.4 0.4 {}
+T {ENABLE} 4000 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -600 0 0 {name=MIPC
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -570 0 1 {name=l129 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 3980 -600 0 0 {name=l130 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 4020 -630 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4020 -600 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -450 0 0 {name=MINC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -480 0 1 {name=l133 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 3980 -450 0 0 {name=l134 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 4020 -420 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -450 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {CASCODE BIAS} 4400 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -600 0 0 {name=MBC[1:0]
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -570 0 1 {name=l137 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 4380 -600 0 0 {name=l138 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 4420 -630 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420 -600 0 1 {name=l140 sig_type=std_logic lab=VDD}
+T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 4510 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -450 0 0 {name=MSC[1:0]
+W=5
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -480 0 1 {name=l141 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 4380 -450 0 0 {name=l142 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 4420 -420 0 1 {name=l143 sig_type=std_logic lab=tail_c}
+C {lab_pin.sym} 4420 -450 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {2.5 uA, 1/4 of MN1} 4510 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -300 0 0 {name=MENC[1:0]
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -330 0 1 {name=l145 sig_type=std_logic lab=tail_c}
+C {lab_pin.sym} 4380 -300 0 0 {name=l146 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 4420 -270 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4420 -300 0 1 {name=l148 sig_type=std_logic lab=VSS}
+T {matches MEN in lerbias_ref} 4510 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 -150 0 0 {name=MOFFC
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -120 0 1 {name=l149 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 4380 -150 0 0 {name=l150 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 4420 -180 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4420 -150 0 1 {name=l152 sig_type=std_logic lab=VDD}
+T {weak on purpose, a slow turn-off keeps the other channel from a kick through pbias} 4510 -160 0 0 0.2 0.2 {}
+T {OUTPUTS} 4900 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -600 0 0 {name=MUDC
+W=40
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -570 0 1 {name=l153 sig_type=std_logic lab=xd_c}
+C {lab_pin.sym} 4880 -600 0 0 {name=l154 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 4920 -630 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4920 -600 0 1 {name=l156 sig_type=std_logic lab=VDD}
+T {copy of MP1 in lerbias_ref} 5010 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -450 0 0 {name=MCDC
+W=40
+L=8
+nf=1
+mult=10
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -420 0 1 {name=l157 sig_type=std_logic lab=cd_c}
+C {lab_pin.sym} 4880 -450 0 0 {name=l158 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 4920 -480 0 1 {name=l159 sig_type=std_logic lab=xd_c}
+C {lab_pin.sym} 4920 -450 0 1 {name=l160 sig_type=std_logic lab=VDD}
+T {copy of MC1, weak inversion} 5010 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 -300 0 0 {name=MSNDC
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -330 0 1 {name=l161 sig_type=std_logic lab=idac_c}
+C {lab_pin.sym} 4880 -300 0 0 {name=l162 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 4920 -270 0 1 {name=l163 sig_type=std_logic lab=cd_c}
+C {lab_pin.sym} 4920 -300 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -150 0 0 {name=MSPDC
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -120 0 1 {name=l165 sig_type=std_logic lab=idac_c}
+C {lab_pin.sym} 4880 -150 0 0 {name=l166 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 4920 -180 0 1 {name=l167 sig_type=std_logic lab=cd_c}
+C {lab_pin.sym} 4920 -150 0 1 {name=l168 sig_type=std_logic lab=VDD}
+T {output switch} 5010 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4900 0 0 0 {name=MPDDC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4920 -30 0 1 {name=l169 sig_type=std_logic lab=cd_c}
+C {lab_pin.sym} 4880 0 0 0 {name=l170 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 4920 30 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4920 0 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {takes the off cascode leakage to VSS, not to the output} 5010 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -600 0 0 {name=MUBC
+W=20
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 -570 0 1 {name=l173 sig_type=std_logic lab=xb_c}
+C {lab_pin.sym} 5380 -600 0 0 {name=l174 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 5420 -630 0 1 {name=l175 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5420 -600 0 1 {name=l176 sig_type=std_logic lab=VDD}
+T {half unit, 5 uA} 5510 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -450 0 0 {name=MCBC[4:0]
+W=40
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 -420 0 1 {name=l177 sig_type=std_logic lab=cb_c}
+C {lab_pin.sym} 5380 -450 0 0 {name=l178 sig_type=std_logic lab=vcas_c}
+C {lab_pin.sym} 5420 -480 0 1 {name=l179 sig_type=std_logic lab=xb_c}
+C {lab_pin.sym} 5420 -450 0 1 {name=l180 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -300 0 0 {name=MSNBC
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 -330 0 1 {name=l181 sig_type=std_logic lab=ibias_c}
+C {lab_pin.sym} 5380 -300 0 0 {name=l182 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 5420 -270 0 1 {name=l183 sig_type=std_logic lab=cb_c}
+C {lab_pin.sym} 5420 -300 0 1 {name=l184 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5400 -150 0 0 {name=MSPBC
+W=4
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 -120 0 1 {name=l185 sig_type=std_logic lab=ibias_c}
+C {lab_pin.sym} 5380 -150 0 0 {name=l186 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 5420 -180 0 1 {name=l187 sig_type=std_logic lab=cb_c}
+C {lab_pin.sym} 5420 -150 0 1 {name=l188 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 0 0 0 {name=MPDBC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5420 -30 0 1 {name=l189 sig_type=std_logic lab=cb_c}
+C {lab_pin.sym} 5380 0 0 0 {name=l190 sig_type=std_logic lab=en_c_n}
+C {lab_pin.sym} 5420 30 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 0 0 1 {name=l192 sig_type=std_logic lab=VSS}

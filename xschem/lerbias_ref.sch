@@ -8,6 +8,7 @@ C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -520 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=en_a}
 C {ipin.sym} -400 -440 0 0 {name=p4 lab=en_b}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=en_c}
 C {opin.sym} -400 -400 0 1 {name=p5 lab=pbias}
 C {opin.sym} -400 -360 0 1 {name=p6 lab=nbias}
 T {BETA MULTIPLIER CORE} 0 -700 0 0 0.3 0.3 {}
@@ -169,7 +170,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -420 0 1 {name=l44 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 -420 0 1 {name=l44 sig_type=std_logic lab=nor_low}
 C {lab_pin.sym} 1180 -450 0 0 {name=l45 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1220 -480 0 1 {name=l46 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 1220 -450 0 1 {name=l47 sig_type=std_logic lab=VDD}
@@ -362,3 +363,29 @@ C {lab_pin.sym} 2380 -150 0 0 {name=l101 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 2420 -120 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
 T {pulls the cascode gate low during the kick so the cascodes conduct at once} 2510 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPC
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 30 0 1 {name=l105 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 0 0 0 {name=l106 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 1220 -30 0 1 {name=l107 sig_type=std_logic lab=nor_low}
+C {lab_pin.sym} 1220 0 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MNC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 120 0 1 {name=l110 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1180 150 0 0 {name=l111 sig_type=std_logic lab=en_c}
+C {lab_pin.sym} 1220 180 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 150 0 1 {name=l113 sig_type=std_logic lab=VSS}
