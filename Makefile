@@ -60,7 +60,8 @@ capm10: $(LAYOUT) layout/capm10.drc
 	  if [ "$$markers" -ne 0 ]; then echo "capm.10 violated: $$markers markers in $(CHECKS)/capm10.xml"; exit 1; fi; \
 	  echo "capm.10 clean: 0 markers"
 
-# The .ext files are written in their own folder, and the check must print its closing line.
+# The .ext files are written in their own folder. antennacheck reports only into Magic's feedback
+# list, so the script prints that list's count and each area, and the count line must be there.
 antenna: $(LAYOUT) layout/antenna.tcl
 	@rm -rf $(CHECKS)/antenna
 	@mkdir -p $(CHECKS)/antenna
@@ -71,10 +72,11 @@ antenna: $(LAYOUT) layout/antenna.tcl
 	  || { echo "antenna check did not run: Magic error in $(CHECKS)/antenna/antenna.log"; exit 1; }
 	@grep -q "^antennacheck finished" $(CHECKS)/antenna/antenna.log && grep -q "^antenna check reached its end" $(CHECKS)/antenna/antenna.log \
 	  || { tail -20 $(CHECKS)/antenna/antenna.log; echo "antenna check did not run to its end"; exit 1; }
-	@violations=$$(grep -c "^Antenna violation" $(CHECKS)/antenna/antenna.log); \
-	  if [ "$$violations" -ne 0 ]; then grep -B1 -A2 "^Antenna violation" $(CHECKS)/antenna/antenna.log; \
-	  echo "antenna check violated: $$violations gates"; exit 1; fi; \
-	  echo "antenna check clean: 0 violations"
+	@areas=$$(sed -n 's/^antenna feedback areas: \([0-9][0-9]*\)$$/\1/p' $(CHECKS)/antenna/antenna.log); \
+	  if [ -z "$$areas" ]; then echo "antenna check did not run: no feedback count in $(CHECKS)/antenna/antenna.log"; exit 1; fi; \
+	  if [ "$$areas" -ne 0 ]; then grep -E "^Feedback #|^antenna area" $(CHECKS)/antenna/antenna.log; \
+	  echo "antenna check violated: $$areas areas"; exit 1; fi; \
+	  echo "antenna check clean: 0 areas"
 
 # The committed picture of the drawn channel
 doc/lerbias_channel.png: $(LAYOUT) layout/render_layout.py

@@ -1,5 +1,5 @@
-# Magic's antenna check on the drawn channel. The channel's GDS is named by CHANNEL_GDS,
-# and the .ext files are written to the working folder.
+# Magic's antenna check on a drawn cell. The GDS is named by CHANNEL_GDS, and the .ext files
+# are written to the working folder.
 if {![file readable $env(CHANNEL_GDS)]} {
     puts "antenna check stopped: cannot read $env(CHANNEL_GDS)"
     quit -noprompt
@@ -18,6 +18,18 @@ select top cell
 extract no all
 extract do local
 extract all
+
+# antennacheck prints nothing of what it finds. Each violation becomes a feedback area, so the
+# list is cleared before the check and read after it.
+units microns
+feedback clear
 antennacheck
+set areas [feedback count]
+puts "antenna feedback areas: $areas"
+# feedback find prints the area's text itself and puts the box on it.
+for {set k 1} {$k <= $areas} {incr k} {
+    feedback find $k
+    puts "antenna area $k at [box values] um"
+}
 puts "antenna check reached its end"
 quit -noprompt
