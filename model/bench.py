@@ -6,18 +6,25 @@ import sys
 
 import numpy as np
 
-from . import decks, fit
+from . import carve, decks, fit
 from .channel import FULL_SCALE, MID_CODE, Channel, integrate, interpolate_log
 from .spice import ModelError, complex_column, read_table, run_deck
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 RUNNING_CURRENT = 1e-6     # a reference below this sits in its zero-current state
-GUESS_TOP = 0.9            # string top assumed for the first read of the mirror, V
-GUESS_BIAS = 0.7           # buffer bias pin assumed for the same read, V
-SECOND_CURRENT = 1.05      # the second bench current, as a ratio to the first
-REFIT = 0.02               # largest distance of the solved current from the fitted one
+GUESS_TOP = 0.9            # string top assumed before the string is read, V
+GUESS_BIAS = 0.7           # buffer bias pin assumed before the buffer is read, V
+REPLICA_SPAN = (0.8, 1.0, 1.2)
+SECOND_CURRENT = 1.05      # the string's second bench current, as a ratio to the first
+REFIT = 0.02               # largest distance of a solved current from the bench current it was read at
+BIAS_REFIT = 0.005         # the same for the buffer's bias current
 CODE_READ = 0.05           # largest distance of a code read back from the pins from an integer
+OFFSET_STEP = 0.01         # buffer input sweep from 0.2 V to 0.3 V under the supply, V
+FILTER_TEST_CURRENT = 10e-9
+MIRROR_STEP = 0.01
+REJECTION_FREQUENCIES = (1e3, 1e6)
+NOISE_BAND = (1e3, 10e6)
 
 
 # COMPARISON
@@ -30,10 +37,20 @@ def largest_error(model, transistors):
     return abs(model[worst] - transistors[worst]), worst
 
 
-def codes_read(table):
+def largest_relative_error(model, transistors):
+    """Largest |model / transistors - 1| over every key of both, and the key where it falls."""
+    for key, value in transistors.items():
+        if not value > 0:
+            raise ModelError(f"transistor value at {key} is {value}")
+    ratio = {key: model[key] / transistors[key] for key in transistors if key in model}
+    error, worst = largest_error(ratio, {key: 1.0 for key in transistors})
+    return error, worst
+
+
+def codes_read(table, name="code"):
     """Codes that the decks read back from the pins of each operating point, as integers."""
     codes = []
-    for index, value in enumerate(table["code"]):
+    for index, value in enumerate(table[name]):
         code = int(round(value))
         if abs(value - code) > CODE_READ:
             raise ModelError(f"row {index + 1}: the pins read code {value:g}")
@@ -41,9 +58,13 @@ def codes_read(table):
     return codes
 
 
-def rows_by_code(table, codes):
+def rows_by_code(table, codes, names=("code",)):
+    """Row of each code, read back from the pins of every channel, which must agree."""
+    reads = [codes_read(table, name) for name in names]
     rows = {}
-    for index, code in enumerate(codes_read(table)):
+    for index, code in enumerate(reads[0]):
+        if any(other[index] != code for other in reads[1:]):
+            raise ModelError(f"row {index + 1}: the channels' pins read different codes")
         if code in rows:
             raise ModelError(f"code {code} appears twice: an operating point failed")
         rows[code] = index
@@ -53,7 +74,38 @@ def rows_by_code(table, codes):
     return rows
 
 
-# BLOCK SIMULATIONS
+def reference_running(iref, where):
+    if not iref > RUNNING_CURRENT:
+        raise ModelError(f"{where}: the reference carries {iref * 1e6:.3g} uA and has not started")
+
+
+def offset_sweep(vdd):
+    return (0.2, round(vdd - 0.3, 2), OFFSET_STEP)
+
+
+def filter_levels(vdd):
+    return tuple(float(level) for level in np.arange(0.3, vdd - 0.3 + 1e-9, 0.2))
+
+
+def noise_total(freq, density, where):
+    """Integral of a density over NOISE_BAND, refused unless positive."""
+    band = (freq >= NOISE_BAND[0] * (1 - 1e-9)) & (freq <= NOISE_BAND[1] * (1 + 1e-9))
+    if np.count_nonzero(band) < 2:
+        raise ModelError(f"{where}: the noise sweep misses its band")
+    total = integrate(freq[band], density[band])
+    if not total > 0:
+        raise ModelError(f"{where}: the noise total is {total:g}")
+    return total
+
+
+def at_frequency(freq, values, at):
+    index = int(np.argmin(np.abs(np.log(freq / at))))
+    if abs(math.log(freq[index] / at)) > 1e-3:
+        raise ModelError(f"no point at {at:g} Hz in the sweep")
+    return values[index]
+
+
+# CORNER
 
 class Corner:
     def __init__(self, environ):
@@ -77,126 +129,243 @@ class Corner:
         run_deck(self.folder, name, text)
 
 
-def reference_running(iref, where):
-    if not iref > RUNNING_CURRENT:
-        raise ModelError(f"{where}: the reference carries {iref * 1e6:.3g} uA and has not started")
+def table_of(corner, name, columns):
+    return read_table(corner.path(name), columns)
 
 
-def sweep_mirror(corner):
-    corner.run("mirror_sweep", decks.mirror_sweep(corner.header, corner.netlist, ROOT, corner.vdd))
-    reference_running(read_table(corner.path("mirror_op.dat"), ["iref"])["iref"][0], "mirror sweep")
-    table = read_table(corner.path("mirror_sweep.dat"), list(decks.OUTPUTS))
+def complex_table(corner, name, columns):
+    table = table_of(corner, name, [f"{column}_{part}" for column in columns for part in ("re", "im")])
+    freq = next(iter(table.values()))
+    return freq, {column: complex_column(table, column) for column in columns}
+
+
+# LEAF: REFERENCE WITH ITS MIRROR
+
+def reference_mirror_sweep(corner, route):
+    """Current of every mirror output against the voltage it is held at."""
+    low, high = 0.2, corner.vdd - 0.2
+    corner.run("mirror_sweep", decks.mirror_sweep(corner, ROOT, route, low, high, MIRROR_STEP))
+    table = table_of(corner, "mirror_sweep.dat", list(decks.OUTPUTS))
     volts = next(iter(table.values()))
-    if np.any(np.diff(volts) <= 0):
-        raise ModelError("the mirror sweep does not rise")
-    return volts, {name: table[name] for name in decks.OUTPUTS}
+    if len(volts) < 10 or np.any(np.diff(volts) <= 0):
+        raise ModelError("the mirror sweep is short or does not rise")
+    currents = {name: table[name] for name in decks.OUTPUTS}
+    reference_running(fit.current_at(volts, currents["idac_a"], GUESS_TOP), "reference with its mirror, swept")
+    return volts, currents
 
 
-def read_channel(corner, currents, bias):
-    corner.run("channel", decks.channel(corner.header, corner.netlist, ROOT, currents, bias))
-    taps = [f"t{k}" for k in range(decks.STRING_TAPS)]
-    string = read_table(corner.path("channel_string.dat"), ["istring", "top", "top_src", "bias_src"] + taps)
-    ops = read_table(corner.path("channel_ops.dat"), ["istring", "code", "tap", "out", "pin"])
-    if len(string["istring"]) != 2 or codes_read(ops) != 2 * list(decks.CHANNEL_CODES):
-        raise ModelError("the channel deck did not write every code at both currents")
-    return string, ops
+def reference_mirror_small_signal(corner, route, holds, freq):
+    corner.run("mirror_hold", decks.mirror_small_signal(corner, ROOT, route, holds))
+    held = table_of(corner, "mirror_hold.dat", list(decks.OUTPUTS))
+    currents = {name: float(held[name][0]) for name in decks.OUTPUTS}
+    reference_running(currents["idac_a"], "reference with its mirror, held")
+    mirror_freq, supply = complex_table(corner, "mirror_supply.dat", decks.OUTPUTS)
+    admittance_freq, admittance = complex_table(corner, "mirror_admittance.dat", decks.OUTPUTS)
+    same_frequencies(freq, mirror_freq, admittance_freq)
+    noise = {}
+    for name in decks.OUTPUTS:
+        table = table_of(corner, f"mirror_noise_{name}.dat", ["onoise_spectrum"])
+        noise[name] = (next(iter(table.values())), table["onoise_spectrum"] ** 2)
+        noise_total(*noise[name], f"mirror current noise of {name}")
+    return currents, supply, admittance, noise
 
 
-def string_source(string):
-    """Mirror output voltage that the string needs, linear in its current between the two reads."""
-    currents, volts = string["istring"], string["top_src"]
-    slope = (volts[1] - volts[0]) / (currents[1] - currents[0])
-    return lambda current: float(volts[0] + slope * (current - currents[0]))
+def same_frequencies(reference, *others):
+    for other in others:
+        if len(other) != len(reference) or not np.allclose(other, reference, rtol=1e-6):
+            raise ModelError("the small-signal sweeps do not share their frequencies")
 
+
+# LEAF: REPLICA
+
+def replica_read(corner, nominal):
+    currents = [ratio * nominal for ratio in REPLICA_SPAN]
+    corner.run("replica", decks.replica(corner, currents))
+    table = table_of(corner, "replica.dat", ["irep", "vgs"])
+    if len(table["irep"]) != len(currents) or not np.allclose(table["irep"], currents, rtol=1e-6):
+        raise ModelError("the replica deck did not write every current")
+    if np.any(np.diff(table["vgs"]) <= 0):
+        raise ModelError("the replica's V_GS does not rise with its current")
+    return list(table["irep"]), list(table["vgs"])
+
+
+# LEAF: DAC
+
+def dac_read(corner, taps, currents):
+    corner.run("dac", decks.dac(corner, ROOT, taps, currents))
+    names = [f"t{k}" for k in range(len(taps))]
+    string = table_of(corner, "dac_string.dat", ["code", "istring", "top"] + names)
+    if len(string["istring"]) != len(currents) or not np.allclose(string["istring"], currents, rtol=1e-6):
+        raise ModelError("the DAC deck did not read the string at every current")
+    reads = [fit.fit_string([string[name][row] for name in names], string["top"][row]) for row in range(len(currents))]
+    tops = [float(value) for value in string["top"]]
+
+    by_code = {}
+    freq = None
+    for code in decks.AC_CODES:
+        op = table_of(corner, f"dac_op_{code}.dat", ["code", "top", "tap"])
+        if codes_read(op) != [code]:
+            raise ModelError(f"the DAC deck's pins read {op['code']} where code {code} was set")
+        supply_freq, supply = complex_table(corner, f"dac_supply_{code}.dat", ["tap", "top"])
+        current_freq, current = complex_table(corner, f"dac_current_{code}.dat", ["tap", "top"])
+        output_freq, output = complex_table(corner, f"dac_output_{code}.dat", ["tap"])
+        freq = supply_freq if freq is None else freq
+        same_frequencies(freq, supply_freq, current_freq, output_freq)
+        by_code[code] = {"tap_supply": supply["tap"], "top_supply": supply["top"], "tap_current": current["tap"],
+                         "top_current": current["top"], "tap_impedance": output["tap"]}
+    noise = table_of(corner, "dac_noise.dat", ["onoise_spectrum"])
+    noise_freq = next(iter(noise.values()))
+    noise_total(noise_freq, noise["onoise_spectrum"] ** 2, "DAC noise")
+    return reads, tops, freq, by_code, noise_freq, noise["onoise_spectrum"] ** 2
+
+
+# LEAF: BUFFER
+
+def buffer_read(corner, bias, levels):
+    corner.run("buffer", decks.buffer(corner, ROOT, bias, offset_sweep(corner.vdd), levels))
+    sweep = table_of(corner, "buffer_offset.dat", ["out", "bias"])
+    inputs, offsets = fit.offset_curve(next(iter(sweep.values())), sweep["out"])
+    by_code, freq, bias_volts = {}, None, []
+    noise_freq, noise = None, None
+    for index, code in enumerate(decks.AC_CODES):
+        op = table_of(corner, f"buffer_op_{index}.dat", ["tap", "out", "bias"])
+        if abs(op["tap"][0] - levels[index]) > 1e-6:
+            raise ModelError(f"the buffer's input sat at {op['tap'][0]:.4f} V, not {levels[index]:.4f} V")
+        bias_volts.append(float(op["bias"][0]))
+        supply_freq, supply = complex_table(corner, f"buffer_supply_{index}.dat", ["out", "bias", "input", "gate"])
+        input_freq, driven = complex_table(corner, f"buffer_input_{index}.dat", ["out", "input", "gate"])
+        bias_freq, biased = complex_table(corner, f"buffer_bias_{index}.dat", ["out", "bias"])
+        output_freq, output = complex_table(corner, f"buffer_output_{index}.dat", ["out"])
+        freq = supply_freq if freq is None else freq
+        same_frequencies(freq, supply_freq, input_freq, bias_freq, output_freq)
+        by_code[code] = {"gain": driven["out"], "supply": supply["out"], "input_admittance": driven["input"],
+                         "input_supply": supply["input"], "bias_gain": biased["out"],
+                         "bias_node_impedance": biased["bias"], "bias_node_supply": supply["bias"],
+                         "output_impedance": output["out"], "gate_supply": supply["gate"], "gate_input": driven["gate"]}
+        table = table_of(corner, f"buffer_noise_{index}.dat", ["onoise_spectrum"])
+        if code == MID_CODE:
+            noise_freq, noise = next(iter(table.values())), table["onoise_spectrum"] ** 2
+            noise_total(noise_freq, noise, "buffer noise")
+    return inputs, offsets, freq, by_code, bias_volts, noise_freq, noise
+
+
+# LEAF: FILTER
+
+def filter_read(corner):
+    levels = filter_levels(corner.vdd)
+    corner.run("filter", decks.filter_deck(corner, ROOT, levels, FILTER_TEST_CURRENT))
+    drops = table_of(corner, "filter_drop.dat", ["level", "drop"])
+    if len(drops["level"]) != len(levels) or not np.allclose(drops["level"], levels):
+        raise ModelError("the filter deck did not write every level")
+    shift = float(table_of(corner, "filter_resistor.dat", ["shift"])["shift"][0])
+    r_f = shift / FILTER_TEST_CURRENT
+    if not r_f > 0:
+        raise ModelError(f"the filter resistor reads {r_f:g} Ohm")
+    freq, supply = complex_table(corner, "filter_supply.dat", ["gate", "input"])
+    response_freq, response = complex_table(corner, "filter_response.dat", ["gate", "input"])
+    output_freq, output = complex_table(corner, "filter_output.dat", ["gate"])
+    same_frequencies(freq, response_freq, output_freq)
+    noise = table_of(corner, "filter_noise.dat", ["onoise_spectrum"])
+    noise_freq = next(iter(noise.values()))
+    noise_total(noise_freq, noise["onoise_spectrum"] ** 2, "filter noise")
+    parameters = {"response": response["gate"], "supply": supply["gate"], "input_admittance": response["input"],
+                  "input_supply": supply["input"], "output_impedance": output["gate"]}
+    c_f = 1.0 / (2 * math.pi * r_f * fit.pole_frequency(freq, response["gate"]))
+    return drops["level"], drops["drop"], r_f, c_f, freq, parameters, noise_freq, noise["onoise_spectrum"] ** 2
+
+
+# MODEL FROM THE LEAVES
 
 def characterise(corner):
-    volts, mirror = sweep_mirror(corner)
+    with open(corner.netlist) as handle:
+        leaves_text, taps, carved = carve.leaves(handle.read())
+    with open(corner.path("leaves.spice"), "w") as handle:
+        handle.write(leaves_text)
+    with open(os.path.join(ROOT, "spice", "lerbias.spice")) as handle:
+        route = carve.route_ohm(handle.read())
 
-    # String and replica at the mirror's current, refitted once if the string top moved it
-    first = min(fit.current_at(volts, mirror[f"idac_{c}"], GUESS_TOP) for c in "ab")
-    bias = fit.current_at(volts, mirror["ibias_a"], GUESS_BIAS)
+    # Reference with its mirror, then the string's nominal current
+    volts, mirror_currents = reference_mirror_sweep(corner, route)
+    nominal = fit.current_at(volts, mirror_currents["idac_a"], GUESS_TOP)
+
+    # Replica and string
+    replica_currents, replica_volts = replica_read(corner, nominal)
+    string_currents = (nominal, SECOND_CURRENT * nominal)
+    reads, tops, freq, dac, dac_noise_freq, dac_noise = dac_read(corner, taps, string_currents)
+    (_, step, curvature, string_residual), (_, step_second, _, _) = reads
+    r_unit = step / string_currents[0]
+    slope = (tops[1] - tops[0]) / (string_currents[1] - string_currents[0])
+    top_at = lambda current: tops[0] + slope * (current - string_currents[0])
+    solved = {c: fit.solve_current(volts, mirror_currents[f"idac_{c}"], top_at) for c in decks.CHANNELS}
+    for c, current in solved.items():
+        if abs(current / nominal - 1) > REFIT:
+            raise ModelError(f"channel {c}'s string current {current:.4g} A is far from the bench current {nominal:.4g} A")
+
+    # Buffer at the taps that the string and replica predict for the small-signal codes
+    def predicted_tap(code, current):
+        rise = current * r_unit * code
+        return float(np.polyval(np.polyfit(replica_currents, replica_volts, 2), current)) + rise + curvature * rise ** 2
+
+    mean_current = float(np.mean(list(solved.values())))
+    levels = [predicted_tap(code, mean_current) for code in decks.AC_CODES]
+    bias = fit.current_at(volts, mirror_currents["ibias_a"], GUESS_BIAS)
     for _ in range(2):
-        currents = (first, SECOND_CURRENT * first)
-        string, ops = read_channel(corner, currents, bias)
-        source_at = string_source(string)
-        solved = {c: fit.solve_current(volts, mirror[f"idac_{c}"], source_at) for c in "ab"}
-        if max(abs(value / first - 1.0) for value in solved.values()) <= REFIT:
+        inputs, offsets, buffer_freq, buffer, bias_volts, buffer_noise_freq, buffer_noise = buffer_read(corner, bias, levels)
+        bias_at = {c: fit.current_at(volts, mirror_currents[f"ibias_{c}"], bias_volts[1]) for c in decks.CHANNELS}
+        if max(abs(value / bias - 1) for value in bias_at.values()) <= BIAS_REFIT:
             break
-        first = min(solved.values())
+        bias = float(np.mean(list(bias_at.values())))
     else:
-        raise ModelError("the string current moved again after the refit")
+        raise ModelError("the buffer's bias current moved again after the refit")
 
-    # Mirror at the voltages that the channels hold its outputs at
-    holds = {f"idac_{c}": source_at(solved[c]) for c in "ab"}
-    holds.update({f"ibias_{c}": float(string["bias_src"][0]) for c in "ab"})
-    corner.run("mirror_hold", decks.mirror_small_signal(corner.header, corner.netlist, ROOT, holds))
-    held = read_table(corner.path("mirror_hold.dat"), ["iref"] + list(decks.OUTPUTS))
-    reference_running(held["iref"][0], "mirror at its held voltages")
-    supply = read_table(corner.path("mirror_supply.dat"), [f"s_{name}_{part}" for name in decks.OUTPUTS for part in ("re", "im")])
-    mirror_noise = {c: read_table(corner.path(f"mirror_noise_{c}.dat"), ["onoise_spectrum"]) for c in "ab"}
+    # Filter into the LNA stub
+    drop_levels, drops, r_f, c_f, filter_freq, filter_parameters, filter_noise_freq, filter_noise = filter_read(corner)
 
-    # String fit and replica slope
-    taps = [f"t{k}" for k in range(decks.STRING_TAPS)]
-    reads = [fit.fit_string([string[t][row] for t in taps], string["top"][row]) for row in (0, 1)]
-    (v0, step, curvature, string_residual), (v0_second, step_second, _, _) = reads
-    r_unit = step / currents[0]
-    r_replica = (v0_second - v0) / (currents[1] - currents[0])
-    offset, center, offset_residual = fit.fit_offset(ops["tap"], ops["pin"])
-
-    # Buffer, string impedance and filter at mid code
-    on_supply = read_table(corner.path("channel_supply.dat"), ["tap_re", "tap_im", "out_re", "out_im", "pin_re", "pin_im"])
-    on_current = read_table(corner.path("channel_current.dat"), ["tap_re", "tap_im", "out_re", "out_im", "pin_re", "pin_im"])
-    on_bias = read_table(corner.path("channel_bias.dat"), ["out_re", "out_im"])
-    ac_freq = next(iter(on_supply.values()))
-    for other in (next(iter(on_current.values())), next(iter(on_bias.values())), next(iter(supply.values()))):
-        if len(other) != len(ac_freq) or not np.allclose(other, ac_freq, rtol=1e-6):
-            raise ModelError("the ac sweeps do not share their frequencies")
-    tap_i, out_i, pin_i = (complex_column(on_current, node) for node in ("tap", "out", "pin"))
-    tap_v, out_v, pin_v = (complex_column(on_supply, node) for node in ("tap", "out", "pin"))
-    gain = out_i / tap_i
-    measured_filter = pin_i / out_i
-    f_c = fit.pole_frequency(ac_freq, measured_filter)
-
-    # Noise at tap, out and gate with quiet bench currents
-    noise = {node: read_table(corner.path(f"channel_noise_{node}.dat"), ["onoise_spectrum"]) for node in ("tap", "out", "pin")}
-    noise_freq = next(iter(noise["tap"].values()))
-    for table in list(noise.values()) + list(mirror_noise.values()):
-        if not np.allclose(next(iter(table.values())), noise_freq, rtol=1e-6):
-            raise ModelError("the noise sweeps do not share their frequencies")
-    density = {node: table["onoise_spectrum"] ** 2 for node, table in noise.items()}
-    shape2 = np.abs(interpolate_log(ac_freq, tap_i / tap_i[0], noise_freq)) ** 2
-    gain2 = np.abs(interpolate_log(ac_freq, gain, noise_freq)) ** 2
-    fixed = fit.tap_noise_split(density["tap"], shape2, r_unit, corner.temp_c)
-    buffer_noise = np.maximum(density["out"] - gain2 * density["tap"], 0.0)
-    r_f = fit.filter_resistance(noise_freq, density["pin"], density["out"],
-                                interpolate_log(ac_freq, measured_filter, noise_freq), f_c, corner.temp_c)
+    # Reference with its mirror at the voltages that the leaves hold its outputs at
+    holds = {f"idac_{c}": top_at(solved[c]) for c in decks.CHANNELS}
+    holds.update({f"ibias_{c}": bias_volts[1] for c in decks.CHANNELS})
+    held, supply, admittance, mirror_noise = reference_mirror_small_signal(corner, route, holds, freq)
+    same_frequencies(freq, buffer_freq, filter_freq)
+    noise_freq = dac_noise_freq
+    for other, _ in list(mirror_noise.values()) + [(buffer_noise_freq, None), (filter_noise_freq, None)]:
+        same_frequencies(noise_freq, other)
+    for c in decks.CHANNELS:
+        if abs(held[f"idac_{c}"] / solved[c] - 1) > 1e-3:
+            raise ModelError(f"channel {c}: the held mirror gives {held[f'idac_{c}']:.5g} A, the solve {solved[c]:.5g} A")
 
     channels = {}
-    for c in "ab":
+    for c in decks.CHANNELS:
         channels[c] = Channel(
-            name=c, temp_c=corner.temp_c, i_dac=float(held[f"idac_{c}"][0]), i_fit=currents[0],
-            v_replica=v0, r_replica=r_replica, r_unit=r_unit, curvature=curvature,
-            offset=offset, offset_center=center, f_c=f_c, r_f=r_f,
-            ac_freq=ac_freq, buffer_gain=gain, buffer_supply=out_v - gain * tap_v, tap_supply=tap_v,
-            string_z=tap_i, current_supply=complex_column(supply, f"s_idac_{c}"),
-            bias_gain=complex_column(on_bias, "out"), bias_supply=complex_column(supply, f"s_ibias_{c}"),
-            filter_response=measured_filter, gate_coupling=pin_v - measured_filter * out_v,
-            noise_freq=noise_freq, fixed_noise=fixed, buffer_noise=buffer_noise,
-            current_noise=mirror_noise[c]["onoise_spectrum"] ** 2)
+            name=c, temp_c=corner.temp_c, i_dac=solved[c], i_bias=held[f"ibias_{c}"],
+            replica_currents=replica_currents, replica_volts=replica_volts, r_unit=r_unit, curvature=curvature,
+            offset_levels=inputs, offset_values=offsets, drop_levels=drop_levels, drop_values=drops,
+            ac_freq=freq,
+            mirror={"idac_supply": supply[f"idac_{c}"], "idac_admittance": admittance[f"idac_{c}"],
+                    "ibias_supply": supply[f"ibias_{c}"], "ibias_admittance": admittance[f"ibias_{c}"]},
+            dac=dac, buffer=buffer, filter=filter_parameters, noise_freq=noise_freq,
+            noise_sources={"dac": dac_noise, "buffer": buffer_noise, "filter": filter_noise,
+                           "idac": mirror_noise[f"idac_{c}"][1], "ibias": mirror_noise[f"ibias_{c}"][1]})
 
+    iref = held["idac_a"]
+    reference_running(iref, "reference with its mirror")
+    low = supply["idac_a"][0].real
     checks = {
-        "iref": float(held["iref"][0]),
-        "bench_currents": list(currents),
-        "bench_bias": bias,
+        "route_ohm": route,
+        "carved": carved,
+        "nominal_current": nominal,
         "solved_currents": solved,
         "holds": holds,
-        "ibias": {c: float(held[f"ibias_{c}"][0]) for c in "ab"},
-        "output_conductance": {c: fit.output_conductance(volts, mirror[f"idac_{c}"], holds[f"idac_{c}"]) for c in "ab"},
-        "r_unit_second": step_second / currents[1],
+        "held_currents": held,
+        "bias_bench_current": bias,
+        "output_conductance": {c: fit.output_conductance(volts, mirror_currents[f"idac_{c}"], holds[f"idac_{c}"])
+                               for c in decks.CHANNELS},
+        "r_unit_second": step_second / string_currents[1],
         "string_residual": string_residual,
-        "offset_residual": offset_residual,
-        "string_z_dc": float(abs(tap_i[0])),
-        "filter_capacitance": 1.0 / (2.0 * math.pi * r_f * f_c),
+        "buffer_levels": levels,
+        "r_f": r_f,
+        "c_f": c_f,
+        "supply_sensitivity_pct_per_v": 100 * low / iref,
+        "dac_tap0_at_nominal": reads[0][0],
     }
     return channels, checks
 
@@ -204,23 +373,44 @@ def characterise(corner):
 # WHOLE CIRCUIT
 
 def run_whole(corner):
-    corner.run("whole", decks.whole(corner.header, corner.netlist, ROOT))
-    ops = read_table(corner.path("whole_ops.dat"), ["code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"])
+    corner.run("whole", decks.whole(corner, ROOT))
+    code_names = [f"code_{c}" for c in decks.CHANNELS]
+    ops = table_of(corner, "whole_ops.dat", code_names + ["iref"] + [f"{kind}_{c}" for c in decks.CHANNELS
+                                                                       for kind in ("tap", "pin")])
     for iref in ops["iref"]:
         reference_running(iref, "whole circuit")
-    rows = rows_by_code(ops, decks.MAIN_CODES)
-    supply = read_table(corner.path("whole_supply.dat"), ["pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"])
-    noise = {c: read_table(corner.path(f"whole_noise_{c}.dat"), ["onoise_spectrum"]) for c in "ab"}
+    rows = rows_by_code(ops, decks.MAIN_CODES, code_names)
+
+    ac_ops = table_of(corner, "whole_ac_ops.dat", code_names + ["iref"])
+    for iref in ac_ops["iref"]:
+        reference_running(iref, "whole circuit before its ac")
+    ac_rows = rows_by_code(ac_ops, decks.AC_CODES, code_names)
+    if len(ac_rows) != len(decks.AC_CODES):
+        raise ModelError("the whole circuit's ac ran at other codes")
+    supply = {}
+    for code in decks.AC_CODES:
+        freq, gains = complex_table(corner, f"whole_ac_{code}.dat", [f"pin_{c}" for c in decks.CHANNELS])
+        for c in decks.CHANNELS:
+            for at in REJECTION_FREQUENCIES:
+                supply[(c, code, at)] = -20 * math.log10(abs(at_frequency(freq, gains[f"pin_{c}"], at)))
+
+    noise = {}
+    for c in decks.CHANNELS:
+        table = table_of(corner, f"whole_noise_{c}.dat", ["onoise_spectrum"])
+        freq = next(iter(table.values()))
+        noise[c] = (freq, table["onoise_spectrum"] ** 2)
+        noise_total(*noise[c], f"whole circuit's noise at gate_{c}")
     return ops, rows, supply, noise
 
 
 # OUTPUT
 
-def write_outputs(corner, channels, checks, ops, rows, supply, noise, figures):
+def write_outputs(corner, channels, checks, ops, rows, model_rejection, rejection, model_noise, noise, figures):
     with open(corner.path("params.json"), "w") as handle:
         json.dump({"corner": corner.name, "vdd": corner.vdd, "temp_c": corner.temp_c,
-                   "iref": checks["iref"], "checks": checks, "figures": figures,
-                   "channels": {c: channel.to_dict() for c, channel in channels.items()}}, handle, indent=1)
+                   "iref": checks["held_currents"]["idac_a"], "checks": checks, "figures": figures,
+                   "channels": {c: channel.to_dict() for c, channel in channels.items()}},
+                  handle, indent=1, default=float)
 
     with open(corner.path("compare.csv"), "w") as handle:
         handle.write("channel,code,model_tap_v,model_gate_v,transistor_tap_v,transistor_gate_v,error_mv\n")
@@ -230,74 +420,79 @@ def write_outputs(corner, channels, checks, ops, rows, supply, noise, figures):
                 handle.write(f"{c},{code},{channel.tap(code):.7f},{channel.gate(code):.7f},"
                              f"{ops[f'tap_{c}'][rows[code]]:.7f},{pin:.7f},{1e3 * (channel.gate(code) - pin):.4f}\n")
 
-    freq = channels["a"].ac_freq
-    with open(corner.path("psrr.csv"), "w") as handle:
-        handle.write("frequency_hz," + ",".join(f"model_{c}_db,transistor_{c}_db" for c in channels) + "\n")
-        gains = {c: channel.supply_gain(MID_CODE) for c, channel in channels.items()}
-        for k, f in enumerate(freq):
-            parts = []
-            for c in channels:
-                transistor = complex(supply[f"pin_{c}_re"][k], supply[f"pin_{c}_im"][k])
-                parts.append(f"{-20 * math.log10(abs(gains[c][k])):.3f},{-20 * math.log10(abs(transistor)):.3f}")
-            handle.write(f"{f:.6g}," + ",".join(parts) + "\n")
+    with open(corner.path("rejection.csv"), "w") as handle:
+        handle.write("channel,code,frequency_hz,model_db,transistor_db\n")
+        for key in sorted(rejection):
+            c, code, at = key
+            handle.write(f"{c},{code},{at:g},{model_rejection[key]:.3f},{rejection[key]:.3f}\n")
 
-    channel = channels["a"]
-    sources = channel.noise(MID_CODE)
     with open(corner.path("noise.csv"), "w") as handle:
-        handle.write("frequency_hz," + ",".join(f"{name}_nv_rthz" for name in sources) + ",model_total_nv_rthz,transistor_nv_rthz\n")
-        for k, f in enumerate(channel.noise_freq):
-            total = math.sqrt(sum(density[k] for density in sources.values()))
-            values = ",".join(f"{1e9 * math.sqrt(density[k]):.4g}" for density in sources.values())
-            handle.write(f"{f:.6g},{values},{1e9 * total:.4g},{1e9 * noise['a']['onoise_spectrum'][k]:.4g}\n")
+        handle.write("channel,model_uvrms,transistor_uvrms\n")
+        for c in channels:
+            handle.write(f"{c},{1e6 * model_noise[c]:.4f},{1e6 * noise[c]:.4f}\n")
 
 
 def evaluate(corner):
     channels, checks = characterise(corner)
-    ops, rows, supply, noise = run_whole(corner)
+    ops, rows, rejection, whole_noise = run_whole(corner)
 
     figures = {}
     model = {(c, code): channel.gate(code) for c, channel in channels.items() for code in decks.MAIN_CODES}
     transistors = {(c, code): float(ops[f"pin_{c}"][rows[code]]) for c in channels for code in decks.MAIN_CODES}
-    error, (worst_channel, worst_code) = largest_error(model, transistors)
+    error, (_, worst_code) = largest_error(model, transistors)
     figures["gate_error_mv"] = 1e3 * error
     figures["gate_error_code"] = worst_code
+
+    model_rejection = {(c, code, at): channels[c].rejection_db(code, at) for (c, code, at) in rejection}
+    error, (_, worst_code, worst_at) = largest_error(model_rejection, rejection)
+    figures["rejection_error_db"] = error
+    figures["rejection_error_code"] = worst_code
+    figures["rejection_error_hz"] = worst_at
+
+    model_noise = {}
+    transistor_noise = {}
+    for c, channel in channels.items():
+        model_noise[c] = math.sqrt(noise_total(channel.noise_freq, sum(channel.noise(MID_CODE).values()),
+                                               f"model noise of channel {c}"))
+        transistor_noise[c] = math.sqrt(noise_total(*whole_noise[c], f"whole circuit's noise at gate_{c}"))
+    error, _ = largest_relative_error(model_noise, transistor_noise)
+    figures["noise_error_pct"] = 100 * error
+
+    figures["iref_ua"] = 1e6 * checks["held_currents"]["idac_a"]
+    figures["whole_iref_ua"] = 1e6 * float(np.min(ops["iref"]))
     for c, channel in channels.items():
         figures[f"lsb_{c}_mv"] = 1e3 * (channel.gate(FULL_SCALE) - channel.gate(0)) / FULL_SCALE
+        figures[f"whole_lsb_{c}_mv"] = 1e3 * (ops[f"pin_{c}"][rows[FULL_SCALE]] - ops[f"pin_{c}"][rows[0]]) / FULL_SCALE
         figures[f"idac_{c}_ua"] = 1e6 * channel.i_dac
-    figures["iref_ua"] = 1e6 * checks["iref"]
-    figures["whole_iref_ua"] = 1e6 * float(np.min(ops["iref"]))
-    figures["whole_lsb_mv"] = 1e3 * max((ops[f"pin_{c}"][rows[FULL_SCALE]] - ops[f"pin_{c}"][rows[0]]) / FULL_SCALE
-                                        for c in channels)
 
     channel = channels["a"]
+    figures["supply_sensitivity_pct_per_v"] = checks["supply_sensitivity_pct_per_v"]
     figures["v_replica_mv"] = 1e3 * channel.replica()
-    figures["r_replica_kohm"] = 1e-3 * channel.r_replica
     figures["r_unit_ohm"] = channel.r_unit
     figures["curvature_per_v"] = channel.curvature
     figures["offset_mid_mv"] = 1e3 * channel.buffer_offset(channel.tap(MID_CODE))
-    figures["filter_pole_hz"] = channel.f_c
-    figures["filter_r_mohm"] = 1e-6 * channel.r_f
-    figures["gout_na_per_v"] = 1e9 * max(checks["output_conductance"].values())
-
+    checked = [channel.tap(code) for channel in channels.values() for code in decks.MAIN_CODES]
+    figures["offset_level_distance_mv"] = 1e3 * min(float(np.min(np.abs(channel.offset_levels - tap))) for tap in checked)
+    figures["filter_r_mohm"] = 1e-6 * checks["r_f"]
+    figures["filter_c_pf"] = 1e12 * checks["c_f"]
+    figures["across_leaves_ff"] = 1e15 * checks["carved"]["across_f"]
     linearity = [channel.linearity() for channel in channels.values()]
     figures["inl_lsb"] = max(float(np.max(np.abs(inl))) for _, inl, _ in linearity)
     figures["dnl_lsb"] = max(float(np.max(np.abs(dnl))) for _, _, dnl in linearity)
-    figures["dnl_random_lsb"], figures["inl_random_lsb"] = channel.random_dnl_lsb()
-
-    figures["psrr_db"] = min(channel.psrr_db(MID_CODE) for channel in channels.values())
-    figures["whole_psrr_db"] = min(-20.0 * math.log10(abs(np.interp(
-        math.log(1e6), np.log(channel.ac_freq), np.abs(complex_column(supply, f"pin_{c}"))))) for c in channels)
-    figures["noise_uvrms"] = 1e6 * max(channel.noise_rms(MID_CODE)["total"] for channel in channels.values())
+    figures["psrr_db"] = min(model_rejection[key] for key in model_rejection if key[1] == MID_CODE and key[2] == 1e6)
+    figures["whole_psrr_db"] = min(rejection[key] for key in rejection if key[1] == MID_CODE and key[2] == 1e6)
+    figures["rejection_1khz_db"] = min(model_rejection[key] for key in model_rejection if key[2] == 1e3)
+    figures["whole_rejection_1khz_db"] = min(rejection[key] for key in rejection if key[2] == 1e3)
+    figures["noise_uvrms"] = 1e6 * max(model_noise.values())
+    figures["whole_noise_uvrms"] = 1e6 * max(transistor_noise.values())
     for name, value in channels["a"].noise_rms(MID_CODE).items():
         if name != "total":
             figures[f"noise_{name}_uvrms"] = 1e6 * value
-    figures["whole_noise_uvrms"] = 1e6 * max(
-        math.sqrt(integrate(channel.noise_freq, noise[c]["onoise_spectrum"] ** 2)) for c in channels)
 
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}")
-    write_outputs(corner, channels, checks, ops, rows, supply, noise, figures)
+    write_outputs(corner, channels, checks, ops, rows, model_rejection, rejection, model_noise, transistor_noise, figures)
     return figures
 
 

@@ -46,38 +46,48 @@ def interpolate_log(freq_from, values, freq_to):
     return np.interp(x_to, x_from, values)
 
 
+def replica_curve(currents, volts):
+    """Quadratic through the replica's V_GS at its three currents: coefficients, highest first."""
+    currents, volts = np.asarray(currents, dtype=float), np.asarray(volts, dtype=float)
+    if len(currents) != 3 or len(volts) != 3:
+        raise ValueError("the replica needs three currents")
+    if np.any(np.diff(currents) <= 0) or np.any(np.diff(volts) <= 0):
+        raise ValueError("the replica's V_GS does not rise with its current")
+    return np.polyfit(currents, volts, 2)
+
+
+def interpolate_level(levels, values, at, what):
+    if not levels[0] <= at <= levels[-1]:
+        raise ValueError(f"{what}: {at:.4f} V is outside the levels read ({levels[0]:.3f} to {levels[-1]:.3f} V)")
+    return float(np.interp(at, levels, values))
+
+
 @dataclass
 class Channel:
     name: str
     temp_c: float
-    i_dac: float                 # string current from the mirror, A
-    i_fit: float                 # bench current of the string fit, A
-    v_replica: float             # tap 0 at i_fit, V
-    r_replica: float             # dV_replica / dI, Ohm
-    r_unit: float                # Ohm
-    curvature: float             # tap quadratic term, 1/V
-    offset: list                 # buffer offset polynomial in (tap - offset_center), highest power first
-    offset_center: float         # V
-    f_c: float                   # R_f C_f pole, -3 dB of filter_response, Hz
-    r_f: float                   # R_f from its noise, Ohm
+    i_dac: float                         # string current from the mirror, A
+    i_bias: float                        # buffer bias current from the mirror, A
+    replica_currents: list               # A, about 0.8, 1 and 1.2 times nominal
+    replica_volts: list                  # V_GS at those currents, V
+    r_unit: float                        # Ohm
+    curvature: float                     # string bow, 1/V of rise
+    offset_levels: np.ndarray = field(repr=False)   # buffer input, V
+    offset_values: np.ndarray = field(repr=False)   # out - input, V
+    drop_levels: np.ndarray = field(repr=False)     # filter input, V
+    drop_values: np.ndarray = field(repr=False)     # gate - input, V
     ac_freq: np.ndarray = field(repr=False)
-    buffer_gain: np.ndarray = field(repr=False)      # out / tap
-    buffer_supply: np.ndarray = field(repr=False)    # out / VDD with the tap held
-    tap_supply: np.ndarray = field(repr=False)       # tap / VDD from ideal string current
-    string_z: np.ndarray = field(repr=False)         # tap / I_dac at mid code, Ohm
-    current_supply: np.ndarray = field(repr=False)   # dI_dac / dVDD, A/V
-    bias_gain: np.ndarray = field(repr=False)        # out / I_bias, Ohm
-    bias_supply: np.ndarray = field(repr=False)      # dI_bias / dVDD, A/V
-    filter_response: np.ndarray = field(repr=False)  # gate / out, loaded by the LNA stub
-    gate_coupling: np.ndarray = field(repr=False)    # gate / VDD not carried by out through the filter
+    mirror: dict = field(repr=False)     # idac/ibias: supply current (A/V) and output admittance (S)
+    dac: dict = field(repr=False)        # by code: tap and top against supply and string current, tap impedance
+    buffer: dict = field(repr=False)     # by code: gain, supply, input admittance and current, bias path, output impedance
+    filter: dict = field(repr=False)     # response, supply, input admittance and current
     noise_freq: np.ndarray = field(repr=False)
-    fixed_noise: np.ndarray = field(repr=False)      # replica and switch tree at the tap, V^2/Hz
-    buffer_noise: np.ndarray = field(repr=False)     # buffer at out with a quiet tap, V^2/Hz
-    current_noise: np.ndarray = field(repr=False)    # I_dac, A^2/Hz
+    noise_sources: dict = field(repr=False)  # dac at the open tap (V^2/Hz), buffer at out, filter at the gate, idac and ibias (A^2/Hz)
 
     # DC TRANSFER
-    def replica(self):
-        return self.v_replica + self.r_replica * (self.i_dac - self.i_fit)
+    def replica(self, current=None):
+        current = self.i_dac if current is None else current
+        return float(np.polyval(replica_curve(self.replica_currents, self.replica_volts), current))
 
     def step(self):
         return self.i_dac * self.r_unit
@@ -88,11 +98,15 @@ class Channel:
         return self.replica() + rise + self.curvature * rise ** 2
 
     def buffer_offset(self, tap):
-        return float(np.polyval(self.offset, tap - self.offset_center))
+        return interpolate_level(self.offset_levels, self.offset_values, tap, f"channel {self.name} buffer offset")
+
+    def filter_drop(self, level):
+        return interpolate_level(self.drop_levels, self.drop_values, level, f"channel {self.name} filter drop")
 
     def gate(self, code):
         tap = self.tap(code)
-        return tap + self.buffer_offset(tap)
+        out = tap + self.buffer_offset(tap)
+        return out + self.filter_drop(out)
 
     def levels(self):
         return np.array([self.gate(code) for code in range(FULL_SCALE + 1)])
@@ -115,42 +129,66 @@ class Channel:
         return sigma, sigma * math.sqrt(half * (FULL_SCALE - half) / FULL_SCALE)
 
     # SMALL SIGNAL
-    def filter(self, freq):
-        return interpolate_log(self.ac_freq, self.filter_response, freq)
-
-    def impedance(self, code, freq=None):
-        """String current to tap: (code R_unit + r_replica), rolled off as at mid code."""
-        scale = (code * self.r_unit + self.r_replica) / (MID_CODE * self.r_unit + self.r_replica)
-        z = self.string_z * scale
-        return z if freq is None else interpolate_log(self.ac_freq, z, freq)
+    def _at(self, table, key, code=None):
+        if code is not None:
+            if code not in table:
+                raise ValueError(f"channel {self.name}: no small-signal read at code {code}")
+            table = table[code]
+        return table[key]
 
     def supply_gain(self, code):
-        """Gate over VDD on ac_freq."""
-        tap = self.tap_supply + self.impedance(code) * self.current_supply
-        out = self.buffer_supply + self.bias_gain * self.bias_supply + self.buffer_gain * tap
-        return self.filter(self.ac_freq) * out + self.gate_coupling
+        """Gate over VDD on ac_freq, with each leaf loading the next."""
+        dac = lambda key: self._at(self.dac, key, code)
+        buf = lambda key: self._at(self.buffer, key, code)
+        mirror, filt = self.mirror, self.filter
 
-    def psrr_db(self, code, at=1e6):
+        # String current, the mirror loaded by the string top
+        current = ((mirror["idac_supply"] - mirror["idac_admittance"] * dac("top_supply"))
+                   / (1 + mirror["idac_admittance"] * dac("top_current")))
+        tap_open = dac("tap_current") * current + dac("tap_supply")
+        tap = (tap_open - dac("tap_impedance") * buf("input_supply")) / (1 + dac("tap_impedance") * buf("input_admittance"))
+
+        # Bias current, the mirror loaded by the bias diode
+        bias = ((mirror["ibias_supply"] - mirror["ibias_admittance"] * buf("bias_node_supply"))
+                / (1 + mirror["ibias_admittance"] * buf("bias_node_impedance")))
+        out_open = buf("gain") * tap + buf("supply") + buf("bias_gain") * bias
+        out = ((out_open - buf("output_impedance") * filt["input_supply"])
+               / (1 + buf("output_impedance") * filt["input_admittance"]))
+        coupled = buf("gate_supply") + buf("gate_input") * tap
+        return filt["response"] * out + filt["supply"] + filt["output_impedance"] * coupled
+
+    def rejection_db(self, code, at):
         gain = interpolate_log(self.ac_freq, self.supply_gain(code), np.array([at]))[0]
         return -20.0 * math.log10(abs(gain))
 
-    def noise(self, code):
+    def psrr_db(self, code, at=1e6):
+        return self.rejection_db(code, at)
+
+    def noise(self, code=MID_CODE):
         """Noise density at the gate on noise_freq, V^2/Hz, by source."""
-        freq = self.noise_freq
-        kt4 = 4.0 * BOLTZMANN * (self.temp_c + 273.15)
-        filter2 = np.abs(self.filter(freq)) ** 2
-        gain2 = np.abs(interpolate_log(self.ac_freq, self.buffer_gain, freq)) ** 2
-        shape2 = np.abs(interpolate_log(self.ac_freq, self.string_z / self.string_z[0], freq)) ** 2
-        z2 = np.abs(self.impedance(code, freq)) ** 2
+        def ac(values):
+            return interpolate_log(self.ac_freq, values, self.noise_freq)
+
+        dac = lambda key: ac(self._at(self.dac, key, code))
+        buf = lambda key: ac(self._at(self.buffer, key, code))
+        mirror = {key: ac(value) for key, value in self.mirror.items()}
+        sources = self.noise_sources
+        tap_load2 = np.abs(1 / (1 + dac("tap_impedance") * buf("input_admittance"))) ** 2
+        string_z2 = np.abs(dac("tap_current") / (1 + mirror["idac_admittance"] * dac("top_current"))) ** 2
+        bias_z2 = np.abs(buf("bias_gain") / (1 + mirror["ibias_admittance"] * buf("bias_node_impedance"))) ** 2
+        out_load2 = np.abs(1 / (1 + buf("output_impedance") * ac(self.filter["input_admittance"]))) ** 2
+        filter2 = np.abs(ac(self.filter["response"])) ** 2
+        through = filter2 * out_load2
+        gain2 = np.abs(buf("gain")) ** 2 * tap_load2
         return {
-            "replica_tree": filter2 * gain2 * self.fixed_noise,
-            "string": filter2 * gain2 * kt4 * code * self.r_unit * shape2,
-            "reference_mirror": filter2 * gain2 * z2 * self.current_noise,
-            "buffer": filter2 * self.buffer_noise,
-            "filter_resistor": filter2 * kt4 * self.r_f,
+            "dac": through * gain2 * sources["dac"],
+            "reference_mirror": through * gain2 * string_z2 * sources["idac"],
+            "buffer": through * sources["buffer"],
+            "buffer_bias": through * bias_z2 * sources["ibias"],
+            "filter": sources["filter"],
         }
 
-    def noise_rms(self, code):
+    def noise_rms(self, code=MID_CODE):
         """Integrated rms noise at the gate over noise_freq, V, by source and in total."""
         parts = {name: math.sqrt(integrate(self.noise_freq, density)) for name, density in self.noise(code).items()}
         parts["total"] = math.sqrt(sum(value ** 2 for value in parts.values()))
@@ -158,16 +196,7 @@ class Channel:
 
     # STORAGE
     def to_dict(self):
-        stored = {}
-        for item in fields(self):
-            value = getattr(self, item.name)
-            if isinstance(value, np.ndarray):
-                if np.iscomplexobj(value):
-                    value = {"re": value.real.tolist(), "im": value.imag.tolist()}
-                else:
-                    value = value.tolist()
-            stored[item.name] = value
-        return stored
+        return {item.name: _store(getattr(self, item.name)) for item in fields(self)}
 
     @classmethod
     def from_dict(cls, stored):
@@ -175,14 +204,35 @@ class Channel:
         for item in fields(cls):
             if item.name not in stored:
                 raise ValueError(f"channel parameters lack {item.name}")
-            value = stored[item.name]
-            if isinstance(value, dict):
-                value = np.array(value["re"]) + 1j * np.array(value["im"])
-            elif isinstance(value, list) and item.name != "offset":
-                value = np.array(value, dtype=float)
-            if isinstance(value, float) and not math.isfinite(value):
-                raise ValueError(f"channel parameter {item.name} is {value}")
-            if isinstance(value, np.ndarray) and not np.all(np.isfinite(value)):
-                raise ValueError(f"channel parameter {item.name} holds values that are not finite")
-            values[item.name] = value
+            values[item.name] = _load(stored[item.name], item.name)
         return cls(**values)
+
+
+def _store(value):
+    if isinstance(value, np.ndarray):
+        if np.iscomplexobj(value):
+            return {"re": value.real.tolist(), "im": value.imag.tolist()}
+        return {"real": value.tolist()}
+    if isinstance(value, dict):
+        return {str(key): _store(item) for key, item in value.items()}
+    if isinstance(value, (np.floating, np.integer)):
+        return float(value)
+    return value
+
+
+def _load(value, name):
+    if isinstance(value, dict) and set(value) == {"re", "im"}:
+        array = np.array(value["re"], dtype=float) + 1j * np.array(value["im"], dtype=float)
+    elif isinstance(value, dict) and set(value) == {"real"}:
+        array = np.array(value["real"], dtype=float)
+    elif isinstance(value, dict):
+        return {int(key) if key.isdigit() else key: _load(item, f"{name}.{key}") for key, item in value.items()}
+    else:
+        if isinstance(value, float) and not math.isfinite(value):
+            raise ValueError(f"channel parameter {name} is {value}")
+        if isinstance(value, list) and not all(math.isfinite(item) for item in value):
+            raise ValueError(f"channel parameter {name} holds values that are not finite")
+        return value
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"channel parameter {name} holds values that are not finite")
+    return array

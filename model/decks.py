@@ -1,16 +1,31 @@
-from .channel import BITS, FULL_SCALE, MID_CODE, code_bits
+import os
+import re
 
-STRING_TAPS = FULL_SCALE + 1
-CHANNEL_CODES = (0, 16, 32, 48, 63)
+from .channel import BITS, MID_CODE, code_bits
+
+CHANNELS = ("a", "b", "c")
+OUTPUTS = tuple(f"{line}_{c}" for c in CHANNELS for line in ("idac", "ibias"))
 MAIN_CODES = (0, 9, 18, 27, 32, 45, 54, 63)
-AC_SWEEP = "dec 20 10 100meg"
+AC_CODES = (0, 32, 63)
+AC_SWEEP = "dec 10 100 100meg"
 NOISE_SWEEP = "dec 20 1k 10meg"
-IREF = "@m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]"
-OUTPUTS = ("idac_a", "ibias_a", "idac_b", "ibias_b")
+WHOLE_AC = "dec 1 1k 1meg"
+PIN_LEVEL = 0.7          # dc level of a leaf's pins that another leaf drives, V
+LEAF_PINS = "vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate tap out"
 
 
-def _head(title, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n"
+def _head(title, corner, *includes):
+    lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {path}" for path in includes]
+    return "\n".join(lines) + "\n"
+
+
+def inline(path, root):
+    """A bench file's text with its relative includes made absolute, so it runs from any folder."""
+    with open(path) as handle:
+        text = handle.read()
+    return re.sub(r"^(\s*\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{os.path.join(root, m.group(2))}",
+                  text, flags=re.MULTILINE | re.IGNORECASE)
 
 
 def read_code(pins):
@@ -33,133 +48,322 @@ def code_lines(code, sources):
     return "\n".join(lines)
 
 
-# REFERENCE AND MIRROR
+def follow_lines(code, sources, on=True):
+    """Lines that give every high code pin, and no low one, the supply's ac value."""
+    lines = []
+    for bit, level in enumerate(reversed(code_bits(code))):
+        for prefix in sources:
+            lines.append(f"alter @{prefix}{bit}[acmag] = {1 if level and on else 0}")
+    return "\n".join(lines)
 
-REFMIRROR = """
-.subckt model_refmirror VDD VSS en_a en_b idac_a ibias_a idac_b ibias_b
-xref VDD VSS en_a en_b pbias nbias lerbias_ref
-xmirror VDD VSS en_a en_b pbias nbias idac_a ibias_a idac_b ibias_b lerbias_mirror
-.ends model_refmirror
-xdut vdd 0 en_a en_b idac_a ibias_a idac_b ibias_b model_refmirror
-.include {root}/benches/nodeset.spice
-vvdd vdd 0 dc {{vdd}} ac 1
-ven_a en_a_in 0 dc {{vdd}}
-ven_b en_b_in 0 dc {{vdd}}
-ren_a en_a_in en_a 1k
-ren_b en_b_in en_b 1k
+
+def acmag(sources, value):
+    return "\n".join(f"alter @{name}[acmag] = {value}" for name in sources)
+
+
+def complex_lets(pairs):
+    """let lines for the real and imaginary parts of each (name, expression)."""
+    return "\n".join(f"let {name}_re = real({expr})\nlet {name}_im = imag({expr})" for name, expr in pairs)
+
+
+def complex_names(names):
+    return " ".join(f"{name}_re {name}_im" for name in names)
+
+
+def noise_lines(node, filename):
+    return f"noise v({node}) vvdd {NOISE_SWEEP}\nsetplot previous\nwrdata {filename} onoise_spectrum"
+
+
+LEAF_DRIVERS = """
+vvdd vdd 0 dc {vdd} ac 0
+ven en_in 0 dc {vdd} ac 0
+ren en_in en 1k
+""" + "".join(f"vcode{bit} code{bit}_in 0 dc 0 ac 0\nrcode{bit} code{bit}_in code{bit} 1k\n" for bit in range(BITS))
+
+CONTROL_HEAD = """.control
+set wr_singlescale
+let high = @vvdd[dc]
 """
 
 
-def mirror_sweep(header, netlist, root, vdd):
-    """Every mirror output held at one swept voltage; current out of each output."""
-    holds = "\n".join(f"vm_{name} hold {name} 0" for name in OUTPUTS)
-    outputs = " ".join(OUTPUTS)
+# REFERENCE WITH ITS MIRROR
+
+def nodeset(root):
+    """The running-state hints of benches/probes.spice, without its probes.
+
+    The probes read nets of the top level that the leaf deck does not have, while the hints
+    name only nets inside xdut, which the leaf deck's wrapper reproduces.
+    """
+    with open(os.path.join(root, "benches", "probes.spice")) as handle:
+        lines = handle.read().splitlines()
+    kept = []
+    for line in lines:
+        if line.lower().startswith(".nodeset") or (kept and line.startswith("+")):
+            kept.append(line)
+        elif kept and not line.startswith("+"):
+            break
+    if not kept:
+        raise ValueError("benches/probes.spice holds no .nodeset")
+    return "\n".join(kept) + "\n"
+
+
+def core(route):
+    """The reference and the mirror with their routes, as the top level joins them."""
+    lines = [f".param route_ohm={route:g}",
+             ".subckt model_core VDD VSS en_a en_b en_c " + " ".join(OUTPUTS),
+             "xref VDD VSS en_a en_b en_c pbias nbias lerbias_ref",
+             "xmirror VDD VSS en_a en_b en_c pbias nbias " + " ".join(f"{name}_src" for name in OUTPUTS) + " lerbias_mirror"]
+    for name in OUTPUTS:
+        lines += [f"rroute_{name} {name}_src {name} {{route_ohm}}",
+                  f"croute_{name}_src {name}_src VSS 0.1p",
+                  f"croute_{name} {name} VSS 0.1p"]
+    lines += [".ends model_core",
+              "xdut vdd 0 en_a en_b en_c " + " ".join(OUTPUTS) + " model_core",
+              "vvdd vdd 0 dc {vdd} ac 0"]
+    for c in CHANNELS:
+        lines += [f"ven_{c} en_{c}_in 0 dc {{vdd}} ac 0", f"ren_{c} en_{c}_in en_{c} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def mirror_sweep(corner, root, route, low, high, step):
+    """Every mirror output held at one swept voltage through its route; current out of each."""
+    ammeters = "\n".join(f"vm_{name} hold {name} 0" for name in OUTPUTS)
     lets = "\n".join(f"let {name} = -i(vm_{name})" for name in OUTPUTS)
-    return (_head("lerbias model: mirror outputs against their held voltage", header, netlist)
-            + REFMIRROR.format(root=root)
-            + f"vhold hold 0 dc 0.9\n{holds}\n"
-            + f""".control
-set wr_singlescale
-set wr_vecnames
-op
-let iref = {IREF}
-wrdata mirror_op.dat iref
-dc vhold 0 {vdd:.4f} 0.01
+    return (_head("lerbias model: reference with its mirror, outputs against their voltage", corner)
+            + core(route) + nodeset(root) + f"vhold hold 0 dc {0.5 * (low + high):.4f}\n{ammeters}\n"
+            + CONTROL_HEAD + f"""set wr_vecnames
+dc vhold {low:.4f} {high:.4f} {step:.4f}
 {lets}
-wrdata mirror_sweep.dat {outputs}
+wrdata mirror_sweep.dat {' '.join(OUTPUTS)}
 .endc
 .end
 """)
 
 
-def mirror_small_signal(header, netlist, root, holds):
-    """Outputs held at their own voltages: currents, supply sensitivity and current noise."""
-    sources = "\n".join(f"vh_{name} hold_{name} 0 dc {holds[name]:.6f}\n"
-                        f"vm_{name} hold_{name} {name} 0" for name in OUTPUTS)
-    # Each DAC output's current is read as a voltage across 1 Ohm for .noise.
-    senses = "\n".join(f"hsense_{c} sense_{c} 0 vm_idac_{c} 1" for c in "ab")
+def mirror_small_signal(corner, root, route, holds):
+    """Outputs held at their own voltages: currents, supply sensitivity, admittance, noise."""
+    sources = "\n".join(f"vh_{name} hold_{name} 0 dc {holds[name]:.6f} ac 0\nvm_{name} hold_{name} {name} 0\n"
+                        f"hsense_{name} sense_{name} 0 vm_{name} 1" for name in OUTPUTS)
     currents = "\n".join(f"let {name} = -i(vm_{name})" for name in OUTPUTS)
-    supply = "\n".join(f"let s_{name}_re = real(-i(vm_{name}))\nlet s_{name}_im = imag(-i(vm_{name}))"
-                       for name in OUTPUTS)
-    supply_names = " ".join(f"s_{name}_re s_{name}_im" for name in OUTPUTS)
-    noise = "\n".join(f"noise v(sense_{c}) vvdd {NOISE_SWEEP}\nsetplot previous\n"
-                      f"wrdata mirror_noise_{c}.dat onoise_spectrum" for c in "ab")
-    return (_head("lerbias model: mirror outputs at their operating voltages", header, netlist)
-            + REFMIRROR.format(root=root) + sources + "\n" + senses + "\n"
-            + f""".control
-set wr_singlescale
-set wr_vecnames
+    out_of = [(name, f"-i(vm_{name})") for name in OUTPUTS]
+    into = [(name, f"i(vm_{name})") for name in OUTPUTS]
+    enables = ["vvdd"] + [f"ven_{c}" for c in CHANNELS]
+    holders = [f"vh_{name}" for name in OUTPUTS]
+    noise = "\n".join(noise_lines(f"sense_{name}", f"mirror_noise_{name}.dat") for name in OUTPUTS)
+    return (_head("lerbias model: reference with its mirror, outputs at their operating voltages", corner)
+            + core(route) + nodeset(root) + sources + "\n"
+            + CONTROL_HEAD + f"""destroy all
 op
-let iref = {IREF}
 {currents}
-wrdata mirror_hold.dat iref {' '.join(OUTPUTS)}
+set wr_vecnames
+wrdata mirror_hold.dat {' '.join(OUTPUTS)}
+
+* SUPPLY, WITH THE ENABLES ON IT
+{acmag(enables, 1)}
 ac {AC_SWEEP}
-{supply}
-wrdata mirror_supply.dat {supply_names}
+{complex_lets(out_of)}
+wrdata mirror_supply.dat {complex_names(OUTPUTS)}
+{acmag(enables, 0)}
+
+* OUTPUT ADMITTANCE
+{acmag(holders, 1)}
+ac {AC_SWEEP}
+{complex_lets(into)}
+wrdata mirror_admittance.dat {complex_names(OUTPUTS)}
+{acmag(holders, 0)}
+
+* CURRENT NOISE, READ ACROSS 1 OHM
 {noise}
 .endc
 .end
 """)
 
 
-# CHANNEL FROM BENCH CURRENTS
+# DAC, STRING AND REPLICA
 
-def channel(header, netlist, root, currents, bias):
-    """Channel A alone: string and taps at two string currents, then ac and noise at mid code."""
-    taps = "\n".join(f'let t{k} = v("xcha.xdac_t[{k}]")' for k in range(STRING_TAPS))
-    tap_names = " ".join(f"t{k}" for k in range(STRING_TAPS))
-    ops = []
+def dac(corner, root, taps, currents):
+    """lerbias_dac from an ideal current: every tap at each current, then ac and noise by code."""
+    tap_lets = "\n".join(f'let t{k} = v("xd.{net}")' for k, net in enumerate(taps))
+    tap_names = " ".join(f"t{k}" for k in range(len(taps)))
+    string = []
     for current in currents:
-        ops.append(f"alter iidac dc = {current:.6e}")
-        for code in CHANNEL_CODES:
-            ops.append(code_lines(code, ["vcode"]))
-            ops.append(f"{read_code('code')}\nlet istring = {current:.6e}\nlet tap = v(xcha.tap)\nlet out = v(xcha.out)\n"
-                       "let pin = v(gate)\nwrdata channel_ops.dat istring code tap out pin")
-        ops.append(f"let top = v(idac)\nlet top_src = v(idac_src)\nlet bias_src = v(ibias_src)\n{taps}\n"
-                   f"wrdata channel_string.dat istring top top_src bias_src {tap_names}")
-    parts = " ".join(f"{node}_re {node}_im" for node in ("tap", "out", "pin"))
-    complex_lets = "\n".join(f"let {node}_re = real(v({path}))\nlet {node}_im = imag(v({path}))"
-                             for node, path in (("tap", "xcha.tap"), ("out", "xcha.out"), ("pin", "gate")))
-    noise = "\n".join(f"noise v({path}) vvdd {NOISE_SWEEP}\nsetplot previous\n"
-                      f"wrdata channel_noise_{node}.dat onoise_spectrum"
-                      for node, path in (("tap", "xcha.tap"), ("out", "xcha.out"), ("pin", "gate")))
-    return (_head("lerbias model: channel A alone from bench currents", header, netlist)
-            + f""".include {root}/benches/lna_stub.spice
-.include {root}/benches/channel_pins.spice
-xcdec_idac idac 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
-vvdd vdd 0 dc {{vdd}} ac 1
-iidac vdd idac_src dc {currents[0]:.6e} ac 0
-iibias vdd ibias_src dc {bias:.6e} ac 0
-
-.control
-set wr_singlescale
-let high = @vvdd[dc]
-echo "scale istring code tap out pin" > channel_ops.dat
-echo "scale istring top top_src bias_src {tap_names}" > channel_string.dat
-set appendwrite
-{chr(10).join(ops)}
-unset appendwrite
-set wr_vecnames
-
-* SMALL SIGNAL AT MID CODE
-alter iidac dc = {currents[0]:.6e}
-{code_lines(MID_CODE, ["vcode"])}
+        string.append(f"alter iidac dc = {current:.6e}\n{code_lines(0, ['vcode'])}\n{read_code('code')}\n"
+                      f"let istring = {current:.6e}\nlet top = v(idac)\n{tap_lets}\n"
+                      f"wrdata dac_string.dat code istring top {tap_names}")
+    supply = ["vvdd", "ven"]
+    by_code = []
+    for code in AC_CODES:
+        part = f"""
+* CODE {code}
+{code_lines(code, ['vcode'])}
+{read_code('code')}
+let top = v(idac)
+let tap = v(tap)
+wrdata dac_op_{code}.dat code top tap
+{acmag(supply, 1)}
+{follow_lines(code, ['vcode'])}
 ac {AC_SWEEP}
-{complex_lets}
-wrdata channel_supply.dat {parts}
-alter vvdd ac = 0
+{complex_lets([('tap', 'v(tap)'), ('top', 'v(idac)')])}
+wrdata dac_supply_{code}.dat {complex_names(['tap', 'top'])}
+{acmag(supply, 0)}
+{follow_lines(code, ['vcode'], on=False)}
 alter @iidac[acmag] = 1
 ac {AC_SWEEP}
-{complex_lets}
-wrdata channel_current.dat {parts}
+{complex_lets([('tap', 'v(tap)'), ('top', 'v(idac)')])}
+wrdata dac_current_{code}.dat {complex_names(['tap', 'top'])}
 alter @iidac[acmag] = 0
+alter @itap[acmag] = 1
+ac {AC_SWEEP}
+{complex_lets([('tap', 'v(tap)')])}
+wrdata dac_output_{code}.dat {complex_names(['tap'])}
+alter @itap[acmag] = 0"""
+        if code == MID_CODE:
+            part += "\n" + noise_lines("tap", "dac_noise.dat")
+        by_code.append(part)
+    return (_head("lerbias model: lerbias_dac alone from an ideal string current", corner,
+                  f"{root}/spice/lerbias_decap.spice", "leaves.spice")
+            + f"xd {LEAF_PINS} model_dac\n"
+            + "xdec idac 0 lerbias_decap_idac\n"
+            + f"iidac 0 idac dc {currents[0]:.6e} ac 0\nitap 0 tap dc 0 ac 0\n"
+            + f"vibias ibias 0 dc {PIN_LEVEL}\nvgate gate 0 dc {PIN_LEVEL}\nvout out 0 dc {PIN_LEVEL}\n"
+            + LEAF_DRIVERS
+            + CONTROL_HEAD + f"""echo "scale code istring top {tap_names}" > dac_string.dat
+set appendwrite
+{chr(10).join(string)}
+unset appendwrite
+set wr_vecnames
+{chr(10).join(by_code)}
+.endc
+.end
+""")
+
+
+def replica(corner, currents):
+    """The replica alone, at each current."""
+    ops = "\n".join(f"alter irep dc = {current:.6e}\ndestroy all\nop\nlet irep = {current:.6e}\n"
+                    "let vgs = v(t0)\nwrdata replica.dat irep vgs" for current in currents)
+    return (_head("lerbias model: the DAC's replica alone", corner, "leaves.spice")
+            + f"xrep t0 0 model_replica\nirep 0 t0 dc {currents[0]:.6e}\nvvdd vdd 0 dc {{vdd}}\n"
+            + CONTROL_HEAD + f"""echo "scale irep vgs" > replica.dat
+set appendwrite
+{ops}
+.endc
+.end
+""")
+
+
+# BUFFER
+
+def buffer(corner, root, bias, sweep, levels):
+    """lerbias_buffer in unity gain from an ideal bias current: offset swept, then ac at levels.
+
+    The current in vgate is what the buffer's own nets couple into the gate net.
+    """
+    low, high, step = sweep
+    supply = ["vvdd", "ven"]
+    parts = []
+    for index, level in enumerate(levels):
+        part = f"""
+* INPUT AT {level:.4f} V
+alter vin dc = {level:.6f}
+destroy all
+op
+let tap = v(tap)
+let out = v(out)
+let bias = v(ibias)
+wrdata buffer_op_{index}.dat tap out bias
+{acmag(supply, 1)}
+ac {AC_SWEEP}
+{complex_lets([('out', 'v(out)'), ('bias', 'v(ibias)'), ('input', '-i(vin)'), ('gate', 'i(vgate)')])}
+wrdata buffer_supply_{index}.dat {complex_names(['out', 'bias', 'input', 'gate'])}
+{acmag(supply, 0)}
+alter @vin[acmag] = 1
+ac {AC_SWEEP}
+{complex_lets([('out', 'v(out)'), ('input', '-i(vin)'), ('gate', 'i(vgate)')])}
+wrdata buffer_input_{index}.dat {complex_names(['out', 'input', 'gate'])}
+alter @vin[acmag] = 0
 alter @iibias[acmag] = 1
 ac {AC_SWEEP}
-{complex_lets}
-wrdata channel_bias.dat {parts}
+{complex_lets([('out', 'v(out)'), ('bias', 'v(ibias)')])}
+wrdata buffer_bias_{index}.dat {complex_names(['out', 'bias'])}
 alter @iibias[acmag] = 0
-alter vvdd ac = 1
-{noise}
+alter @iout[acmag] = 1
+ac {AC_SWEEP}
+{complex_lets([('out', 'v(out)')])}
+wrdata buffer_output_{index}.dat {complex_names(['out'])}
+alter @iout[acmag] = 0
+{noise_lines('out', f'buffer_noise_{index}.dat')}"""
+        parts.append(part)
+    return (_head("lerbias model: lerbias_buffer alone in unity gain from an ideal bias current", corner,
+                  f"{root}/spice/lerbias_decap.spice", "leaves.spice")
+            + f"xb {LEAF_PINS} model_buffer\n"
+            + "xdec ibias 0 lerbias_decap_ibias\n"
+            + f"iibias 0 ibias dc {bias:.6e} ac 0\nvin tap 0 dc {levels[0]:.6f} ac 0\niout 0 out dc 0 ac 0\n"
+            + f"vidac idac 0 dc {PIN_LEVEL}\nvgate gate 0 dc {PIN_LEVEL}\n"
+            + LEAF_DRIVERS
+            + CONTROL_HEAD + f"""set wr_vecnames
+* OFFSET AGAINST INPUT LEVEL
+dc vin {low:.4f} {high:.4f} {step:.4f}
+let out = v(out)
+let bias = v(ibias)
+wrdata buffer_offset.dat out bias
+{chr(10).join(parts)}
+.endc
+.end
+""")
+
+
+# FILTER
+
+def filter_deck(corner, root, levels, test_current):
+    """lerbias_filter driven from an ideal source, loaded by the LNA stub."""
+    drops = "\n".join(f"alter vf dc = {level:.6f}\ndestroy all\nop\nlet level = {level:.6f}\n"
+                      "let drop = v(gate) - v(out)\nwrdata filter_drop.dat level drop" for level in levels)
+    middle = levels[len(levels) // 2]
+    supply = ["vvdd", "ven"]
+    return (_head("lerbias model: lerbias_filter alone into the LNA stub", corner, f"{root}/benches/lna_stub.spice",
+                  "leaves.spice")
+            + f"xf {LEAF_PINS} model_filter\n"
+            + "xstub gate lna_drain 0 lna_stub\nvlna lna_drain 0 dc 1.8\n"
+            + f"vf out 0 dc {middle:.6f} ac 0\nigate 0 gate dc 0\n"
+            + f"vidac idac 0 dc {PIN_LEVEL}\nvibias ibias 0 dc {PIN_LEVEL}\nvtap tap 0 dc {PIN_LEVEL}\n"
+            + LEAF_DRIVERS
+            + CONTROL_HEAD + f"""echo "scale level drop" > filter_drop.dat
+set appendwrite
+{drops}
+unset appendwrite
+
+* R_F FROM A TEST CURRENT INTO THE GATE
+setplot const
+let rest = 0
+alter vf dc = {middle:.6f}
+destroy all
+op
+let const.rest = v(gate)
+alter igate dc = {test_current:.6e}
+destroy all
+op
+let shift = v(gate) - const.rest
+set wr_vecnames
+wrdata filter_resistor.dat shift
+alter igate dc = 0
+
+{acmag(supply, 1)}
+ac {AC_SWEEP}
+{complex_lets([('gate', 'v(gate)'), ('input', '-i(vf)')])}
+wrdata filter_supply.dat {complex_names(['gate', 'input'])}
+{acmag(supply, 0)}
+alter @vf[acmag] = 1
+ac {AC_SWEEP}
+{complex_lets([('gate', 'v(gate)'), ('input', '-i(vf)')])}
+wrdata filter_response.dat {complex_names(['gate', 'input'])}
+alter @vf[acmag] = 0
+alter @igate[acmag] = 1
+ac {AC_SWEEP}
+{complex_lets([('gate', 'v(gate)')])}
+wrdata filter_output.dat {complex_names(['gate'])}
+alter @igate[acmag] = 0
+{noise_lines('gate', 'filter_noise.dat')}
 .endc
 .end
 """)
@@ -167,47 +371,55 @@ alter vvdd ac = 1
 
 # WHOLE CIRCUIT ON TRANSISTORS
 
-def whole(header, netlist, root):
-    """Operating points at the eight codes, then supply gain and noise at mid code, both gate pins."""
+def whole(corner, root):
+    """The whole circuit: operating points at eight codes, supply rejection at three, noise at mid."""
+    sources = [f"vcode_{c}" for c in CHANNELS]
+    pins = " ".join(f"tap_{c} pin_{c}" for c in CHANNELS)
+    reads = "\n".join(f"let tap_{c} = v(xdut.xch{c}.tap)\nlet pin_{c} = v(gate_{c})" for c in CHANNELS)
+    codes_of = f"{read_code('code_a')}\nlet code_a = code"
+    extra = "\n".join(f"let code_{c} = ({' + '.join(f'{2 ** bit} * v(code_{c}{bit})' for bit in range(BITS))}) / const.high"
+                      for c in CHANNELS[1:])
     ops = []
     for code in MAIN_CODES:
-        ops.append(code_lines(code, ["vcode_a", "vcode_b"]))
-        ops.append(f"{read_code('code_a')}\nlet iref = {IREF}\n"
-                   "let tap_a = v(xdut.xcha.tap)\nlet pin_a = v(gate_a)\n"
-                   "let tap_b = v(xdut.xchb.tap)\nlet pin_b = v(gate_b)\n"
-                   "wrdata whole_ops.dat code iref tap_a pin_a tap_b pin_b")
-    return (_head("lerbias model: whole circuit at eight codes", header, netlist)
-            + f""".include {root}/spice/lerbias.spice
-.include {root}/benches/lna_stub.spice
-.include {root}/benches/harness.spice
-.include {root}/benches/nodeset.spice
-vvdd vdd 0 dc {{vdd}} ac 1
-ven_a en_a_in 0 dc {{vdd}}
-ven_b en_b_in 0 dc {{vdd}}
-
-.control
-set wr_singlescale
-let high = @vvdd[dc]
-echo "scale code iref tap_a pin_a tap_b pin_b" > whole_ops.dat
+        ops.append(f"{code_lines(code, sources)}\n{codes_of}\n{extra}\nlet iref = v(probe_iref)\n{reads}\n"
+                   f"wrdata whole_ops.dat code_a code_b code_c iref {pins}")
+    supply = ["vvdd"] + [f"ven_{c}" for c in CHANNELS]
+    rejection = []
+    for code in AC_CODES:
+        part = f"""{code_lines(code, sources)}
+{codes_of}
+{extra}
+let iref = v(probe_iref)
+set appendwrite
+wrdata whole_ac_ops.dat code_a code_b code_c iref
+unset appendwrite
+{acmag(supply, 1)}
+{follow_lines(code, sources)}
+ac {WHOLE_AC}
+{complex_lets([(f'pin_{c}', f'v(gate_{c})') for c in CHANNELS])}
+set wr_vecnames
+wrdata whole_ac_{code}.dat {complex_names([f'pin_{c}' for c in CHANNELS])}
+unset wr_vecnames
+{acmag(supply, 0)}
+{follow_lines(code, sources, on=False)}"""
+        if code == MID_CODE:
+            part += "\nset wr_vecnames\n" + "\n".join(noise_lines(f"gate_{c}", f"whole_noise_{c}.dat") for c in CHANNELS)
+            part += "\nunset wr_vecnames"
+        rejection.append(part)
+    return (_head("lerbias model: whole circuit on transistors", corner, f"{root}/spice/lerbias.spice",
+                  f"{root}/benches/lna_stub.spice")
+            + inline(os.path.join(root, "benches", "harness.spice"), root)
+            + f".include {root}/benches/probes.spice\n"
+            + "vvdd vdd 0 dc {vdd} ac 0\n"
+            + "".join(f"ven_{c} en_{c}_in 0 dc {{vdd}} ac 0\n" for c in CHANNELS)
+            + CONTROL_HEAD + f"""echo "scale code_a code_b code_c iref {pins}" > whole_ops.dat
+echo "scale code_a code_b code_c iref" > whole_ac_ops.dat
 set appendwrite
 {chr(10).join(ops)}
 unset appendwrite
-set wr_vecnames
 
-* MID CODE
-{code_lines(MID_CODE, ["vcode_a", "vcode_b"])}
-ac {AC_SWEEP}
-let pin_a_re = real(v(gate_a))
-let pin_a_im = imag(v(gate_a))
-let pin_b_re = real(v(gate_b))
-let pin_b_im = imag(v(gate_b))
-wrdata whole_supply.dat pin_a_re pin_a_im pin_b_re pin_b_im
-noise v(gate_a) vvdd {NOISE_SWEEP}
-setplot previous
-wrdata whole_noise_a.dat onoise_spectrum
-noise v(gate_b) vvdd {NOISE_SWEEP}
-setplot previous
-wrdata whole_noise_b.dat onoise_spectrum
+* SUPPLY REJECTION, THE HIGH LOGIC PINS ON THE SUPPLY
+{chr(10).join(rejection)}
 .endc
 .end
 """)

@@ -2,7 +2,6 @@ import math
 
 import numpy as np
 
-from .channel import BOLTZMANN, MID_CODE
 from .spice import ModelError
 
 
@@ -59,15 +58,14 @@ def fit_string(taps, top):
     return float(levels[0]), float(linear), float(square / linear ** 2), float(np.max(np.abs(residual)))
 
 
-def fit_offset(taps, pins, degree=2):
-    """Buffer offset (gate - tap) as a polynomial in the tap voltage about the taps' mean."""
-    taps, pins = np.asarray(taps, dtype=float), np.asarray(pins, dtype=float)
-    if len(taps) <= degree:
-        raise ModelError(f"the offset fit needs more than {degree} taps")
-    center = float(np.mean(taps))
-    coefficients = np.polyfit(taps - center, pins - taps, degree)
-    residual = pins - taps - np.polyval(coefficients, taps - center)
-    return [float(c) for c in coefficients], center, float(np.max(np.abs(residual)))
+def offset_curve(inputs, outputs):
+    """Buffer offset (out - input) against the input level of a rising sweep."""
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if len(inputs) < 3 or len(inputs) != len(outputs):
+        raise ModelError("the offset sweep is too short")
+    if np.any(np.diff(inputs) <= 0):
+        raise ModelError("the offset sweep does not rise")
+    return inputs, outputs - inputs
 
 
 # FILTER
@@ -82,26 +80,3 @@ def pole_frequency(freq, response):
     level = 20.0 * np.log10(magnitude[k - 1:k + 1])
     position = (-3.0103 - level[0]) / (level[1] - level[0])
     return float(math.exp(math.log(freq[k - 1]) + position * math.log(freq[k] / freq[k - 1])))
-
-
-def filter_resistance(freq, pin_noise, out_noise, response, f_c, temp_c):
-    """R_f from the gate noise left once out's noise through the filter is taken away.
-
-    Read from 3 to 100 times the pole, where R_f's own noise stands well above the rest.
-    """
-    kt4 = 4.0 * BOLTZMANN * (temp_c + 273.15)
-    gain2 = np.abs(response) ** 2
-    band = (freq >= 3 * f_c) & (freq <= 100 * f_c)
-    if np.count_nonzero(band) < 3:
-        raise ModelError("too few noise points above the filter pole")
-    left = (pin_noise[band] - gain2[band] * out_noise[band]) / (kt4 * gain2[band])
-    value = float(np.median(left))
-    if value <= 0:
-        raise ModelError("no filter-resistor noise left at the gate")
-    return value
-
-
-def tap_noise_split(tap_noise, shape2, r_unit, temp_c):
-    """Tap noise at mid code less the string's own thermal noise: the replica and switch tree."""
-    kt4 = 4.0 * BOLTZMANN * (temp_c + 273.15)
-    return np.maximum(tap_noise - kt4 * MID_CODE * r_unit * shape2, 0.0)

@@ -13,6 +13,7 @@ CORNERS = ("tt", "slow", "fast")
 REJECTION_BAND = (1e3, 100e6)
 NOISE_BAND = (1e3, 10e6)
 REJECTION_CODES = (0, MID_CODE, FULL_SCALE)
+AGREEMENT = ("iref_ua", "gate_error_mv", "rejection_error_db", "noise_error_pct")
 
 
 # PARAMETERS
@@ -26,8 +27,8 @@ def load(path):
         channels = {name: Channel.from_dict(values) for name, values in stored["channels"].items()}
     except (ValueError, KeyError, TypeError) as error:
         raise ModelError(f"{path}: {error}") from None
-    if sorted(channels) != ["a", "b"]:
-        raise ModelError(f"{path}: expected channels a and b, found {sorted(channels)}")
+    if sorted(channels) != ["a", "b", "c"]:
+        raise ModelError(f"{path}: expected channels a, b and c, found {sorted(channels)}")
     return stored, channels
 
 
@@ -107,8 +108,9 @@ def summarise(corner, stored, channels, folder):
     rms = write_noise(os.path.join(folder, f"noise_{corner}.csv"), noisier(channels))
     sigma_dnl, sigma_inl = channels["a"].random_dnl_lsb()
     figures = stored.get("figures", {})
-    if "gate_error_mv" not in figures:
-        raise ModelError(f"{corner}: the model run printed no gate_error_mv")
+    for name in AGREEMENT:
+        if name not in figures:
+            raise ModelError(f"{corner}: the model run printed no {name}")
     return {
         "corner": corner,
         "lsb_mv": 1e3 * min(lsb for lsb, _, _ in records.values()),
@@ -116,28 +118,36 @@ def summarise(corner, stored, channels, folder):
         "dnl_lsb": worst({name: dnl for name, (_, _, dnl) in records.items()}),
         "dnl_sigma_lsb": sigma_dnl,
         "inl_sigma_lsb": sigma_inl,
-        "psrr_1mhz_db": min(channel.psrr_db(MID_CODE) for channel in channels.values()),
+        "psrr_1khz_db": min(channel.rejection_db(code, 1e3) for channel in channels.values() for code in REJECTION_CODES),
+        "psrr_1mhz_db": min(channel.rejection_db(code, 1e6) for channel in channels.values() for code in REJECTION_CODES),
         "noise": rms,
         "gate_error_mv": figures["gate_error_mv"],
+        "rejection_error_db": figures["rejection_error_db"],
+        "noise_error_pct": figures["noise_error_pct"],
+        "iref_ua": figures["iref_ua"],
     }
 
 
 # TABLE
 
 COLUMNS = (
+    ("I_ref (uA)", lambda s: f"{s['iref_ua']:.3f}"),
     ("gate error vs transistors (mV)", lambda s: f"{s['gate_error_mv']:.4f}"),
+    ("rejection error vs transistors (dB)", lambda s: f"{s['rejection_error_db']:.2f}"),
+    ("noise error vs transistors (%)", lambda s: f"{s['noise_error_pct']:.2f}"),
     ("step (mV)", lambda s: f"{s['lsb_mv']:.3f}"),
     ("worst INL (LSB)", lambda s: f"{s['inl_lsb']:+.4f}"),
     ("worst DNL (LSB)", lambda s: f"{s['dnl_lsb']:+.5f}"),
     ("random DNL sigma (LSB)", lambda s: f"{s['dnl_sigma_lsb']:.4f}"),
     ("random INL sigma, mid string (LSB)", lambda s: f"{s['inl_sigma_lsb']:.4f}"),
-    ("rejection at 1 MHz, mid code (dB)", lambda s: f"{s['psrr_1mhz_db']:.1f}"),
+    ("worst rejection at 1 kHz, codes 0, 32 and 63 (dB)", lambda s: f"{s['psrr_1khz_db']:.1f}"),
+    ("worst rejection at 1 MHz, codes 0, 32 and 63 (dB)", lambda s: f"{s['psrr_1mhz_db']:.1f}"),
     ("noise 1 kHz to 10 MHz, mid code (uVrms)", lambda s: f"{s['noise']['total']:.2f}"),
-    ("  replica and switch tree", lambda s: f"{s['noise']['replica_tree']:.2f}"),
-    ("  string", lambda s: f"{s['noise']['string']:.2f}"),
+    ("  string, replica and switch tree", lambda s: f"{s['noise']['dac']:.2f}"),
     ("  reference and mirror", lambda s: f"{s['noise']['reference_mirror']:.2f}"),
     ("  buffer", lambda s: f"{s['noise']['buffer']:.2f}"),
-    ("  filter resistor", lambda s: f"{s['noise']['filter_resistor']:.2f}"),
+    ("  buffer bias current", lambda s: f"{s['noise']['buffer_bias']:.2f}"),
+    ("  filter and LNA stub", lambda s: f"{s['noise']['filter']:.2f}"),
 )
 
 
@@ -162,14 +172,19 @@ def report(folder):
 
 
 def step(clean, faulty):
-    """The model's step at tt from two run folders, without and with a planted fault."""
+    """The model's step at tt from two run folders, without and with a planted fault, and its agreement."""
     steps = []
-    for folder in (clean, faulty):
+    for label, folder in (("without", clean), ("with", faulty)):
         path = os.path.join(folder, "spec", "model", "tt", "params.json")
-        _, channels = load(path)
+        stored, channels = load(path)
         steps.append(1e3 * min(channel.linearity()[0] for channel in channels.values()))
-    print(f"model step at tt without the fault = {steps[0]:.4f} mV")
-    print(f"model step at tt with the fault = {steps[1]:.4f} mV")
+        figures = stored.get("figures", {})
+        missing = [name for name in AGREEMENT if name not in figures]
+        if missing:
+            raise ModelError(f"{path}: no {', '.join(missing)}")
+        print(f"model step at tt {label} the fault = {steps[-1]:.4f} mV")
+        print(f"  I_ref {figures['iref_ua']:.3f} uA, gate error {figures['gate_error_mv']:.4f} mV, "
+              f"rejection error {figures['rejection_error_db']:.3f} dB, noise error {figures['noise_error_pct']:.3f} %")
     return steps
 
 

@@ -1,31 +1,55 @@
 import json
 import math
+import os
 
 import numpy as np
 import pytest
 
 from model import Channel, ModelError, code_bits, unit_sigma
-from model import bench, decks, fit, report
+from model import bench, carve, decks, fit, report
+from model.channel import replica_curve
 from model.spice import check_log, read_table
 
-FREQ = np.logspace(1, 8, 141)
+FREQ = np.logspace(2, 8, 61)
+NOISE_FREQ = np.logspace(3, 7, 81)
 
 
 def flat(value, freq=FREQ):
     return np.full(len(freq), value, dtype=complex)
 
 
+def leaf_tables(**changes):
+    """Small-signal tables of a quiet channel: unity buffer, filter pole at 1 kHz, no coupling."""
+    string_z = {code: flat(code * 500.0 + 4000.0) for code in decks.AC_CODES}
+    dac = {code: {"tap_supply": flat(0.0), "top_supply": flat(0.0), "tap_current": string_z[code],
+                  "top_current": flat(64 * 500.0 + 4000.0), "tap_impedance": flat(0.0)} for code in decks.AC_CODES}
+    buffer = {code: {"gain": flat(1.0), "supply": flat(0.0), "input_admittance": flat(0.0),
+                     "input_supply": flat(0.0), "bias_gain": flat(0.0), "bias_node_impedance": flat(0.0),
+                     "bias_node_supply": flat(0.0), "output_impedance": flat(0.0), "gate_supply": flat(0.0),
+                     "gate_input": flat(0.0)} for code in decks.AC_CODES}
+    filter_ = {"response": 1.0 / (1.0 + 1j * FREQ / 1e3), "supply": flat(0.0), "input_admittance": flat(0.0),
+               "input_supply": flat(0.0), "output_impedance": flat(0.0)}
+    mirror = {"idac_supply": flat(0.0), "idac_admittance": flat(0.0), "ibias_supply": flat(0.0),
+              "ibias_admittance": flat(0.0)}
+    quiet = np.zeros(len(NOISE_FREQ))
+    noise = {"dac": quiet, "buffer": quiet, "filter": quiet, "idac": quiet, "ibias": quiet}
+    tables = {"dac": dac, "buffer": buffer, "filter": filter_, "mirror": mirror, "noise_sources": noise}
+    for name, value in changes.items():
+        tables[name] = value
+    return tables
+
+
 def make_channel(**changes):
     """A hand-sized channel: 10 uA through 500 Ohm units on a 0.6 V replica, 0.25 mV offset."""
-    noise_freq = np.logspace(3, 7, 81)
+    tables = leaf_tables(**{key: changes.pop(key) for key in list(changes) if key in
+                            ("dac", "buffer", "filter", "mirror", "noise_sources")})
     values = dict(
-        name="a", temp_c=27.0, i_dac=10e-6, i_fit=10e-6, v_replica=0.6, r_replica=4000.0,
-        r_unit=500.0, curvature=0.0, offset=[0.0, 0.0, 0.25e-3], offset_center=0.7,
-        f_c=1e3, r_f=4e6, ac_freq=FREQ, buffer_gain=flat(1.0), buffer_supply=flat(0.0),
-        tap_supply=flat(0.0), string_z=flat(32 * 500.0 + 4000.0), current_supply=flat(0.0),
-        bias_gain=flat(0.0), bias_supply=flat(0.0), filter_response=1.0 / (1.0 + 1j * FREQ / 1e3),
-        gate_coupling=flat(0.0), noise_freq=noise_freq, fixed_noise=np.zeros(len(noise_freq)),
-        buffer_noise=np.zeros(len(noise_freq)), current_noise=np.zeros(len(noise_freq)))
+        name="a", temp_c=27.0, i_dac=10e-6, i_bias=5e-6,
+        replica_currents=[8e-6, 10e-6, 12e-6], replica_volts=[0.592, 0.6, 0.608],
+        r_unit=500.0, curvature=0.0,
+        offset_levels=np.array([0.3, 1.3]), offset_values=np.array([0.25e-3, 0.25e-3]),
+        drop_levels=np.array([0.3, 1.3]), drop_values=np.array([0.0, 0.0]),
+        ac_freq=FREQ, noise_freq=NOISE_FREQ, **tables)
     values.update(changes)
     return Channel(**values)
 
@@ -47,6 +71,14 @@ def test_code_lines_drive_each_bit_source():
                       "alter vcode_a3": "$&level", "alter vcode_a4": "0", "alter vcode_a5": "$&level"}
 
 
+def test_high_code_pins_follow_the_supply_and_low_ones_do_not():
+    lines = decks.follow_lines(45, ["vcode"]).splitlines()
+    assert dict(line.split(" = ") for line in lines) == {
+        "alter @vcode0[acmag]": "1", "alter @vcode1[acmag]": "0", "alter @vcode2[acmag]": "1",
+        "alter @vcode3[acmag]": "1", "alter @vcode4[acmag]": "0", "alter @vcode5[acmag]": "1"}
+    assert all(line.endswith("= 0") for line in decks.follow_lines(45, ["vcode"], on=False).splitlines())
+
+
 @pytest.mark.parametrize("code", [-1, 64, 2.0, True, "5"])
 def test_bad_code_raises(code):
     with pytest.raises(ValueError):
@@ -57,18 +89,43 @@ def test_bad_code_raises(code):
 
 def test_gate_at_code_45_by_hand():
     channel = make_channel()
-    # 0.6 + 45 x 10 uA x 500 Ohm + 0.25 mV
+    # 0.6 + 45 x 10 uA x 500 Ohm, then 0.25 mV of offset
     assert channel.tap(45) == pytest.approx(0.825, abs=1e-9)
     assert channel.gate(45) == pytest.approx(0.82525, abs=1e-9)
     assert channel.gate(0) == pytest.approx(0.60025, abs=1e-9)
 
 
-def test_replica_follows_current_and_offset_follows_tap():
-    channel = make_channel(i_dac=11e-6, offset=[0.0, 2e-3, 0.0])
-    # replica 0.6 + 4 kOhm x 1 uA, step 5.5 mV, offset 2 mV/V about 0.7 V
-    tap = 0.604 + 45 * 5.5e-3
+def test_replica_is_the_quadratic_through_its_three_reads():
+    # V = 0.5 + 5000 I + 1e8 I^2 at 8, 10 and 12 uA
+    currents = [8e-6, 10e-6, 12e-6]
+    volts = [0.5 + 5000 * i + 1e8 * i * i for i in currents]
+    channel = make_channel(i_dac=11e-6, replica_currents=currents, replica_volts=volts)
+    assert channel.replica() == pytest.approx(0.5 + 0.055 + 1e8 * 121e-12, abs=1e-12)
+    with pytest.raises(ValueError):
+        replica_curve(currents[:2], volts[:2])
+    with pytest.raises(ValueError):
+        replica_curve(currents, volts[::-1])
+
+
+def test_string_current_sets_the_step_and_offset_follows_the_tap():
+    # Offset rises 2 mV per volt of tap: 0 at 0.3 V, 2 mV at 1.3 V
+    channel = make_channel(i_dac=11e-6, replica_currents=[9e-6, 11e-6, 13e-6], replica_volts=[0.59, 0.6, 0.61],
+                           offset_levels=np.array([0.3, 1.3]), offset_values=np.array([0.0, 2e-3]))
+    tap = 0.6 + 45 * 5.5e-3
     assert channel.tap(45) == pytest.approx(tap, abs=1e-9)
-    assert channel.gate(45) == pytest.approx(tap + 2e-3 * (tap - 0.7), abs=1e-9)
+    assert channel.gate(45) == pytest.approx(tap + 2e-3 * (tap - 0.3), abs=1e-9)
+
+
+def test_filter_drop_adds_at_the_buffer_output():
+    channel = make_channel(drop_values=np.array([-1e-3, -1e-3]))
+    assert channel.gate(0) == pytest.approx(0.60025 - 1e-3, abs=1e-9)
+
+
+def test_levels_outside_the_buffer_sweep_are_refused():
+    channel = make_channel(offset_levels=np.array([0.3, 0.7]), offset_values=np.array([0.0, 0.0]))
+    assert channel.gate(0) == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        channel.gate(63)
 
 
 def test_linearity_of_a_bowed_string():
@@ -93,30 +150,61 @@ def test_unit_sigma_from_kit_coefficients():
 # SMALL SIGNAL
 
 def test_supply_gain_adds_current_through_string():
-    channel = make_channel(current_supply=flat(1e-7), buffer_supply=flat(1e-3))
-    gain = channel.supply_gain(45)
-    # at low frequency: 1e-3 + 1e-7 A/V x (45 x 500 + 4000) Ohm
-    assert abs(gain[0]) == pytest.approx(1e-3 + 1e-7 * 26500, rel=1e-3)
-    assert channel.psrr_db(45, at=10.0) == pytest.approx(-20 * math.log10(1e-3 + 2.65e-3), abs=0.01)
+    tables = leaf_tables()
+    for code in decks.AC_CODES:
+        tables["buffer"][code]["supply"] = flat(1e-3)
+    channel = make_channel(mirror=dict(tables["mirror"], idac_supply=flat(1e-7)), buffer=tables["buffer"])
+    gain = channel.supply_gain(63)
+    # at 100 Hz, a tenth of the pole: (1e-3 + 1e-7 A/V x (63 x 500 + 4000) Ohm) / (1 + 0.1 j)
+    assert abs(gain[0]) == pytest.approx((1e-3 + 1e-7 * 35500) / abs(1 + 0.1j), rel=1e-6)
+    assert channel.rejection_db(63, 100.0) == pytest.approx(-20 * math.log10((1e-3 + 3.55e-3) / abs(1 + 0.1j)), abs=1e-4)
+    with pytest.raises(ValueError):
+        channel.supply_gain(45)
 
 
-def test_filter_resistor_noise_is_kt_over_c():
-    quiet = np.zeros(721)
-    channel = make_channel(noise_freq=np.logspace(0, 9, 721), fixed_noise=quiet, buffer_noise=quiet, current_noise=quiet)
-    capacitance = 1 / (2 * math.pi * 4e6 * 1e3)
-    kt = 1.380649e-23 * 300.15
-    assert channel.noise_rms(32)["filter_resistor"] == pytest.approx(math.sqrt(kt / capacitance), rel=0.02)
+def test_buffer_input_loads_the_tap_and_mirror_admittance_loads_the_string():
+    tables = leaf_tables()
+    for code in decks.AC_CODES:
+        tables["dac"][code]["tap_impedance"] = flat(10e3)
+        tables["buffer"][code]["input_admittance"] = flat(1e-4)
+    mirror = dict(tables["mirror"], idac_supply=flat(1e-7), idac_admittance=flat(1.0 / 36000.0))
+    channel = make_channel(mirror=mirror, dac=tables["dac"], buffer=tables["buffer"])
+    # the mirror's current splits equally into its own admittance and the 36 kOhm string top,
+    # and the tap halves across 10 kOhm into 100 uS
+    expected = 1e-7 / 2 * 35500 / 2 / abs(1 + 0.1j)
+    assert abs(channel.supply_gain(63)[0]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_buffer_coupling_into_the_gate_net():
+    tables = leaf_tables()
+    for code in decks.AC_CODES:
+        tables["buffer"][code]["gate_supply"] = flat(1e-9)
+    filter_ = dict(tables["filter"], output_impedance=flat(2e3))
+    channel = make_channel(buffer=tables["buffer"], filter=filter_)
+    assert abs(channel.supply_gain(0)[-1]) == pytest.approx(2e-6, rel=1e-3)
 
 
 def test_reference_noise_reaches_gate_through_string():
-    current = np.full(81, 1e-24)
-    channel = make_channel(current_noise=current)
-    density = channel.noise(45)["reference_mirror"]
-    filter2 = np.abs(channel.filter(channel.noise_freq)) ** 2
-    assert density == pytest.approx(filter2 * 1e-24 * (45 * 500 + 4000) ** 2)
+    current = np.full(len(NOISE_FREQ), 1e-24)
+    sources = dict(leaf_tables()["noise_sources"], idac=current)
+    channel = make_channel(noise_sources=sources)
+    density = channel.noise(32)["reference_mirror"]
+    filter2 = 1.0 / (1.0 + (NOISE_FREQ / 1e3) ** 2)
+    assert density == pytest.approx(filter2 * 1e-24 * (32 * 500 + 4000) ** 2, rel=1e-3)
 
 
-def test_storage_round_trip_and_nan(tmp_path):
+def test_filter_noise_adds_unfiltered_and_buffer_noise_through_the_filter():
+    white = np.full(len(NOISE_FREQ), 1e-16)
+    sources = dict(leaf_tables()["noise_sources"], filter=white, buffer=4 * white)
+    channel = make_channel(noise_sources=sources)
+    parts = channel.noise(32)
+    assert parts["filter"] == pytest.approx(white)
+    assert parts["buffer"] == pytest.approx(4 * white / (1.0 + (NOISE_FREQ / 1e3) ** 2), rel=1e-3)
+    rms = channel.noise_rms(32)
+    assert rms["total"] == pytest.approx(math.hypot(rms["filter"], rms["buffer"]))
+
+
+def test_storage_round_trip_and_nan():
     channel = make_channel(curvature=0.05)
     again = Channel.from_dict(json.loads(json.dumps(channel.to_dict())))
     assert again.gate(45) == channel.gate(45)
@@ -126,6 +214,10 @@ def test_storage_round_trip_and_nan(tmp_path):
     with pytest.raises(ValueError):
         Channel.from_dict(stored)
     del stored["r_unit"]
+    with pytest.raises(ValueError):
+        Channel.from_dict(stored)
+    stored = channel.to_dict()
+    stored["dac"]["32"]["tap_current"]["re"][3] = float("nan")
     with pytest.raises(ValueError):
         Channel.from_dict(stored)
 
@@ -142,11 +234,14 @@ def test_string_fit_recovers_step_and_bow():
         fit.fit_string(levels[:64][::-1], levels[0] - 5e-3)
 
 
-def test_offset_fit():
-    taps = np.linspace(0.5, 0.9, 5)
-    coefficients, center, _ = fit.fit_offset(taps, taps + 1e-3 - 2e-3 * (taps - 0.7))
-    assert center == pytest.approx(0.7)
-    assert coefficients == pytest.approx([0.0, -2e-3, 1e-3], abs=1e-9)
+def test_offset_curve():
+    inputs = np.linspace(0.3, 1.2, 10)
+    levels, offsets = fit.offset_curve(inputs, inputs + 1e-3 - 2e-3 * inputs)
+    assert offsets == pytest.approx(1e-3 - 2e-3 * inputs)
+    with pytest.raises(ModelError):
+        fit.offset_curve(inputs[:2], inputs[:2])
+    with pytest.raises(ModelError):
+        fit.offset_curve(inputs[::-1], inputs)
 
 
 def test_pole_frequency():
@@ -182,6 +277,16 @@ def test_largest_error_needs_the_same_codes():
         bench.largest_error({("a", 0): 0.5, ("a", 9): 0.55}, {("a", 0): 0.5})
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_relative_error_either_order(order):
+    transistors = {"a": 10e-6, "b": 8e-6, "c": 9e-6}
+    model = {"a": 10e-6 * (1 + order * 0.05), "b": 8e-6 * (1 - order * 0.15), "c": 9e-6}
+    error, where = bench.largest_relative_error(model, transistors)
+    assert error == pytest.approx(0.15) and where == "b"
+    with pytest.raises(ModelError):
+        bench.largest_relative_error(model, dict(transistors, c=0.0))
+
+
 def test_worst_picks_largest_magnitude_in_either_order():
     assert report.worst({"a": np.array([0.1, -0.3]), "b": np.array([0.2])}) == pytest.approx(-0.3)
     assert report.worst({"a": np.array([0.2]), "b": np.array([0.1, -0.3])}) == pytest.approx(-0.3)
@@ -204,6 +309,21 @@ def test_rows_by_code_refuses_a_repeated_or_broken_code(codes):
         bench.rows_by_code({"code": np.array(codes)}, (0, 9, 18))
 
 
+def test_rows_by_code_refuses_channels_at_different_codes():
+    table = {"code_a": np.array([0.0, 9.0]), "code_b": np.array([0.0, 18.0])}
+    with pytest.raises(ModelError):
+        bench.rows_by_code(table, (0, 9), ("code_a", "code_b"))
+
+
+def test_noise_total_over_its_band_and_refused_when_not_positive():
+    freq = np.logspace(2, 8, 121)
+    assert bench.noise_total(freq, np.full(121, 1e-16), "bench") == pytest.approx(1e-16 * (10e6 - 1e3), rel=1e-9)
+    with pytest.raises(ModelError):
+        bench.noise_total(freq, np.zeros(121), "bench")
+    with pytest.raises(ModelError):
+        bench.noise_total(freq, np.full(121, -1e-16), "bench")
+
+
 # OPERATING POINTS
 
 @pytest.mark.parametrize("iref", [0.5e-6, 0.0, -2e-6, float("nan")])
@@ -217,6 +337,8 @@ def test_running_reference_passes():
     bench.reference_running(10e-6, "bench")
 
 
+# LEAF READS
+
 class FakeCorner:
     """Stands in for a corner whose decks have already written their data files."""
 
@@ -224,9 +346,11 @@ class FakeCorner:
         self.folder = str(folder)
         self.header = "header.spice"
         self.netlist = "netlist.spice"
+        self.vdd = 1.8
+        self.temp_c = 27.0
 
     def path(self, name):
-        return f"{self.folder}/{name}"
+        return os.path.join(self.folder, name)
 
     def run(self, name, text):
         pass
@@ -236,62 +360,342 @@ def write_table(path, header, rows):
     path.write_text(" ".join(header) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
 
 
-def whole_tables(folder, irefs):
-    rows = [[0.0, code, iref, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code]
-            for code, iref in zip(decks.MAIN_CODES, irefs)]
-    write_table(folder / "whole_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"], rows)
-    write_table(folder / "whole_supply.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
-                [[1e6, 1e-3, 0.0, 1e-3, 0.0]])
-    for c in "ab":
-        write_table(folder / f"whole_noise_{c}.dat", ["frequency", "onoise_spectrum"], [[1e3, 1e-7]])
+def write_complex(path, names, freq=FREQ, value=1e-3):
+    header = ["frequency"] + [f"{name}_{part}" for name in names for part in ("re", "im")]
+    write_table(path, header, [[f] + [value, 0.0] * len(names) for f in freq])
 
 
-def test_whole_circuit_with_a_running_reference_passes(tmp_path):
-    whole_tables(tmp_path, [10e-6] * 8)
-    ops, rows, _, _ = bench.run_whole(FakeCorner(tmp_path))
-    assert ops["pin_a"][rows[63]] == pytest.approx(0.55 + 63 * 5e-3)
+def write_noise(path, density=1e-8, freq=NOISE_FREQ):
+    write_table(path, ["frequency", "onoise_spectrum"], [[f, density] for f in freq])
+
+
+def mirror_sweep_files(folder, iref=10e-6):
+    volts = np.arange(0.2, 1.6, 0.01)
+    write_table(folder / "mirror_sweep.dat", ["v-sweep"] + list(decks.OUTPUTS),
+                [[v] + [iref - 7e-9 * v] * len(decks.OUTPUTS) for v in volts])
+
+
+def mirror_small_signal_files(folder, iref=10e-6):
+    write_table(folder / "mirror_hold.dat", list(decks.OUTPUTS), [[iref] * len(decks.OUTPUTS)])
+    write_complex(folder / "mirror_supply.dat", decks.OUTPUTS)
+    write_complex(folder / "mirror_admittance.dat", decks.OUTPUTS)
+    for name in decks.OUTPUTS:
+        write_noise(folder / f"mirror_noise_{name}.dat", 1e-13)
+
+
+def replica_files(folder, rows=3):
+    write_table(folder / "replica.dat", ["scale", "irep", "vgs"],
+                [[0.0, ratio * 1e-5, 0.5 + 0.04 * ratio] for ratio in (0.8, 1.0, 1.2)[:rows]])
+
+
+def dac_files(folder, currents=(1e-5, 1.05e-5)):
+    taps = [f"t{k}" for k in range(64)]
+    write_table(folder / "dac_string.dat", ["scale", "code", "istring", "top"] + taps,
+                [[0.0, 0.0, i, 0.55 + 64 * 500 * i] + [0.55 + 500 * i * k for k in range(64)] for i in currents])
+    for code in decks.AC_CODES:
+        write_table(folder / f"dac_op_{code}.dat", ["scale", "code", "top", "tap"], [[0.0, code, 0.87, 0.55 + 5e-3 * code]])
+        write_complex(folder / f"dac_supply_{code}.dat", ["tap", "top"])
+        write_complex(folder / f"dac_current_{code}.dat", ["tap", "top"], value=2e4)
+        write_complex(folder / f"dac_output_{code}.dat", ["tap"], value=1e4)
+    write_noise(folder / "dac_noise.dat")
+
+
+BUFFER_LEVELS = (0.55, 0.71, 0.865)
+
+
+def buffer_files(folder, levels=BUFFER_LEVELS):
+    inputs = np.arange(0.2, 1.3, 0.01)
+    write_table(folder / "buffer_offset.dat", ["v-sweep", "out", "bias"], [[v, v - 2e-4, 0.56] for v in inputs])
+    for index, level in enumerate(levels):
+        write_table(folder / f"buffer_op_{index}.dat", ["scale", "tap", "out", "bias"], [[0.0, level, level - 2e-4, 0.56]])
+        write_complex(folder / f"buffer_supply_{index}.dat", ["out", "bias", "input", "gate"])
+        write_complex(folder / f"buffer_input_{index}.dat", ["out", "input", "gate"], value=1.0)
+        write_complex(folder / f"buffer_bias_{index}.dat", ["out", "bias"])
+        write_complex(folder / f"buffer_output_{index}.dat", ["out"])
+        write_noise(folder / f"buffer_noise_{index}.dat")
+
+
+def filter_files(folder):
+    write_table(folder / "filter_drop.dat", ["scale", "level", "drop"], [[0.0, level, 0.0] for level in bench.filter_levels(1.8)])
+    write_table(folder / "filter_resistor.dat", ["scale", "shift"], [[0.0, 0.04]])
+    write_complex(folder / "filter_supply.dat", ["gate", "input"], value=1e-5)
+    header = ["frequency", "gate_re", "gate_im", "input_re", "input_im"]
+    response = 1 / (1 + 1j * FREQ / 1e3)
+    write_table(folder / "filter_response.dat", header,
+                [[f, r.real, r.imag, 1e-7, 0.0] for f, r in zip(FREQ, response)])
+    write_complex(folder / "filter_output.dat", ["gate"], value=4e3)
+    write_noise(folder / "filter_noise.dat")
+
+
+def whole_files(folder, irefs=(10e-6,) * 8, ac_irefs=(10e-6,) * 3):
+    names = ["scale", "code_a", "code_b", "code_c", "iref"] + [f"{kind}_{c}" for c in "abc" for kind in ("tap", "pin")]
+    write_table(folder / "whole_ops.dat", names,
+                [[0.0, code, code, code, iref] + [0.55 + 5e-3 * code] * 6 for code, iref in zip(decks.MAIN_CODES, irefs)])
+    write_table(folder / "whole_ac_ops.dat", ["scale", "code_a", "code_b", "code_c", "iref"],
+                [[0.0, code, code, code, iref] for code, iref in zip(decks.AC_CODES, ac_irefs)])
+    for code in decks.AC_CODES:
+        write_complex(folder / f"whole_ac_{code}.dat", ["pin_a", "pin_b", "pin_c"], freq=np.array([1e3, 1e4, 1e5, 1e6]))
+    for c in "abc":
+        write_noise(folder / f"whole_noise_{c}.dat")
+
+
+LEAVES = {
+    "mirror_sweep": (mirror_sweep_files, lambda corner: bench.reference_mirror_sweep(corner, 200.0), "mirror_sweep.dat"),
+    "mirror_small_signal": (mirror_small_signal_files,
+                            lambda corner: bench.reference_mirror_small_signal(
+                                corner, 200.0, {name: 0.8 for name in decks.OUTPUTS}, FREQ), "mirror_supply.dat"),
+    "replica": (replica_files, lambda corner: bench.replica_read(corner, 1e-5), "replica.dat"),
+    "dac": (dac_files, lambda corner: bench.dac_read(corner, [f"xdac_t[{k}]" for k in range(64)], (1e-5, 1.05e-5)),
+            "dac_string.dat"),
+    "buffer": (buffer_files, lambda corner: bench.buffer_read(corner, 5e-6, BUFFER_LEVELS), "buffer_supply_1.dat"),
+    "filter": (filter_files, bench.filter_read, "filter_response.dat"),
+    "whole": (whole_files, bench.run_whole, "whole_ops.dat"),
+}
+
+
+@pytest.mark.parametrize("leaf", sorted(LEAVES))
+def test_leaf_read_of_good_tables_passes(tmp_path, leaf):
+    write, read, _ = LEAVES[leaf]
+    write(tmp_path)
+    read(FakeCorner(tmp_path))
+
+
+def spoil(path, how):
+    lines = path.read_text().splitlines()
+    fields = lines[-1].split()
+    if how == "missing":
+        path.unlink()
+    elif how == "garbled":
+        fields[-1] = "0.5x"
+        lines[-1] = " ".join(fields)
+    elif how == "nan":
+        fields[-1] = "nan"
+        lines[-1] = " ".join(fields)
+    elif how == "short":
+        lines[-1] = " ".join(fields[:-1])
+    elif how == "no rows":
+        lines = lines[:1]
+    if how != "missing":
+        path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how", ["missing", "garbled", "nan", "short", "no rows"])
+@pytest.mark.parametrize("leaf", sorted(LEAVES))
+def test_leaf_read_refuses_a_spoilt_table(tmp_path, leaf, how):
+    write, read, name = LEAVES[leaf]
+    write(tmp_path)
+    spoil(tmp_path / name, how)
+    with pytest.raises(ModelError):
+        read(FakeCorner(tmp_path))
+
+
+def test_replica_needs_all_three_currents(tmp_path):
+    replica_files(tmp_path, rows=2)
+    with pytest.raises(ModelError):
+        bench.replica_read(FakeCorner(tmp_path), 1e-5)
+
+
+def test_dac_needs_the_string_at_both_currents(tmp_path):
+    dac_files(tmp_path, currents=(1e-5,))
+    with pytest.raises(ModelError):
+        bench.dac_read(FakeCorner(tmp_path), [f"xdac_t[{k}]" for k in range(64)], (1e-5, 1.05e-5))
+
+
+def test_mirror_sweep_refuses_a_dead_reference(tmp_path):
+    mirror_sweep_files(tmp_path, iref=0.3e-6)
+    with pytest.raises(ModelError):
+        bench.reference_mirror_sweep(FakeCorner(tmp_path), 200.0)
+
+
+def test_mirror_hold_refuses_a_dead_reference(tmp_path):
+    mirror_small_signal_files(tmp_path, iref=0.3e-6)
+    with pytest.raises(ModelError):
+        bench.reference_mirror_small_signal(FakeCorner(tmp_path), 200.0, {name: 0.8 for name in decks.OUTPUTS}, FREQ)
+
+
+def test_leaf_noise_that_is_not_positive_is_refused(tmp_path):
+    filter_files(tmp_path)
+    write_noise(tmp_path / "filter_noise.dat", 0.0)
+    with pytest.raises(ModelError):
+        bench.filter_read(FakeCorner(tmp_path))
+
+
+def test_buffer_input_that_missed_its_level_is_refused(tmp_path):
+    buffer_files(tmp_path)
+    with pytest.raises(ModelError):
+        bench.buffer_read(FakeCorner(tmp_path), 5e-6, (0.55, 0.72, 0.865))
 
 
 @pytest.mark.parametrize("dead", [0, 7])
 def test_whole_circuit_refuses_a_dead_reference_at_any_code(tmp_path, dead):
     irefs = [10e-6] * 8
     irefs[dead] = 0.5e-6
-    whole_tables(tmp_path, irefs)
+    whole_files(tmp_path, irefs=irefs)
     with pytest.raises(ModelError):
         bench.run_whole(FakeCorner(tmp_path))
 
 
-def channel_tables(folder, codes):
-    taps = [f"t{k}" for k in range(decks.STRING_TAPS)]
-    write_table(folder / "channel_string.dat", ["scale", "istring", "top", "top_src", "bias_src"] + taps,
-                [[0.0, current, 0.9, 0.95, 0.7] + [0.55 + 5e-3 * k for k in range(decks.STRING_TAPS)]
-                 for current in (10e-6, 10.5e-6)])
-    rows = [[0.0, current, code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code, 0.55 + 5e-3 * code]
-            for current in (10e-6, 10.5e-6) for code in codes]
-    write_table(folder / "channel_ops.dat", ["scale", "istring", "code", "tap", "out", "pin"], rows)
-
-
-def test_channel_deck_with_every_code_passes(tmp_path):
-    channel_tables(tmp_path, decks.CHANNEL_CODES)
-    _, ops = bench.read_channel(FakeCorner(tmp_path), (10e-6, 10.5e-6), 5e-6)
-    assert list(ops["code"]) == 2 * list(decks.CHANNEL_CODES)
-
-
-@pytest.mark.parametrize("codes", [(0, 16, 16, 48, 63), (0, 16, 32, 48, 48), (0, 16, 32, 48)])
-def test_channel_deck_refuses_a_repeated_or_missing_code(tmp_path, codes):
-    channel_tables(tmp_path, codes)
+def test_whole_circuit_refuses_a_dead_reference_before_its_ac(tmp_path):
+    whole_files(tmp_path, ac_irefs=(10e-6, 0.2e-6, 10e-6))
     with pytest.raises(ModelError):
-        bench.read_channel(FakeCorner(tmp_path), (10e-6, 10.5e-6), 5e-6)
+        bench.run_whole(FakeCorner(tmp_path))
 
 
-@pytest.mark.parametrize("text", [decks.whole("H", "N", "R"), decks.channel("H", "N", "R", (10e-6, 10.5e-6), 5e-6)])
+def test_whole_circuit_noise_that_is_not_positive_is_refused(tmp_path):
+    whole_files(tmp_path)
+    write_noise(tmp_path / "whole_noise_b.dat", 0.0)
+    with pytest.raises(ModelError):
+        bench.run_whole(FakeCorner(tmp_path))
+
+
+def test_filter_needs_every_level(tmp_path):
+    filter_files(tmp_path)
+    lines = (tmp_path / "filter_drop.dat").read_text().splitlines()
+    (tmp_path / "filter_drop.dat").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(ModelError):
+        bench.filter_read(FakeCorner(tmp_path))
+
+
+def test_leaf_sweeps_follow_the_supply():
+    assert bench.offset_sweep(1.62) == (0.2, 1.32, 0.01)
+    assert bench.filter_levels(1.8) == pytest.approx((0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5))
+
+
+def test_filter_reads_its_resistor_and_capacitor(tmp_path):
+    filter_files(tmp_path)
+    _, _, r_f, c_f, *_ = bench.filter_read(FakeCorner(tmp_path))
+    assert r_f == pytest.approx(4e6)
+    assert c_f == pytest.approx(1 / (2 * math.pi * 4e6 * 1e3), rel=0.02)
+
+
+# DECKS
+
+@pytest.mark.parametrize("text", [decks.whole(FakeCorner("."), bench.ROOT),
+                                  decks.dac(FakeCorner("."), bench.ROOT, [f"xdac_t[{k}]" for k in range(64)], (1e-5, 1.05e-5))])
 def test_every_operating_point_starts_with_no_plots(text):
     lines = text.splitlines()
     ops = [k for k, line in enumerate(lines) if line == "op"]
-    assert len(ops) >= 8
+    assert len(ops) >= 5
     for k in ops:
         assert lines[k - 1] == "destroy all"
         assert lines[k + 1].startswith("let code = (1 * v(code")
+
+
+def test_no_deck_names_a_net_inside_the_reference_or_mirror():
+    corner = FakeCorner(".")
+    texts = [decks.mirror_sweep(corner, bench.ROOT, 200.0, 0.2, 1.6, 0.01),
+             decks.mirror_small_signal(corner, bench.ROOT, 200.0, {name: 0.8 for name in decks.OUTPUTS}),
+             decks.whole(corner, bench.ROOT)]
+    for text in texts:
+        body = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".nodeset"))
+        assert "xref." not in body and "xmirror." not in body and "@m" not in body
+
+
+def test_no_leaf_deck_simulates_the_channel_or_the_top_level():
+    corner = FakeCorner(".")
+    texts = [decks.dac(corner, bench.ROOT, [f"xdac_t[{k}]" for k in range(64)], (1e-5, 1.05e-5)),
+             decks.replica(corner, (8e-6, 1e-5, 1.2e-5)),
+             decks.buffer(corner, bench.ROOT, 5e-6, (0.2, 1.3, 0.01), BUFFER_LEVELS),
+             decks.filter_deck(corner, bench.ROOT, (0.5, 0.7), 1e-8),
+             decks.mirror_sweep(corner, bench.ROOT, 200.0, 0.2, 1.6, 0.01)]
+    for text in texts:
+        instances = [line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")]
+        assert "lerbias_channel" not in instances and "lerbias" not in instances
+
+
+# CARVING THE EXTRACTED CHANNEL
+
+FLAT = """* extracted
+.subckt lerbias_channel VDD VSS en idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
+X0 xdac_t[0] xdac_t[0] VSS VSS sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33
++ as=0.66 ps=4.33 w=4 l=0.15
+X1 VSS xdac_t[0] xdac_t[0] VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X2 xdac_t[1] xdac_t[0] VSS sky130_fd_pr__res_high_po_2p85 l=3.13
+X3 idac xdac_t[1] VSS sky130_fd_pr__res_high_po_2p85 l=3.13
+X4 tap code[0] xdac_t[1] VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15
+X5 xbuffer_first tap xbuffer_tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4
+X6 out xbuffer_first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2
+X7 VSS ibias out VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X8 gate net_1 VSS sky130_fd_pr__res_high_po_0p35 l=250
+X9 net_1 out VSS sky130_fd_pr__res_high_po_0p35 l=250
+X10 gate VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+X11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+Cw0 VDD gate 1.1e-15
+Cw1 gate xbuffer_first 2e-15
+Cw2 xdac_t[1] xbuffer_tail 3e-15
+Cw3 net_1 VSS 1e-15
+Cw4 tap en 1e-16
+.ends lerbias_channel
+"""
+
+
+def test_flat_channel_splits_by_leaf():
+    placed, across = carve.split_flat(carve.subcircuits(FLAT)["lerbias_channel"][1])
+    names = {leaf: [line.split()[0] for line in lines] for leaf, lines in placed.items()}
+    assert sorted(names["dac"]) == ["Cw2", "X0", "X1", "X2", "X3", "X4"]
+    assert sorted(names["buffer"]) == ["Cw1", "Cw4", "X11", "X5", "X6", "X7"]
+    assert sorted(names["filter"]) == ["Cw0", "Cw3", "X10", "X8", "X9"]
+    assert across == pytest.approx(3e-15)
+    grounded = [line for line in placed["dac"] if line.startswith("Cw2")][0]
+    assert grounded.split()[1:3] == ["xdac_t[1]", "VSS"]
+
+
+def test_flat_replica_takes_both_orientations():
+    text, taps, summary = carve.leaves(FLAT.replace("X3 idac", "X3 idac").replace(
+        "xdac_t[1] xdac_t[0] VSS sky130_fd_pr__res_high_po_2p85", "xdac_t[1] xdac_t[0] VSS sky130_fd_pr__res_high_po_2p85"),
+        tap_count=2)
+    assert summary["replica_devices"] == 2
+    replica = text[text.index(".subckt model_replica"):]
+    assert "X0 t0 t0 VSS VSS" in replica and "X1 VSS t0 t0 VSS" in replica
+    assert taps == ["xdac_t[0]", "xdac_t[1]"]
+
+
+def test_device_across_two_leaves_is_refused():
+    bad = FLAT.replace("X6 out xbuffer_first", "X6 xdac_t[1] xbuffer_first")
+    with pytest.raises(ModelError):
+        carve.split_flat(carve.subcircuits(bad)["lerbias_channel"][1])
+
+
+def test_channel_with_other_ports_is_refused():
+    with pytest.raises(ModelError):
+        carve.leaves(FLAT.replace("code[0] gate", "code[0] gate_pin"))
+    with pytest.raises(ModelError):
+        carve.leaves("* nothing\n")
+
+
+def test_hierarchical_channel_wraps_its_leaves():
+    text = """.subckt lerbias_channel VDD VSS en idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
+xdac VDD VSS idac code[5] code[4] code[3] code[2] code[1] code[0] tap lerbias_dac
+xbuffer VDD VSS en ibias tap out out lerbias_buffer
+xfilter out gate VSS lerbias_filter
+.ends lerbias_channel
+.subckt lerbias_dac VDD VSS idac code[5] code[4] code[3] code[2] code[1] code[0] tap
+XMREP t[0] t[0] VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad='int((nf+1)/2) * W/nf * 0.29'
+.ends
+.subckt lerbias_buffer VDD VSS en ibias inp inn out
+.ends
+.subckt lerbias_filter in gate VSS
+.ends
+"""
+    leaves_text, taps, summary = carve.leaves(text)
+    assert summary["netlist"] == "hierarchical"
+    assert "xbuffer VDD VSS en ibias tap out out lerbias_buffer" in leaves_text
+    assert "XMREP t0 t0 VSS VSS sky130_fd_pr__nfet_01v8" in leaves_text
+    assert taps[5] == "xdac.t[5]"
+
+
+def test_route_resistance_from_the_top_level():
+    assert carve.route_ohm("* top\n.param route_ohm=200\n") == 200.0
+    with pytest.raises(ModelError):
+        carve.route_ohm("* top\n")
+    with pytest.raises(ModelError):
+        carve.route_ohm(".param route_ohm=0\n")
+
+
+def test_nodeset_comes_from_the_probes_file():
+    text = decks.nodeset(bench.ROOT)
+    assert text.lower().startswith(".nodeset")
+    assert "eprobe" not in text
 
 
 # INPUTS
@@ -326,7 +730,7 @@ def test_failed_ngspice_log_raises(tmp_path):
             check_log(str(tmp_path / "bad.log"))
 
 
-def test_missing_environment_raises(tmp_path):
+def test_missing_environment_raises():
     with pytest.raises(ModelError):
         bench.Corner({"SIGNOFF_CORNER": "tt"})
 

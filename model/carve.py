@@ -1,0 +1,269 @@
+import re
+
+from .spice import ModelError
+
+CHANNEL = "lerbias_channel"
+CHANNEL_PORTS = ("VDD", "VSS", "en", "idac", "ibias", "code[5]", "code[4]", "code[3]", "code[2]",
+                 "code[1]", "code[0]", "gate")
+# Every leaf subcircuit written here takes these ports, so that a parasitic capacitor between
+# two blocks' pins keeps both of its ends.
+LEAF_PORTS = CHANNEL_PORTS + ("tap", "out")
+LEAVES = ("dac", "buffer", "filter")
+PREFIXES = {"xdac_": "dac", "xbuffer_": "buffer", "xfilter_": "filter"}
+TAPS = 64
+
+
+# NETLIST TEXT
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ModelError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, element lines)} of every .subckt in a netlist."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise ModelError(f"subcircuit {current[0]} holds another")
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise ModelError(".ends outside a subcircuit")
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise ModelError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def words_of(line):
+    """Whitespace-separated words, keeping quoted or braced expressions whole."""
+    return re.findall(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+", line)
+
+
+def element_nodes(line):
+    """Nets of one element line."""
+    words = words_of(line)
+    kind = words[0][0].lower()
+    if kind == "x":
+        bare = [k for k, word in enumerate(words) if "=" not in word]
+        if len(bare) < 3:
+            raise ModelError(f"instance without nets: {line}")
+        return words[1:bare[-1]]
+    if kind == "m":
+        return words[1:5]
+    if kind == "q":
+        return words[1:4]
+    if kind in "rcldvi":
+        return words[1:3]
+    raise ModelError(f"element of unknown kind in the channel: {line}")
+
+
+# SPLITTING A FLAT EXTRACTION
+
+def private_leaf(net):
+    for prefix, leaf in PREFIXES.items():
+        if net.startswith(prefix):
+            return leaf
+    return None
+
+
+def pin_leaf(nets):
+    """Leaf of an element that touches only pins of the channel, tap, out and unnamed nets."""
+    names = set(nets)
+    if "gate" in names:
+        return "filter"
+    if "idac" in names or any(net.startswith("code[") for net in names):
+        return "dac"
+    if names & {"ibias", "en", "out"}:
+        return "buffer"
+    if "tap" in names:
+        return "dac"
+    return None
+
+
+def split_flat(elements):
+    """Elements of a flat lerbias_channel by leaf, from the prefixes that the extraction kept.
+
+    Devices place first, and an unnamed net takes the leaf of the devices on it. A capacitor
+    between two leaves' own nets stays with the first, its other end grounded; their total is
+    returned.
+    """
+    shared = set(LEAF_PORTS)
+    owner = {}
+    placed = {leaf: [] for leaf in LEAVES}
+    devices = [(line, element_nodes(line)) for line in elements if line[0].lower() != "c"]
+    capacitors = [(line, element_nodes(line)) for line in elements if line[0].lower() == "c"]
+
+    # Devices, then chains of devices joined by unnamed nets
+    waiting = []
+    for line, nets in devices:
+        leaves = {private_leaf(net) for net in nets} - {None}
+        if len(leaves) > 1:
+            raise ModelError(f"a device joins two leaves: {line}")
+        unnamed = any(net not in shared and private_leaf(net) is None for net in nets)
+        if leaves:
+            leaf = leaves.pop()
+        elif "gate" in nets or not unnamed:
+            leaf = pin_leaf(nets)
+        else:
+            leaf = None
+        if leaf is None:
+            waiting.append((line, nets))
+            continue
+        placed[leaf].append(line)
+        for net in nets:
+            if net not in shared:
+                owner.setdefault(net, leaf)
+    while waiting:
+        left = []
+        for line, nets in waiting:
+            known = [owner[net] for net in nets if net in owner]
+            if not known:
+                left.append((line, nets))
+                continue
+            placed[known[0]].append(line)
+            for net in nets:
+                if net not in shared:
+                    owner.setdefault(net, known[0])
+        if len(left) == len(waiting):
+            # Dummies on the rails alone change no figure
+            if all(set(nets) <= {"VDD", "VSS"} for _, nets in left):
+                placed["buffer"].extend(line for line, _ in left)
+                break
+            raise ModelError(f"{len(left)} channel devices on no leaf, such as: {left[0][0]}")
+        waiting = left
+
+    # Parasitic capacitors
+    across = 0.0
+    for line, nets in capacitors:
+        leaves = [private_leaf(net) or owner.get(net) for net in nets if net not in shared]
+        if None in leaves:
+            raise ModelError(f"a capacitor on a net with no device: {line}")
+        distinct = list(dict.fromkeys(leaves))
+        if len(distinct) > 1:
+            words = words_of(line)
+            grounded = [net if net in shared or (private_leaf(net) or owner.get(net)) == distinct[0] else "VSS"
+                        for net in nets]
+            placed[distinct[0]].append(" ".join([words[0]] + grounded + words[3:]))
+            across += float(words[3])
+            continue
+        leaf = distinct[0] if distinct else (pin_leaf(nets) or "buffer")
+        placed[leaf].append(line)
+    return placed, across
+
+
+# LEAF SUBCIRCUITS
+
+def leaf_text(name, elements, ports=LEAF_PORTS):
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + elements + [f".ends {name}", ""])
+
+
+def hierarchical(cells, ports, elements):
+    """Leaf wrappers where lerbias_channel instantiates lerbias_dac, _buffer and _filter."""
+    instances = {}
+    for line in elements:
+        words = words_of(line)
+        nets = element_nodes(line)
+        model = [word for word in words if "=" not in word][-1]
+        for leaf in LEAVES:
+            if model == f"lerbias_{leaf}":
+                instances[leaf] = (words[0], nets)
+    if sorted(instances) != sorted(LEAVES):
+        raise ModelError(f"{CHANNEL} does not instantiate every leaf: found {sorted(instances)}")
+    inner = {}
+    for leaf, (instance, nets) in instances.items():
+        unknown = [net for net in nets if net not in LEAF_PORTS]
+        if unknown:
+            raise ModelError(f"{instance} uses nets that are not channel pins: {unknown}")
+        inner[leaf] = f"{instance.lower()}."
+    texts = {leaf: leaf_text(f"model_{leaf}", [f"{instances[leaf][0]} {' '.join(instances[leaf][1])} lerbias_{leaf}"])
+             for leaf in LEAVES}
+    return texts, inner
+
+
+def replica_lines(elements, node):
+    """The replica's devices: MOS whose drain and gate are both tap 0, renamed onto pin t0."""
+    found = []
+    for line in elements:
+        words = words_of(line)
+        if words[0][0].lower() not in "xm":
+            continue
+        nets = element_nodes(line)
+        model = [word for word in words if "=" not in word][-1]
+        if len(nets) == 4 and nets[1] == node and node in (nets[0], nets[2]) and "fet" in model:
+            renamed = ["t0" if net == node else net for net in nets]
+            found.append(" ".join([words[0]] + renamed + words[len(nets) + 1:]))
+    if not found:
+        raise ModelError(f"no diode-connected device on {node}")
+    return found
+
+
+def leaves(netlist_text, tap_count=TAPS):
+    """Leaf subcircuits model_dac, model_buffer, model_filter and model_replica of the netlist.
+
+    Returns (spice text, tap net names inside an instance of model_dac, summary).
+    """
+    cells = subcircuits(netlist_text)
+    if CHANNEL not in cells:
+        raise ModelError(f"the netlist has no {CHANNEL}")
+    ports, elements = cells[CHANNEL]
+    if tuple(ports) != CHANNEL_PORTS:
+        raise ModelError(f"{CHANNEL} ports are {ports}, expected {list(CHANNEL_PORTS)}")
+
+    if all(f"lerbias_{leaf}" in cells for leaf in LEAVES):
+        texts, inner = hierarchical(cells, ports, elements)
+        dac_ports, dac_elements = cells["lerbias_dac"]
+        rename = dict(zip(dac_ports, ["VDD", "VSS", "idac"] + [f"code[{b}]" for b in range(5, -1, -1)] + ["tap"]))
+        if len(dac_ports) != 10:
+            raise ModelError(f"lerbias_dac has ports {dac_ports}")
+        tap0 = "t[0]"
+        replica = [line for line in replica_lines(dac_elements, tap0)]
+        replica = [" ".join(rename.get(word, word) for word in words_of(line)) for line in replica]
+        taps = [f"{inner['dac']}t[{k}]" for k in range(tap_count)]
+        summary = {"netlist": "hierarchical", "across_f": 0.0}
+    else:
+        placed, across = split_flat(elements)
+        texts = {leaf: leaf_text(f"model_{leaf}", placed[leaf]) for leaf in LEAVES}
+        tap0 = "xdac_t[0]"
+        replica = replica_lines(placed["dac"], tap0)
+        taps = [f"xdac_t[{k}]" for k in range(tap_count)]
+        summary = {"netlist": "flat", "across_f": across,
+                   "elements": {leaf: len(placed[leaf]) for leaf in LEAVES}}
+        nets = {net for line in placed["dac"] for net in element_nodes(line)}
+        missing = [net for net in taps if net not in nets]
+        if missing:
+            raise ModelError(f"the extracted DAC has no nets {missing[:4]}")
+
+    text = "".join(texts[leaf] for leaf in LEAVES) + leaf_text("model_replica", replica, ("t0", "VSS"))
+    summary["replica_devices"] = len(replica)
+    return text, taps, summary
+
+
+def route_ohm(top_text):
+    """The route resistance parameter of the top level."""
+    found = re.search(r"^\s*\.param\s+route_ohm\s*=\s*([0-9.eE+-]+)\s*$", top_text, re.MULTILINE)
+    if not found:
+        raise ModelError("the top level sets no route_ohm")
+    value = float(found.group(1))
+    if not value > 0:
+        raise ModelError(f"route_ohm is {value}")
+    return value
