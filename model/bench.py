@@ -141,10 +141,10 @@ def complex_table(corner, name, columns):
 
 # LEAF: REFERENCE WITH ITS MIRROR
 
-def reference_mirror_sweep(corner, route):
+def reference_mirror_sweep(corner, route, top):
     """Current of every mirror output against the voltage it is held at."""
     low, high = 0.2, corner.vdd - 0.2
-    corner.run("mirror_sweep", decks.mirror_sweep(corner, ROOT, route, low, high, MIRROR_STEP))
+    corner.run("mirror_sweep", decks.mirror_sweep(corner, ROOT, route, top, low, high, MIRROR_STEP))
     table = table_of(corner, "mirror_sweep.dat", list(decks.OUTPUTS))
     volts = next(iter(table.values()))
     if len(volts) < 10 or np.any(np.diff(volts) <= 0):
@@ -154,8 +154,8 @@ def reference_mirror_sweep(corner, route):
     return volts, currents
 
 
-def reference_mirror_small_signal(corner, route, holds, freq):
-    corner.run("mirror_hold", decks.mirror_small_signal(corner, ROOT, route, holds))
+def reference_mirror_small_signal(corner, route, top, holds, freq):
+    corner.run("mirror_hold", decks.mirror_small_signal(corner, ROOT, route, top, holds))
     held = table_of(corner, "mirror_hold.dat", list(decks.OUTPUTS))
     currents = {name: float(held[name][0]) for name in decks.OUTPUTS}
     reference_running(currents["idac_a"], "reference with its mirror, held")
@@ -282,10 +282,12 @@ def characterise(corner):
     with open(corner.path("leaves.spice"), "w") as handle:
         handle.write(leaves_text)
     with open(os.path.join(ROOT, "spice", "lerbias.spice")) as handle:
-        route = carve.route_ohm(handle.read())
+        top_text = handle.read()
+    route = carve.route_ohm(top_text)
+    top = carve.top_core(top_text, decks.OUTPUTS)
 
     # Reference with its mirror, then the string's nominal current
-    volts, mirror_currents = reference_mirror_sweep(corner, route)
+    volts, mirror_currents = reference_mirror_sweep(corner, route, top)
     nominal = fit.current_at(volts, mirror_currents["idac_a"], GUESS_TOP)
 
     # Replica and string
@@ -324,7 +326,7 @@ def characterise(corner):
     # Reference with its mirror at the voltages that the leaves hold its outputs at
     holds = {f"idac_{c}": top_at(solved[c]) for c in decks.CHANNELS}
     holds.update({f"ibias_{c}": bias_volts[1] for c in decks.CHANNELS})
-    held, supply, admittance, mirror_noise = reference_mirror_small_signal(corner, route, holds, freq)
+    held, supply, admittance, mirror_noise = reference_mirror_small_signal(corner, route, top, holds, freq)
     same_frequencies(freq, buffer_freq, filter_freq)
     noise_freq = dac_noise_freq
     for other, _ in list(mirror_noise.values()) + [(buffer_noise_freq, None), (filter_noise_freq, None)]:

@@ -267,3 +267,26 @@ def route_ohm(top_text):
     if not value > 0:
         raise ModelError(f"route_ohm is {value}")
     return value
+
+
+def top_core(top_text, outputs):
+    """Element lines of the top level that join the reference, the mirror and the routes.
+
+    The channels and the decoupling at their ends are left out, and the channel-end nets of
+    the routes (outputs) become the wrapper's pins.
+    """
+    cells = subcircuits(top_text)
+    if "lerbias" not in cells:
+        raise ModelError("the top level has no subcircuit lerbias")
+    kept = []
+    for line in cells["lerbias"][1]:
+        words = words_of(line)
+        model = [word for word in words if "=" not in word][-1] if words[0][0].lower() == "x" else None
+        if model == CHANNEL or (model or "").startswith("lerbias_decap"):
+            continue
+        kept.append(line)
+    nets = {net for line in kept for net in element_nodes(line)}
+    missing = [name for name in outputs if name not in nets]
+    if missing:
+        raise ModelError(f"the top level's routes do not reach {missing}")
+    return kept

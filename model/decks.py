@@ -107,30 +107,24 @@ def nodeset(root):
     return "\n".join(kept) + "\n"
 
 
-def core(route):
+def core(route, lines):
     """The reference and the mirror with their routes, as the top level joins them."""
-    lines = [f".param route_ohm={route:g}",
-             ".subckt model_core VDD VSS en_a en_b en_c " + " ".join(OUTPUTS),
-             "xref VDD VSS en_a en_b en_c pbias nbias lerbias_ref",
-             "xmirror VDD VSS en_a en_b en_c pbias nbias " + " ".join(f"{name}_src" for name in OUTPUTS) + " lerbias_mirror"]
-    for name in OUTPUTS:
-        lines += [f"rroute_{name} {name}_src {name} {{route_ohm}}",
-                  f"croute_{name}_src {name}_src VSS 0.1p",
-                  f"croute_{name} {name} VSS 0.1p"]
-    lines += [".ends model_core",
-              "xdut vdd 0 en_a en_b en_c " + " ".join(OUTPUTS) + " model_core",
-              "vvdd vdd 0 dc {vdd} ac 0"]
+    wrapper = [f".param route_ohm={route:g}",
+               ".subckt model_core VDD VSS en_a en_b en_c " + " ".join(OUTPUTS)] + list(lines)
+    wrapper += [".ends model_core",
+                "xdut vdd 0 en_a en_b en_c " + " ".join(OUTPUTS) + " model_core",
+                "vvdd vdd 0 dc {vdd} ac 0"]
     for c in CHANNELS:
-        lines += [f"ven_{c} en_{c}_in 0 dc {{vdd}} ac 0", f"ren_{c} en_{c}_in en_{c} 1k"]
-    return "\n".join(lines) + "\n"
+        wrapper += [f"ven_{c} en_{c}_in 0 dc {{vdd}} ac 0", f"ren_{c} en_{c}_in en_{c} 1k"]
+    return "\n".join(wrapper) + "\n"
 
 
-def mirror_sweep(corner, root, route, low, high, step):
+def mirror_sweep(corner, root, route, top, low, high, step):
     """Every mirror output held at one swept voltage through its route; current out of each."""
     ammeters = "\n".join(f"vm_{name} hold {name} 0" for name in OUTPUTS)
     lets = "\n".join(f"let {name} = -i(vm_{name})" for name in OUTPUTS)
     return (_head("lerbias model: reference with its mirror, outputs against their voltage", corner)
-            + core(route) + nodeset(root) + f"vhold hold 0 dc {0.5 * (low + high):.4f}\n{ammeters}\n"
+            + core(route, top) + nodeset(root) + f"vhold hold 0 dc {0.5 * (low + high):.4f}\n{ammeters}\n"
             + CONTROL_HEAD + f"""set wr_vecnames
 dc vhold {low:.4f} {high:.4f} {step:.4f}
 {lets}
@@ -140,7 +134,7 @@ wrdata mirror_sweep.dat {' '.join(OUTPUTS)}
 """)
 
 
-def mirror_small_signal(corner, root, route, holds):
+def mirror_small_signal(corner, root, route, top, holds):
     """Outputs held at their own voltages: currents, supply sensitivity, admittance, noise."""
     sources = "\n".join(f"vh_{name} hold_{name} 0 dc {holds[name]:.6f} ac 0\nvm_{name} hold_{name} {name} 0\n"
                         f"hsense_{name} sense_{name} 0 vm_{name} 1" for name in OUTPUTS)
@@ -151,7 +145,7 @@ def mirror_small_signal(corner, root, route, holds):
     holders = [f"vh_{name}" for name in OUTPUTS]
     noise = "\n".join(noise_lines(f"sense_{name}", f"mirror_noise_{name}.dat") for name in OUTPUTS)
     return (_head("lerbias model: reference with its mirror, outputs at their operating voltages", corner)
-            + core(route) + nodeset(root) + sources + "\n"
+            + core(route, top) + nodeset(root) + sources + "\n"
             + CONTROL_HEAD + f"""destroy all
 op
 {currents}

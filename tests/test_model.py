@@ -14,6 +14,10 @@ FREQ = np.logspace(2, 8, 61)
 NOISE_FREQ = np.logspace(3, 7, 81)
 
 
+with open(os.path.join(bench.ROOT, "spice", "lerbias.spice")) as handle:
+    TOP = carve.top_core(handle.read(), decks.OUTPUTS)
+
+
 def flat(value, freq=FREQ):
     return np.full(len(freq), value, dtype=complex)
 
@@ -440,10 +444,10 @@ def whole_files(folder, irefs=(10e-6,) * 8, ac_irefs=(10e-6,) * 3):
 
 
 LEAVES = {
-    "mirror_sweep": (mirror_sweep_files, lambda corner: bench.reference_mirror_sweep(corner, 200.0), "mirror_sweep.dat"),
+    "mirror_sweep": (mirror_sweep_files, lambda corner: bench.reference_mirror_sweep(corner, 200.0, TOP), "mirror_sweep.dat"),
     "mirror_small_signal": (mirror_small_signal_files,
                             lambda corner: bench.reference_mirror_small_signal(
-                                corner, 200.0, {name: 0.8 for name in decks.OUTPUTS}, FREQ), "mirror_supply.dat"),
+                                corner, 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}, FREQ), "mirror_supply.dat"),
     "replica": (replica_files, lambda corner: bench.replica_read(corner, 1e-5), "replica.dat"),
     "dac": (dac_files, lambda corner: bench.dac_read(corner, [f"xdac_t[{k}]" for k in range(64)], (1e-5, 1.05e-5)),
             "dac_string.dat"),
@@ -504,13 +508,13 @@ def test_dac_needs_the_string_at_both_currents(tmp_path):
 def test_mirror_sweep_refuses_a_dead_reference(tmp_path):
     mirror_sweep_files(tmp_path, iref=0.3e-6)
     with pytest.raises(ModelError):
-        bench.reference_mirror_sweep(FakeCorner(tmp_path), 200.0)
+        bench.reference_mirror_sweep(FakeCorner(tmp_path), 200.0, TOP)
 
 
 def test_mirror_hold_refuses_a_dead_reference(tmp_path):
     mirror_small_signal_files(tmp_path, iref=0.3e-6)
     with pytest.raises(ModelError):
-        bench.reference_mirror_small_signal(FakeCorner(tmp_path), 200.0, {name: 0.8 for name in decks.OUTPUTS}, FREQ)
+        bench.reference_mirror_small_signal(FakeCorner(tmp_path), 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}, FREQ)
 
 
 def test_leaf_noise_that_is_not_positive_is_refused(tmp_path):
@@ -583,8 +587,8 @@ def test_every_operating_point_starts_with_no_plots(text):
 
 def test_no_deck_names_a_net_inside_the_reference_or_mirror():
     corner = FakeCorner(".")
-    texts = [decks.mirror_sweep(corner, bench.ROOT, 200.0, 0.2, 1.6, 0.01),
-             decks.mirror_small_signal(corner, bench.ROOT, 200.0, {name: 0.8 for name in decks.OUTPUTS}),
+    texts = [decks.mirror_sweep(corner, bench.ROOT, 200.0, TOP, 0.2, 1.6, 0.01),
+             decks.mirror_small_signal(corner, bench.ROOT, 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}),
              decks.whole(corner, bench.ROOT)]
     for text in texts:
         body = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".nodeset"))
@@ -597,7 +601,7 @@ def test_no_leaf_deck_simulates_the_channel_or_the_top_level():
              decks.replica(corner, (8e-6, 1e-5, 1.2e-5)),
              decks.buffer(corner, bench.ROOT, 5e-6, (0.2, 1.3, 0.01), BUFFER_LEVELS),
              decks.filter_deck(corner, bench.ROOT, (0.5, 0.7), 1e-8),
-             decks.mirror_sweep(corner, bench.ROOT, 200.0, 0.2, 1.6, 0.01)]
+             decks.mirror_sweep(corner, bench.ROOT, 200.0, TOP, 0.2, 1.6, 0.01)]
     for text in texts:
         instances = [line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")]
         assert "lerbias_channel" not in instances and "lerbias" not in instances
@@ -690,6 +694,14 @@ def test_route_resistance_from_the_top_level():
         carve.route_ohm("* top\n")
     with pytest.raises(ModelError):
         carve.route_ohm(".param route_ohm=0\n")
+
+
+def test_reference_and_mirror_are_joined_as_in_the_top_level():
+    names = [line.split()[0] for line in TOP]
+    assert "xref" in names and "xmirror" in names and "rroute_idac_c" in names and "croute_ibias_a_src" in names
+    assert not any(name.startswith(("xcha", "xchb", "xchc", "xdec")) for name in names)
+    with pytest.raises(ModelError):
+        carve.top_core(".subckt lerbias VDD VSS\nxref VDD VSS lerbias_ref\n.ends lerbias\n", decks.OUTPUTS)
 
 
 def test_nodeset_comes_from_the_probes_file():
