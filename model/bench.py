@@ -290,18 +290,21 @@ def characterise(corner):
     volts, mirror_currents = reference_mirror_sweep(corner, route, top)
     nominal = fit.current_at(volts, mirror_currents["idac_a"], GUESS_TOP)
 
-    # Replica and string
-    replica_currents, replica_volts = replica_read(corner, nominal)
-    string_currents = (nominal, SECOND_CURRENT * nominal)
-    reads, tops, freq, dac, dac_noise_freq, dac_noise = dac_read(corner, taps, string_currents)
+    # Replica and string, read again about the solved current if the string top moved it
+    for _ in range(2):
+        replica_currents, replica_volts = replica_read(corner, nominal)
+        string_currents = (nominal, SECOND_CURRENT * nominal)
+        reads, tops, freq, dac, dac_noise_freq, dac_noise = dac_read(corner, taps, string_currents)
+        slope = (tops[1] - tops[0]) / (string_currents[1] - string_currents[0])
+        top_at = lambda current: tops[0] + slope * (current - string_currents[0])
+        solved = {c: fit.solve_current(volts, mirror_currents[f"idac_{c}"], top_at) for c in decks.CHANNELS}
+        if max(abs(current / nominal - 1) for current in solved.values()) <= REFIT:
+            break
+        nominal = float(np.mean(list(solved.values())))
+    else:
+        raise ModelError(f"the string currents {solved} moved again after the second read")
     (_, step, curvature, string_residual), (_, step_second, _, _) = reads
     r_unit = step / string_currents[0]
-    slope = (tops[1] - tops[0]) / (string_currents[1] - string_currents[0])
-    top_at = lambda current: tops[0] + slope * (current - string_currents[0])
-    solved = {c: fit.solve_current(volts, mirror_currents[f"idac_{c}"], top_at) for c in decks.CHANNELS}
-    for c, current in solved.items():
-        if abs(current / nominal - 1) > REFIT:
-            raise ModelError(f"channel {c}'s string current {current:.4g} A is far from the bench current {nominal:.4g} A")
 
     # Buffer at the taps that the string and replica predict for the small-signal codes
     def predicted_tap(code, current):
