@@ -179,6 +179,9 @@ class Channel:
         out_load2 = np.abs(1 / (1 + buf("output_impedance") * ac(self.filter["input_admittance"]))) ** 2
         filter2 = np.abs(ac(self.filter["response"])) ** 2
         through = filter2 * out_load2
+
+        # The idac and ibias outputs share the reference's noise, but they are added as if
+        # independent, because the bias path reaches the gate some 50 dB below the string's.
         gain2 = np.abs(buf("gain")) ** 2 * tap_load2
         return {
             "dac": through * gain2 * sources["dac"],
