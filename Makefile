@@ -130,7 +130,8 @@ enable-sweep: netlists layout
 # MODEL RECORDS
 # Outside CI. model-report runs the model bench at every corner and writes the full linearity,
 # rejection and noise records under build/model. model-fault copies the tree, plants R_s at half
-# length there, and prints the model's step at tt with and without it.
+# length there, and prints the model's step at tt with and without it, with its agreement with
+# the transistors in each.
 MODEL_FAULT := build/model_fault
 
 .PHONY: model-report model-fault
