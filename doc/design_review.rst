@@ -338,5 +338,34 @@ a bench with separate grids for the reference and the LNA.
      - minor
      - A sky130_fd_pr__diode_pw2nd_05v5 (0.45 x 0.45 um) on every code line at the foot of its
        tree column, held in the DAC's schematic as DANT[5:0].
-     - ``make antenna`` in ``make check`` (0 violations), and the 'tool:' row in
+     - ``make antenna`` in ``make check`` (0 feedback areas since R32), and the 'tool:' row in
        ``signoff/pending``.
+
+Review of the landed repairs and of the plan for the third stage
+-----------------------------------------------------------------
+
+The redrawn channel was read as layout, extracted netlist and checks, with Magic's antenna check
+counted from its feedback list, and the plan for the third stage and the drawn core was read
+against the specification and the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - ``make antenna`` counted log lines that begin with "Antenna violation", but Magic's
+       antennacheck puts what it finds into its feedback list and prints only "antennacheck
+       finished.". On the channel as drawn before the code-line diodes the script printed 0
+       violations while the feedback list held 68 areas, so the check could not fail.
+     - serious
+     - The script clears the feedback list before antennacheck, prints its count and every area
+       after it, and ``make antenna`` fails on any area and on a log without the count.
+     - ``make antenna`` (0 areas on the channel), and the fault ``no_code_line_diodes`` of
+       ``signoff/lerbias_channel.toml``: the DAC's layout script without the six code-line
+       diodes gives 68 areas on metal3 and the check's failure line.
+
