@@ -384,16 +384,26 @@ def bench_whole(folder):
 
 
 def bench_match(folder):
-    ops = read_columns(_path(folder, "match_ops.dat"), ["code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"])
+    channels = "abc"
+    names = ["code", "iref"] + [f"{kind}_{c}" for c in channels for kind in ("tap", "pin")]
+    ops = read_columns(_path(folder, "match_ops.dat"), names)
     row = _by_code(ops)
     if 0 not in row or FULL_SCALE not in row:
         raise MeasureError("matching needs operating points at codes 0 and 63")
     check_running(ops["iref"], "match")
-    steps = [step_size(ops[f"pin_{c}"][row[0]], ops[f"pin_{c}"][row[FULL_SCALE]]) for c in "ab"]
-    if min(steps) <= 0:
+    steps = {c: step_size(ops[f"pin_{c}"][row[0]], ops[f"pin_{c}"][row[FULL_SCALE]]) for c in channels}
+    if min(steps.values()) <= 0:
         raise MeasureError("a gate does not rise with the code")
-    offset = max(abs(ops[f"pin_{c}"][row[code]] - ops[f"tap_{c}"][row[code]]) for c in "ab" for code in (0, FULL_SCALE))
-    _print("step_mismatch_pct", 100.0 * abs(steps[0] - steps[1]) / (0.5 * (steps[0] + steps[1])))
+
+    # Worst of the three pairs, each against its own mean step
+    pairs = [(first, second) for k, first in enumerate(channels) for second in channels[k + 1:]]
+    mismatch = {}
+    for first, second in pairs:
+        mismatch[first + second] = 100.0 * abs(steps[first] - steps[second]) / (0.5 * (steps[first] + steps[second]))
+        _print(f"step_mismatch_{first}{second}_pct", mismatch[first + second])
+    offset = max(abs(ops[f"pin_{c}"][row[code]] - ops[f"tap_{c}"][row[code]])
+                 for c in channels for code in (0, FULL_SCALE))
+    _print("step_mismatch_pct", max(mismatch.values()))
     _print("offset_mv", 1e3 * offset)
     _print("iref_ua", 1e6 * min(ops["iref"]))
 

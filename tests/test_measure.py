@@ -680,43 +680,74 @@ def test_settle_cut_short_fails(tmp_path):
         measure.bench_settle(str(tmp_path))
 
 
-def match_files(folder, step_a, step_b, offset_a, offset_b, irefs=(10e-6, 10e-6), codes=(0, 63)):
+MATCH_COLUMNS = ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b", "tap_c", "pin_c"]
+
+
+def match_files(folder, steps, offsets, irefs=(10e-6, 10e-6), codes=(0, 63)):
     rows = []
     for code, iref in zip(codes, irefs):
-        tap = 0.6 + 0.005 * code
-        rows.append([0.0, code, iref, tap, 0.55 + step_a * code + offset_a, tap, 0.55 + step_b * code + offset_b])
-    for row in rows:
-        row[3] = row[4] - offset_a
-        row[5] = row[6] - offset_b
-    write(folder, "match_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"], rows)
+        row = [0.0, code, iref]
+        for step, offset in zip(steps, offsets):
+            pin = 0.55 + step * code + offset
+            row += [pin - offset, pin]
+        rows.append(row)
+    write(folder, "match_ops.dat", MATCH_COLUMNS, rows)
 
 
-@pytest.mark.parametrize("pair", [((0.005, 0.0051), (1e-3, -3e-3)), ((0.0051, 0.005), (-3e-3, 1e-3))])
-def test_match_takes_the_step_difference_and_the_larger_offset(tmp_path, capsys, pair):
-    (step_a, step_b), (offset_a, offset_b) = pair
-    match_files(str(tmp_path), step_a, step_b, offset_a, offset_b)
+# The widest pair moves with the order of the channels, and so does the largest offset.
+@pytest.mark.parametrize("steps, offsets, pair", [
+    ((0.005, 0.0051, 0.00502), (1e-3, -3e-3, 0.5e-3), "ab"),
+    ((0.0051, 0.00502, 0.005), (-3e-3, 0.5e-3, 1e-3), "ac"),
+    ((0.00502, 0.005, 0.0051), (0.5e-3, 1e-3, -3e-3), "bc"),
+])
+def test_match_takes_the_worst_pair_and_the_largest_offset(tmp_path, capsys, steps, offsets, pair):
+    match_files(str(tmp_path), steps, offsets)
     measure.bench_match(str(tmp_path))
     found = figures(capsys)
     assert found["step_mismatch_pct"] == [pytest.approx(100 * 0.0001 / 0.00505, rel=1e-4)]
+    assert found[f"step_mismatch_{pair}_pct"] == [pytest.approx(100 * 0.0001 / 0.00505, rel=1e-4)]
     assert found["offset_mv"] == [pytest.approx(3.0, rel=1e-6)]
+
+
+def test_match_pair_figures(tmp_path, capsys):
+    match_files(str(tmp_path), (0.005, 0.0051, 0.00502), (0.0, 0.0, 0.0))
+    measure.bench_match(str(tmp_path))
+    found = figures(capsys)
+    assert found["step_mismatch_ab_pct"] == [pytest.approx(100 * 0.0001 / 0.00505, rel=1e-4)]
+    assert found["step_mismatch_ac_pct"] == [pytest.approx(100 * 0.00002 / 0.00501, rel=1e-4)]
+    assert found["step_mismatch_bc_pct"] == [pytest.approx(100 * 0.00008 / 0.00506, rel=1e-4)]
 
 
 @pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
 def test_match_refuses_a_dead_reference(tmp_path, irefs):
-    match_files(str(tmp_path), 0.005, 0.005, 0.0, 0.0, irefs)
+    match_files(str(tmp_path), (0.005,) * 3, (0.0,) * 3, irefs)
     with pytest.raises(measure.MeasureError):
         measure.bench_match(str(tmp_path))
 
 
 def test_match_refuses_a_repeated_code(tmp_path):
-    match_files(str(tmp_path), 0.005, 0.005, 0.0, 0.0, (10e-6,) * 3, codes=(0, 0, 63))
+    match_files(str(tmp_path), (0.005,) * 3, (0.0,) * 3, (10e-6,) * 3, codes=(0, 0, 63))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_match(str(tmp_path))
+
+
+@pytest.mark.parametrize("falling", ["a", "b", "c"])
+def test_match_refuses_a_gate_that_falls(tmp_path, falling):
+    steps = tuple(-0.005 if c == falling else 0.005 for c in "abc")
+    match_files(str(tmp_path), steps, (0.0,) * 3)
     with pytest.raises(measure.MeasureError):
         measure.bench_match(str(tmp_path))
 
 
 def test_match_without_code_63_fails(tmp_path):
-    write(str(tmp_path), "match_ops.dat", ["scale", "code", "iref", "tap_a", "pin_a", "tap_b", "pin_b"],
-          [[0.0, 0, 10e-6, 0.6, 0.6, 0.6, 0.6]])
+    write(str(tmp_path), "match_ops.dat", MATCH_COLUMNS, [[0.0, 0, 10e-6, 0.6, 0.6, 0.6, 0.6, 0.6, 0.6]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_match(str(tmp_path))
+
+
+def test_match_without_channel_c_fails(tmp_path):
+    write(str(tmp_path), "match_ops.dat", MATCH_COLUMNS[:7],
+          [[0.0, 0, 10e-6, 0.6, 0.6, 0.6, 0.6], [0.0, 63, 10e-6, 0.9, 0.9, 0.9, 0.9]])
     with pytest.raises(measure.MeasureError):
         measure.bench_match(str(tmp_path))
 
