@@ -286,50 +286,75 @@ def check_running(currents, where):
 def bench_reference(folder):
     data = read_columns(_path(folder, "reference.dat"), ["time", "iref", "iinj"])
     stop = data["time"][-1]
-    _print("iref_ua", 1e6 * window_mean(data["time"], data["iref"], stop - 10e-6, stop))
+    current = window_mean(data["time"], data["iref"], stop - 10e-6, stop)
+    check_running([current], "reference")
+    _print("iref_ua", 1e6 * current)
     _print("injector_na", 1e9 * abs(window_mean(data["time"], data["iinj"], stop - 10e-6, stop)))
 
 
 def bench_startup(folder):
-    data = read_columns(_path(folder, "startup.dat"), ["time", "iref"])
-    events = read_columns(_path(folder, "startup_events.dat"), ["ramp", "disable", "enable", "stop"])
-    ramp, disable, enable, stop = (events[name][0] for name in ("ramp", "disable", "enable", "stop"))
-    time, current = data["time"], data["iref"]
+    data = read_columns(_path(folder, "startup.dat"), ["time", "drop", "iref"])
+    names = ["ramp", "disable", "enable_a", "disable_a", "enable_c", "stop"]
+    events = {name: values[0] for name, values in read_columns(_path(folder, "startup_events.dat"), names).items()}
+    if not all(events[first] < events[second] for first, second in zip(names, names[1:])):
+        raise MeasureError("the start-up events are out of order")
+    time, drop = data["time"], data["drop"]
+    if time[-1] < events["stop"] * 0.999:
+        raise MeasureError("the transient ends before its last event")
+    segments = (("ramp", events["ramp"], events["disable"]),
+                ("enable_a", events["enable_a"], events["disable_a"]),
+                ("enable_c", events["enable_c"], events["stop"]))
 
-    # Final values are read over 5 us that end 1 us before the next event. A reference that
+    # Final values are read over 5 us that end 1 us before the next event. The R_s drop is
+    # turned into amperes by the ratio of the current on channel A's route to the drop, read
+    # where channel A runs, so a start is judged on the current it reaches. A segment that
     # never reaches RUNNING_CURRENT has not started, and its whole window is printed as a bound.
+    finals = {name: window_mean(time, drop, end - 6e-6, end - 1e-6) for name, _, end in segments}
+    routes = {name: window_mean(time, data["iref"], end - 6e-6, end - 1e-6) for name, _, end in segments}
+    scale = None
+    for name in ("ramp", "enable_a"):
+        if routes[name] >= RUNNING_CURRENT and finals[name] > 0:
+            scale = routes[name] / finals[name]
+            break
     results = {}
-    for name, start, end in (("ramp", ramp, disable), ("enable", enable, stop)):
-        final = window_mean(time, current, end - 6e-6, end - 1e-6)
-        if final < RUNNING_CURRENT:
-            results[name] = (end - start, False, final)
+    for name, start, end in segments:
+        if scale is None or scale * finals[name] < RUNNING_CURRENT:
+            results[name] = (end - start, False)
         else:
-            results[name] = (*settle_time(time, current, start, end, final), final)
+            results[name] = settle_time(time, drop, start, end, finals[name])
 
-    for name, (seconds, settled, final) in results.items():
+    for name, (seconds, settled) in results.items():
         _print(f"{name}_settle_us", 1e6 * seconds)
         _print(f"{name}_settled", 1.0 if settled else 0.0)
-    _print("settle_us", 1e6 * max(seconds for seconds, _, _ in results.values()))
-    _print("iref_ua", 1e6 * results["ramp"][2])
+    _print("settle_us", 1e6 * max(seconds for seconds, _ in results.values()))
+    _print("iref_ua", 1e6 * routes["ramp"])
 
 
 def bench_enable(folder):
-    ops = read_columns(_path(folder, "enable_ops.dat"), ["enable_a", "enable_b", "ivdd", "pin_a", "pin_b", "iref"])
+    channels = "abc"
+    enables = [f"enable_{c}" for c in channels]
+    ops = read_columns(_path(folder, "enable_ops.dat"), enables + ["ivdd", "pin_a", "pin_b", "pin_c", "iref"])
     wave = read_columns(_path(folder, "enable.dat"), ["time", "pin_a", "out_a"])
-    state = {(int(a), int(b)): k for k, (a, b) in enumerate(zip(ops["enable_a"], ops["enable_b"]))}
-    for needed in ((0, 0), (1, 0), (1, 1)):
-        if needed not in state:
-            raise MeasureError(f"no operating point with en_a, en_b = {needed}")
-    off, a_only, both = state[(0, 0)], state[(1, 0)], state[(1, 1)]
-    off_gates = [abs(ops["pin_a"][off]), abs(ops["pin_b"][off]), abs(ops["pin_b"][a_only])]
-    static = abs(ops["pin_a"][both] - ops["pin_a"][a_only])
+    state = {tuple(int(ops[name][k]) for name in enables): k for k in range(len(ops["iref"]))}
+    needed = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 0, 1), (1, 1, 1))
+    for levels in needed:
+        if levels not in state:
+            raise MeasureError(f"no operating point with en_a, en_b, en_c = {levels}")
+    running = [state[levels] for levels in needed[1:]]
+    check_running([ops["iref"][k] for k in running], "enable")
+
+    # Every disabled gate, in the off state and beside a running channel A
+    off_gates = [abs(ops[f"pin_{c}"][state[levels]]) for levels in needed
+                 for c, level in zip(channels, levels) if not level]
+    alone = state[(1, 0, 0)]
+    static = max(abs(ops["pin_a"][k] - ops["pin_a"][alone]) for k in running)
     time = wave["time"]
     moving = largest_excursion(time, wave["pin_a"], time[0], time[-1], wave["pin_a"][0])
     glitch = largest_excursion(time, wave["out_a"], time[0], time[-1], wave["out_a"][0])
-    check_running([ops["iref"][a_only], ops["iref"][both]], "enable")
-    _print("iref_ua", 1e6 * ops["iref"][a_only])
-    _print("off_current_na", 1e9 * abs(ops["ivdd"][off]))
+    _print("iref_ua", 1e6 * min(ops["iref"][k] for k in running))
+    _print("off_current_na", 1e9 * abs(ops["ivdd"][state[(0, 0, 0)]]))
     _print("off_gate_mv", 1e3 * max(off_gates))
+    _print("static_disturb_mv", 1e3 * static)
     _print("disturb_mv", 1e3 * max(static, moving))
     _print("buffer_glitch_mv", 1e3 * glitch)
 

@@ -536,80 +536,144 @@ def test_step_response_without_a_step_fails():
         measure.step_response(time, [0.6] * len(time), 2e-6)
 
 
-def startup_files(folder, tau_ramp, tau_enable, running=True):
-    time = [k * 10e-9 for k in range(11001)]
-    current = []
+STARTUP_EVENTS = (0.0, 50e-6, 70e-6, 110e-6, 130e-6, 170e-6)
+R_S = 8.2e3
+
+
+def startup_files(folder, taus, finals=(10e-6, 10e-6, 10e-6), running=True):
+    """R_s drop and channel A's route current for starts at the ramp, en_a and en_c."""
+    ramp, disable, enable_a, disable_a, enable_c, stop = STARTUP_EVENTS
+    time = [k * 10e-9 for k in range(int(round(stop / 10e-9)) + 1)]
+    drop, route = [], []
     for t in time:
+        current, channel_a = 0.0, False
+        for (start, end, a_runs), tau, final in zip(((ramp, disable, True), (enable_a, disable_a, True),
+                                                     (enable_c, stop, False)), taus, finals):
+            if start <= t < end:
+                current, channel_a = final * (1 - math.exp(-(t - start) / tau)), a_runs
         if not running:
-            current.append(1e-12)
-        elif t < 50e-6:
-            current.append(10e-6 * (1 - math.exp(-t / tau_ramp)))
-        elif t < 70e-6:
-            current.append(0.0)
-        else:
-            current.append(10e-6 * (1 - math.exp(-(t - 70e-6) / tau_enable)))
-    write(folder, "startup.dat", ["time", "iref"], zip(time, current))
-    write(folder, "startup_events.dat", ["ramp", "disable", "enable", "stop"], [[0.0, 50e-6, 70e-6, 110e-6]])
+            current = 1e-12
+        drop.append(current * R_S)
+        route.append(current if channel_a else 1e-13)
+    write(folder, "startup.dat", ["time", "drop", "iref"], zip(time, drop, route))
+    write(folder, "startup_events.dat", ["ramp", "disable", "enable_a", "disable_a", "enable_c", "stop"],
+          [STARTUP_EVENTS])
 
 
-@pytest.mark.parametrize("taus", [(1e-6, 2e-6), (2e-6, 1e-6)])
-def test_startup_takes_the_slower_start(tmp_path, capsys, taus):
-    startup_files(str(tmp_path), *taus)
+@pytest.mark.parametrize("taus", [(2e-6, 1e-6, 0.5e-6), (1e-6, 2e-6, 0.5e-6), (0.5e-6, 1e-6, 2e-6)])
+def test_startup_takes_the_slowest_start(tmp_path, capsys, taus):
+    startup_files(str(tmp_path), taus)
     measure.bench_startup(str(tmp_path))
     found = figures(capsys)
     assert found["settle_us"] == [pytest.approx(2.0 * math.log(100), rel=1e-2)]
-    assert found["ramp_settle_us"] == [pytest.approx(taus[0] * 1e6 * math.log(100), rel=1e-2)]
-    assert found["ramp_settled"] == [1.0]
+    for name, tau in zip(("ramp", "enable_a", "enable_c"), taus):
+        assert found[f"{name}_settle_us"] == [pytest.approx(tau * 1e6 * math.log(100), rel=1e-2)]
+        assert found[f"{name}_settled"] == [1.0]
+    assert found["iref_ua"] == [pytest.approx(10.0, rel=1e-3)]
 
 
 def test_startup_that_never_starts_prints_the_window(tmp_path, capsys):
-    startup_files(str(tmp_path), 1e-6, 1e-6, running=False)
+    startup_files(str(tmp_path), (1e-6, 1e-6, 1e-6), running=False)
     measure.bench_startup(str(tmp_path))
     found = figures(capsys)
     assert found["settle_us"] == [pytest.approx(50.0)]
-    assert found["ramp_settled"] == [0.0]
-    assert found["enable_settled"] == [0.0]
+    assert found["enable_a_settle_us"] == [pytest.approx(40.0)]
+    for name in ("ramp", "enable_a", "enable_c"):
+        assert found[f"{name}_settled"] == [0.0]
+
+
+def test_startup_judges_channel_c_on_the_current_of_the_others(tmp_path, capsys):
+    startup_files(str(tmp_path), (1e-6, 1e-6, 1e-6), finals=(10e-6, 10e-6, 0.5e-6))
+    measure.bench_startup(str(tmp_path))
+    found = figures(capsys)
+    assert found["enable_c_settled"] == [0.0]
+    assert found["enable_c_settle_us"] == [pytest.approx(40.0)]
+    assert found["ramp_settled"] == [1.0]
 
 
 def test_startup_still_moving_at_the_next_event_is_not_settled(tmp_path, capsys):
-    startup_files(str(tmp_path), 30e-6, 1e-6)
+    startup_files(str(tmp_path), (30e-6, 1e-6, 1e-6))
     measure.bench_startup(str(tmp_path))
     found = figures(capsys)
     assert found["ramp_settled"] == [0.0]
     assert found["settle_us"] == [pytest.approx(50.0)]
 
 
-def enable_files(folder, static, moving, irefs=(10e-6, 10e-6)):
-    write(folder, "enable_ops.dat", ["scale", "enable_a", "enable_b", "ivdd", "pin_a", "pin_b", "iref"],
-          [[0.0, 0, 0, -20e-9, 1e-4, 2e-4, 0.0],
-           [0.0, 1, 0, -150e-6, 0.8, 3e-4, irefs[0]],
-           [0.0, 1, 1, -200e-6, 0.8 + static, 0.8, irefs[1]]])
-    time = [k * 1e-6 for k in range(151)]
-    pin = [0.8 + (moving if 10 <= k < 60 else 0.0) for k in range(151)]
+def test_startup_with_events_out_of_order_fails(tmp_path):
+    startup_files(str(tmp_path), (1e-6, 1e-6, 1e-6))
+    write(str(tmp_path), "startup_events.dat", ["ramp", "disable", "enable_a", "disable_a", "enable_c", "stop"],
+          [[0.0, 50e-6, 130e-6, 110e-6, 70e-6, 170e-6]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+def test_startup_without_channel_c_fails(tmp_path):
+    startup_files(str(tmp_path), (1e-6, 1e-6, 1e-6))
+    write(str(tmp_path), "startup_events.dat", ["ramp", "disable", "enable", "stop"], [[0.0, 50e-6, 70e-6, 110e-6]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(str(tmp_path))
+
+
+ENABLE_STATES = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 0, 1), (1, 1, 1))
+
+
+def enable_files(folder, statics=(0.0, 0.0, 0.0), moving=0.0, irefs=(10e-6,) * 4, raised=None, states=ENABLE_STATES):
+    """Operating points in ENABLE_STATES; statics move pin A in the last three, and `raised` puts
+    one disabled gate (state index, channel) at 0.4 mV over the others' 0.1 mV."""
+    rows = []
+    for k, levels in enumerate(states):
+        pins = []
+        for c, level in zip("abc", levels):
+            if level:
+                pins.append(0.8 + (statics[k - 2] if c == "a" and k >= 2 else 0.0))
+            else:
+                pins.append(0.4e-3 if raised == (k, c) else 0.1e-3)
+        current = -20e-9 if k == 0 else -150e-6
+        rows.append([0.0, *levels, current, *pins, 0.0 if k == 0 else irefs[k - 1]])
+    write(folder, "enable_ops.dat",
+          ["scale", "enable_a", "enable_b", "enable_c", "ivdd", "pin_a", "pin_b", "pin_c", "iref"], rows)
+    time = [k * 1e-6 for k in range(241)]
+    pin = [0.8 + (moving if 10 <= k < 60 else 0.0) for k in range(241)]
     write(folder, "enable.dat", ["time", "pin_a", "out_a"], zip(time, pin, pin))
 
 
-@pytest.mark.parametrize("pair", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
-def test_enable_takes_the_larger_disturbance(tmp_path, capsys, pair):
-    enable_files(str(tmp_path), *pair)
+@pytest.mark.parametrize("static, moving", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_enable_takes_the_larger_disturbance(tmp_path, capsys, static, moving):
+    enable_files(str(tmp_path), (static, 0.0, 0.0), moving)
     measure.bench_enable(str(tmp_path))
     found = figures(capsys)
     assert found["disturb_mv"] == [pytest.approx(0.5)]
+    assert found["static_disturb_mv"] == [pytest.approx(1e3 * static)]
     assert found["off_current_na"] == [pytest.approx(20.0)]
-    assert found["off_gate_mv"] == [pytest.approx(0.3)]
+    assert found["off_gate_mv"] == [pytest.approx(0.1)]
 
 
-@pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
-def test_enable_refuses_a_dead_reference_with_a_channel_on(tmp_path, irefs):
-    enable_files(str(tmp_path), 0.2e-3, 0.5e-3, irefs)
+@pytest.mark.parametrize("statics", [(0.3e-3, -0.1e-3, 0.2e-3), (0.1e-3, -0.3e-3, 0.2e-3), (0.1e-3, 0.2e-3, -0.3e-3)])
+def test_enable_takes_the_largest_static_move(tmp_path, capsys, statics):
+    enable_files(str(tmp_path), statics)
+    measure.bench_enable(str(tmp_path))
+    assert figures(capsys)["static_disturb_mv"] == [pytest.approx(0.3)]
+
+
+@pytest.mark.parametrize("raised", [(0, "a"), (0, "b"), (0, "c"), (1, "b"), (1, "c"), (2, "c"), (3, "b")])
+def test_enable_takes_every_disabled_gate(tmp_path, capsys, raised):
+    enable_files(str(tmp_path), raised=raised)
+    measure.bench_enable(str(tmp_path))
+    assert figures(capsys)["off_gate_mv"] == [pytest.approx(0.4)]
+
+
+@pytest.mark.parametrize("dead", range(4))
+def test_enable_refuses_a_dead_reference_with_a_channel_on(tmp_path, dead):
+    irefs = [10e-6] * 4
+    irefs[dead] = 0.5e-6
+    enable_files(str(tmp_path), irefs=irefs)
     with pytest.raises(measure.MeasureError):
         measure.bench_enable(str(tmp_path))
 
 
-def test_enable_without_the_off_state_fails(tmp_path):
-    enable_files(str(tmp_path), 0.0, 0.0)
-    lines = open(tmp_path / "enable_ops.dat").read().splitlines()
-    (tmp_path / "enable_ops.dat").write_text("\n".join([lines[0]] + lines[2:]) + "\n")
+@pytest.mark.parametrize("missing", range(5))
+def test_enable_without_a_state_fails(tmp_path, missing):
+    enable_files(str(tmp_path), states=ENABLE_STATES[:missing] + ((0, 1, 1),) + ENABLE_STATES[missing + 1:])
     with pytest.raises(measure.MeasureError):
         measure.bench_enable(str(tmp_path))
 
@@ -622,6 +686,13 @@ def test_reference_reads_the_last_ten_microseconds(tmp_path, capsys):
     found = figures(capsys)
     assert found["iref_ua"] == [pytest.approx(10.0)]
     assert found["injector_na"] == [pytest.approx(0.02)]
+
+
+def test_reference_refuses_a_dead_reference(tmp_path):
+    time = [k * 1e-6 for k in range(81)]
+    write(str(tmp_path), "reference.dat", ["time", "iref", "iinj"], [[t, 0.2e-6, 2e-6] for t in time])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_reference(str(tmp_path))
 
 
 def test_unknown_bench_is_refused():
