@@ -104,8 +104,8 @@ C {lab_pin.sym} 420 -150 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {weak on purpose, a slow turn-off keeps the other channel from a kick through pbias} 510 -160 0 0 0.2 0.2 {}
 T {OUTPUTS} 900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=MUDA
-W=40
-L=8
+W=49
+L=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -116,7 +116,7 @@ C {lab_pin.sym} 920 -570 0 1 {name=l25 sig_type=std_logic lab=xd_a}
 C {lab_pin.sym} 880 -600 0 0 {name=l26 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 -630 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -600 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {copy of MP1 in lerbias_ref} 1010 -610 0 0 0.2 0.2 {}
+T {copy of MP1 in lerbias_ref, 1.5 times the area of 40/8 at the same W/L so that the steps of three channels match} 1010 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -450 0 0 {name=MCDA
 W=40
 L=8
@@ -325,8 +325,8 @@ C {lab_pin.sym} 2420 -150 0 1 {name=l88 sig_type=std_logic lab=VDD}
 T {weak on purpose, a slow turn-off keeps the other channel from a kick through pbias} 2510 -160 0 0 0.2 0.2 {}
 T {OUTPUTS} 2900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -600 0 0 {name=MUDB
-W=40
-L=8
+W=49
+L=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -337,7 +337,7 @@ C {lab_pin.sym} 2920 -570 0 1 {name=l89 sig_type=std_logic lab=xd_b}
 C {lab_pin.sym} 2880 -600 0 0 {name=l90 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 2920 -630 0 1 {name=l91 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2920 -600 0 1 {name=l92 sig_type=std_logic lab=VDD}
-T {copy of MP1 in lerbias_ref} 3010 -610 0 0 0.2 0.2 {}
+T {copy of MP1 in lerbias_ref, 1.5 times the area of 40/8 at the same W/L so that the steps of three channels match} 3010 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 -450 0 0 {name=MCDB
 W=40
 L=8
@@ -546,8 +546,8 @@ C {lab_pin.sym} 4420 -150 0 1 {name=l152 sig_type=std_logic lab=VDD}
 T {weak on purpose, a slow turn-off keeps the other channel from a kick through pbias} 4510 -160 0 0 0.2 0.2 {}
 T {OUTPUTS} 4900 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -600 0 0 {name=MUDC
-W=40
-L=8
+W=49
+L=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -558,7 +558,7 @@ C {lab_pin.sym} 4920 -570 0 1 {name=l153 sig_type=std_logic lab=xd_c}
 C {lab_pin.sym} 4880 -600 0 0 {name=l154 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 4920 -630 0 1 {name=l155 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4920 -600 0 1 {name=l156 sig_type=std_logic lab=VDD}
-T {copy of MP1 in lerbias_ref} 5010 -610 0 0 0.2 0.2 {}
+T {copy of MP1 in lerbias_ref, 1.5 times the area of 40/8 at the same W/L so that the steps of three channels match} 5010 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 -450 0 0 {name=MCDC
 W=40
 L=8

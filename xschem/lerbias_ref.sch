@@ -13,8 +13,8 @@ C {opin.sym} -400 -400 0 1 {name=p5 lab=pbias}
 C {opin.sym} -400 -360 0 1 {name=p6 lab=nbias}
 T {BETA MULTIPLIER CORE} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1
-W=40
-L=8
+W=49
+L=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -570 0 1 {name=l1 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -630 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {unit, same as mirror output} 110 -610 0 0 0.2 0.2 {}
+T {unit, same as the idac outputs in lerbias_mirror, which are sized for step matching} 110 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=MC1
 W=40
 L=8
@@ -55,8 +55,8 @@ C {lab_pin.sym} 20 -270 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {moderate inversion, low 1/f} 110 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MP2
-W=40
-L=8
+W=49
+L=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -67,6 +67,7 @@ C {lab_pin.sym} 420 -570 0 1 {name=l13 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 380 -600 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 420 -630 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -600 0 1 {name=l16 sig_type=std_logic lab=VDD}
+T {same unit as MP1, so the core stays 1:1 with every output} 510 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -450 0 0 {name=MC2
 W=40
 L=8
