@@ -15,6 +15,8 @@ ven_c en_c_in 0 pwl(0 0 10u {vdd})
 * The start-up injector's residue is read from a bench copy of MINJ (same model, W and L) whose
 * gate, source and drain are held at the core's kick_n, VDD and nbias. It carries the injector's
 * current from labelled nets alone, so the figure survives a drawn core, and it loads nothing.
+* Its gate overlap also carries the solver's step-to-step ringing on kick_n (about 30 nA
+* either way at slow), which the 10 us mean of the measurement cancels to well under 1 nA.
 einjector_gate injector_gate 0 probe_kick 0 1
 einjector_source injector_source 0 vdd 0 1
 einjector_drain injector_nbias 0 probe_nbias 0 1
