@@ -1,13 +1,15 @@
 # lerbias
 
-lerbias is the gate-bias generator for the two gain stages of a wideband receiver LNA on SKY130 (1.8 V supply, shared with digital logic). A beta-multiplier reference sits in a quiet corner of the die, and its current, not a gate voltage, is carried to each stage by a wide-swing cascoded PMOS mirror. Digital noise coupled onto the long route therefore arrives as a small current error rather than as a gate-voltage error. At each stage the current flows through a 64-unit res_high_po string stacked on a diode-connected replica of the LNA device, so code 0 sits at the replica's V_GS and every code adds one step of nominally 5 mV. A two-stage Miller buffer copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor filters it into the LNA gate.
+lerbias is the gate-bias generator for the gain stages of a wideband receiver LNA on SKY130, with three channels (1.8 V supply, shared with digital logic). A beta-multiplier reference sits in a quiet corner of the die, and its current, not a gate voltage, is carried to each stage by a wide-swing cascoded PMOS mirror. Digital noise coupled onto the long route therefore arrives as a small current error rather than as a gate-voltage error. At each stage the current flows through a 64-unit res_high_po string stacked on a diode-connected replica of the LNA device, so code 0 sits at the replica's V_GS and every code adds one step of nominally 5 mV. A two-stage Miller buffer copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor filters it into the LNA gate.
 
 ```
-            VDD (shared with digital)
-             |
- en_a,en_b ->[ lerbias_ref ]--pbias,nbias-->[ lerbias_mirror ]==idac_a,ibias_a==> route ==> channel A
-             beta multiplier, start-up       wide-swing cascoded     ==idac_b,ibias_b==> route ==> channel B
-                                             PMOS outputs
+                VDD (shared with digital)
+                 |
+ en_a,en_b,en_c ->[ lerbias_ref ]--pbias,nbias-->[ lerbias_mirror ]==idac_a,ibias_a==> route ==> channel A
+                  beta multiplier, start-up       wide-swing cascoded     ==idac_b,ibias_b==> route ==> channel B
+                                                  PMOS outputs            ==idac_c,ibias_c==> route ==> channel C
+
+ at each channel end: 10 pF on ibias, 5 pF on idac (lerbias_decap_ibias, lerbias_decap_idac)
 
  lerbias_channel (one per stage):
    idac --> string top
@@ -142,9 +144,18 @@ Both stand in for what signoff leaves out, and each has its 'tool:' row in `sign
 
 ## Pins
 
+The top cell is `lerbias VDD VSS en_a en_b en_c code_a[5:0] code_b[5:0] code_c[5:0] gate_a gate_b gate_c` (spice/lerbias.spice).
+
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the LNA's local ground |
-| en_a, en_b | input | channel enables, 1.8 V CMOS, static; the reference runs while either is high |
-| code_a[5:0], code_b[5:0] | input | 6-bit binary codes, static |
-| gate_a, gate_b | output | gate bias into the LNA's own gate-feed resistor, pulled to VSS while disabled |
+| en_a, en_b, en_c | input | channel enables, 1.8 V CMOS, static; the reference runs while any of them is high |
+| code_a[5:0], code_b[5:0], code_c[5:0] | input | 6-bit binary codes, static |
+| gate_a, gate_b, gate_c | output | gate bias into the LNA's own gate-feed resistor, pulled to VSS while disabled |
+
+A chip with two gain stages ties en_c low. Channel C then draws no current, and gate_c sits at VSS.
+
+| enables | reference and mirror | a channel whose enable is high | a channel whose enable is low |
+|---|---|---|---|
+| all three low | off | | gate at VSS |
+| one or more high | on; the start-up fires on every rise of the enables' OR | biased | gate at VSS, no current |
