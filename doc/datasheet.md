@@ -1,6 +1,6 @@
 # lerbias datasheet
 
-lerbias sets the gate bias of the two gain stages of a wideband receiver LNA on SKY130. A beta-multiplier reference with a res_high_po R_s makes about 10 uA, and wide-swing cascoded PMOS mirrors carry it as a current to each stage. There it flows through a 64-unit res_high_po string stacked on a diode-connected nfet_01v8 replica of the LNA device. Code 0 therefore sits at the replica's V_GS, which follows the LNA device's threshold over process and temperature, and every code adds one step of about 5 mV. A two-stage Miller follower copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor (pole near 1 kHz) filters it into the LNA's gate-feed resistor.
+lerbias sets the gate bias of up to three gain stages of a wideband receiver LNA on SKY130. A beta-multiplier reference with a res_high_po R_s makes about 10 uA, and wide-swing cascoded PMOS mirrors carry it as a current to each stage. There it flows through a 64-unit res_high_po string stacked on a diode-connected nfet_01v8 replica of the LNA device. Code 0 therefore sits at the replica's V_GS, which follows the LNA device's threshold over process and temperature, and every code adds one step of about 5 mV. A two-stage Miller follower copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor (pole near 1 kHz) filters it into the LNA's gate-feed resistor.
 
     gate(code) = V_GS,replica(I_DAC) + code x I_DAC x R_unit + V_os,buffer
 
@@ -23,16 +23,16 @@ The plots and the model records were not rerun after the channel was redrawn wit
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V, shared with digital logic |
 | VSS | supply | the LNA's local ground; every gate bias is referred to it |
-| en_a, en_b | input | channel enables, 1.8 V CMOS, static. The reference and mirror run while either is high |
-| code_a[5:0], code_b[5:0] | input | 6-bit binary codes, static, no clock |
-| gate_a, gate_b | output | gate bias into the LNA's own gate-feed resistor (DC, no load current), pulled to VSS while the channel is disabled |
+| en_a, en_b, en_c | input | channel enables, 1.8 V CMOS, static. The reference and mirror run while any of them is high |
+| code_a[5:0], code_b[5:0], code_c[5:0] | input | 6-bit binary codes, static, no clock |
+| gate_a, gate_b, gate_c | output | gate bias into the LNA's own gate-feed resistor (DC, no load current), pulled to VSS while the channel is disabled |
 
-| en_a | en_b | reference and mirror | gate_a | gate_b |
-|---|---|---|---|---|
-| 0 | 0 | off, 12 nA at most | VSS | VSS |
-| 1 | 0 | on | biased | VSS |
-| 0 | 1 | on | VSS | biased |
-| 1 | 1 | on | biased | biased |
+A chip with two gain stages ties en_c low, and gate_c then sits at VSS.
+
+| enables | reference and mirror | a channel whose enable is high | a channel whose enable is low |
+|---|---|---|---|
+| all three low | off, 16 nA at most | | gate at VSS |
+| one or more high | on; the start-up fires on every rise of the enables' OR | biased | gate at VSS, no current |
 
 ## Operating conditions
 
