@@ -9,24 +9,31 @@ lerbias aggressor: the reference sent across the die as a current and as a gate 
 * reference and mirror at the reference place and sends channel A its currents. The
 * alternative keeps the whole channel at the reference place and sends its gate pin to the
 * LNA over the same route. Stubs, pin cells and the counter sit at the LNA.
-* Channel B and the coupling run are left out to keep CI short (benches/aggressor_both.sp has
-* both), and en_b is low.
+* Channels B and C and the coupling run are left out to keep CI short (benches/aggressor_both.sp
+* has them), and en_b and en_c are low.
 .param coupling_run=0 channels=1
 .include benches/aggressor_die.spice
 
 * REFERENCE PLACES
-xref_current vdd_ref_current vss_ref_current high_current low_current pbias_current nbias_current lerbias_ref
-xmirror_current vdd_ref_current vss_ref_current high_current low_current pbias_current nbias_current
-+ idac_a_src_current ibias_a_src_current idac_b_src_current ibias_b_src_current lerbias_mirror
-xref_voltage vdd_ref_voltage vss_ref_voltage high_voltage low_voltage pbias_voltage nbias_voltage lerbias_ref
-xmirror_voltage vdd_ref_voltage vss_ref_voltage high_voltage low_voltage pbias_voltage nbias_voltage
-+ idac_a_voltage ibias_a_voltage idac_b_voltage ibias_b_voltage lerbias_mirror
+xref_current vdd_ref_current vss_ref_current high_current low_current low_current pbias_current nbias_current
++ lerbias_ref
+xmirror_current vdd_ref_current vss_ref_current high_current low_current low_current pbias_current nbias_current
++ idac_a_src_current ibias_a_src_current idac_b_src_current ibias_b_src_current idac_c_src_current ibias_c_src_current
++ lerbias_mirror
+xref_voltage vdd_ref_voltage vss_ref_voltage high_voltage low_voltage low_voltage pbias_voltage nbias_voltage
++ lerbias_ref
+xmirror_voltage vdd_ref_voltage vss_ref_voltage high_voltage low_voltage low_voltage pbias_voltage nbias_voltage
++ idac_a_voltage ibias_a_voltage idac_b_voltage ibias_b_voltage idac_c_voltage ibias_c_voltage lerbias_mirror
 
-* Channel B's disabled outputs park on their route capacitance
+* Disabled outputs of channels B and C park on their route capacitance
 croute_idac_b_src idac_b_src_current vss_ref_current 0.1p
 croute_ibias_b_src ibias_b_src_current vss_ref_current 0.1p
 croute_idac_b_voltage idac_b_voltage vss_ref_voltage 0.1p
 croute_ibias_b_voltage ibias_b_voltage vss_ref_voltage 0.1p
+croute_idac_c_src idac_c_src_current vss_ref_current 0.1p
+croute_ibias_c_src ibias_c_src_current vss_ref_current 0.1p
+croute_idac_c_voltage idac_c_voltage vss_ref_voltage 0.1p
+croute_ibias_c_voltage ibias_c_voltage vss_ref_voltage 0.1p
 
 .include benches/aggressor_run.spice
 .end

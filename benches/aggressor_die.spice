@@ -1,3 +1,5 @@
+.include spice/lerbias_decap.spice
+
 * GRID
 * Each place reaches the pads on one VDD and one VSS strap of metal4, 20 um wide and
 * 1000 um long: 50 squares at the kit's typical 0.047 Ohm/sq is 2.35 Ohm. Both places,
@@ -78,16 +80,19 @@ ccouple_ibias_a_src ibias_a_src_current bus1 0
 ccouple_ibias_a ibias_a_current bus1 0
 
 * PRODUCT, CHANNEL A AT THE LNA
-xcdec_ibias_a_current ibias_a_current vss_lna_current sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
-xcdec_idac_a_current idac_a_current vss_lna_current sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xdec_ibias_a_current ibias_a_current vss_lna_current lerbias_decap_ibias
+xdec_idac_a_current idac_a_current vss_lna_current lerbias_decap_idac
 xcha_current vdd_lna_current vss_lna_current high_current idac_a_current ibias_a_current
 + high_current low_current low_current low_current low_current low_current gate_a_current lerbias_channel
 xstub_a_current gate_a_current lna_drain vss_lna_current lna_stub
 
 * ALTERNATIVE, CHANNEL A BESIDE THE MIRROR
-xcdec_ibias_a_voltage ibias_a_voltage vss_ref_voltage sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mult=1
-xcdec_idac_a_voltage idac_a_voltage vss_ref_voltage sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
-xcha_voltage vdd_ref_voltage vss_ref_voltage high_voltage idac_a_voltage ibias_a_voltage
+* The mirror's idac output reaches the channel through a bench source of 0 V, which reads
+* the reference current of this copy.
+vsense_idac_a_voltage idac_a_voltage idac_a_pin_voltage dc 0
+xdec_ibias_a_voltage ibias_a_voltage vss_ref_voltage lerbias_decap_ibias
+xdec_idac_a_voltage idac_a_pin_voltage vss_ref_voltage lerbias_decap_idac
+xcha_voltage vdd_ref_voltage vss_ref_voltage high_voltage idac_a_pin_voltage ibias_a_voltage
 + high_voltage low_voltage low_voltage low_voltage low_voltage low_voltage gate_a_src_voltage lerbias_channel
 
 * ALTERNATIVE, GATE ROUTE TO THE LNA
@@ -98,7 +103,8 @@ ccouple_gate_a_src gate_a_src_voltage bus0 0
 ccouple_gate_a gate_a_voltage bus0 0
 xstub_a_voltage gate_a_voltage lna_drain vss_lna_voltage lna_stub
 
-* Running-state hints for both references
-.nodeset v(pbias_current)={vdd-0.78} v(nbias_current)=0.61 v(xref_current.vcas)={vdd-0.88} v(xref_current.source)=0.08
-.nodeset v(pbias_voltage)={vdd-0.78} v(nbias_voltage)=0.61 v(xref_voltage.vcas)={vdd-0.88} v(xref_voltage.source)=0.08
+* Running-state hints on both references' own pins. No net inside the reference or mirror
+* is named here.
+.nodeset v(pbias_current)={vdd-0.78} v(nbias_current)=0.61
+.nodeset v(pbias_voltage)={vdd-0.78} v(nbias_voltage)=0.61
 

@@ -1,27 +1,34 @@
 .control
 set wr_singlescale
 set wr_vecnames
-if $&channels = 2
+set channel_list = ( a )
+if $&channels > 1
   set channel_list = ( a b )
-else
-  set channel_list = ( a )
+end
+if $&channels > 2
+  set channel_list = ( a b c )
 end
 set grid_resistors = ( rpad_vdd rpad_vss rgrid_vdd_ref rgrid_vss_ref rgrid_vdd_lna rgrid_vss_lna )
 set couplings = ( ccouple_idac_a_src ccouple_idac_a ccouple_ibias_a_src ccouple_ibias_a ccouple_gate_a_src ccouple_gate_a )
-if $&channels = 2
+if $&channels > 1
   set couplings = ( $couplings ccouple_idac_b_src ccouple_idac_b ccouple_ibias_b_src ccouple_ibias_b ccouple_gate_b_src ccouple_gate_b )
+end
+if $&channels > 2
+  set couplings = ( $couplings ccouple_idac_c_src ccouple_idac_c ccouple_ibias_c_src ccouple_ibias_c ccouple_gate_c_src ccouple_gate_c )
 end
 
 * Each stub's gate pin against its VSS (gs), the buffer output against the same VSS (out),
 * and the stub device's own gate against its source (device). The device's drain sits on an
 * ideal bench supply, so a step of VSS_lna reaches the device's gate through C_gd and the
-* 10 kOhm feed whatever drives the pin. The error is therefore read at the pin.
+* 10 kOhm feed whatever drives the pin. The error is therefore read at the pin. Each copy's
+* reference current is channel A's idac line, read across the product's route resistor and
+* through the alternative's sense source.
 
 * OPERATING POINT ON THE GRID
 * The counter is held in reset here, so every latch has one solution.
 op
-let iref_current = @m.xref_current.xmn1.msky130_fd_pr__nfet_01v8[id]
-let iref_voltage = @m.xref_voltage.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref_current = @rroute_idac_a[i]
+let iref_voltage = i(vsense_idac_a_voltage)
 let ground_current = v(vss_lna_current) - v(vss_ref_current)
 let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )
@@ -41,9 +48,13 @@ save v(bus0) v(bus1) v(bus2) v(bus3) v(bus4) v(bus5)
 + v(vss_lna_current) v(vss_ref_current) v(vss_lna_voltage) v(vss_ref_voltage)
 + v(gate_a_current) v(gate_a_voltage) v(xcha_current.out) v(xcha_voltage.out)
 + v(xstub_a_current.lna_gate) v(xstub_a_voltage.lna_gate)
-if $&channels = 2
+if $&channels > 1
   save v(gate_b_current) v(gate_b_voltage) v(xchb_current.out) v(xchb_voltage.out)
   save v(xstub_b_current.lna_gate) v(xstub_b_voltage.lna_gate)
+end
+if $&channels > 2
+  save v(gate_c_current) v(gate_c_voltage) v(xchc_current.out) v(xchc_voltage.out)
+  save v(xstub_c_current.lna_gate) v(xstub_c_voltage.lna_gate)
 end
 tran 10p $&stop 0 $&maxstep
 let count = 0 * time
@@ -71,8 +82,8 @@ foreach copy current voltage
   end
 end
 op
-let iref_current = @m.xref_current.xmn1.msky130_fd_pr__nfet_01v8[id]
-let iref_voltage = @m.xref_voltage.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref_current = @rroute_idac_a[i]
+let iref_voltage = i(vsense_idac_a_voltage)
 let ground_current = v(vss_lna_current) - v(vss_ref_current)
 let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )

@@ -9,7 +9,7 @@ lerbias_channel alone: tap, buffer output and gate at codes 0 and 63 from bench 
 vvdd vdd 0 dc {vdd}
 iidac vdd idac_src dc 10u
 iibias vdd ibias_src dc 5u
-xcdec_idac idac 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mult=1
+xdec_idac idac 0 lerbias_decap_idac
 
 .control
 set wr_singlescale

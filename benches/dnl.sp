@@ -1,13 +1,14 @@
-lerbias DNL: every code on both channels at the buffer outputs
+lerbias DNL: every code on three channels at the buffer outputs
 .include spice/lerbias_channel.spice
 .include spice/lerbias.spice
 .include benches/lna_stub.spice
 .include benches/harness.spice
-.include benches/nodeset.spice
+.include benches/probes.spice
 
 vvdd vdd 0 dc {vdd}
 ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
+ven_c en_c_in 0 dc {vdd}
 
 * CODE STAIRCASE
 * Each code is held for one dwell, and every bit pin moves with a 2 ns edge. A transient
@@ -33,16 +34,18 @@ foreach bit 0 1 2 3 4 5
   let stairs[1] = 0
   alter vcode_a$bit pwl = stairs
   alter vcode_b$bit pwl = stairs
+  alter vcode_c$bit pwl = stairs
 end
 let stop = 64 * dwell
 save v(code_a0) v(code_a1) v(code_a2) v(code_a3) v(code_a4) v(code_a5)
-save @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id] v(xdut.xcha.out) v(xdut.xchb.out)
+save v(probe_iref) v(xdut.xcha.out) v(xdut.xchb.out) v(xdut.xchc.out)
 tran 10n $&stop 0 100n
 let code = (v(code_a0) + 2 * v(code_a1) + 4 * v(code_a2) + 8 * v(code_a3) + 16 * v(code_a4) + 32 * v(code_a5)) / const.supply
-let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref = v(probe_iref)
 let out_a = v(xdut.xcha.out)
 let out_b = v(xdut.xchb.out)
-wrdata dnl.dat code iref out_a out_b
+let out_c = v(xdut.xchc.out)
+wrdata dnl.dat code iref out_a out_b out_c
 echo "dwell" > dnl_dwell.dat
 echo "$&dwell" >> dnl_dwell.dat
 .endc

@@ -16,6 +16,10 @@ ROUTE_MATCH = 1e-3  # largest gap in V between the two copies' stubs on ideal gr
 IDEAL_GROUND = 1e-6  # largest ground difference in V between the two places on ideal grids
 ERROR_FLOOR = 1e-9  # V; below it an error is rounding, and no ratio is formed against it
 COPIES = ("current", "voltage")  # the product, and the reference sent as a gate voltage
+CHANNELS = "abc"
+PSRR_CODES = (0, 32, 63)
+PSRR_LOW = ((100.0, "100hz"), (1e3, "1khz"))  # figures only; the row is read at 1 MHz
+POWER_WINDOW = 10e-6  # idle power is the mean over the last 10 us before each event
 R_UNIT_NOMINAL = 491.3  # Ohm, one 2.85 by 3.13 um res_high_po unit, 376.2 of body at the kit's 317.4 Ohm/sq and 115.1 of heads
 SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
 
@@ -349,9 +353,10 @@ def _by_code(ops):
 
 
 def bench_whole(folder):
-    names = ["code", "iref", "tap_a", "out_a", "pin_a", "tap_b", "out_b", "pin_b"]
+    names = ["code", "iref"] + [f"{kind}_{c}" for c in CHANNELS for kind in ("tap", "out", "pin")]
     ops = read_columns(_path(folder, "whole_ops.dat"), names)
-    power = read_columns(_path(folder, "whole_power.dat"), ["time", "vdd", "ivdd"])
+    power = read_columns(_path(folder, "whole_power.dat"), ["time", "vdd", "ivdd", "iref"])
+    events = read_columns(_path(folder, "whole_events.dat"), ["enable_c", "stop"])
     row = _by_code(ops)
     missing = [code for code in CODES_MAIN if code not in row]
     if missing:
@@ -361,26 +366,36 @@ def bench_whole(folder):
     # A running string spans 63 R_unit / R_UNIT_NOMINAL steps of its own reference, 57 at fast and
     # 71 at slow (54 to 75 over the crossings), while the step itself moves from 4.0 to 6.0 mV.
     step = R_UNIT_NOMINAL * 0.5 * (ops["iref"][row[0]] + ops["iref"][row[FULL_SCALE]])
-    for channel in "ab":
+    for channel in CHANNELS:
         tap = ops[f"tap_{channel}"]
         span = (tap[row[FULL_SCALE]] - tap[row[0]]) / step
         if not SPAN_STEPS[0] <= span <= SPAN_STEPS[1]:
             raise MeasureError(f"channel {channel}: taps 0 to 63 span {span:.3g} steps of the reference")
         _print(f"span_{channel}_steps", span)
 
-    for channel in "ab":
+    for channel in CHANNELS:
         gate = ops[f"pin_{channel}"]
         _print("lsb_mv", 1e3 * step_size(gate[row[0]], gate[row[FULL_SCALE]]))
     gate_error = max(abs(ops[f"pin_{c}"][row[code]] - ops[f"tap_{c}"][row[code]])
-                     for c in "ab" for code in CODES_MAIN)
+                     for c in CHANNELS for code in CODES_MAIN)
     buffer_error = max(abs(ops[f"out_{c}"][row[code]] - ops[f"tap_{c}"][row[code]])
-                       for c in "ab" for code in (0, FULL_SCALE))
+                       for c in CHANNELS for code in (0, FULL_SCALE))
     _print("gate_error_mv", 1e3 * gate_error)
     _print("buffer_error_mv", 1e3 * buffer_error)
     _print("iref_ua", 1e6 * min(ops["iref"]))
+
+    # POWER
+    # Channels A and B run until en_c rises, and all three after it.
+    enable_c, stop = events["enable_c"][0], events["stop"][0]
     time = power["time"]
+    if time[-1] < stop * 0.999:
+        raise MeasureError("the power-up transient ends before its last window")
     watts = [-v * i for v, i in zip(power["vdd"], power["ivdd"])]
-    _print("power_uw", 1e6 * window_mean(time, watts, time[-1] - 10e-6, time[-1]))
+    for name, end in (("power_uw", enable_c), ("power_three_uw", time[-1])):
+        start = end - POWER_WINDOW
+        check_running([window_mean(time, power["iref"], start, end)], f"whole, {name}")
+        _print(name, 1e6 * window_mean(time, watts, start, end))
+    _print("iref_transient_ua", 1e6 * window_mean(time, power["iref"], enable_c - POWER_WINDOW, enable_c))
 
 
 def bench_match(folder):
@@ -426,39 +441,68 @@ def held_levels(time, code, values, dwell, codes):
 
 
 def bench_dnl(folder):
-    data = read_columns(_path(folder, "dnl.dat"), ["time", "code", "iref", "out_a", "out_b"])
+    data = read_columns(_path(folder, "dnl.dat"), ["time", "code", "iref"] + [f"out_{c}" for c in CHANNELS])
     dwell = read_columns(_path(folder, "dnl_dwell.dat"), ["dwell"])["dwell"][0]
     codes = FULL_SCALE + 1
     if data["time"][-1] < codes * dwell * 0.999:
         raise MeasureError("the staircase does not reach the last code")
     check_running(data["iref"], "dnl")
     worst = 0.0
-    for channel in "ab":
+    for channel in CHANNELS:
         levels = held_levels(data["time"], data["code"], data[f"out_{channel}"], dwell, codes)
         worst = max(worst, largest_dnl(levels))
     _print("dnl_lsb", worst)
     _print("iref_ua", 1e6 * min(data["iref"]))
 
 
+def _at_frequency(data, frequency):
+    """Row of a sweep at one frequency, within 1%."""
+    for k, value in enumerate(data["frequency"]):
+        if abs(value - frequency) <= 0.01 * frequency:
+            return k
+    raise MeasureError(f"the sweep has no point at {frequency:g} Hz")
+
+
 def bench_psrr(folder):
-    data = read_columns(_path(folder, "psrr.dat"), ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"])
-    ops = read_columns(_path(folder, "psrr_op.dat"), ["iref"])
-    if abs(data["frequency"][0] - 1e6) > 1.0:
-        raise MeasureError("supply rejection must be read at 1 MHz")
+    ops = read_columns(_path(folder, "psrr_ops.dat"), ["code", "iref"])
+    row = _by_code(ops)
+    missing = [code for code in PSRR_CODES if code not in row]
+    if missing:
+        raise MeasureError(f"no operating point at codes {missing}")
     check_running(ops["iref"], "psrr")
-    worst = min(rejection_db(complex(data[f"pin_{c}_re"][0], data[f"pin_{c}_im"][0])) for c in "ab")
-    _print("psrr_db", worst)
-    _print("iref_ua", 1e6 * ops["iref"][0])
+    columns = ["frequency"] + [f"pin_{c}_{part}" for c in CHANNELS for part in ("re", "im")]
+    sweeps = {code: read_columns(_path(folder, f"psrr_{code}.dat"), columns) for code in PSRR_CODES}
+
+    def rejection(code, channel, frequency):
+        data = sweeps[code]
+        k = _at_frequency(data, frequency)
+        return rejection_db(complex(data[f"pin_{channel}_re"][k], data[f"pin_{channel}_im"][k]))
+
+    for channel in CHANNELS:
+        _print(f"psrr_{channel}_db", rejection(32, channel, 1e6))
+    worst_low = math.inf
+    for code in PSRR_CODES:
+        for frequency, label in PSRR_LOW:
+            for channel in CHANNELS:
+                value = rejection(code, channel, frequency)
+                worst_low = min(worst_low, value)
+                _print(f"psrr_{channel}_code{code}_{label}_db", value)
+    _print("psrr_low_db", worst_low)
+    _print("psrr_db", min(rejection(32, c, 1e6) for c in CHANNELS))
+    _print("iref_ua", 1e6 * min(ops["iref"]))
 
 
 def bench_noise(folder):
-    totals = read_columns(_path(folder, "noise.dat"), ["iref_a", "iref_b", "noise_a", "noise_b"])
-    check_running([totals["iref_a"][0], totals["iref_b"][0]], "noise")
-    for channel in "ab":
+    names = [f"iref_{c}" for c in CHANNELS] + [f"noise_{c}" for c in CHANNELS]
+    totals = read_columns(_path(folder, "noise.dat"), names)
+    check_running([totals[f"iref_{c}"][0] for c in CHANNELS], "noise")
+    for channel in CHANNELS:
         if not totals[f"noise_{channel}"][0] > 0:
             raise MeasureError(f"channel {channel}: the noise total is {totals[f'noise_{channel}'][0]:g}")
-    _print("noise_uvrms", 1e6 * max(totals["noise_a"][0], totals["noise_b"][0]))
-    _print("iref_ua", 1e6 * min(totals["iref_a"][0], totals["iref_b"][0]))
+    for channel in CHANNELS:
+        _print(f"noise_{channel}_uvrms", 1e6 * totals[f"noise_{channel}"][0])
+    _print("noise_uvrms", 1e6 * max(totals[f"noise_{c}"][0] for c in CHANNELS))
+    _print("iref_ua", 1e6 * min(totals[f"iref_{c}"][0] for c in CHANNELS))
 
 
 def bench_stability(folder):
@@ -503,19 +547,21 @@ def bench_stability(folder):
 
 
 def bench_settle(folder):
-    data = read_columns(_path(folder, "settle.dat"), ["time", "pin_a", "pin_b"])
+    data = read_columns(_path(folder, "settle.dat"), ["time", "iref"] + [f"pin_{c}" for c in CHANNELS])
     events = read_columns(_path(folder, "settle_events.dat"), ["rise", "fall", "stop"])
     rise, fall, stop = (events[name][0] for name in ("rise", "fall", "stop"))
     time = data["time"]
     if time[-1] < stop * 0.999:
         raise MeasureError("the transient ends before its last event")
+    segments = {"powerup": (0.0, rise), "rise": (rise, fall), "fall": (fall, stop)}
+    currents = [window_mean(time, data["iref"], end - 20e-6, end) for _, end in segments.values()]
+    check_running(currents, "settle")
 
     # Each level is read over the last 20 us before the next event and must have stopped moving
     # (SETTLED_LSB of a step over the 100 us before that), or its settling time would mean nothing.
-    worst = {"powerup": 0.0, "rise": 0.0, "fall": 0.0}
-    for channel in "ab":
+    worst = {name: 0.0 for name in segments}
+    for channel in CHANNELS:
         pin = data[f"pin_{channel}"]
-        segments = {"powerup": (0.0, rise), "rise": (rise, fall), "fall": (fall, stop)}
         finals = {name: window_mean(time, pin, end - 20e-6, end) for name, (_, end) in segments.items()}
         lsb = step_size(finals["powerup"], finals["rise"])
         if lsb <= 0:
@@ -532,6 +578,7 @@ def bench_settle(folder):
     for name, seconds in worst.items():
         _print(f"settle_{name}_us", 1e6 * seconds)
     _print("settle_us", 1e6 * max(worst.values()))
+    _print("iref_ua", 1e6 * min(currents))
 
 
 def bench_aggressor(folder):
@@ -539,11 +586,11 @@ def bench_aggressor(folder):
                           ["period", "release", "edge", "start", "stop", "bits", "channels", "coupling"])
     period, release, edge, start, stop, bits, count, coupling = (
         events[name][0] for name in ("period", "release", "edge", "start", "stop", "bits", "channels", "coupling"))
-    if count not in (1, 2):
-        raise MeasureError(f"{count:g} channels: the bench builds one or two")
+    if count not in (1, 2, 3):
+        raise MeasureError(f"{count:g} channels: the bench builds one to three")
     if coupling not in (0, 1):
         raise MeasureError(f"coupling flag {coupling:g}: the bench runs the coupling transient or not (1 or 0)")
-    channels = "ab"[:int(count)]
+    channels = CHANNELS[:int(count)]
     pairs = [(channel, copy) for channel in channels for copy in COPIES]
     waves = [f"{kind}_{channel}_{copy}" for kind in ("gs", "out", "device") for channel, copy in pairs]
     op_columns = [f"iref_{copy}" for copy in COPIES] + [f"ground_{copy}" for copy in COPIES] + waves

@@ -7,17 +7,18 @@ lerbias buffer stability: channel A's follower from its closed-loop response at 
 * moves with it and the follower's loop gain is T = H / (1 - H), H = v(out) / v(tap), so the
 * loop is never opened and the drawn channel is read as extracted.
 vvdd vdd 0 dc {vdd}
-xref vdd 0 en 0 pbias nbias lerbias_ref
-xmirror vdd 0 en 0 pbias nbias idac_src ibias_src idac_b ibias_b lerbias_mirror
+xref vdd 0 en 0 0 pbias nbias lerbias_ref
+xmirror vdd 0 en 0 0 pbias nbias idac_src ibias_src idac_b ibias_b idac_c ibias_c lerbias_mirror
 
 * TEST CURRENT
 * The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges. The top
-* level's 5 pF at the string top is left out, so that the step reaches the tap faster than
-* the follower responds. It sits outside the follower's loop.
+* level's idac decoupling is left out, so that the step reaches the tap faster than the
+* follower responds. It sits outside the follower's loop.
 iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
-* Running-state hints for the reference
-.nodeset v(pbias)={vdd-0.78} v(nbias)=0.61 v(xref.vcas)={vdd-0.88} v(xref.source)=0.08
+* Running-state hints on the reference's own pins. The reference current is read through
+* the idac route, so no net inside the reference or mirror is named here.
+.nodeset v(pbias)={vdd-0.78} v(nbias)=0.61
 
 .control
 set wr_singlescale
@@ -35,7 +36,7 @@ foreach value 0 32 63
   end
   op
   let code = $value
-  let iref = @m.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+  let iref = @rroute_idac[i]
   set appendwrite
   wrdata stability_codes.dat code iref
   unset appendwrite

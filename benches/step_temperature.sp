@@ -3,12 +3,16 @@ lerbias step against temperature: operating points at codes 0 and 63
 .include spice/lerbias.spice
 .include benches/lna_stub.spice
 .include benches/harness.spice
-.include benches/nodeset.spice
+.include benches/probes.spice
 
 vvdd vdd 0 dc {vdd}
 ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
+ven_c en_c_in 0 dc {vdd}
 
+* The diode device's gm is the slope of I_ref against nbias, read from two operating points
+* with VDD moved by +-dv. Its drain sits on its gate, so the slope is gm + gds, within about 1%.
+.csparam dv=25m
 .control
 set wr_singlescale
 
@@ -20,6 +24,10 @@ let pin_b_0 = 0
 let pin_b_63 = 0
 let iref = 0
 let drop = 0
+let current_high = 0
+let current_low = 0
+let nbias_high = 0
+let nbias_low = 0
 
 echo "scale code iref gm_ref drop pin_a pin_b" > step_temperature.dat
 set appendwrite
@@ -30,11 +38,22 @@ foreach value 0 63
     alter vcode_a$bit dc = $&level
     alter vcode_b$bit dc = $&level
   end
+  let high = const.supply + const.dv
+  alter vvdd dc = $&high
+  op
+  let const.current_high = v(probe_iref)
+  let const.nbias_high = v(probe_nbias)
+  let low = const.supply - const.dv
+  alter vvdd dc = $&low
+  op
+  let const.current_low = v(probe_iref)
+  let const.nbias_low = v(probe_nbias)
+  alter vvdd dc = $&const.supply
   op
   let code = $value
-  let iref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
-  let gm_ref = @m.xdut.xref.xmn1.msky130_fd_pr__nfet_01v8[gm]
-  let drop = v(xdut.xref.source)
+  let iref = v(probe_iref)
+  let gm_ref = (const.current_high - const.current_low) / (const.nbias_high - const.nbias_low)
+  let drop = v(probe_rs)
   let pin_a = v(gate_a)
   let pin_b = v(gate_b)
   wrdata step_temperature.dat code iref gm_ref drop pin_a pin_b

@@ -5,11 +5,14 @@ lerbias whole circuit: operating points at eight codes on three channels, then p
 .include benches/harness.spice
 .include benches/probes.spice
 
-* The dc values serve the operating points, the ramps the power-up.
+* The dc values serve the operating points, the ramps the power-up. Channel C stays off
+* through the power-up, as in the specification's power case, and is enabled at t_enable_c.
+.param t_enable_c=60u t_stop=90u
+.csparam t_enable_c={t_enable_c} t_stop={t_stop}
 vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 ven_a en_a_in 0 dc {vdd} pwl(0 0 10u {vdd})
 ven_b en_b_in 0 dc {vdd} pwl(0 0 10u {vdd})
-ven_c en_c_in 0 dc {vdd} pwl(0 0 10u {vdd})
+ven_c en_c_in 0 dc {vdd} pwl(0 0 {t_enable_c} 0 {t_enable_c+2n} {vdd})
 
 .control
 set wr_singlescale
@@ -48,10 +51,13 @@ end
 * The code sources' PWL holds mid code.
 unset appendwrite
 set wr_vecnames
-save v(vdd) i(vvdd)
-tran 20n 60u 0 100n
+save v(vdd) i(vvdd) v(probe_iref)
+tran 20n $&t_stop 0 100n
 let vdd = v(vdd)
 let ivdd = i(vvdd)
-wrdata whole_power.dat vdd ivdd
+let iref = v(probe_iref)
+wrdata whole_power.dat vdd ivdd iref
+echo "enable_c stop" > whole_events.dat
+echo "$&t_enable_c $&t_stop" >> whole_events.dat
 .endc
 .end

@@ -190,60 +190,100 @@ def test_rejection():
 
 # BENCHES
 
-def whole_files(folder, channel_a_offset, channel_b_offset, steps=(0.005, 0.005), iref=10e-6, codes=None):
-    header = ["scale", "code", "iref", "tap_a", "out_a", "pin_a", "tap_b", "out_b", "pin_b"]
+def whole_files(folder, offsets=(0.0, 0.0, 0.0), steps=(0.005, 0.005, 0.005), iref=10e-6, codes=None,
+                power_iref=(10e-6, 10e-6), stop=90e-6):
+    header = ["scale", "code", "iref"] + [f"{kind}_{c}" for c in "abc" for kind in ("tap", "out", "pin")]
     rows = []
     for code in codes or measure.CODES_MAIN:
-        tap_a, tap_b = (0.6 + step * code for step in steps)
-        rows.append([0.0, code, iref, tap_a, tap_a + channel_a_offset, tap_a + channel_a_offset,
-                     tap_b, tap_b + channel_b_offset, tap_b + channel_b_offset])
+        row = [0.0, code, iref]
+        for step, offset in zip(steps, offsets):
+            tap = 0.6 + step * code
+            row += [tap, tap + offset, tap + offset]
+        rows.append(row)
     write(folder, "whole_ops.dat", header, rows)
-    time = [k * 1e-6 for k in range(61)]
-    write(folder, "whole_power.dat", ["time", "vdd", "ivdd"], [[t, 1.8, -100e-6] for t in time])
+
+    # 100 uA with channel C off, 150 uA from 60 us on
+    time = [k * 1e-6 for k in range(int(round(stop / 1e-6)) + 1)]
+    write(folder, "whole_power.dat", ["time", "vdd", "ivdd", "iref"],
+          [[t, 1.8, -100e-6 if t <= 60e-6 else -150e-6, power_iref[0] if t <= 60e-6 else power_iref[1]]
+           for t in time])
+    write(folder, "whole_events.dat", ["enable_c", "stop"], [[60e-6, 90e-6]])
 
 
-@pytest.mark.parametrize("offsets", [(1e-3, 4e-3), (4e-3, 1e-3)])
-def test_whole_picks_the_worse_channel(tmp_path, capsys, offsets):
-    whole_files(str(tmp_path), *offsets)
+WORSE_OF_THREE = [(1e-3, 2e-3, 4e-3), (4e-3, 1e-3, 2e-3), (2e-3, 4e-3, 1e-3)]
+
+
+@pytest.mark.parametrize("offsets", WORSE_OF_THREE + [tuple(-value for value in WORSE_OF_THREE[1])])
+def test_whole_picks_the_worst_channel(tmp_path, capsys, offsets):
+    whole_files(str(tmp_path), offsets)
     measure.bench_whole(str(tmp_path))
     found = figures(capsys)
     assert found["gate_error_mv"] == [pytest.approx(4.0)]
     assert found["buffer_error_mv"] == [pytest.approx(4.0)]
-    assert found["lsb_mv"] == [pytest.approx(5.0), pytest.approx(5.0)]
-    assert found["power_uw"] == [pytest.approx(180.0)]
+    assert found["lsb_mv"] == [pytest.approx(5.0)] * 3
+
+
+def test_whole_reads_power_before_and_after_channel_c(tmp_path, capsys):
+    whole_files(str(tmp_path))
+    measure.bench_whole(str(tmp_path))
+    found = figures(capsys)
+    assert found["power_uw"] == [pytest.approx(180.0, rel=1e-3)]
+    assert found["power_three_uw"] == [pytest.approx(270.0, rel=1e-3)]
+
+
+@pytest.mark.parametrize("power_iref", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
+def test_whole_refuses_a_dead_reference_in_the_power_up(tmp_path, power_iref):
+    whole_files(str(tmp_path), power_iref=power_iref)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+def test_whole_with_a_short_power_up_fails(tmp_path):
+    whole_files(str(tmp_path), stop=80e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
+
+
+def test_whole_without_the_events_fails(tmp_path):
+    whole_files(str(tmp_path))
+    (tmp_path / "whole_events.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
 
 
 def test_whole_without_a_code_fails(tmp_path):
-    whole_files(str(tmp_path), 0.0, 0.0)
+    whole_files(str(tmp_path))
     lines = open(tmp_path / "whole_ops.dat").read().splitlines()
     (tmp_path / "whole_ops.dat").write_text("\n".join(lines[:-1]) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_whole(str(tmp_path))
 
 
-@pytest.mark.parametrize("iref, steps", [(10e-6, (5e-3, 4e-3)), (10e-6, (4e-3, 5e-3)), (7e-6, (3.5e-3, 2.8e-3))])
+@pytest.mark.parametrize("iref, steps", [(10e-6, (5e-3, 4e-3, 4.5e-3)), (10e-6, (4e-3, 4.5e-3, 5e-3)),
+                                         (7e-6, (3.5e-3, 2.8e-3, 3.15e-3))])
 def test_whole_span_in_steps_of_the_reference(tmp_path, capsys, iref, steps):
-    whole_files(str(tmp_path), 0.0, 0.0, steps=steps, iref=iref)
+    whole_files(str(tmp_path), steps=steps, iref=iref)
     measure.bench_whole(str(tmp_path))
     found = figures(capsys)
-    # 63 x 5 mV over 10 uA x 491.3 Ohm is 64.12 steps, and 63 x 4 mV is 51.29
-    wide, narrow = (64.12, 51.29) if steps[0] > steps[1] else (51.29, 64.12)
-    assert found["span_a_steps"] == [pytest.approx(wide, rel=1e-3)]
-    assert found["span_b_steps"] == [pytest.approx(narrow, rel=1e-3)]
+    # 63 x 5 mV over 10 uA x 491.3 Ohm is 64.12 steps, 63 x 4.5 mV is 57.71 and 63 x 4 mV is 51.29
+    spans = {5e-3: 64.12, 4.5e-3: 57.71, 4e-3: 51.29}
+    for channel, step in zip("abc", steps):
+        assert found[f"span_{channel}_steps"] == [pytest.approx(spans[round(step * 10e-6 / iref, 6)], rel=1e-3)]
 
 
-@pytest.mark.parametrize("steps", [(0.005, 0.0), (0.0, 0.005), (0.005, 0.010), (0.0025, 0.005), (0.005, -0.005)])
+@pytest.mark.parametrize("steps", [(0.005, 0.0, 0.005), (0.0, 0.005, 0.005), (0.005, 0.005, 0.0),
+                                   (0.005, 0.010, 0.005), (0.005, 0.005, 0.0025), (0.005, 0.005, -0.005)])
 def test_whole_refuses_a_string_off_its_span(tmp_path, steps):
-    whole_files(str(tmp_path), 0.0, 0.0, steps=steps)
+    whole_files(str(tmp_path), steps=steps)
     with pytest.raises(measure.MeasureError):
         measure.bench_whole(str(tmp_path))
 
 
 def test_whole_refuses_a_dead_reference(tmp_path):
-    whole_files(str(tmp_path), 0.0, 0.0, steps=(1e-10, 1e-10), iref=1e-12)
+    whole_files(str(tmp_path), steps=(1e-10, 1e-10, 1e-10), iref=1e-12)
     with pytest.raises(measure.MeasureError):
         measure.bench_whole(str(tmp_path))
-    whole_files(str(tmp_path), 0.0, 0.0)
+    whole_files(str(tmp_path))
     lines = open(tmp_path / "whole_ops.dat").read().splitlines()
     fields = lines[3].split()
     fields[2] = "5e-7"
@@ -253,31 +293,64 @@ def test_whole_refuses_a_dead_reference(tmp_path):
 
 
 def test_whole_refuses_a_repeated_code(tmp_path):
-    whole_files(str(tmp_path), 0.0, 0.0, codes=(0, 9, 18, 27, 27, 45, 54, 63, 32))
+    whole_files(str(tmp_path), codes=(0, 9, 18, 27, 27, 45, 54, 63, 32))
     with pytest.raises(measure.MeasureError):
         measure.bench_whole(str(tmp_path))
 
 
 def test_whole_refuses_a_code_between_levels(tmp_path):
-    whole_files(str(tmp_path), 0.0, 0.0, codes=(0, 9, 18, 27, 45, 54, 63, 32, 40.5))
+    whole_files(str(tmp_path), codes=(0, 9, 18, 27, 45, 54, 63, 32, 40.5))
     with pytest.raises(measure.MeasureError):
         measure.bench_whole(str(tmp_path))
 
 
-@pytest.mark.parametrize("gains", [(0.02, 0.005), (0.005, 0.02)])
-def test_psrr_picks_the_worse_channel(tmp_path, capsys, gains):
-    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
-          [[1e6, gains[0], 0.0, 0.0, -gains[1]]])
-    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, 10e-6]])
+def psrr_files(folder, gain=lambda code, channel, frequency: 0.01, iref=10e-6, codes=(0, 32, 63),
+               frequencies=(100.0, 1e3, 1e4, 1e5, 1e6)):
+    columns = ["frequency"] + [f"pin_{c}_{part}" for c in "abc" for part in ("re", "im")]
+    for code in codes:
+        rows = []
+        for frequency in frequencies:
+            row = [frequency]
+            for channel in "abc":
+                value = cmath.rect(gain(code, channel, frequency), -0.3)
+                row += [value.real, value.imag]
+            rows.append(row)
+        write(folder, f"psrr_{code}.dat", columns, rows)
+    write(folder, "psrr_ops.dat", ["scale", "code", "iref"], [[1.5, code, iref] for code in codes])
+
+
+@pytest.mark.parametrize("worse", ["a", "b", "c"])
+def test_psrr_picks_the_worst_channel_at_1_mhz_and_mid_code(tmp_path, capsys, worse):
+    def gain(code, channel, frequency):
+        if frequency == 1e6 and code == 32:
+            return 0.02 if channel == worse else 0.005
+        return 1e-4
+    psrr_files(str(tmp_path), gain)
     measure.bench_psrr(str(tmp_path))
-    assert figures(capsys)["psrr_db"] == [pytest.approx(-20 * math.log10(0.02))]
+    found = figures(capsys)
+    assert found["psrr_db"] == [pytest.approx(-20 * math.log10(0.02))]
+    assert found[f"psrr_{worse}_db"] == [pytest.approx(-20 * math.log10(0.02))]
+
+
+def test_psrr_prints_every_low_frequency_figure(tmp_path, capsys):
+    # 1 kHz at code 63 on gate_c is the worst, 0.015625 or 36.12 dB
+    def gain(code, channel, frequency):
+        base = {0: 0.002, 32: 0.005, 63: 0.01}[code] * (1.25 if channel == "c" else 1.0)
+        return base * (1.25 if frequency == 1e3 else 1.0) if frequency < 1e4 else 3e-4
+    psrr_files(str(tmp_path), gain)
+    measure.bench_psrr(str(tmp_path))
+    found = figures(capsys)
+    assert found["psrr_a_code0_100hz_db"] == [pytest.approx(-20 * math.log10(0.002))]
+    assert found["psrr_b_code63_1khz_db"] == [pytest.approx(-20 * math.log10(0.0125))]
+    assert found["psrr_c_code32_100hz_db"] == [pytest.approx(-20 * math.log10(0.00625))]
+    assert found["psrr_low_db"] == [pytest.approx(-20 * math.log10(0.015625))]
+    assert found["psrr_db"] == [pytest.approx(-20 * math.log10(3e-4))]
+    assert len([name for name in found if name.endswith(("100hz_db", "1khz_db"))]) == 18
 
 
 @pytest.mark.parametrize("iref, passes", [(1.2e-6, True), (0.8e-6, False), (0.0, False)])
 def test_psrr_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
-    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
-          [[1e6, 0.01, 0.0, 0.01, 0.0]])
-    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, iref]])
+    psrr_files(str(tmp_path), iref=iref)
     if passes:
         measure.bench_psrr(str(tmp_path))
         assert figures(capsys)["iref_ua"] == [pytest.approx(1.2)]
@@ -286,41 +359,52 @@ def test_psrr_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
             measure.bench_psrr(str(tmp_path))
 
 
-def test_psrr_at_the_wrong_frequency_fails(tmp_path):
-    write(str(tmp_path), "psrr.dat", ["frequency", "pin_a_re", "pin_a_im", "pin_b_re", "pin_b_im"],
-          [[1e5, 0.01, 0.0, 0.01, 0.0]])
-    write(str(tmp_path), "psrr_op.dat", ["scale", "iref"], [[0.0, 10e-6]])
+@pytest.mark.parametrize("frequencies", [(100.0, 1e3, 1e5), (100.0, 1e4, 1e6), (1e3, 1e4, 1e6)])
+def test_psrr_without_a_frequency_fails(tmp_path, frequencies):
+    psrr_files(str(tmp_path), frequencies=frequencies)
     with pytest.raises(measure.MeasureError):
         measure.bench_psrr(str(tmp_path))
 
 
-def noise_file(folder, totals, irefs=(10e-6, 10e-6)):
-    write(folder, "noise.dat", ["onoise_total", "iref_a", "iref_b", "noise_a", "noise_b"],
-          [[totals[1], *irefs, *totals]])
+def test_psrr_without_a_code_fails(tmp_path):
+    psrr_files(str(tmp_path), codes=(0, 32))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(str(tmp_path))
+    psrr_files(str(tmp_path), codes=(0, 32, 63))
+    (tmp_path / "psrr_63.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_psrr(str(tmp_path))
 
 
-@pytest.mark.parametrize("totals", [(30e-6, 45e-6), (45e-6, 30e-6)])
-def test_noise_picks_the_worse_channel(tmp_path, capsys, totals):
+def noise_file(folder, totals, irefs=(10e-6, 10e-6, 10e-6)):
+    write(folder, "noise.dat", ["yes", "iref_a", "iref_b", "iref_c", "noise_a", "noise_b", "noise_c"],
+          [[1.0, *irefs, *totals]])
+
+
+@pytest.mark.parametrize("totals", [(30e-6, 45e-6, 20e-6), (45e-6, 20e-6, 30e-6), (20e-6, 30e-6, 45e-6)])
+def test_noise_picks_the_worst_channel(tmp_path, capsys, totals):
     noise_file(str(tmp_path), totals)
     measure.bench_noise(str(tmp_path))
     assert figures(capsys)["noise_uvrms"] == [pytest.approx(45.0)]
 
 
-@pytest.mark.parametrize("irefs", [(9e-6, 11e-6), (11e-6, 9e-6)])
-def test_noise_prints_the_lower_reference(tmp_path, capsys, irefs):
-    noise_file(str(tmp_path), (30e-6, 45e-6), irefs)
+@pytest.mark.parametrize("irefs", [(9e-6, 11e-6, 10e-6), (11e-6, 10e-6, 9e-6), (10e-6, 9e-6, 11e-6)])
+def test_noise_prints_the_lowest_reference(tmp_path, capsys, irefs):
+    noise_file(str(tmp_path), (30e-6, 45e-6, 20e-6), irefs)
     measure.bench_noise(str(tmp_path))
     assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
 
 
-@pytest.mark.parametrize("irefs", [(10e-6, 0.5e-6), (0.5e-6, 10e-6), (1e-12, 1e-12)])
+@pytest.mark.parametrize("irefs", [(10e-6, 0.5e-6, 10e-6), (0.5e-6, 10e-6, 10e-6), (10e-6, 10e-6, 0.5e-6),
+                                   (1e-12, 1e-12, 1e-12)])
 def test_noise_refuses_a_dead_reference(tmp_path, irefs):
-    noise_file(str(tmp_path), (30e-6, 45e-6), irefs)
+    noise_file(str(tmp_path), (30e-6, 45e-6, 20e-6), irefs)
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(str(tmp_path))
 
 
-@pytest.mark.parametrize("totals", [(0.0, 45e-6), (45e-6, 0.0), (-1e-6, 45e-6), (45e-6, -1e-6)])
+@pytest.mark.parametrize("totals", [(0.0, 45e-6, 1e-6), (45e-6, 0.0, 1e-6), (45e-6, 1e-6, 0.0),
+                                    (-1e-6, 45e-6, 1e-6), (45e-6, 1e-6, -1e-6)])
 def test_noise_refuses_a_total_that_is_not_positive(tmp_path, totals):
     noise_file(str(tmp_path), totals)
     with pytest.raises(measure.MeasureError):
@@ -328,8 +412,8 @@ def test_noise_refuses_a_total_that_is_not_positive(tmp_path, totals):
 
 
 def test_noise_refuses_a_nan_total(tmp_path):
-    (tmp_path / "noise.dat").write_text("onoise_total iref_a iref_b noise_a noise_b\n"
-                                        "4.5e-05 1e-05 1e-05 nan 4.5e-05\n")
+    (tmp_path / "noise.dat").write_text("yes iref_a iref_b iref_c noise_a noise_b noise_c\n"
+                                        "1 1e-05 1e-05 1e-05 4.5e-05 nan 4.5e-05\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_noise(str(tmp_path))
 
@@ -347,12 +431,12 @@ def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda 
             settle = math.exp(-(t - k * dwell) / tau)
             outs = [level + (old - level) * settle for level, old in zip(levels, previous)]
             rows.append([t, k + code_error(k, j), iref(k), *outs])
-    write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b"], rows)
+    write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b", "out_c"], rows)
     write(folder, "dnl_dwell.dat", ["dwell"], [[dwell]])
 
 
-@pytest.mark.parametrize("bumps", [(True, False), (False, True)])
-def test_dnl_bench_picks_the_worse_channel(tmp_path, capsys, bumps):
+@pytest.mark.parametrize("bumps", [(True, False, False), (False, True, False), (False, False, True)])
+def test_dnl_bench_picks_the_worst_channel(tmp_path, capsys, bumps):
     staircase(str(tmp_path), bumps)
     measure.bench_dnl(str(tmp_path))
     lsb = (0.315 + 0.0025) / 63
@@ -360,19 +444,19 @@ def test_dnl_bench_picks_the_worse_channel(tmp_path, capsys, bumps):
 
 
 def test_dnl_bench_takes_pins_that_ring_by_a_few_millivolts(tmp_path, capsys):
-    staircase(str(tmp_path), (False, False), code_error=lambda k, j: 0.004 * (-1) ** j)
+    staircase(str(tmp_path), (False, False, False), code_error=lambda k, j: 0.004 * (-1) ** j)
     measure.bench_dnl(str(tmp_path))
     assert figures(capsys)["dnl_lsb"] == [pytest.approx(0.0, abs=1e-6)]
 
 
 def test_dnl_bench_refuses_a_code_that_is_not_held(tmp_path):
-    staircase(str(tmp_path), (False, False), code_error=lambda k, j: 1.0 if k == 40 else 0.0)
+    staircase(str(tmp_path), (False, False, False), code_error=lambda k, j: 1.0 if k == 40 else 0.0)
     with pytest.raises(measure.MeasureError):
         measure.bench_dnl(str(tmp_path))
 
 
 def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
-    staircase(str(tmp_path), (False, False), tau=1e-6)
+    staircase(str(tmp_path), (False, False, False), tau=1e-6)
     with pytest.raises(measure.MeasureError):
         measure.bench_dnl(str(tmp_path))
 
@@ -380,7 +464,7 @@ def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
 @pytest.mark.parametrize("iref, passes", [(lambda k: 1.5e-6, True), (lambda k: 0.5e-6 if k == 40 else 10e-6, False),
                                           (lambda k: 1e-12, False)])
 def test_dnl_bench_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
-    staircase(str(tmp_path), (False, False), iref=iref)
+    staircase(str(tmp_path), (False, False, False), iref=iref)
     if passes:
         measure.bench_dnl(str(tmp_path))
         assert figures(capsys)["iref_ua"] == [pytest.approx(1.5)]
@@ -390,7 +474,7 @@ def test_dnl_bench_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
 
 
 def test_dnl_bench_with_a_short_staircase_fails(tmp_path):
-    staircase(str(tmp_path), (False, False), codes=63)
+    staircase(str(tmp_path), (False, False, False), codes=63)
     with pytest.raises(measure.MeasureError):
         measure.bench_dnl(str(tmp_path))
 
@@ -638,7 +722,7 @@ def test_run_with_an_empty_run_folder_fails(monkeypatch, tmp_path):
     assert measure.main(["measure.py", "psrr"]) == 1
 
 
-def settle_files(folder, taus, stop=6e-3):
+def settle_files(folder, taus, stop=6e-3, iref=lambda t: 10e-6):
     time = [k * 2e-6 for k in range(int(stop / 2e-6) + 1)]
     low, high = 0.6, 0.6 + 63 * 0.005
     columns = []
@@ -652,12 +736,13 @@ def settle_files(folder, taus, stop=6e-3):
             else:
                 pin.append(low + (high - low) * math.exp(-(t - 4e-3) / tau))
         columns.append(pin)
-    write(folder, "settle.dat", ["time", "pin_a", "pin_b"], zip(time, *columns))
+    write(folder, "settle.dat", ["time", "iref", "pin_a", "pin_b", "pin_c"],
+          zip(time, [iref(t) for t in time], *columns))
     write(folder, "settle_events.dat", ["rise", "fall", "stop"], [[2e-3, 4e-3, stop]])
 
 
-@pytest.mark.parametrize("taus", [(150e-6, 100e-6), (100e-6, 150e-6)])
-def test_settle_takes_the_slower_channel(tmp_path, capsys, taus):
+@pytest.mark.parametrize("taus", [(150e-6, 100e-6, 120e-6), (100e-6, 150e-6, 120e-6), (100e-6, 120e-6, 150e-6)])
+def test_settle_takes_the_slowest_channel(tmp_path, capsys, taus):
     settle_files(str(tmp_path), taus)
     measure.bench_settle(str(tmp_path))
     found = figures(capsys)
@@ -668,16 +753,29 @@ def test_settle_takes_the_slower_channel(tmp_path, capsys, taus):
 
 
 def test_settle_still_moving_at_an_event_fails(tmp_path):
-    settle_files(str(tmp_path), (600e-6, 100e-6))
+    settle_files(str(tmp_path), (100e-6, 100e-6, 600e-6))
     with pytest.raises(measure.MeasureError):
         measure.bench_settle(str(tmp_path))
 
 
 def test_settle_cut_short_fails(tmp_path):
-    settle_files(str(tmp_path), (150e-6, 100e-6), stop=5e-3)
+    settle_files(str(tmp_path), (150e-6, 100e-6, 100e-6), stop=5e-3)
     write(str(tmp_path), "settle_events.dat", ["rise", "fall", "stop"], [[2e-3, 4e-3, 6e-3]])
     with pytest.raises(measure.MeasureError):
         measure.bench_settle(str(tmp_path))
+
+
+@pytest.mark.parametrize("iref", [lambda t: 0.5e-6 if t > 3.9e-3 else 10e-6, lambda t: 0.0])
+def test_settle_refuses_a_dead_reference(tmp_path, iref):
+    settle_files(str(tmp_path), (150e-6, 100e-6, 100e-6), iref=iref)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_settle(str(tmp_path))
+
+
+def test_settle_prints_the_reference(tmp_path, capsys):
+    settle_files(str(tmp_path), (150e-6, 100e-6, 100e-6), iref=lambda t: 9e-6 if t > 5e-3 else 10e-6)
+    measure.bench_settle(str(tmp_path))
+    assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
 
 
 def match_files(folder, step_a, step_b, offset_a, offset_b, irefs=(10e-6, 10e-6), codes=(0, 63)):
@@ -753,7 +851,7 @@ def aggressor_files(folder, grid, coupling=None, channels=1, iref=None, stop=1.5
     and the buffer output adds `settled` and a 50 MHz sine of 5 mV. The coupling run starts from the ideal operating point. A six-bit count steps 2 ns after each
     clock edge."""
     period, release, edge, start = 20e-9, 15e-9, 30e-9, 100e-9
-    pairs = [(channel, copy) for channel in "ab"[:channels] for copy in ("current", "voltage")]
+    pairs = [(channel, copy) for channel in "abc"[:channels] for copy in ("current", "voltage")]
     coupling = coupling or {pair: (0.0, 1e-6, 1e-6, 0.0) for pair in pairs}
     iref = iref or {}
     time = [k * 1e-9 for k in range(int(round(stop / 1e-9)) + 1)]
@@ -849,12 +947,12 @@ def test_aggressor_error_is_the_largest_part(tmp_path, capsys, errors, expected)
     assert found["disturb_voltage_uv"] == [pytest.approx(1000.0, rel=1e-3)]
 
 
-@pytest.mark.parametrize("larger", ["a", "b"])
-def test_aggressor_takes_the_worse_channel(tmp_path, capsys, larger):
-    grid = {(channel, copy): (1e-6, 0.0, 0.0, 0.0) for channel in "ab" for copy in ("current", "voltage")}
+@pytest.mark.parametrize("larger, channels", [("a", 2), ("b", 2), ("a", 3), ("b", 3), ("c", 3)])
+def test_aggressor_takes_the_worst_channel(tmp_path, capsys, larger, channels):
+    grid = {(channel, copy): (1e-6, 0.0, 0.0, 0.0) for channel in "abc"[:channels] for copy in ("current", "voltage")}
     grid[(larger, "current")] = (-8e-6, 0.0, 0.0, 0.0)
     grid[(larger, "voltage")] = (3e-6, 0.0, 0.0, 0.0)
-    aggressor_files(str(tmp_path), grid, channels=2)
+    aggressor_files(str(tmp_path), grid, channels=channels)
     measure.bench_aggressor(str(tmp_path))
     found = figures(capsys)
     assert found["disturb_current_uv"] == [pytest.approx(8.0, rel=1e-3)]
@@ -931,7 +1029,8 @@ def test_aggressor_with_a_missing_file_fails(tmp_path, name):
         measure.bench_aggressor(str(tmp_path))
 
 
-@pytest.mark.parametrize("events", ["20e-9 15e-9 x 1e-7 1.5e-6 6 1 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 3 1",
+@pytest.mark.parametrize("events", ["20e-9 15e-9 x 1e-7 1.5e-6 6 1 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 4 1",
+                                    "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 3 1",
                                     "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 2 1", "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 1 2",
                                     "20e-9 15e-9 30e-9 1e-7 1.5e-6 6 1"])
 def test_aggressor_with_garbled_events_fails(tmp_path, events):
