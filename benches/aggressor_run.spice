@@ -28,7 +28,7 @@ end
 * The counter is held in reset here, so every latch has one solution.
 op
 let iref_current = @rroute_idac_a[i]
-let iref_voltage = i(vsense_idac_a_voltage)
+let iref_voltage = @vsense_idac_a_voltage[i]
 let ground_current = v(vss_lna_current) - v(vss_ref_current)
 let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )
@@ -83,7 +83,7 @@ foreach copy current voltage
 end
 op
 let iref_current = @rroute_idac_a[i]
-let iref_voltage = i(vsense_idac_a_voltage)
+let iref_voltage = @vsense_idac_a_voltage[i]
 let ground_current = v(vss_lna_current) - v(vss_ref_current)
 let ground_voltage = v(vss_lna_voltage) - v(vss_ref_voltage)
 set columns = ( iref_current iref_voltage ground_current ground_voltage )

@@ -10,6 +10,9 @@ ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
 ven_c en_c_in 0 dc {vdd}
 
+* KLU runs this transient about a third faster than the default solver; the deck has no .noise.
+.options klu
+
 * CODE STAIRCASE
 * Each code is held for one dwell, and every bit pin moves with a 2 ns edge. A transient
 * staircase is used because, in the HSPICE mode set for the kit, every point of a .dc sweep

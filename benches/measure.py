@@ -446,13 +446,17 @@ def bench_dnl(folder):
     codes = FULL_SCALE + 1
     if data["time"][-1] < codes * dwell * 0.999:
         raise MeasureError("the staircase does not reach the last code")
-    check_running(data["iref"], "dnl")
+
+    # The probe reads the route's current, which also charges the line after each code edge,
+    # so the reference is read where the levels are.
+    currents = [interpolate(data["time"], data["iref"], (k + 0.95) * dwell) for k in range(codes)]
+    check_running(currents, "dnl")
     worst = 0.0
     for channel in CHANNELS:
         levels = held_levels(data["time"], data["code"], data[f"out_{channel}"], dwell, codes)
         worst = max(worst, largest_dnl(levels))
     _print("dnl_lsb", worst)
-    _print("iref_ua", 1e6 * min(data["iref"]))
+    _print("iref_ua", 1e6 * min(currents))
 
 
 def _at_frequency(data, frequency):

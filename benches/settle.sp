@@ -14,6 +14,9 @@ ven_a en_a_in 0 pwl(0 0 10u {vdd})
 ven_b en_b_in 0 pwl(0 0 10u {vdd})
 ven_c en_c_in 0 pwl(0 0 10u {vdd})
 
+* KLU runs this deck faster than the default solver; it has no .noise.
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -419,7 +419,7 @@ def test_noise_refuses_a_nan_total(tmp_path):
 
 
 def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda k, j: 0.0,
-              iref=lambda k: 10e-6):
+              iref=lambda k, j: 10e-6):
     rows = []
     steps = 40
     for k in range(codes):
@@ -430,7 +430,7 @@ def staircase(folder, bumps, dwell=3e-6, tau=50e-9, codes=64, code_error=lambda 
             t = k * dwell + dwell * j / steps
             settle = math.exp(-(t - k * dwell) / tau)
             outs = [level + (old - level) * settle for level, old in zip(levels, previous)]
-            rows.append([t, k + code_error(k, j), iref(k), *outs])
+            rows.append([t, k + code_error(k, j), iref(k, j), *outs])
     write(folder, "dnl.dat", ["time", "code", "iref", "out_a", "out_b", "out_c"], rows)
     write(folder, "dnl_dwell.dat", ["dwell"], [[dwell]])
 
@@ -461,8 +461,9 @@ def test_dnl_bench_refuses_a_level_still_moving(tmp_path):
         measure.bench_dnl(str(tmp_path))
 
 
-@pytest.mark.parametrize("iref, passes", [(lambda k: 1.5e-6, True), (lambda k: 0.5e-6 if k == 40 else 10e-6, False),
-                                          (lambda k: 1e-12, False)])
+@pytest.mark.parametrize("iref, passes", [(lambda k, j: 1.5e-6, True),
+                                          (lambda k, j: 0.5e-6 if k == 40 else 10e-6, False),
+                                          (lambda k, j: 1e-12, False)])
 def test_dnl_bench_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
     staircase(str(tmp_path), (False, False, False), iref=iref)
     if passes:
@@ -471,6 +472,13 @@ def test_dnl_bench_refuses_a_dead_reference(tmp_path, capsys, iref, passes):
     else:
         with pytest.raises(measure.MeasureError):
             measure.bench_dnl(str(tmp_path))
+
+
+def test_dnl_bench_reads_the_reference_where_the_levels_are(tmp_path, capsys):
+    # 9 uA while every level is held, 0.5 uA just after each code edge
+    staircase(str(tmp_path), (False, False, False), iref=lambda k, j: 0.5e-6 if j < 4 else 9e-6)
+    measure.bench_dnl(str(tmp_path))
+    assert figures(capsys)["iref_ua"] == [pytest.approx(9.0)]
 
 
 def test_dnl_bench_with_a_short_staircase_fails(tmp_path):
