@@ -20,6 +20,7 @@ CHANNELS = "abc"
 PSRR_CODES = (0, 32, 63)
 PSRR_LOW = ((100.0, "100hz"), (1e3, "1khz"))  # figures only; the row is read at 1 MHz
 POWER_WINDOW = 10e-6  # idle power is the mean over the last 10 us before each event
+CHANNEL_POWER = 0.01  # least share of the power that enabling a channel adds; one channel's string alone is 18 uW
 R_UNIT_NOMINAL = 491.3  # Ohm, one 2.85 by 3.13 um res_high_po unit, 376.2 of body at the kit's 317.4 Ohm/sq and 115.1 of heads
 SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
 
@@ -391,10 +392,15 @@ def bench_whole(folder):
     if time[-1] < stop * 0.999:
         raise MeasureError("the power-up transient ends before its last window")
     watts = [-v * i for v, i in zip(power["vdd"], power["ivdd"])]
+    results = {}
     for name, end in (("power_uw", enable_c), ("power_three_uw", time[-1])):
         start = end - POWER_WINDOW
         check_running([window_mean(time, power["iref"], start, end)], f"whole, {name}")
-        _print(name, 1e6 * window_mean(time, watts, start, end))
+        results[name] = window_mean(time, watts, start, end)
+    if not results["power_three_uw"] > (1.0 + CHANNEL_POWER) * results["power_uw"]:
+        raise MeasureError("enabling channel C draws no more power")
+    for name, watts in results.items():
+        _print(name, 1e6 * watts)
     _print("iref_transient_ua", 1e6 * window_mean(time, power["iref"], enable_c - POWER_WINDOW, enable_c))
 
 

@@ -191,7 +191,7 @@ def test_rejection():
 # BENCHES
 
 def whole_files(folder, offsets=(0.0, 0.0, 0.0), steps=(0.005, 0.005, 0.005), iref=10e-6, codes=None,
-                power_iref=(10e-6, 10e-6), stop=90e-6):
+                power_iref=(10e-6, 10e-6), stop=90e-6, currents=(100e-6, 150e-6)):
     header = ["scale", "code", "iref"] + [f"{kind}_{c}" for c in "abc" for kind in ("tap", "out", "pin")]
     rows = []
     for code in codes or measure.CODES_MAIN:
@@ -202,10 +202,10 @@ def whole_files(folder, offsets=(0.0, 0.0, 0.0), steps=(0.005, 0.005, 0.005), ir
         rows.append(row)
     write(folder, "whole_ops.dat", header, rows)
 
-    # 100 uA with channel C off, 150 uA from 60 us on
+    # 100 uA with channel C off and 150 uA from 60 us on, unless told otherwise
     time = [k * 1e-6 for k in range(int(round(stop / 1e-6)) + 1)]
     write(folder, "whole_power.dat", ["time", "vdd", "ivdd", "iref"],
-          [[t, 1.8, -100e-6 if t <= 60e-6 else -150e-6, power_iref[0] if t <= 60e-6 else power_iref[1]]
+          [[t, 1.8, -currents[0] if t <= 60e-6 else -currents[1], power_iref[0] if t <= 60e-6 else power_iref[1]]
            for t in time])
     write(folder, "whole_events.dat", ["enable_c", "stop"], [[60e-6, 90e-6]])
 
@@ -229,6 +229,13 @@ def test_whole_reads_power_before_and_after_channel_c(tmp_path, capsys):
     found = figures(capsys)
     assert found["power_uw"] == [pytest.approx(180.0, rel=1e-3)]
     assert found["power_three_uw"] == [pytest.approx(270.0, rel=1e-3)]
+
+
+@pytest.mark.parametrize("currents", [(100e-6, 100e-6), (150e-6, 100e-6)])
+def test_whole_refuses_a_channel_c_that_draws_nothing(tmp_path, currents):
+    whole_files(str(tmp_path), currents=currents)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_whole(str(tmp_path))
 
 
 @pytest.mark.parametrize("power_iref", [(0.5e-6, 10e-6), (10e-6, 0.5e-6)])
