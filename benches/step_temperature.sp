@@ -10,9 +10,12 @@ ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
 ven_c en_c_in 0 dc {vdd}
 
-* The diode device's gm is the slope of I_ref against nbias, read from two operating points
-* with VDD moved by +-dv. Its drain sits on its gate, so the slope is gm + gds, within about 1%.
+* The diode device's gm is the slope of the core current against nbias, from two operating
+* points with VDD moved by +-dv. The current's change is read as the relative change of the
+* drop across R_s, because the mirror's copy follows VDD a little differently from the core.
+* The copy reads 5% under the device's gm at tt, the drop within 1.5% from -40 to 85 C.
 .csparam dv=25m
+
 .control
 set wr_singlescale
 
@@ -24,10 +27,10 @@ let pin_b_0 = 0
 let pin_b_63 = 0
 let iref = 0
 let drop = 0
-let current_high = 0
-let current_low = 0
 let nbias_high = 0
 let nbias_low = 0
+let drop_high = 0
+let drop_low = 0
 
 echo "scale code iref gm_ref drop pin_a pin_b" > step_temperature.dat
 set appendwrite
@@ -41,19 +44,19 @@ foreach value 0 63
   let high = const.supply + const.dv
   alter vvdd dc = $&high
   op
-  let const.current_high = v(probe_iref)
   let const.nbias_high = v(probe_nbias)
+  let const.drop_high = v(probe_rs)
   let low = const.supply - const.dv
   alter vvdd dc = $&low
   op
-  let const.current_low = v(probe_iref)
   let const.nbias_low = v(probe_nbias)
+  let const.drop_low = v(probe_rs)
   alter vvdd dc = $&const.supply
   op
   let code = $value
   let iref = v(probe_iref)
-  let gm_ref = (const.current_high - const.current_low) / (const.nbias_high - const.nbias_low)
   let drop = v(probe_rs)
+  let gm_ref = iref * (const.drop_high - const.drop_low) / drop / (const.nbias_high - const.nbias_low)
   let pin_a = v(gate_a)
   let pin_b = v(gate_b)
   wrdata step_temperature.dat code iref gm_ref drop pin_a pin_b
