@@ -116,11 +116,15 @@ LOW_TIMES := 1u,3u,10u,30u,100u,300u,1m
 crossings enable-sweep: SHELL := /bin/bash
 crossings enable-sweep: .SHELLFLAGS := -o pipefail -c
 
-# dnl runs nominal here; its mismatch samples stay at tt in CI.
+# dnl runs nominal here; its mismatch samples stay at tt in CI. The model's agreement is read at the
+# two crossings where the step and the follower have least margin.
+MODEL_CROSSINGS := sf_cold,hot_low
+
 crossings: netlists layout
 	@mkdir -p build
 	{ signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 6 --out build/crossings; \
 	  signoff sim benches/crossings.toml dnl --samples 0 --corner slow,fast,$(CROSSINGS) -j 6 --out build/crossings_dnl; \
+	  signoff sim benches/crossings.toml model --corner $(MODEL_CROSSINGS) -j 2 --out build/crossings_model; \
 	  true; } 2>&1 | tee build/crossings.log
 	@! grep -E "$(RUN_FAILED)" build/crossings.log
 
