@@ -248,9 +248,17 @@ a bench with separate grids for the reference and the LNA.
        mirror's, and interpolation between its own gate voltages agrees with the whole circuit
        within 9.8 uV, so no error of the model's form could fail ``model_agreement``.
      - serious
-     - Open. The model is to be rebuilt from leaf blocks alone (the reference with its mirror,
-       the string, the replica, the buffer and the filter) together with the third stage.
-     - Nothing yet: ``model_agreement`` is met, on the model as it stands.
+     - The model takes its parameters from leaf blocks alone at each corner: the reference with
+       its mirror (each output's current against its voltage, supply admittance, current noise),
+       the replica at 0.8, 1 and 1.2 times its current, lerbias_dac from an ideal current,
+       lerbias_buffer in unity gain from an ideal bias current (offset swept over input levels
+       on a 10 mV grid, gain, rejection, coupling into the gate), and lerbias_filter into the
+       LNA stub. The three leaves are cut from the extracted channel's flat netlist by net
+       prefix (``model/carve.py``). No deck that gives a parameter simulates the channel whole.
+     - ``model_agreement``, and the new rows ``model_rejection`` (1 kHz and 1 MHz, codes 0, 32
+       and 63) and ``model_noise``, on all three channels at every corner, against the whole
+       circuit that the model bench simulates itself. ``make model-fault`` moves the model's
+       step from 5.016 to 11.042 mV with the gate still within 0.013 mV.
    * - R23
      - psrr, noise, whole, match, dnl and stability printed I_ref without refusing a reference in
        its zero-current state, which gives high rejection and little noise. The noise bench took
@@ -290,16 +298,23 @@ a bench with separate grids for the reference and the LNA.
      - Drawing the core removes the device probes that ten benches and the model use for I_ref,
        and the nodesets name inner nets of xref.
      - serious
-     - Open. Probes move to a zero-volt source on a mirror output line and to labelled nets of
-       the core before the core is drawn.
-     - Nothing yet: the reference and mirror are still schematic.
+     - Every bench reads I_ref as the drop across channel A's idac route resistor over its value
+       (R36), the start-up as the drop across R_s normalised to its final value, and the
+       injector residue from a bench copy of the injector held at the core's kick_n, nbias and
+       VDD. The probes and the nodeset are written in ``benches/probes.spice`` alone, which is
+       the one file that names nets inside the reference and mirror.
+     - Every bench and the model (a test refuses a model deck that names xref, xmirror or a
+       device probe). The R_s fault still fails ``iref_typical`` through the route probe
+       (22.1 uA).
    * - R27
      - The 5 pF at the string top, drawn inside the channel, would put a pole near 0.9 MHz below
        the follower's crossing and hide its overshoot from the stability bench.
      - minor
-     - Open. The decoupling is to be drawn as its own cell beside the channel. It stays in the
-       schematic top level today, outside the drawn channel, and the stability bench leaves it out.
-     - ``buffer_overshoot`` (stability bench, without the decoupling).
+     - The channel-end decoupling is two subcircuits in ``spice/lerbias_decap.spice``, one
+       capacitor per line, used by the top level and by every bench that builds a channel end.
+       The stability bench takes the ibias one alone. Drawing them as their own cell beside the
+       channel comes with the drawn core.
+     - ``buffer_overshoot`` (stability bench, without the idac capacitor).
    * - R28
      - A ratio of the two copies' mean shifts would measure a bench constant: with the
        counter's 20 uA mean through a 2.4 Ohm strap the ground moves about 47 uV, so the ratio
@@ -368,4 +383,33 @@ against the specification and the landed design.
      - ``make antenna`` (0 areas on the channel), and the fault ``no_code_line_diodes`` of
        ``signoff/lerbias_channel.toml``: the DAC's layout script without the six code-line
        diodes gives 68 areas on metal3 and the check's failure line.
+   * - R35
+     - One decoupling subcircuit for every channel end would put the 5 pF back at the string top
+       in the stability bench, and a decoupling cell that is not listed would have no DRC, LVS
+       or own layout checks.
+     - minor
+     - One subcircuit per line (``lerbias_decap_ibias``, ``lerbias_decap_idac``), so each size is
+       written once and the stability bench takes the ibias capacitor alone. The drawn cell
+       with its own layout key comes with the drawn core.
+     - ``buffer_phase_margin``, ``buffer_gain_margin`` and ``buffer_overshoot`` (stability bench).
+   * - R36
+     - A zero-volt source on a mirror output line would be an ideal source between the blocks
+       in the product's netlist, and a line behind one channel's enable reads 0 while another
+       channel runs.
+     - serious
+     - I_ref is the drop across ``rroute_idac_a``, a route resistor that the top level already
+       has (``route_ohm``, 200 Ohm), over its value. The mirror is 1:1 within 0.05 % (-0.019 % at
+       tt, -0.035 % at slow). The start-up bench, whose channel C starts while A is off, reads
+       the R_s drop and scales it by the ratio of the two probes where A runs.
+     - ``iref`` and ``iref_typical`` (10.04 uA at tt), and the startup bench's three starts.
+   * - R37
+     - Step mismatch over three pairs had no budget: one pair gave 1.15 % at tt and 1.69 % at
+       sf_cold against 2 %, and the worst of three pairs was estimated at 1.4 % and 2.0 %.
+     - serious
+     - The idac output units (MUDA, MUDB, MUDC) and the reference's PMOS pair (MP1, MP2) go from
+       W/L = 40/8 to 49/9.8, 1.5 times the area at the same W/L, so the operating point and the
+       1:1 ratio hold. The match bench takes the worst of the pairs A-B, A-C and B-C.
+     - ``step_mismatch`` over the worst pair, 20 samples: 0.97 to 0.81 % at tt, 1.52 to 1.29 % at
+       sf_cold and 1.15 to 1.01 % at fs_cold, before and after the change, on the schematic
+       reference and mirror with the extracted channel.
 

@@ -43,3 +43,9 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 ## Test faults
 
 - **The first start-up fault was not caught.** With only MINJ disconnected, the reference still started in 13 us through MINJV, which also acts as an injector. The planted fault now leaves both injectors unconnected, and the reference then stays at zero current at every corner.
+- **The own antenna check could not fail.** `make antenna` counted log lines that begin with "Antenna violation", but Magic's antennacheck writes what it finds into its feedback list and logs only "antennacheck finished.". On the channel without its code-line diodes the check printed 0 violations while the feedback list held 68 areas. The script now clears the feedback list before the check and prints its count and each area after it, and the Makefile fails on any area and on a log without the count. The planted case `no_code_line_diodes` gives 68 areas and the failure line.
+
+## Model
+
+- **The leaf-block model first missed the gate's rejection at 1 MHz by 1.16 dB.** The extraction holds 2.2 fF from the buffer's Miller zero node to the gate net, a path from VDD onto the gate that bypasses the filter. The model chained the buffer's output and the filter only, so it left that path out. The buffer's deck now measures the current that the buffer couples into its gate pin, and the model passes it through the filter's output impedance; the largest rejection error is 0.31 to 0.35 dB over the corners.
+
