@@ -85,22 +85,22 @@ bash .ci/install && make check                         # the tests, then signoff
 
 ## Benches
 
-Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the circuit on their own supply grids (`benches/aggressor_die.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref, steer the solver toward the running state with `benches/nodeset.spice`, and refuse a reference below 1 uA, which is its zero-current state. The noise bench also refuses a total that is not positive, and the whole bench a string whose taps 0 to 63 span fewer than 50 or more than 80 steps of I_ref x 491.3 Ohm (the nominal unit). The decks clear every plot before each operating point and read the code back from the pins, so a failed point can never be written under the next code's label. The drawn channel is simulated from its extraction in every bench.
+Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the circuit on their own supply grids (`benches/aggressor_die.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref, steer the solver toward the running state, and refuse a reference below 1 uA, which is its zero-current state. `benches/probes.spice` is the one file that names nets inside the reference and mirror: it holds the solver hints and the probes, so drawing the core will change that file alone. I_ref is read as the drop across channel A's idac route resistor (200 Ohm, `route_ohm` in the top level) over its value, because the mirror is 1:1 within 0.05% and the specification allows no ideal source between the blocks. The start-up is read from the drop across R_s, which follows the reference without the slew of a mirror output's cascode gate, and the injector residue from a bench copy of the injector held at the core's kick_n, nbias and VDD. The noise bench also refuses a total that is not positive, and the whole bench a string whose taps 0 to 63 span fewer than 50 or more than 80 steps of I_ref x 491.3 Ohm (the nominal unit). The decks clear every plot before each operating point and read the code back from the pins, so a failed point can never be written under the next code's label. The drawn channel is simulated from its extraction in every bench.
 
 | bench | what it runs | rows |
 |---|---|---|
 | reference | power-up from a 10 us supply ramp at mid code | iref, iref_typical, injector_residue |
-| startup | the supply ramp with both enables high, then both enables low and en_a raised alone | startup (the slower of the two starts) |
-| enable | operating points with both channels off, A alone and both on, then en_b pulsed while A runs | off_current, off_gate, cross_disturb |
-| whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63, then power-up at mid code; also prints each string's tap span in steps of I_ref x 491.3 Ohm | lsb_typical, gate_tracking, buffer_accuracy, power |
-| match | operating points at codes 0 and 63, 20 mismatch samples at tt | step_mismatch, buffer_offset |
-| dnl | a staircase through all 64 codes on both channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
-| psrr | .ac from VDD to both gate pins at mid code, read at 1 MHz; the high logic pins (both enables, code bit 5) follow VDD, as logic on the same supply would | psrr, psrr_stretch |
-| noise | .noise at both gate pins at mid code, 1 kHz to 10 MHz | noise |
+| startup | the supply ramp with every enable high, then all low and en_a raised alone, then all low and en_c raised alone | startup (the slowest of the three starts) |
+| enable | operating points with every channel off, A alone, A with B, A with C and all three on, then en_b, en_c and both pulsed while A runs | off_current, off_gate, cross_disturb |
+| whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63 on all three channels, then power-up at mid code with channel C off and with all three on; also prints each string's tap span in steps of I_ref x 491.3 Ohm | lsb_typical, gate_tracking, buffer_accuracy, power, power_three |
+| match | operating points at codes 0 and 63 on all three channels, 20 mismatch samples at tt; the step mismatch is the worst of the pairs A-B, A-C and B-C | step_mismatch, buffer_offset |
+| dnl | a staircase through all 64 codes on all three channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
+| psrr | .ac from VDD to the three gate pins at mid code, read at 1 MHz, and at codes 0, 32 and 63 read at 100 Hz and 1 kHz as printed figures; the high logic pins (the enables and the high code bits) follow VDD, as logic on the same supply would | psrr, psrr_stretch |
+| noise | .noise at the three gate pins at mid code, 1 kHz to 10 MHz | noise |
 | stability | the reference, the mirror and channel A with a test current into the string top, codes 0, 32 and 63 | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
-| settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms | gate_settle |
+| settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms, all three channels | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
-| model | a command bench (`python3 -m model.bench`): block simulations of the reference with its mirror and of channel A from bench currents, the Python model fitted to them, and the model against the whole circuit at the eight codes | model_agreement |
+| model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter into the LNA stub), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels | model_agreement, model_rejection, model_noise |
 | aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
