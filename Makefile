@@ -90,8 +90,16 @@ sim: netlists layout
 # Every configuration in signoff/ is run whole; the limits files are only included.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed once all have
+# ended. The channel's DRC, LVS and layout faults then overlap the whole circuit's benches.
 signoff: netlists layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$failed
 	@echo "== signoff/pending"; cat signoff/pending
 
 test:

@@ -67,7 +67,7 @@ bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench
 bash .ci/install && make check                         # the tests, then signoff run on every configuration
 ```
 
-`make check` is what CI runs (`.ci/run`). It runs the measurement and model tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs the capm.10 and antenna checks on the channel, runs `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending`.
+`make check` is what CI runs (`.ci/run`). It runs the measurement and model tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs the capm.10 and antenna checks on the channel, runs `signoff run` whole on each configuration in `signoff/` (side by side, each printed when all have ended), and prints `signoff/pending`.
 
 | target | what it does |
 |---|---|
