@@ -138,7 +138,7 @@ crossings: netlists layout
 
 enable-sweep: netlists layout
 	@mkdir -p build
-	signoff sim $(CONFIG) startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log; true
+	signoff sim benches/enable_sweep.toml startup --corner tt,slow,fast --at t_low=$(LOW_TIMES) -j 6 --out build/enable_sweep 2>&1 | tee build/enable_sweep.log; true
 	@! grep -E "$(RUN_FAILED)" build/enable_sweep.log
 
 # MODEL RECORDS
