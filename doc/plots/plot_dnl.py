@@ -21,12 +21,14 @@ def plot(nominal, mismatch=None, output=None):
     left = axes[0][0]
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
-        values = {channel: dnl(levels(nominal, corner, channel)) for channel in "ab"}
+        values = {channel: dnl(levels(nominal, corner, channel)) for channel in runs.CHANNELS}
         worst = max(np.abs(line).max() for line in values.values())
-        left.plot(codes, values["a"], color=color, linewidth=1, label=f"{corner}: worst {worst:.4f} LSB")
-        left.plot(codes, values["b"], color=color, linestyle=":", linewidth=1)
-        print(f"nominal {corner}: worst |DNL| {worst:.4f} LSB over both channels")
-    left.set_title("Nominal, solid A, dotted B", fontsize=10)
+        for channel, line in values.items():
+            left.plot(codes, line, color=color, linestyle=runs.STYLES[channel], linewidth=1,
+                      label=f"{corner}: worst {worst:.4f} LSB" if channel == "a" else None)
+        print(f"nominal {corner}: worst |DNL| {worst:.4f} LSB over the three channels; " +
+              ", ".join(f"{channel.upper()} {np.abs(line).max():.4f}" for channel, line in values.items()))
+    left.set_title(f"Nominal, {runs.lines()}", fontsize=10)
     left.set_ylabel("DNL (LSB)")
 
     words = f"nominal at tt, slow and fast from {nominal}"
@@ -35,7 +37,7 @@ def plot(nominal, mismatch=None, output=None):
         names = runs.samples(mismatch, "dnl", "tt")
         if not names:
             raise runs.RunError(f"no tt samples in {mismatch}")
-        curves = {(name, channel): dnl(levels(mismatch, name, channel)) for name in names for channel in "ab"}
+        curves = {(name, channel): dnl(levels(mismatch, name, channel)) for name in names for channel in runs.CHANNELS}
         stack = np.array(list(curves.values()))
         (name, channel), worst_curve = max(curves.items(), key=lambda item: np.abs(item[1]).max())
         k = int(np.argmax(np.abs(worst_curve)))
@@ -47,7 +49,9 @@ def plot(nominal, mismatch=None, output=None):
         right.plot(codes, worst_curve, color="tab:purple", linewidth=0.8,
                    label=f"worst: {name.replace('_', ' ')}, {channel.upper()}")
         right.set_title(f"tt, {len(names)} mismatch samples, worst {worst:.3f} LSB", fontsize=9)
-        print(f"mismatch tt: {len(names)} samples, worst |DNL| {worst:.4f} LSB at {where}")
+        print(f"mismatch tt: {len(names)} samples, worst |DNL| {worst:.4f} LSB at {where}; " +
+              ", ".join(f"{channel.upper()} {max(np.abs(curves[name, channel]).max() for name in names):.4f}"
+                        for channel in runs.CHANNELS))
         words += f", and {len(names)} mismatch samples at tt from {mismatch}"
 
     # The limit lies far outside both panels, so each is scaled to its own data.
@@ -58,7 +62,7 @@ def plot(nominal, mismatch=None, output=None):
         axis.set_xlim(0, 64)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="lower right")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror. DNL of the held buffer outputs, end-point LSB (limit +-{LIMIT} LSB, off scale). "
+    runs.save(fig, f"Extracted channel with schematic reference and mirror. DNL of the held buffer outputs of channels A, B and C, end-point LSB (limit +-{LIMIT} LSB, off scale). "
                    f"Runs: {words}.", output)
 
 

@@ -16,8 +16,8 @@ def plot(run, output):
     fig, axis = runs.figure()
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
-        totals = runs.table(run, "noise_density", corner, "noise_totals.dat", ["noise_a_uvrms", "noise_b_uvrms"])
-        for channel, style in (("a", "-"), ("b", ":")):
+        totals = runs.table(run, "noise_density", corner, "noise_totals.dat", [f"noise_{channel}_uvrms" for channel in runs.CHANNELS])
+        for channel in runs.CHANNELS:
             frequency, values = density(run, corner, channel)
             total = totals[f"noise_{channel}_uvrms"][0]
 
@@ -30,8 +30,9 @@ def plot(run, output):
 
             name = None
             if channel == "a":
-                name = f"{runs.label(run, 'noise_density', corner)}: A {total:.1f}, B {totals['noise_b_uvrms'][0]:.1f} uVrms"
-            axis.loglog(frequency, 1e9 * values, color=color, linestyle=style, label=name)
+                name = f"{runs.label(run, 'noise_density', corner)}: " + \
+                    ", ".join(f"{other.upper()} {totals[f'noise_{other}_uvrms'][0]:.1f}" for other in runs.CHANNELS) + " uVrms"
+            axis.loglog(frequency, 1e9 * values, color=color, linestyle=runs.STYLES[channel], label=name)
             spots = [float(np.interp(np.log10(at), np.log10(frequency), values)) for at in (1e3, 1e4, 1e5, 1e6)]
             print(f"{corner} gate {channel.upper()}: {total:.2f} uVrms from 1 kHz to 10 MHz; " +
                   ", ".join(f"{1e9 * value:.1f} nV/rtHz at {at:g} Hz" for at, value in zip((1e3, 1e4, 1e5, 1e6), spots)))
@@ -42,7 +43,7 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e7)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .noise estimate, nominal; solid gate A, dotted gate B. Run folder {run}.", output)
+    runs.save(fig, f"Extracted channel with schematic reference and mirror, .noise estimate, nominal; {runs.lines()}. Run folder {run}.", output)
 
 
 if __name__ == "__main__":

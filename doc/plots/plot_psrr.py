@@ -26,13 +26,13 @@ def plot(run, output):
     fig, axis = runs.figure()
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
-        for channel, style in (("a", "-"), ("b", ":")):
+        for channel in runs.CHANNELS:
             frequency, values = rejection(run, corner, channel)
             figures = [spot(frequency, values, at) for at in SPOTS]
             name = None
             if channel == "a":
                 name = f"{runs.label(run, 'psrr_sweep', corner)}: {figures[1]:.1f} dB at 1 MHz"
-            axis.semilogx(frequency, values, color=color, linestyle=style, label=name)
+            axis.semilogx(frequency, values, color=color, linestyle=runs.STYLES[channel], label=name)
             print(f"{corner} gate {channel.upper()}: " +
                   ", ".join(f"{value:.1f} dB at {at:g} Hz" for at, value in zip(SPOTS, figures)))
     axis.plot([1e6], [LIMIT_DB], marker="v", color="black", linestyle="none", label="limit at 1 MHz (40 dB)")
@@ -42,7 +42,7 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e8)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; solid gate A, dotted gate B. "
+    runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; {runs.lines()}, legend channel A. "
                    f"Run folder {run}.", output)
 
 

@@ -8,7 +8,7 @@ SEGMENTS = (("powerup", "power-up at code 0"), ("rise", "code 0 to 63"), ("fall"
 
 
 def segments(run, corner):
-    data = runs.table(run, "settle", corner, "settle.dat", ["time", "pin_a", "pin_b"])
+    data = runs.table(run, "settle", corner, "settle.dat", ["time"] + [f"pin_{channel}" for channel in runs.CHANNELS])
     events = runs.table(run, "settle", corner, "settle_events.dat", ["rise", "fall", "stop"])
     rise, fall, stop = (events[name][0] for name in ("rise", "fall", "stop"))
     return data, {"powerup": (0.0, rise), "rise": (rise, fall), "fall": (fall, stop)}
@@ -39,16 +39,16 @@ def plot(run, output):
         time = data["time"]
         whole.plot(1e3 * time, data["pin_a"], color=color, label=runs.label(run, "settle", corner))
         report = []
-        for channel, style in (("a", "-"), ("b", ":")):
+        for channel in runs.CHANNELS:
             pin = data[f"pin_{channel}"]
             finals, lsb, times = settling(time, pin, bounds)
             for axis, (name, _) in zip(panels, SEGMENTS):
                 begin, end = bounds[name]
                 inside = (time >= begin) & (time < end)
                 axis.plot(1e3 * (time[inside] - begin), (pin[inside] - finals[name]) / lsb, color=color,
-                          linestyle=style, linewidth=1)
+                          linestyle=runs.STYLES[channel], linewidth=1)
                 if channel == "a":
-                    axis.axvline(1e3 * times[name], color=color, linewidth=0.6, linestyle="--")
+                    axis.axvline(1e3 * times[name], color=color, linewidth=0.6, linestyle="-.")
             report.append(f"gate {channel.upper()} LSB {1e3 * lsb:.3f} mV, " +
                           ", ".join(f"{name} {1e6 * times[name]:.0f} us" for name, _ in SEGMENTS))
         print(f"{corner}: " + "; ".join(report))
@@ -66,8 +66,8 @@ def plot(run, output):
     for axis in [whole] + panels:
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Errors in each corner's own LSB, grey band +-0.5 LSB; dashed lines: "
-                   f"gate A settled; solid gate A, dotted gate B. Run folder {run}.", output)
+    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Errors in each corner's own LSB, grey band +-0.5 LSB; dash-dot lines: "
+                   f"gate A settled; {runs.lines()}. Run folder {run}.", output)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import textwrap
 
 import matplotlib
 
@@ -14,8 +15,13 @@ import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLORS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+CHANNELS = ("a", "b", "c")
+STYLES = {"a": "-", "b": ":", "c": "--"}
+STYLE_WORDS = {"a": "solid", "b": "dotted", "c": "dashed"}
 FIGSIZE = (7.0, 4.2)
 DPI = 100
+CAPTION_WIDTH = 130  # characters of 7 pt text across the figure
+CAPTION_LINE = 0.022  # height of one caption line, fraction of the figure
 
 
 class RunError(Exception):
@@ -70,14 +76,21 @@ def samples(run, bench, corner):
 
 # FIGURES
 
+def lines(channels=CHANNELS):
+    """Caption words for the line style of each channel."""
+    return ", ".join(f"{STYLE_WORDS[channel]} {channel.upper()}" for channel in channels)
+
+
 def figure(rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=FIGSIZE, dpi=DPI, **options)
 
 
 def save(fig, caption, path):
     """Write the figure with its caption line along the bottom."""
-    fig.text(0.01, 0.01, caption, fontsize=7, color="0.3", ha="left", va="bottom", wrap=True)
-    fig.tight_layout(rect=(0, 0.05, 1, 1))
+    # Wrapped here rather than by matplotlib, so that the axes can be raised by the caption's own height.
+    text = textwrap.fill(caption, CAPTION_WIDTH)
+    fig.text(0.01, 0.01, text, fontsize=7, color="0.3", ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.012 + CAPTION_LINE * (text.count("\n") + 1), 1, 1))
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
 
