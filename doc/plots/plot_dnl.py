@@ -19,10 +19,12 @@ def plot(nominal, mismatch=None, output=None):
     codes = np.arange(1, 64)
 
     left = axes[0][0]
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         values = {channel: dnl(levels(nominal, corner, channel)) for channel in runs.CHANNELS}
         worst = max(np.abs(line).max() for line in values.values())
+        apart = max(apart, max(np.abs(line - values["a"]).max() for line in values.values()))
         for channel, line in values.items():
             left.plot(codes, line, color=color, linestyle=runs.STYLES[channel], linewidth=1,
                       label=f"{corner}: worst {worst:.4f} LSB" if channel == "a" else None)
@@ -31,7 +33,7 @@ def plot(nominal, mismatch=None, output=None):
     left.set_title(f"Nominal, {runs.lines()}", fontsize=10)
     left.set_ylabel("DNL (LSB)")
 
-    words = f"nominal at tt, slow and fast from {nominal}"
+    words = f"nominal at tt, slow and fast from {nominal} (channels B and C within {apart:.1e} LSB of A)"
     if mismatch:
         right = axes[0][1]
         names = runs.samples(mismatch, "dnl", "tt")

@@ -14,11 +14,15 @@ def levels(run, corner, channel):
 def plot(run, output):
     fig, (left, right) = runs.figure(1, 2)
     codes = np.arange(64)
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         report = []
         for channel in runs.CHANNELS:
             gate = levels(run, corner, channel)
+            if channel == "a":
+                gate_a = gate
+            apart = max(apart, np.abs(gate - gate_a).max())
             steps = 1e3 * np.diff(gate)
             mean = 1e3 * (gate[-1] - gate[0]) / 63
             style = runs.STYLES[channel]
@@ -42,7 +46,7 @@ def plot(run, output):
         axis.set_xlim(0, 63)
         axis.grid(alpha=0.3)
     runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal (no mismatch), tt, slow and fast. Held buffer outputs of the dnl "
-                   f"staircase, equal to the gate pins at DC; {runs.lines()}. Run folder {run}.",
+                   f"staircase, equal to the gate pins at DC; {runs.lines()}. Gates B and C lie within {1e6 * apart:.1f} uV of gate A. Run folder {run}.",
               output)
 
 

@@ -14,11 +14,15 @@ def density(run, corner, channel):
 
 def plot(run, output):
     fig, axis = runs.figure()
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         totals = runs.table(run, "noise_density", corner, "noise_totals.dat", [f"noise_{channel}_uvrms" for channel in runs.CHANNELS])
         for channel in runs.CHANNELS:
             frequency, values = density(run, corner, channel)
+            if channel == "a":
+                values_a = values
+            apart = max(apart, np.abs(values / values_a - 1).max())
             total = totals[f"noise_{channel}_uvrms"][0]
 
             # The spectrum integrated here must agree with ngspice's own total, or the file is not the one meant.
@@ -43,7 +47,8 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e7)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .noise estimate, nominal; {runs.lines()}. Run folder {run}.", output)
+    runs.save(fig, f"Extracted channel with schematic reference and mirror, .noise estimate, nominal; {runs.lines()}. "
+                   f"Gates B and C lie within {100 * apart:.1f} % of gate A. Run folder {run}.", output)
 
 
 if __name__ == "__main__":

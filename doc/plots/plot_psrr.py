@@ -24,10 +24,14 @@ def spot(frequency, values, at):
 
 def plot(run, output):
     fig, axis = runs.figure()
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         for channel in runs.CHANNELS:
             frequency, values = rejection(run, corner, channel)
+            if channel == "a":
+                values_a = values
+            apart = max(apart, np.abs(values - values_a).max())
             figures = [spot(frequency, values, at) for at in SPOTS]
             name = None
             if channel == "a":
@@ -43,7 +47,7 @@ def plot(run, output):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
     runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; {runs.lines()}, legend channel A. "
-                   f"Run folder {run}.", output)
+                   f"Gates B and C lie within {apart:.2f} dB of gate A. Run folder {run}.", output)
 
 
 if __name__ == "__main__":

@@ -33,6 +33,7 @@ def plot(run, output):
     grid = fig.add_gridspec(2, 3, height_ratios=(1, 1.2))
     whole = fig.add_subplot(grid[0, :])
     panels = [fig.add_subplot(grid[1, k]) for k in range(3)]
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         data, bounds = segments(run, corner)
@@ -41,6 +42,7 @@ def plot(run, output):
         report = []
         for channel in runs.CHANNELS:
             pin = data[f"pin_{channel}"]
+            apart = max(apart, np.abs(pin - data["pin_a"]).max())
             finals, lsb, times = settling(time, pin, bounds)
             for axis, (name, _) in zip(panels, SEGMENTS):
                 begin, end = bounds[name]
@@ -67,7 +69,7 @@ def plot(run, output):
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Errors in each corner's own LSB, grey band +-0.5 LSB; dash-dot lines: "
-                   f"gate A settled; {runs.lines()}. Run folder {run}.", output)
+                   f"gate A settled; {runs.lines()}. Gates B and C lie within {1e6 * apart:.1f} uV of gate A throughout. Run folder {run}.", output)
 
 
 if __name__ == "__main__":

@@ -54,6 +54,7 @@ def plot(run, output):
     fig, (left, right) = runs.figure(1, 2)
     own = signoff_temperatures()
     drawn = set()
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
         rows = sweep(run, corner)
@@ -65,6 +66,7 @@ def plot(run, output):
         words = runs.corner_words(run, "step_temperature", f"{corner}_temp_{temp[0]:.1f}")
         process_supply = ", ".join(words.split(", ")[:2] + words.split(", ")[3:])
         for channel in channels:
+            apart = max(apart, np.abs(rows[channel] - rows["a"]).max())
             left.plot(temp, 1e3 * rows[channel], color=color, linestyle=runs.STYLES[channel],
                       marker="o" if channel == "a" else None, markersize=3,
                       label=f"{corner} ({process_supply})" if channel == "a" else None)
@@ -84,9 +86,10 @@ def plot(run, output):
     if len(drawn) != 1:
         raise runs.RunError("the corners hold different channels")
     channels = drawn.pop()
-    absent = ""
+    others = [channel.upper() for channel in channels if channel != "a"]
+    closeness = f"Steps of {' and '.join(others)} within {1e6 * apart:.1f} uV of A"
     if "c" not in channels:
-        absent = " (this run's data holds no channel C)"
+        closeness += ". This run's data holds no channel C"
     span = np.linspace(-40, 85, 26)
     right.plot(span, 1e3 * BOLTZMANN_OVER_Q * (span + KELVIN) * math.log(RATIO), color="black", linestyle="--",
                linewidth=0.8, label="U_T ln 8 (weak inversion)")
@@ -104,7 +107,7 @@ def plot(run, output):
         axis.grid(alpha=0.3)
     runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Operating points at codes 0 and 63, "
                    f"step = (code 63 - code 0) / 63, each process corner at its own supply and passives, "
-                   f"temperature swept; {runs.lines(channels)}{absent}. Run folder {run}.", output)
+                   f"temperature swept; {runs.lines(channels)}. {closeness}. Run folder {run}.", output)
 
 
 if __name__ == "__main__":
