@@ -24,15 +24,19 @@ def spot(frequency, values, at):
 
 def plot(run, output):
     fig, axis = runs.figure()
+    apart = 0.0
     for corner in runs.CORNERS:
         color = runs.COLORS[corner]
-        for channel, style in (("a", "-"), ("b", ":")):
+        for channel in runs.CHANNELS:
             frequency, values = rejection(run, corner, channel)
+            if channel == "a":
+                values_a = values
+            apart = max(apart, np.abs(values - values_a).max())
             figures = [spot(frequency, values, at) for at in SPOTS]
             name = None
             if channel == "a":
                 name = f"{runs.label(run, 'psrr_sweep', corner)}: {figures[1]:.1f} dB at 1 MHz"
-            axis.semilogx(frequency, values, color=color, linestyle=style, label=name)
+            axis.semilogx(frequency, values, color=color, linestyle=runs.STYLES[channel], label=name)
             print(f"{corner} gate {channel.upper()}: " +
                   ", ".join(f"{value:.1f} dB at {at:g} Hz" for at, value in zip(SPOTS, figures)))
     axis.plot([1e6], [LIMIT_DB], marker="v", color="black", linestyle="none", label="limit at 1 MHz (40 dB)")
@@ -42,8 +46,8 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e8)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; solid gate A, dotted gate B. "
-                   f"Run folder {run}.", output)
+    runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; {runs.lines()}, legend channel A. "
+                   f"Gates B and C lie within {apart:.2f} dB of gate A. Run folder {run}.", output)
 
 
 if __name__ == "__main__":
