@@ -25,6 +25,8 @@ let pin_a_0 = 0
 let pin_a_63 = 0
 let pin_b_0 = 0
 let pin_b_63 = 0
+let pin_c_0 = 0
+let pin_c_63 = 0
 let iref = 0
 let drop = 0
 let nbias_high = 0
@@ -32,7 +34,7 @@ let nbias_low = 0
 let drop_high = 0
 let drop_low = 0
 
-echo "scale code iref gm_ref drop pin_a pin_b" > step_temperature.dat
+echo "scale code iref gm_ref drop pin_a pin_b pin_c" > step_temperature.dat
 set appendwrite
 let supply = @vvdd[dc]
 foreach value 0 63
@@ -40,6 +42,7 @@ foreach value 0 63
     let level = const.supply * (floor($value / 2^$bit) - 2 * floor($value / 2^($bit + 1)))
     alter vcode_a$bit dc = $&level
     alter vcode_b$bit dc = $&level
+    alter vcode_c$bit dc = $&level
   end
   let high = const.supply + const.dv
   alter vvdd dc = $&high
@@ -59,9 +62,11 @@ foreach value 0 63
   let gm_ref = iref * (const.drop_high - const.drop_low) / drop / (const.nbias_high - const.nbias_low)
   let pin_a = v(gate_a)
   let pin_b = v(gate_b)
-  wrdata step_temperature.dat code iref gm_ref drop pin_a pin_b
+  let pin_c = v(gate_c)
+  wrdata step_temperature.dat code iref gm_ref drop pin_a pin_b pin_c
   let const.pin_a_$value = pin_a
   let const.pin_b_$value = pin_b
+  let const.pin_c_$value = pin_c
   let const.iref = iref
   let const.drop = drop
 end
@@ -70,8 +75,9 @@ end
 setplot const
 let lsb_a_mv = 1e3 * (pin_a_63 - pin_a_0) / 63
 let lsb_b_mv = 1e3 * (pin_b_63 - pin_b_0) / 63
+let lsb_c_mv = 1e3 * (pin_c_63 - pin_c_0) / 63
 let iref_ua = 1e6 * iref
 let drop_mv = 1e3 * drop
-print lsb_a_mv lsb_b_mv iref_ua drop_mv
+print lsb_a_mv lsb_b_mv lsb_c_mv iref_ua drop_mv
 .endc
 .end
