@@ -21,40 +21,63 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit cf7dcbf, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 25 min 16 s of wall time. An earlier clean-clone run on 09575b6, whose circuit and benches are the same, gave the same figures in 26 min 04 s. One lerbias_channel is drawn, and both channels of every bench are simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction, and model_agreement compares the Python model with that same circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 violations on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 7755ab3, 2026-12-21, on this machine with 8 cores, an empty HOME and CI=true, in 38 min 28 s of wall time while other simulations (the crossings' enable sweep and the datasheet plots) shared the machine. Three channels run in every bench. One lerbias_channel is drawn, and every channel of every bench is simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.247 | 13.66 |
+| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.244 | 13.66 |
 | iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11, at tt | 10.04 |  |  |
-| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 11.45 | 14.60 | 9.191 |
-| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.0343 |  |  |
-| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 69.43 | 67.31 | 69.18 |
-| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 69.43 | 67.31 | 69.18 |
-| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.40 | 6.758 | 10.29 |
+| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 12.03 | 15.02 | 9.703 |
+| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.0346 |  |  |
+| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 69.23 | 67.11 | 68.98 |
+| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 69.23 | 67.11 | 68.98 |
+| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.394 | 6.749 | 10.27 |
 | buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10, at slow |  | 0.298 |  |
-| power (uW) | extracted channels, schematic reference and mirror | at most 300, at tt | 191.6 |  |  |
+| power (uW), A and B on, C off | extracted channels, schematic reference and mirror | at most 300, at tt | 191.7 |  |  |
 | lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5, at tt | 5.016 |  |  |
-| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.247 | 0.298 | 0.310 |
-| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 84.81 | 89.70 | 75.59 |
-| model_agreement (mV) | model against extracted channels, schematic reference and mirror | at most 2 | 0.00166 | below 0.001 | 0.0110 |
-| injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | below 0.001 | below 0.001 | below 0.001 |
-| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.2 | 0.925 | 11.64 |
-| off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0224 | 0.0100 | 0.0397 |
-| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.15 | 12.34 | 8.453 |
-| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.76 | 2.026 | 1.430 |
-| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 904.2 | 1160.8 | 683.5 |
+| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.248 | 0.298 | 0.310 |
+| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 84.82 | 89.68 | 75.60 |
+| model_agreement (mV) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 2 | 0.0018 | 0.0004 | 0.0059 |
 | aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 10.16 |  |  |
-| step_mismatch (%) | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 1.154 |  |  |
-| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 2.436 |  |  |
+| injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | 0.0012 | 0.078 | 0.0017 |
+| power_three (uW), all three on | extracted channels, schematic reference and mirror | at most 300, at tt | 267.9 |  |  |
+| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.77 | 1.37 | 15.98 |
+| off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
+| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0502 | 0.0237 | 0.0851 |
+| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.14 | 12.35 | 8.445 |
+| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.76 | 2.03 | 1.43 |
+| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 903.3 | 1160.4 | 681.9 |
+| step_mismatch (%), worst of three pairs | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 0.812 |  |  |
+| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 1.945 |  |  |
+| model_rejection (dB) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 3 | 0.339 | 0.308 | 0.346 |
+| model_noise (%) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 20 | 0.154 | 0.108 | 0.168 |
 | channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The rows from injector_residue on are the project's own: the start-up residue left in the core, the current with both enables low, the level of a disabled gate, the move of channel A's gate while channel B is switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, channel A's gate disturbance from the digital aggressor, the step mismatch between the channels and the buffer offset under mismatch, and the drawn channel fed by bench currents. Every planted fault was caught in the same run: the start-up injectors left unconnected (startup, 50 us, no start), R_s at half length (iref_typical, 22.2 uA), the metal5 plate of one stacked C_f square tied to VDD (psrr, 30.1 dB at every corner), and C_c drawn back over the buffer's input pair (refused by the own capm.10 check, in `signoff/lerbias_channel.toml`). `make model-fault` plants the R_s fault in a copy of the tree and runs the model there: the model's step moves from 5.016 mV to 11.042 mV at tt, and the model still agrees with the transistors within 0.0054 mV (run on commit 9a591a3, whose circuit and model are those of the CI run). The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The locked rows read at "both channels" in the limits file are read on all three channels here, and the locked power row keeps the specification's case (A and B at mid code, C disabled). The rows from aggressor_disturb on are the project's own: channel A's gate disturbance from the digital aggressor, the start-up residue left in the core, the power with all three channels on, the current with every enable low, the level of a disabled gate, the move of channel A's gate while B and C are switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the worst step mismatch over the three channel pairs and the buffer offset under mismatch, the model's rejection and noise against the transistors, and the drawn channel fed by bench currents.
 
-In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 10.16 uV at tt in CI. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.84 mV (static -1.38 mV, the ground difference between the places), 279 times more. These two are printed figures, not rows. `make aggressor-corners` runs both channels in each copy and a separate bus-coupling run: the product's error was 18.5, 15.1 and 28.0 uV at tt, slow and fast, the alternative's 4.20, 2.69 and 6.86 mV (tt and fast on commit f6ca21f, slow rerun alone on 9719809 with a longer run limit). The datasheet gives the whole table and what the bench leaves out.
+Every planted fault was caught in the same run:
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow and fast, and the enable low-time sweep were rerun outside CI on the circuit of commit c189d9b (the redrawn channel, the bench guards and the psrr bench with its high pins on VDD, which the CI run holds too), and are recorded in `doc/crossings.md`. Every row was met there, apart from the two rows that the specification holds at tt only.
+| fault | caught by |
+|---|---|
+| start-up injectors left unconnected | startup, 50 us (no start) at every corner |
+| R_s at half length | iref_typical, 22.10 uA |
+| the metal5 plate of one stacked C_f square tied to VDD | psrr, 30.1 dB at every corner |
+| C_c drawn back over the buffer's input pair | the own capm.10 check (`make capm10`), in `signoff/lerbias_channel.toml` |
+| the DAC's code-line antenna diodes left out | the own antenna check (`make antenna`, 68 feedback areas), in `signoff/lerbias_channel.toml` |
+
+Supply rejection below 10 kHz falls with the code, because the gate then follows the reference current's own supply sensitivity through the string. The psrr bench prints it as figures, not rows (CI run, every gate alike):
+
+| code | 100 Hz tt / slow / fast (dB) | 1 kHz tt / slow / fast (dB) |
+|---|---|---|
+| 0 | 53.3 / 51.8 / 54.1 | 56.4 / 55.7 / 56.3 |
+| 32 | 40.5 / 39.4 / 41.0 | 43.7 / 43.5 / 43.3 |
+| 63 | 35.6 / 34.6 / 36.1 | 38.8 / 38.8 / 38.5 |
+
+`make model-fault` plants the R_s fault in a copy of the tree and runs the model there (commit 1bccf3c, the circuit of the CI run): the model's step moves from 5.016 mV to 11.042 mV at tt with I_ref at 22.10 uA, and the model still agrees with the transistors within 0.013 mV, 0.38 dB and 0.10%. The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
+
+In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 10.16 uV at tt in CI. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.84 mV (static -1.38 mV, the ground difference between the places), 279 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
+
+The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep were rerun outside CI on the three-channel circuit of the CI run, and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 323.8 uW at hot_low and 322.6 uW at res_low_ss with all three channels on. The worst step mismatch over the three pairs was 1.29% at sf_cold.
 
 `signoff/pending` holds the two 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out. Every row of the specification is met, and every part of it is built.
 
@@ -75,11 +98,11 @@ bash .ci/install && make check                         # the tests, then signoff
 | `make layout` | draws lerbias_channel into `build/layout/lerbias_channel.gds` and prints its area |
 | `make doc/lerbias_channel.png` | the picture of the drawn channel |
 | `make layout-checks` | the own capm.10 check (`make capm10`) and Magic's antenna check (`make antenna`) on the drawn channel; part of `make check` |
-| `make crossings` | every bench once at eight crossings of process, supply, temperature and passives (outside CI, recorded in `doc/crossings.md`) |
-| `make enable-sweep` | the start-up bench with both enables low for 1 us to 1 ms (outside CI, recorded in `doc/crossings.md`) |
+| `make crossings` | every bench once at eight crossings of process, supply, temperature and passives, and the model at two of them (outside CI, recorded in `doc/crossings.md`) |
+| `make enable-sweep` | the start-up bench with every enable low for 1 us to 1 ms before en_a rises, and again before en_c rises (outside CI, recorded in `doc/crossings.md`) |
 | `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
-| `make model-fault` | plants R_s at half length in a copy of the tree and prints the model's step with and without it |
-| `make aggressor-corners` | the aggressor bench with both channels and the bus-coupling run, at tt, slow and fast (outside CI, which runs channel A alone at tt) |
+| `make model-fault` | plants R_s at half length in a copy of the tree and prints the model's step and its agreement with the transistors, with and without it |
+| `make aggressor-corners` | the aggressor bench with all three channels and the bus-coupling run, at tt, slow and fast (outside CI, which runs channel A alone at tt) |
 | `make plots` | the datasheet's simulations into `build/plots/` and every picture in `doc/plots/` (outside CI; needs matplotlib) |
 | `make plot-pictures` | redraws the pictures from the runs already in `build/plots/` |
 
@@ -121,10 +144,10 @@ The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capa
 
 The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um2.
 
-The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff, and each fails on any marker or violation and on a run that did not reach its end:
+The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff, and each fails on any marker or area and on a run that did not reach its end:
 
 - `make capm10` runs the six capm.10 expressions of the SKY130 KLayout DRC deck (sky130A.lydrc) on the channel's GDS (`layout/capm10.drc`). Its planted case, `tests/faults/cc_over_input_pair.patch`, puts C_c back over the input pair and is a [[fault]] of `signoff/lerbias_channel.toml`, which runs the check on a patched copy and expects the refusal.
-- `make antenna` runs Magic's antenna check (extract, then antennacheck) on the channel (`layout/antenna.tcl`).
+- `make antenna` runs Magic's antenna check (extract, then antennacheck) on the channel (`layout/antenna.tcl`). antennacheck writes what it finds only into Magic's feedback list, so the script clears that list before the check and prints its count and every area after it, and the check fails on any area and on a log without the count. Its planted case, `tests/faults/no_code_line_diodes.patch`, leaves the DAC's code-line diodes out (68 areas on metal3) and is a [[fault]] of `signoff/lerbias_channel.toml`.
 
 Both stand in for what signoff leaves out, and each has its 'tool:' row in `signoff/pending`.
 
@@ -133,10 +156,10 @@ Both stand in for what signoff leaves out, and each has its 'tool:' row in `sign
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter |
-| `spice/` | lerbias_channel and the top cell lerbias, with estimated route loads |
+| `spice/` | lerbias_channel, the channel-end decoupling (lerbias_decap_ibias, lerbias_decap_idac) and the top cell lerbias, with estimated route loads |
 | `layout/` | the Magic Tcl scripts of the drawn channel, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), and `render_layout.py`, which makes its picture |
-| `benches/` | ngspice decks, the LNA stub, the pin drivers, `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `aggressor_corners.toml`) |
-| `model/` | the Python model of gate bias, DAC error, supply rejection and noise, its command bench and its report |
+| `benches/` | ngspice decks, the LNA stub, the pin drivers, the probes (`probes.spice`), `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `enable_sweep.toml`, `aggressor_corners.toml`) |
+| `model/` | the Python model of gate bias, DAC error, supply rejection and noise from leaf-block simulations, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements and of the model, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design failures, the crossings record and the picture of the channel |

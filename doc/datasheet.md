@@ -4,18 +4,18 @@ lerbias sets the gate bias of up to three gain stages of a wideband receiver LNA
 
     gate(code) = V_GS,replica(I_DAC) + code x I_DAC x R_unit + V_os,buffer
 
-Each figure below names its source: the extracted channel (both channels simulated from the Magic extraction of the drawn lerbias_channel, with the reference and mirror as schematic and estimated route loads), the schematic, or the Python model in `model/`, which is fitted to block simulations at each corner.
+Each figure below names its source: the extracted channel (every channel simulated from the Magic extraction of the drawn lerbias_channel, with the reference and mirror as schematic and estimated route loads), the schematic, or the Python model in `model/`, whose parameters come from simulations of the leaf blocks alone at each corner (the reference with its mirror, the replica, the DAC, the buffer and the filter).
 
 The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit cf7dcbf, 2026-12-21 |
-| plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit 6d42b13, into `build/plots/` |
-| model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit a5f039b, into `build/model/` |
-| aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/` |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit 7755ab3, 2026-12-21 |
+| plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d (the circuit of the CI run), into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
+| model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c (the circuit of the CI run), into `build/model/` |
+| aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |
 
-The plots and the model records were not rerun after the channel was redrawn with stacked MIM. They show the earlier single-MIM channel, whose figures lie within 2.0 dB of rejection and 0.1 uVrms of noise of the redrawn one at 1 MHz and in the CI rows. Commits 6d42b13, a5f039b and bcdcd57 hold the same circuit. a5f039b only moved the string-top capacitor out of the pin drivers shared by the stability bench, the channel bench and the model's channel deck, which the plot and aggressor benches do not use, and bcdcd57 shortened the aggressor run from 4 us to 3 us.
+The aggressor table and picture come from the two-channel circuit before the third stage, and were not rerun: `make aggressor-corners` with three channels takes about 20 minutes per transient at tt. The CI run's aggressor figure is from the three-channel circuit.
 
 ## Pins
 
@@ -47,36 +47,39 @@ The corners of every table are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high r
 
 ## Rows
 
-Every row of the specification and every row of our own, from the CI run. The worst value is over the three corners, or over the 20 mismatch samples for the sampled rows. Every figure comes from simulation with the drawn channel extracted and the reference and mirror as schematic, except model_agreement, which compares the model with that circuit, and channel_accuracy, which simulates the extracted channel alone from bench currents.
+Every row of the specification and every row of our own, from the CI run. The worst value is over the three corners, or over the 20 mismatch samples for the sampled rows. Every row is read on all three channels, also where the locked row's text says "both channels". Every figure comes from simulation with the drawn channel extracted and the reference and mirror as schematic, except the three model rows, which compare the model with that circuit, and channel_accuracy, which simulates the extracted channel alone from bench currents.
 
 | row | limit | tt | worst | netlists |
 |---|---|---|---|---|
-| iref (uA) | 5 to 20 | 10.04 | 7.247 | extracted channels, schematic reference and mirror |
+| iref (uA) | 5 to 20 | 10.04 | 7.244 | extracted channels, schematic reference and mirror |
 | iref_typical (uA) | 9 to 11, at tt | 10.04 | 10.04 | extracted channels, schematic reference and mirror |
-| startup (us) | at most 20 | 11.45 | 14.60 | extracted channels, schematic reference and mirror |
-| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.0343 | 0.0343 | extracted channels, schematic reference and mirror |
-| psrr (dB) | at least 40 | 69.43 | 67.31 | extracted channels, schematic reference and mirror |
-| psrr_stretch (dB) | at least 50, stretch | 69.43 | 67.31 | extracted channels, schematic reference and mirror |
-| noise (uVrms) | at most 60 | 8.40 | 10.29 | extracted channels, schematic reference and mirror |
+| startup (us) | at most 20 | 12.03 | 15.02 | extracted channels, schematic reference and mirror |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.0346 | 0.0346 | extracted channels, schematic reference and mirror |
+| psrr (dB) | at least 40 | 69.23 | 67.11 | extracted channels, schematic reference and mirror |
+| psrr_stretch (dB) | at least 50, stretch | 69.23 | 67.11 | extracted channels, schematic reference and mirror |
+| noise (uVrms) | at most 60 | 8.394 | 10.27 | extracted channels, schematic reference and mirror |
 | buffer_accuracy (mV) | at most 10, at slow |  | 0.298 | extracted channels, schematic reference and mirror |
-| power (uW) | at most 300, at tt | 191.6 | 191.6 | extracted channels, schematic reference and mirror |
+| power (uW), A and B on, C off | at most 300, at tt | 191.7 | 191.7 | extracted channels, schematic reference and mirror |
 | lsb_typical (mV) | 4.5 to 5.5, at tt | 5.016 | 5.016 | extracted channels, schematic reference and mirror |
-| gate_tracking (mV) | at most 10 | 0.247 | 0.310 | extracted channels, schematic reference and mirror |
-| buffer_phase_margin (deg) | at least 60 | 84.81 | 75.59 | extracted channels, schematic reference and mirror |
-| model_agreement (mV) | at most 2 | 0.00166 | 0.0110 | model vs extracted channel |
-| injector_residue (nA) | at most 100 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
-| off_current (nA) | at most 100 | 1.2 | 11.64 | extracted channels, schematic reference and mirror |
-| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
-| cross_disturb (mV) | at most 1 | 0.0224 | 0.0397 | extracted channels, schematic reference and mirror |
-| buffer_gain_margin (dB) | at least 6 | 10.15 | 8.453 | extracted channels, schematic reference and mirror |
-| buffer_overshoot (%) | at most 10 | 1.76 | 2.026 | extracted channels, schematic reference and mirror |
-| gate_settle (us) | at most 1500 | 904.2 | 1160.8 | extracted channels, schematic reference and mirror |
+| gate_tracking (mV) | at most 10 | 0.248 | 0.310 | extracted channels, schematic reference and mirror |
+| buffer_phase_margin (deg) | at least 60 | 84.82 | 75.60 | extracted channels, schematic reference and mirror |
+| model_agreement (mV) | at most 2 | 0.0018 | 0.0059 | model from leaf blocks vs extracted channels, schematic reference and mirror |
 | aggressor_disturb (uV) | at most 60, at tt | 10.16 | 10.16 | extracted channels, schematic reference and mirror |
-| step_mismatch (%) | at most 2, 20 mismatch samples at tt | 1.154 | 1.154 | extracted channels, schematic reference and mirror |
-| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.436 | 2.436 | extracted channels, schematic reference and mirror |
+| injector_residue (nA) | at most 100 | 0.0012 | 0.078 | extracted channels, schematic reference and mirror |
+| power_three (uW), all three on | at most 300, at tt | 267.9 | 267.9 | extracted channels, schematic reference and mirror |
+| off_current (nA) | at most 100 | 1.77 | 15.98 | extracted channels, schematic reference and mirror |
+| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
+| cross_disturb (mV) | at most 1 | 0.0502 | 0.0851 | extracted channels, schematic reference and mirror |
+| buffer_gain_margin (dB) | at least 6 | 10.14 | 8.445 | extracted channels, schematic reference and mirror |
+| buffer_overshoot (%) | at most 10 | 1.76 | 2.03 | extracted channels, schematic reference and mirror |
+| gate_settle (us) | at most 1500 | 903.3 | 1160.4 | extracted channels, schematic reference and mirror |
+| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 0.812 | 0.812 | extracted channels, schematic reference and mirror |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 1.945 | 1.945 | extracted channels, schematic reference and mirror |
+| model_rejection (dB) | at most 3 | 0.339 | 0.346 | model from leaf blocks vs extracted channels, schematic reference and mirror |
+| model_noise (%) | at most 20 | 0.154 | 0.168 | model from leaf blocks vs extracted channels, schematic reference and mirror |
 | channel_accuracy (mV) | at most 10 | 0.247 | 0.396 | extracted channel |
 
-psrr_stretch is a stretch row and gates nothing. iref_typical, lsb_typical, power and aggressor_disturb are held at tt only, and buffer_accuracy at slow only.
+psrr_stretch is a stretch row and gates nothing. iref_typical, lsb_typical, power, power_three and aggressor_disturb are held at tt only, and buffer_accuracy at slow only. The power row keeps the specification's case, channels A and B at mid code with C disabled.
 
 ## Gate bias and step
 
@@ -90,9 +93,9 @@ The gate rises linearly with the code from the replica's V_GS. The step is I_DAC
 | gate at code 32 (V) | 0.6966 | 0.7535 | 0.6481 |
 | gate at code 63 (V) | 0.8520 | 0.8777 | 0.8349 |
 | step, mean over 63 codes (mV) | 5.016 | 4.004 | 6.026 |
-| single steps, least to largest (mV) | 5.014 to 5.018 | 4.002 to 4.007 | 6.021 to 6.031 |
+| single steps, least to largest (mV) | 5.013 to 5.019 | 4.001 to 4.007 | 6.021 to 6.030 |
 
-These come from the dnl staircase run nominal in `make plots` (held buffer outputs, which equal the gate pins at DC because the gate draws no current). The Python model gives the same steps (5.016, 4.004 and 6.026 mV in `make model-report`) and agrees with the transistors on gate bias at the eight codes of the whole bench within 0.002, 0.0005 and 0.011 mV, against the 2 mV of model_agreement.
+These come from the dnl staircase run nominal in `make plots` (held buffer outputs, which equal the gate pins at DC because the gate draws no current). Channels A, B and C agree to the printed digits. The Python model predicts the gate at the eight codes of the whole bench from its leaf blocks within 0.0018, 0.0004 and 0.0059 mV at tt, slow and fast (CI run), against the 2 mV of model_agreement.
 
 ## Step against temperature
 
@@ -102,13 +105,13 @@ The step follows the reference, so it is 4.0 mV at slow, 5.0 mV at tt and 6.0 mV
 
 | T (C) | tt step (mV) | tt I_ref (uA) | tt I_ref R_s (mV) | slow step (mV) | fast step (mV) |
 |---|---|---|---|---|---|
-| -40 | 4.127 | 8.447 | 66.9 | 4.004 | 4.287 |
-| 0 | 4.648 | 9.397 | 75.7 | 4.520 | 4.819 |
-| 27 | 5.016 | 10.040 | 81.8 | 4.885 | 5.195 |
-| 50 | 5.336 | 10.579 | 87.3 | 5.201 | 5.521 |
-| 85 | 5.829 | 11.373 | 95.7 | 5.689 | 6.026 |
+| -40 | 4.127 | 8.445 | 66.9 | 4.004 | 4.287 |
+| 0 | 4.648 | 9.395 | 75.7 | 4.521 | 4.819 |
+| 27 | 5.016 | 10.038 | 81.8 | 4.885 | 5.195 |
+| 50 | 5.336 | 10.577 | 87.3 | 5.201 | 5.521 |
+| 85 | 5.829 | 11.371 | 95.7 | 5.689 | 6.026 |
 
-Here each process corner keeps its own supply and passives, and only the temperature is swept (`make plots`, step_temperature bench, schematic reference and mirror with the extracted channel). The step is the drop I_ref R_s divided by 16.3 within 1% over the whole sweep.
+Here each process corner keeps its own supply and passives, and only the temperature is swept (step_temperature bench, schematic reference and mirror with the extracted channel, rerun on commit f3f250d after the deck gained channel C). The three channels give the same step to the printed digits. The step is the drop I_ref R_s divided by 16.3 within 1% over the whole sweep.
 
 Why it moves:
 - In a beta multiplier the drop across R_s is n U_T ln K in weak inversion, proportional to absolute temperature, and scales as 1/(u Cox R_s) in strong inversion. The core (K = 8) is sized in moderate inversion, with I R_s of 67 to 99 mV, which is 1.45 to 1.66 times U_T ln 8. The diode device's gm/I_D is about 0.6 of its weak-inversion value.
@@ -135,13 +138,13 @@ At code 0 the stage is in weak inversion. It draws about three times the replica
 
 ![DNL against code](plots/dnl.png)
 
-The string has no trim, so the code is the only adjustment. DNL is read from a staircase through all 64 codes at both buffer outputs, each code held until it has settled to 1% of an LSB.
+The string has no trim, so the code is the only adjustment. DNL is read from a staircase through all 64 codes at the three buffer outputs, each code held until it has settled to 1% of an LSB.
 
 | figure | value | source |
 |---|---|---|
-| worst DNL, 20 mismatch samples at tt | 0.034 LSB | extracted channel, CI run |
-| worst DNL, nominal, tt / slow / fast | 0.0004 / 0.0007 / 0.0009 LSB | extracted channel, `make plots` |
-| worst INL, nominal, tt / slow / fast | 0.0011 / 0.0006 / 0.0035 LSB | model, `make model-report` |
+| worst DNL, 20 mismatch samples at tt | 0.035 LSB (channel C, code 56) | extracted channel, CI run and `make plots` |
+| worst DNL, nominal, tt / slow / fast | 0.0006 / 0.0007 / 0.0009 LSB | extracted channel, `make plots` |
+| worst INL, nominal, tt / slow / fast | 0.0013 / 0.0006 / 0.0044 LSB | model, `make model-report` |
 | expected DNL sigma from unit mismatch | 0.010 LSB (tt) | model, from the kit's res_high_po mismatch coefficients |
 | expected INL sigma at mid string | 0.040 LSB (tt) | model |
 
@@ -151,37 +154,47 @@ The nominal DNL of about 0.001 LSB is at the resolution of the staircase's settl
 
 ![supply rejection from 1 kHz to 100 MHz](plots/psrr.png)
 
-Supply rejection is taken from VDD to each gate pin at mid code, with the reference and mirror on the same supply.
+Supply rejection is taken from VDD to each gate pin at mid code, with the reference and mirror on the same supply and the high logic pins (the enables and code bit 5) following VDD.
 
 | frequency | tt | slow | fast | source |
 |---|---|---|---|---|
-| 1 kHz | 44.1 dB | 44.0 dB | 44.1 dB | extracted channel, psrr_sweep in `make plots` |
-| 1 MHz | 69.4 dB | 67.3 dB | 69.2 dB | extracted channel, CI (psrr row, at least 40 dB) |
-| 100 MHz | 144.4 dB | 146.1 dB | 142.7 dB | extracted channel, psrr_sweep in `make plots` |
+| 1 kHz | 43.7 dB | 43.5 dB | 43.3 dB | extracted channel, psrr_sweep in `make plots` |
+| 1 MHz | 69.2 dB | 67.1 dB | 69.0 dB | extracted channel, CI (psrr row, at least 40 dB) |
+| 100 MHz | 90.4 dB | 91.4 dB | 89.3 dB | extracted channel, psrr_sweep in `make plots` |
 
-Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. The specification holds rejection at 1 MHz only. The model puts the 1 kHz figure at 57 dB at code 0 and 39 dB at code 63, because the string impedance that turns a supply-borne current error into a voltage grows with the code (`make model-report`, rejection records, model figures). Above 1 MHz the filter's second pole and the small coupling from VDD onto the gate net in the extraction take the rejection beyond 140 dB.
+Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. A DC step of VDD moves I_ref by about 4.6 %/V at tt, and tap k moves by that current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. The psrr bench prints it at codes 0, 32 and 63 on every enabled gate (CI run, all three gates alike):
+
+| code | 100 Hz, tt / slow / fast (dB) | 1 kHz, tt / slow / fast (dB) |
+|---|---|---|
+| 0 | 53.3 / 51.8 / 54.1 | 56.4 / 55.7 / 56.3 |
+| 32 | 40.5 / 39.4 / 41.0 | 43.7 / 43.5 / 43.3 |
+| 63 | 35.6 / 34.6 / 36.1 | 38.8 / 38.8 / 38.5 |
+
+The specification holds rejection at 1 MHz only. The model predicts these figures from its leaf blocks within 0.35 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz. The earlier plot, on the single-MIM channel with quiet logic pins (commit 6d42b13), gave 144 dB there; the logic pins that now follow VDD couple onto the tree and the string through a few fF each in the extraction, and we have not separated the two changes.
 
 ## Noise
 
 ![noise density at the gate pin](plots/noise.png)
 
-Noise is estimated by .noise at mid code on both gate pins from 1 kHz to 10 MHz, with the real reference and mirror. ngspice's devices are silent in transient, so this is a small-signal estimate.
+Noise is estimated by .noise at mid code on the three gate pins from 1 kHz to 10 MHz, with the real reference and mirror. ngspice's devices are silent in transient, so this is a small-signal estimate.
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| integrated, 1 kHz to 10 MHz (uVrms) | 8.4 | 6.8 | 10.3 | extracted channel, CI (noise row, at most 60) |
+| integrated, 1 kHz to 10 MHz (uVrms) | 8.39 | 6.75 | 10.27 | extracted channel, CI (noise row, at most 60) |
 | density at 1 kHz (nV/rtHz) | 245 | 208 | 281 | extracted channel, noise_density in `make plots` |
 
-The model splits the total by source at mid code (`make model-report`, model figures):
+The model splits the total by source at mid code, from its leaf blocks (`make model-report`, model figures):
 
 | source | tt | slow | fast |
 |---|---|---|---|
-| R_f (kT/C through the filter) | 6.83 | 5.35 | 8.45 |
-| reference and mirror current through the string | 3.86 | 3.27 | 4.70 |
-| replica and switch tree | 2.82 | 2.37 | 3.27 |
-| buffer | 0.80 | 0.68 | 0.94 |
-| string resistors | 0.43 | 0.34 | 0.53 |
-| total (uVrms) | 8.39 | 6.75 | 10.27 |
+| R_f and the LNA stub through the filter | 6.87 | 5.38 | 8.50 |
+| reference and mirror current through the string | 3.82 | 3.24 | 4.65 |
+| string, replica and switch tree | 2.87 | 2.41 | 3.33 |
+| buffer | 0.80 | 0.68 | 0.95 |
+| buffer bias current | 0.01 | 0.01 | 0.01 |
+| total (uVrms) | 8.41 | 6.76 | 10.29 |
+
+The model's total lies within 0.17% of the transistors' at every corner (model_noise).
 
 The filter resistor sets the floor. The reference and mirror arrive with a gain that grows with the code, as dI (code R_unit + 1/gm_replica).
 
@@ -193,9 +206,9 @@ The gate pin settles through R_f C_f (about 160 us at tt). The settle bench powe
 
 | event | tt | slow | fast | source |
 |---|---|---|---|---|
-| power-up to code 0 (us) | 909 | 1166 | 687 | extracted channel, `make plots` |
-| code 0 to 63 (us) | 824 | 983 | 668 | extracted channel, `make plots` |
-| code 63 to 0 (us) | 815 | 1000 | 666 | extracted channel, `make plots` |
+| power-up to code 0 (us) | 903 | 1160 | 682 | extracted channel, `make plots` |
+| code 0 to 63 (us) | 819 | 982 | 664 | extracted channel, `make plots` |
+| code 63 to 0 (us) | 821 | 989 | 663 | extracted channel, `make plots` |
 
 The gate_settle row (at most 1500 us) holds the worst of the three at every corner in CI. The reference itself starts within 15 us of the supply ramp (startup row), so the filter sets the settling. A code change must therefore be allowed about 1 ms before the LNA is used at the new bias.
 
@@ -247,7 +260,7 @@ C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40
 
 - Only the channel is drawn. The reference, the mirror, the routes (estimated as 200 Ohm and 0.2 pF per line) and the bias decoupling capacitors are schematic, so every row of the whole circuit is met on the schematic for those parts.
 - The gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need.
-- Rejection at 1 kHz is 44 dB at mid code and, by the model, 39 dB at code 63. The specification holds it at 1 MHz only.
+- Rejection at 1 kHz is 43.7 dB at mid code and 38.5 to 38.8 dB at code 63 over the corners, and 34.6 dB at code 63 and 100 Hz at slow. The specification holds it at 1 MHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - The aggressor bench models the grid as one lumped strap per rail per place at the typical sheet resistance, with no pad inductance, on-die decoupling or substrate coupling, and a single 6-bit counter as the aggressor. The ratio between the routes follows that grid and is a property of the bench.
