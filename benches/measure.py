@@ -336,7 +336,7 @@ def bench_startup(folder):
 
 
 def bench_enable(folder):
-    channels = "abc"
+    channels = CHANNELS
     enables = [f"enable_{c}" for c in channels]
     ops = read_columns(_path(folder, "enable_ops.dat"), enables + ["ivdd", "pin_a", "pin_b", "pin_c", "iref"])
     wave = read_columns(_path(folder, "enable.dat"), ["time", "pin_a", "out_a"])
@@ -430,7 +430,7 @@ def bench_whole(folder):
 
 
 def bench_match(folder):
-    channels = "abc"
+    channels = CHANNELS
     names = ["code", "iref"] + [f"{kind}_{c}" for c in channels for kind in ("tap", "pin")]
     ops = read_columns(_path(folder, "match_ops.dat"), names)
     row = _by_code(ops)
