@@ -6,12 +6,13 @@ lerbias start-up: supply ramp, then every channel off and each of A and C enable
 .include benches/probes.spice
 
 * EVENTS
-* Supply ramp 0 to 10 us with every enable high, all low at 50 us, en_a high alone t_low later
-* for 40 us, then all low again and en_c high alone t_low after that. The enable sweep sets
-* t_low (make enable-sweep); each start is followed for 40 us.
-.param t_ramp=0 t_disable=50u t_low=20u
-.param t_enable_a={t_disable+t_low} t_disable_a={t_enable_a+40u}
-.param t_enable_c={t_disable_a+t_low} t_stop={t_enable_c+40u}
+* Supply ramp 0 to 10 us with every enable high, all low at 40 us, en_a high alone t_low later
+* for 25 us, then all low again and en_c high alone t_low after that. The enable sweep sets
+* t_low (make enable-sweep); each start from an enable is followed for 25 us.
+* The run is kept short because the planted start-up fault reruns it at every corner in CI.
+.param t_ramp=0 t_disable=40u t_low=10u
+.param t_enable_a={t_disable+t_low} t_disable_a={t_enable_a+25u}
+.param t_enable_c={t_disable_a+t_low} t_stop={t_enable_c+25u}
 .csparam t_ramp={t_ramp} t_disable={t_disable} t_enable_a={t_enable_a} t_disable_a={t_disable_a}
 .csparam t_enable_c={t_enable_c} t_stop={t_stop}
 vvdd vdd 0 pwl(0 0 10u {vdd})
