@@ -99,7 +99,7 @@ An earlier run of the same command on the schematic failed at 9 of these 10 corn
 
 ## Enable low time
 
-`benches/startup.sp` ramps VDD over 10 us with every enable high and takes them all low at 50 us. It raises en_a alone t_low later and follows it for 40 us, takes every enable low again, and raises en_c alone t_low after that. The default t_low of 20 us gives the events used in CI. `signoff sim ... --at t_low=...` sets the parameter. Each start is read from the drop across R_s, to 1% of its final value.
+`benches/startup.sp` ramps VDD over 10 us with every enable high and takes them all low at 40 us. It raises en_a alone t_low later and follows it for 25 us, takes every enable low again, and raises en_c alone t_low after that. The default t_low of 10 us gives the events used in CI. The sweep below ran on an earlier version of the bench that took the enables low at 50 us and followed each start for 40 us (commit 21863f7). The shorter run of commit 570ea03 gives the same ramp starts (12.03, 15.02 and 9.70 us at tt, slow and fast) and starts from en_a and en_c within 0.04 us of the old default. `signoff sim ... --at t_low=...` sets the parameter. Each start is read from the drop across R_s, to 1% of its final value.
 
 Run: the command of `make enable-sweep` on commit 21863f7 (the circuit and start-up bench of the CI run), 2026-12-21 from 09:04 UTC, with 4 parallel runs on 8 cores while other simulations used the rest. At 1 ms low the bench simulates about 2.1 ms of the three-channel circuit, and those three runs passed signoff's 30 minutes on the shared machine. They were rerun from 10:17 to 10:56 UTC from `benches/enable_sweep.toml`, which doubles the time-outs and which `make enable-sweep` now uses:
 
