@@ -345,7 +345,11 @@ a bench with separate grids for the reference and the LNA.
        ``make aggressor-corners``, with a 60-minute run limit.
      - Timed runs: the aggressor at tt took 448 s against 876 s for the old bench on the
        same machine, and the whole of CI took 25 min 16 s on a clean clone of commit cf7dcbf
-       with 8 cores and nothing else running.
+       with 8 cores and nothing else running. With three channels it took 31 min 12 s on a clean
+       clone of commit df3e1d3, of which
+       545 s were the planted start-up fault rerunning the longer start-up bench. The bench's
+       events were shortened, the aggressor's row stands first among the project's own, and the
+       two configurations run side by side: 23 min 24 s on a clean clone of commit 873e985.
    * - R31
      - Magic's antenna check found the gates of XMINVP_5 at an effective ratio of 650 and XMINVN_4
        at 431 on metal3, against 400: long code lines reach small inverter gates with no diode,

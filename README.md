@@ -21,7 +21,7 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 7755ab3, 2026-12-21, on this machine with 8 cores, an empty HOME and CI=true, in 38 min 28 s of wall time while other simulations (the crossings' enable sweep and the datasheet plots) shared the machine. Three channels run in every bench. One lerbias_channel is drawn, and every channel of every bench is simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 873e985, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 23 min 24 s of wall time. An earlier clean-clone run on 7755ab3, whose circuit is the same, gave the same figures. Three channels run in every bench. One lerbias_channel is drawn, and every channel of every bench is simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ Every planted fault was caught in the same run:
 
 | fault | caught by |
 |---|---|
-| start-up injectors left unconnected | startup, 50 us (no start) at every corner |
+| start-up injectors left unconnected | startup, 40 us (no start, the whole ramp segment) at every corner |
 | R_s at half length | iref_typical, 22.10 uA |
 | the metal5 plate of one stacked C_f square tied to VDD | psrr, 30.1 dB at every corner |
 | C_c drawn back over the buffer's input pair | the own capm.10 check (`make capm10`), in `signoff/lerbias_channel.toml` |

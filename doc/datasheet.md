@@ -10,7 +10,7 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit 7755ab3, 2026-12-21 |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit 873e985, 2026-12-21 (the same figures as on 7755ab3) |
 | plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d (the circuit of the CI run), into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c (the circuit of the CI run), into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |

@@ -43,6 +43,7 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 ## Test faults
 
 - **The first start-up fault was not caught.** With only MINJ disconnected, the reference still started in 13 us through MINJV, which also acts as an injector. The planted fault now leaves both injectors unconnected, and the reference then stays at zero current at every corner.
+- **CI with three channels took 31 minutes.** A clean-clone run on commit df3e1d3 took 31 min 12 s against the 30-minute aim. The planted start-up fault reruns the start-up bench at every corner, two corners at a time, and with channel C's start added that bench ran 190 us of the whole circuit, so the fault alone took 545 s. The start-up bench now takes the enables low at 40 us and follows each start for 25 us, with the same row figures, and the run on commit 873e985 took 23 min 24 s with the faults at 303 s. Before that run two other changes were already in: the aggressor, the longest single run, had started last in a run on 7755ab3 (18 minutes in), so its row now stands first among the project's own and it starts right after the locked rows' runs (11 minutes in), and the two configurations run side by side.
 - **The own antenna check could not fail.** `make antenna` counted log lines that begin with "Antenna violation", but Magic's antennacheck writes what it finds into its feedback list and logs only "antennacheck finished.". On the channel without its code-line diodes the check printed 0 violations while the feedback list held 68 areas. The script now clears the feedback list before the check and prints its count and each area after it, and the Makefile fails on any area and on a log without the count. The planted case `no_code_line_diodes` gives 68 areas and the failure line.
 
 ## Model
