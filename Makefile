@@ -1,5 +1,5 @@
 CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter
-NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice build/netlist/lerbias_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/lerbias_channel.gds
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -30,6 +30,10 @@ build/netlist/%.spice: xschem/%.sch
 
 # The drawn channel's schematic for LVS: its own level with the three leaves below it.
 build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/lerbias_dac.spice build/netlist/lerbias_buffer.spice build/netlist/lerbias_filter.spice
+	cat $^ > $@
+
+# The core's schematic for LVS: its own level with the reference and the mirror below it.
+build/netlist/lerbias_core.spice: spice/lerbias_core.spice build/netlist/lerbias_ref.spice build/netlist/lerbias_mirror.spice
 	cat $^ > $@
 
 # LAYOUT

@@ -12,15 +12,12 @@ lerbias aggressor: the reference sent across the die as a current and as a gate 
 .include benches/aggressor_channel_c.spice
 
 * REFERENCE PLACES
-xref_current vdd_ref_current vss_ref_current high_current high_current high_current pbias_current nbias_current
-+ lerbias_ref
-xmirror_current vdd_ref_current vss_ref_current high_current high_current high_current pbias_current nbias_current
+xcore_current vdd_ref_current vss_ref_current high_current high_current high_current
 + idac_a_src_current ibias_a_src_current idac_b_src_current ibias_b_src_current idac_c_src_current ibias_c_src_current
-+ lerbias_mirror
-xref_voltage vdd_ref_voltage vss_ref_voltage high_voltage high_voltage high_voltage pbias_voltage nbias_voltage
-+ lerbias_ref
-xmirror_voltage vdd_ref_voltage vss_ref_voltage high_voltage high_voltage high_voltage pbias_voltage nbias_voltage
-+ idac_a_voltage ibias_a_voltage idac_b_voltage ibias_b_voltage idac_c_voltage ibias_c_voltage lerbias_mirror
++ lerbias_core
+xcore_voltage vdd_ref_voltage vss_ref_voltage high_voltage high_voltage high_voltage
++ idac_a_voltage ibias_a_voltage idac_b_voltage ibias_b_voltage idac_c_voltage ibias_c_voltage
++ lerbias_core
 
 .include benches/aggressor_run.spice
 .end

@@ -103,8 +103,7 @@ ccouple_gate_a_src gate_a_src_voltage bus0 0
 ccouple_gate_a gate_a_voltage bus0 0
 xstub_a_voltage gate_a_voltage lna_drain vss_lna_voltage lna_stub
 
-* Running-state hints on both references' own pins. No net inside the reference or mirror
-* is named here.
-.nodeset v(pbias_current)={vdd-0.78} v(nbias_current)=0.61
-.nodeset v(pbias_voltage)={vdd-0.78} v(nbias_voltage)=0.61
+* Running-state hints on both cores' labelled nets.
+.nodeset v(xcore_current.pbias)={vdd-0.78} v(xcore_current.nbias)=0.61
+.nodeset v(xcore_voltage.pbias)={vdd-0.78} v(xcore_voltage.nbias)=0.61
 

@@ -7,8 +7,7 @@ lerbias buffer stability: channel A's follower from its closed-loop response at 
 * moves with it and the follower's loop gain is T = H / (1 - H), H = v(out) / v(tap), so the
 * loop is never opened and the drawn channel is read as extracted.
 vvdd vdd 0 dc {vdd}
-xref vdd 0 en 0 0 pbias nbias lerbias_ref
-xmirror vdd 0 en 0 0 pbias nbias idac_src ibias_src idac_b ibias_b idac_c ibias_c lerbias_mirror
+xcore vdd 0 en 0 0 idac_src ibias_src idac_b ibias_b idac_c ibias_c lerbias_core
 
 * TEST CURRENT
 * The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges. The top
@@ -16,9 +15,9 @@ xmirror vdd 0 en 0 0 pbias nbias idac_src ibias_src idac_b ibias_b idac_c ibias_
 * follower responds. It sits outside the follower's loop.
 iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
-* Running-state hints on the reference's own pins. The reference current is read through
-* the idac route, so no net inside the reference or mirror is named here.
-.nodeset v(pbias)={vdd-0.78} v(nbias)=0.61
+* Running-state hints on the core's labelled nets. The reference current is read through
+* the idac route.
+.nodeset v(xcore.pbias)={vdd-0.78} v(xcore.nbias)=0.61
 
 .control
 set wr_singlescale

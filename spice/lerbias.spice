@@ -9,9 +9,8 @@
 + code_c[5] code_c[4] code_c[3] code_c[2] code_c[1] code_c[0]
 + gate_a gate_b gate_c
 
-xref VDD VSS en_a en_b en_c pbias nbias lerbias_ref
-xmirror VDD VSS en_a en_b en_c pbias nbias idac_a_src ibias_a_src idac_b_src ibias_b_src
-+ idac_c_src ibias_c_src lerbias_mirror
+xcore VDD VSS en_a en_b en_c idac_a_src ibias_a_src idac_b_src ibias_b_src idac_c_src ibias_c_src
++ lerbias_core
 
 * CURRENT ROUTES
 * Estimated load of each long current line from the quiet corner to its channel:

@@ -592,7 +592,7 @@ def test_no_deck_names_a_net_inside_the_reference_or_mirror():
              decks.whole(corner, bench.ROOT)]
     for text in texts:
         body = "\n".join(line for line in text.splitlines() if not line.lower().startswith(".nodeset"))
-        assert "xref." not in body and "xmirror." not in body and "@m" not in body
+        assert "xcore." not in body and "xref." not in body and "xmirror." not in body and "@m" not in body
 
 
 def test_no_leaf_deck_simulates_the_channel_or_the_top_level():
@@ -696,12 +696,12 @@ def test_route_resistance_from_the_top_level():
         carve.route_ohm(".param route_ohm=0\n")
 
 
-def test_reference_and_mirror_are_joined_as_in_the_top_level():
+def test_core_is_joined_as_in_the_top_level():
     names = [line.split()[0] for line in TOP]
-    assert "xref" in names and "xmirror" in names and "rroute_idac_c" in names and "croute_ibias_a_src" in names
+    assert "xcore" in names and "rroute_idac_c" in names and "croute_ibias_a_src" in names
     assert not any(name.startswith(("xcha", "xchb", "xchc", "xdec")) for name in names)
     with pytest.raises(ModelError):
-        carve.top_core(".subckt lerbias VDD VSS\nxref VDD VSS lerbias_ref\n.ends lerbias\n", decks.OUTPUTS)
+        carve.top_core(".subckt lerbias VDD VSS\nxcore VDD VSS lerbias_core\n.ends lerbias\n", decks.OUTPUTS)
 
 
 def test_nodeset_comes_from_the_probes_file():

@@ -11,6 +11,10 @@ C {ipin.sym} -400 -440 0 0 {name=p4 lab=en_b}
 C {ipin.sym} -400 -320 0 0 {name=p7 lab=en_c}
 C {opin.sym} -400 -400 0 1 {name=p5 lab=pbias}
 C {opin.sym} -400 -360 0 1 {name=p6 lab=nbias}
+C {opin.sym} -400 -280 0 1 {name=p8 lab=vcas}
+C {opin.sym} -400 -240 0 1 {name=p9 lab=ncas}
+C {opin.sym} -400 -200 0 1 {name=p10 lab=source}
+C {opin.sym} -400 -160 0 1 {name=p11 lab=kick_n}
 T {BETA MULTIPLIER CORE} 0 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MP1
 W=49
@@ -90,7 +94,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -330 0 1 {name=l21 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 420 -330 0 1 {name=l21 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 380 -300 0 0 {name=l22 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 420 -270 0 1 {name=l23 sig_type=std_logic lab=source}
 C {lab_pin.sym} 420 -300 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -268,102 +272,6 @@ C {lab_pin.sym} 1580 50 0 0 {name=l73 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 20 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 50 0 1 {name=l75 sig_type=std_logic lab=VDD}
 T {turns the cascodes off to cut leakage} 1710 40 0 0 0.2 0.2 {}
-T {START-UP} 2000 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MSU
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 -570 0 1 {name=l76 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1980 -600 0 0 {name=l77 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2020 -630 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 -600 0 1 {name=l79 sig_type=std_logic lab=VDD}
-T {weak pull-up, 0.3 to 0.85 uA} 2110 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -450 0 0 {name=MSN
-W=5
-L=4
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 -480 0 1 {name=l80 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1980 -450 0 0 {name=l81 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2020 -420 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 -450 0 1 {name=l83 sig_type=std_logic lab=VSS}
-T {1/8 of MN1, trips near 8 times the pull-up current} 2110 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MSD
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 -330 0 1 {name=l84 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1980 -300 0 0 {name=l85 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 2020 -270 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 -300 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPK
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -570 0 1 {name=l88 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 2380 -600 0 0 {name=l89 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2420 -630 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 -600 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MNK
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -480 0 1 {name=l92 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 2380 -450 0 0 {name=l93 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2420 -420 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 -450 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=MINJ
-W=0.42
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -270 0 1 {name=l96 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 2380 -300 0 0 {name=l97 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 2420 -330 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 -300 0 1 {name=l99 sig_type=std_logic lab=VDD}
-T {injects into nbias only while sense is high} 2510 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MINJV
-W=1
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -180 0 1 {name=l100 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 2380 -150 0 0 {name=l101 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2420 -120 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 -150 0 1 {name=l103 sig_type=std_logic lab=VSS}
-T {pulls the cascode gate low during the kick so the cascodes conduct at once} 2510 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPC
 W=1
 L=0.5
@@ -390,3 +298,236 @@ C {lab_pin.sym} 1220 120 0 1 {name=l110 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1180 150 0 0 {name=l111 sig_type=std_logic lab=en_c}
 C {lab_pin.sym} 1220 180 0 1 {name=l112 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 150 0 1 {name=l113 sig_type=std_logic lab=VSS}
+T {LINE REGULATION} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MNC2
+W=20
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 370 0 1 {name=l201 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 400 0 0 {name=l202 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 20 430 0 1 {name=l203 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 400 0 1 {name=l204 sig_type=std_logic lab=VSS}
+T {holds MN2's drain near 0.3 V, so I_ref no longer follows VDD} 110 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MPN
+W=12.25
+L=9.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 370 0 1 {name=l205 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 400 0 0 {name=l206 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 420 430 0 1 {name=l207 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 420 400 0 1 {name=l208 sig_type=std_logic lab=VDD}
+T {1/4 of MP2, 2.5 uA into the cascode-gate diode} 510 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MNN
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 370 0 1 {name=l209 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 780 400 0 0 {name=l210 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 820 430 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 400 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {narrow and long: ncas near 1 V, MNC2 saturated at 1.62 V, -40 C, ss} 910 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MCNC
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 370 0 1 {name=l213 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1180 400 0 0 {name=l214 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 430 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 400 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {holds the cascode gate at VSS while disabled} 1310 390 0 0 0.2 0.2 {}
+T {START-UP} 2000 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=MSP
+W=12.25
+L=9.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -630 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -600 0 0 {name=l218 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2020 -570 0 1 {name=l219 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2020 -600 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {1/4 of MP2: reads the current in the MN2 branch} 2110 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -450 0 0 {name=MSU
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -480 0 1 {name=l221 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -450 0 0 {name=l222 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 -420 0 1 {name=l223 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2020 -450 0 1 {name=l224 sig_type=std_logic lab=VDD}
+T {holds sense high while disabled, so no kick} 2110 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MSL0
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -280 0 1 {name=l225 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1980 -250 0 0 {name=l226 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 -220 0 1 {name=l227 sig_type=std_logic lab=sl1}
+C {lab_pin.sym} 2020 -250 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {four in series: 0.5 to 0.9 uA, under a quarter of the running MN2 branch} 2110 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MSL1
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -280 0 1 {name=l229 sig_type=std_logic lab=sl1}
+C {lab_pin.sym} 2380 -250 0 0 {name=l230 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2420 -220 0 1 {name=l231 sig_type=std_logic lab=sl2}
+C {lab_pin.sym} 2420 -250 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MSL2
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -280 0 1 {name=l233 sig_type=std_logic lab=sl2}
+C {lab_pin.sym} 2780 -250 0 0 {name=l234 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2820 -220 0 1 {name=l235 sig_type=std_logic lab=sl3}
+C {lab_pin.sym} 2820 -250 0 1 {name=l236 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -250 0 0 {name=MSL3
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -280 0 1 {name=l237 sig_type=std_logic lab=sl3}
+C {lab_pin.sym} 3180 -250 0 0 {name=l238 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3220 -220 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -250 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPK1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -630 0 1 {name=l241 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -600 0 0 {name=l242 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -570 0 1 {name=l243 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2420 -600 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MNK1
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -480 0 1 {name=l245 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2380 -450 0 0 {name=l246 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -420 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -450 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -600 0 0 {name=MPK
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -630 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 -600 0 0 {name=l250 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 -570 0 1 {name=l251 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2820 -600 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -450 0 0 {name=MNK
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 -480 0 1 {name=l253 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2780 -450 0 0 {name=l254 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 -420 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -450 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=MINJ
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -630 0 1 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 -600 0 0 {name=l258 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 3220 -570 0 1 {name=l259 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3220 -600 0 1 {name=l260 sig_type=std_logic lab=VDD}
+T {injects into nbias only during the kick} 3310 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -450 0 0 {name=MINJC
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -480 0 1 {name=l261 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 -450 0 0 {name=l262 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 3220 -420 0 1 {name=l263 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 3220 -450 0 1 {name=l264 sig_type=std_logic lab=VDD}
+T {lifts the NMOS cascode gate during the kick} 3310 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=MINJV
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 -330 0 1 {name=l265 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3180 -300 0 0 {name=l266 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 3220 -270 0 1 {name=l267 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -300 0 1 {name=l268 sig_type=std_logic lab=VSS}
+T {pulls the PMOS cascode gate low during the kick} 3310 -310 0 0 0.2 0.2 {}
