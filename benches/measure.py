@@ -18,7 +18,7 @@ ERROR_FLOOR = 1e-9  # V; below it an error is rounding, and no ratio is formed a
 COPIES = ("current", "voltage")  # the product, and the reference sent as a gate voltage
 CHANNELS = "abc"
 PSRR_CODES = (0, 32, 63)
-PSRR_LOW = ((100.0, "100hz"), (1e3, "1khz"))  # figures only; the row is read at 1 MHz
+PSRR_LOW = ((100.0, "100hz"), (1e3, "1khz"))  # psrr_low is read at 1 kHz; 100 Hz is printed beside it
 POWER_WINDOW = 10e-6  # idle power is the mean over the last 10 us before each event
 CHANNEL_POWER = 0.01  # least share of the power that enabling a channel adds; one channel's string alone is 18 uW
 R_UNIT_NOMINAL = 491.3  # Ohm, one 2.85 by 3.13 um res_high_po unit, 376.2 of body at the kit's 317.4 Ohm/sq and 115.1 of heads
@@ -525,14 +525,15 @@ def bench_psrr(folder):
 
     for channel in CHANNELS:
         _print(f"psrr_{channel}_db", rejection(32, channel, 1e6))
-    worst_low = math.inf
+    worst_low = {label: math.inf for _, label in PSRR_LOW}
     for code in PSRR_CODES:
         for frequency, label in PSRR_LOW:
             for channel in CHANNELS:
                 value = rejection(code, channel, frequency)
-                worst_low = min(worst_low, value)
+                worst_low[label] = min(worst_low[label], value)
                 _print(f"psrr_{channel}_code{code}_{label}_db", value)
-    _print("psrr_low_db", worst_low)
+    _print("psrr_low_db", worst_low["1khz"])
+    _print("psrr_low_100hz_db", worst_low["100hz"])
     _print("psrr_db", min(rejection(32, c, 1e6) for c in CHANNELS))
     _print("iref_ua", 1e6 * min(ops["iref"]))
 

@@ -2,7 +2,7 @@
 
 * RUNNING-STATE HINTS
 * Keep every operating point out of the reference's zero-current state
-.nodeset v(xdut.xcore.pbias)={vdd-0.78} v(xdut.xcore.nbias)=0.61 v(xdut.xcore.vcas)={vdd-0.88} v(xdut.xcore.ncas)=1.0 v(xdut.xcore.source)=0.08
+.nodeset v(xdut.xcore.pbias)={vdd-0.78} v(xdut.xcore.nbias)=0.61 v(xdut.xcore.vcas)={vdd-0.88} v(xdut.xcore.source)=0.08
 
 * PROBES
 * Each probe copies a voltage onto a bench node and loads nothing. probe_iref is the reference

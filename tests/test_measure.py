@@ -340,7 +340,8 @@ def test_psrr_picks_the_worst_channel_at_1_mhz_and_mid_code(tmp_path, capsys, wo
 
 
 def test_psrr_prints_every_low_frequency_figure(tmp_path, capsys):
-    # 1 kHz at code 63 on gate_c is the worst, 0.015625 or 36.12 dB
+    # 1 kHz at code 63 on gate_c is the worst at 1 kHz, 0.015625 or 36.12 dB; 100 Hz at code 63
+    # on gate_c is the worst at 100 Hz, 0.0125, and is printed apart from the row's figure
     def gain(code, channel, frequency):
         base = {0: 0.002, 32: 0.005, 63: 0.01}[code] * (1.25 if channel == "c" else 1.0)
         return base * (1.25 if frequency == 1e3 else 1.0) if frequency < 1e4 else 3e-4
@@ -351,8 +352,9 @@ def test_psrr_prints_every_low_frequency_figure(tmp_path, capsys):
     assert found["psrr_b_code63_1khz_db"] == [pytest.approx(-20 * math.log10(0.0125))]
     assert found["psrr_c_code32_100hz_db"] == [pytest.approx(-20 * math.log10(0.00625))]
     assert found["psrr_low_db"] == [pytest.approx(-20 * math.log10(0.015625))]
+    assert found["psrr_low_100hz_db"] == [pytest.approx(-20 * math.log10(0.0125))]
     assert found["psrr_db"] == [pytest.approx(-20 * math.log10(3e-4))]
-    assert len([name for name in found if name.endswith(("100hz_db", "1khz_db"))]) == 18
+    assert len([name for name in found if name.endswith(("100hz_db", "1khz_db"))]) == 19
 
 
 @pytest.mark.parametrize("iref, passes", [(1.2e-6, True), (0.8e-6, False), (0.0, False)])
