@@ -1,7 +1,9 @@
-CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter
+CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter lerbias_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/lerbias_channel.gds
+DRAWN := lerbias_channel lerbias_decap
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+LEFS := $(DRAWN:%=build/lef/%.lef)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/lerbias.toml
 BENCH ?= whole
@@ -11,10 +13,10 @@ PYTHON_EXE ?= python3
 KLAYOUT ?= klayout
 CHECKS := build/checks
 
-.PHONY: all netlists layout layout-checks capm10 antenna sim signoff test check clean
+.PHONY: all netlists layout layout-checks capm10 antenna lef pictures sim signoff test check clean
 .DELETE_ON_ERROR:
 
-all: netlists layout
+all: netlists layout lef
 
 # NETLISTS
 # xschem wants a writable HOME of its own; undo_type memory keeps parallel runs apart.
@@ -33,53 +35,75 @@ build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/l
 	cat $^ > $@
 
 # LAYOUT
-layout: $(LAYOUT)
+# One Magic script per drawn cell. The lead's core joins DRAWN with the same rules.
+layout: $(LAYOUTS)
 
-$(LAYOUT): $(wildcard layout/lerbias_*.tcl)
+build/layout/lerbias_channel.gds: layout/lerbias_dac.tcl layout/lerbias_buffer.tcl layout/lerbias_filter.tcl
+
+build/layout/%.gds: layout/%.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lerbias_channel.tcl) < /dev/null > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
-	@grep -h "^channel area" build/layout/magic.log
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
+	@grep -h "^[a-z]* area [0-9]" build/layout/$*.log
 
 # OWN LAYOUT CHECKS
-# signoff's DRC has no capm.10 and runs no antenna rules, so both run here on the channel's
-# GDS. Each fails on any marker or violation, and on a run that left no complete report.
+# signoff's DRC has no capm.10 and runs no antenna rules, so both run here on every drawn
+# cell's GDS. Every cell is checked and printed, and the target fails on any marker or area
+# in any cell, and on any cell whose run left no complete report.
 layout-checks: capm10 antenna
 
-capm10: $(LAYOUT) layout/capm10.drc
-	@mkdir -p $(CHECKS)
-	@rm -f $(CHECKS)/capm10.xml
-	@$(KLAYOUT) -b -rd input=$(abspath $(LAYOUT)) -rd report=$(abspath $(CHECKS)/capm10.xml) \
-	  -r layout/capm10.drc > $(CHECKS)/capm10.log 2>&1 \
-	  || { tail -20 $(CHECKS)/capm10.log; echo "capm.10 did not run: KLayout failed"; exit 1; }
-	@grep -q "<name>capm.10</name>" $(CHECKS)/capm10.xml \
-	  || { echo "capm.10 did not run: no capm.10 section in $(CHECKS)/capm10.xml"; exit 1; }
-	@markers=$$(grep -c "<item>" $(CHECKS)/capm10.xml); \
-	  if [ "$$markers" -ne 0 ]; then echo "capm.10 violated: $$markers markers in $(CHECKS)/capm10.xml"; exit 1; fi; \
-	  echo "capm.10 clean: 0 markers"
+capm10: $(LAYOUTS) layout/capm10.drc
+	@rm -rf $(CHECKS)/capm10
+	@mkdir -p $(CHECKS)/capm10
+	@failed=0; for cell in $(DRAWN); do \
+	  report=$(CHECKS)/capm10/$$cell.xml; log=$(CHECKS)/capm10/$$cell.log; \
+	  if ! $(KLAYOUT) -b -rd input=$(abspath build/layout)/$$cell.gds -rd report=$(abspath $(CHECKS)/capm10)/$$cell.xml \
+	    -r layout/capm10.drc > $$log 2>&1; then \
+	    tail -20 $$log; echo "$$cell: capm.10 did not run: KLayout failed"; failed=1; continue; fi; \
+	  if ! grep -q "<name>capm.10</name>" $$report; then \
+	    echo "$$cell: capm.10 did not run: no capm.10 section in $$report"; failed=1; continue; fi; \
+	  markers=$$(grep -c "<item>" $$report); \
+	  if [ "$$markers" -ne 0 ]; then echo "$$cell: capm.10 violated: $$markers markers in $$report"; failed=1; \
+	  else echo "$$cell: capm.10 clean: 0 markers"; fi; \
+	done; exit $$failed
 
-# The .ext files are written in their own folder. antennacheck reports only into Magic's feedback
-# list, so the script prints that list's count and each area, and the count line must be there.
-antenna: $(LAYOUT) layout/antenna.tcl
+# The .ext files are written in a folder per cell. antennacheck reports only into Magic's
+# feedback list, so the script prints that list's count and each area, and the count line must
+# be there.
+antenna: $(LAYOUTS) layout/antenna.tcl
 	@rm -rf $(CHECKS)/antenna
-	@mkdir -p $(CHECKS)/antenna
-	@cd $(CHECKS)/antenna && CHANNEL_GDS=$(abspath $(LAYOUT)) magic -dnull -noconsole -rcfile $(MAGICRC) \
-	  $(abspath layout/antenna.tcl) < /dev/null > antenna.log 2>&1 \
-	  || { tail -20 antenna.log; echo "antenna check did not run: Magic failed"; exit 1; }
-	@! grep -E "^Error|antenna check stopped" $(CHECKS)/antenna/antenna.log \
-	  || { echo "antenna check did not run: Magic error in $(CHECKS)/antenna/antenna.log"; exit 1; }
-	@grep -q "^antennacheck finished" $(CHECKS)/antenna/antenna.log && grep -q "^antenna check reached its end" $(CHECKS)/antenna/antenna.log \
-	  || { tail -20 $(CHECKS)/antenna/antenna.log; echo "antenna check did not run to its end"; exit 1; }
-	@areas=$$(sed -n 's/^antenna feedback areas: \([0-9][0-9]*\)$$/\1/p' $(CHECKS)/antenna/antenna.log); \
-	  if [ -z "$$areas" ]; then echo "antenna check did not run: no feedback count in $(CHECKS)/antenna/antenna.log"; exit 1; fi; \
-	  if [ "$$areas" -ne 0 ]; then grep -E "^Feedback #|^antenna area" $(CHECKS)/antenna/antenna.log; \
-	  echo "antenna check violated: $$areas areas"; exit 1; fi; \
-	  echo "antenna check clean: 0 areas"
+	@failed=0; for cell in $(DRAWN); do \
+	  folder=$(CHECKS)/antenna/$$cell; log=$$folder/antenna.log; mkdir -p $$folder; \
+	  if ! ( cd $$folder && DRAWN_GDS=$(abspath build/layout)/$$cell.gds DRAWN_CELL=$$cell \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/antenna.tcl) < /dev/null > antenna.log 2>&1 ); then \
+	    tail -20 $$log; echo "$$cell: antenna check did not run: Magic failed"; failed=1; continue; fi; \
+	  if grep -E "^Error|antenna check stopped" $$log; then \
+	    echo "$$cell: antenna check did not run: Magic error in $$log"; failed=1; continue; fi; \
+	  if ! grep -q "^antennacheck finished" $$log || ! grep -q "^antenna check reached its end" $$log; then \
+	    tail -20 $$log; echo "$$cell: antenna check did not run to its end"; failed=1; continue; fi; \
+	  areas=$$(sed -n 's/^antenna feedback areas: \([0-9][0-9]*\)$$/\1/p' $$log); \
+	  if [ -z "$$areas" ]; then echo "$$cell: antenna check did not run: no feedback count in $$log"; failed=1; continue; fi; \
+	  if [ "$$areas" -ne 0 ]; then grep -E "^Feedback #|^antenna area" $$log; \
+	    echo "$$cell: antenna check violated: $$areas areas"; failed=1; \
+	  else echo "$$cell: antenna check clean: 0 areas"; fi; \
+	done; exit $$failed
 
-# The committed picture of the drawn channel
-doc/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
+# VIEWS
+# LEF abstracts of the drawn cells: the labelled ports as pins, the rest as obstruction.
+lef: $(LEFS)
+
+build/lef/%.lef: build/layout/%.gds layout/lef.tcl
+	@mkdir -p build/lef
+	cd build/lef && DRAWN_GDS=$(abspath $<) DRAWN_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath layout/lef.tcl) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep -q "^END $*$$" $@ || { tail -20 build/lef/$*.log; echo "$@ holds no macro $*"; exit 1; }
+
+# The committed pictures of the drawn cells
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/render_layout.py
 	$(PYTHON_EXE) layout/render_layout.py $< $@
 
 # ONE BENCH AT ONE CORNER
@@ -92,7 +116,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # The configurations run side by side, each into its own log, which is printed once all have
 # ended. The channel's DRC, LVS and layout faults then overlap the whole circuit's benches.
-signoff: netlists layout
+signoff: netlists layout lef
 	@mkdir -p build
 	@pids=""; for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

@@ -1,4 +1,3 @@
-.include spice/lerbias_decap.spice
 
 * GRID
 * Each place reaches the pads on one VDD and one VSS strap of metal4, 20 um wide and
@@ -80,8 +79,7 @@ ccouple_ibias_a_src ibias_a_src_current bus1 0
 ccouple_ibias_a ibias_a_current bus1 0
 
 * PRODUCT, CHANNEL A AT THE LNA
-xdec_ibias_a_current ibias_a_current vss_lna_current lerbias_decap_ibias
-xdec_idac_a_current idac_a_current vss_lna_current lerbias_decap_idac
+xdec_a_current ibias_a_current idac_a_current vss_lna_current lerbias_decap
 xcha_current vdd_lna_current vss_lna_current high_current idac_a_current ibias_a_current
 + high_current low_current low_current low_current low_current low_current gate_a_current lerbias_channel
 xstub_a_current gate_a_current lna_drain vss_lna_current lna_stub
@@ -90,8 +88,7 @@ xstub_a_current gate_a_current lna_drain vss_lna_current lna_stub
 * The mirror's idac output reaches the channel through a bench source of 0 V, which reads
 * the reference current of this copy.
 vsense_idac_a_voltage idac_a_voltage idac_a_pin_voltage dc 0
-xdec_ibias_a_voltage ibias_a_voltage vss_ref_voltage lerbias_decap_ibias
-xdec_idac_a_voltage idac_a_pin_voltage vss_ref_voltage lerbias_decap_idac
+xdec_a_voltage ibias_a_voltage idac_a_pin_voltage vss_ref_voltage lerbias_decap
 xcha_voltage vdd_ref_voltage vss_ref_voltage high_voltage idac_a_pin_voltage ibias_a_voltage
 + high_voltage low_voltage low_voltage low_voltage low_voltage low_voltage gate_a_src_voltage lerbias_channel
 

@@ -4,12 +4,11 @@ lerbias_channel alone: tap, buffer output and gate at codes 0 and 63 from bench 
 .include benches/channel_pins.spice
 
 * Bench currents stand in for the mirror outputs (10 uA into the string, 5 uA of buffer
-* bias), each through the estimated route from the reference, with the top level's
-* decoupling at the channel end.
+* bias), each through the estimated route from the reference. Only operating points run,
+* so the channel-end decoupling is left out.
 vvdd vdd 0 dc {vdd}
 iidac vdd idac_src dc 10u
 iibias vdd ibias_src dc 5u
-xdec_idac idac 0 lerbias_decap_idac
 
 .control
 set wr_singlescale

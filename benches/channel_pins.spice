@@ -1,21 +1,19 @@
 * Channel A on its own with its pin drivers, route loads and LNA load
-.include spice/lerbias_decap.spice
 * Benches define vvdd (node vdd) and drive idac_src and ibias_src. Enable and code bits come
 * from 1.8 V CMOS through 1 kOhm; every code source sits at code 0 until a bench alters it.
 
 xcha vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
 
 * ESTIMATED ROUTES
-* 200 Ohm and 0.2 pF per current line, split as a pi section, and the top level's ibias
-* decoupling at the channel end. The idac decoupling is left to each bench, because the
-* stability bench's test current must reach the tap with a fast edge.
+* 200 Ohm and 0.2 pF per current line, split as a pi section. The channel-end decoupling is
+* left to each bench, because the stability bench's test current must reach the tap with a
+* fast edge.
 rroute_idac idac_src idac 200
 croute_idac_src idac_src 0 0.1p
 croute_idac idac 0 0.1p
 rroute_ibias ibias_src ibias 200
 croute_ibias_src ibias_src 0 0.1p
 croute_ibias ibias 0 0.1p
-xdec_ibias ibias 0 lerbias_decap_ibias
 
 * PIN DRIVERS
 ven en_in 0 dc {vdd}

@@ -1,5 +1,4 @@
 * lerbias with its pin drivers and LNA loads
-.include spice/lerbias_decap.spice
 * Benches define vvdd (node vdd), ven_a (en_a_in), ven_b (en_b_in) and ven_c (en_c_in).
 
 xdut vdd 0 en_a en_b en_c

@@ -1,7 +1,6 @@
 lerbias LNA drain current: operating points at every code of channel A
 .include spice/lerbias_channel.spice
 .include spice/lerbias.spice
-.include spice/lerbias_decap.spice
 .include benches/lna_stub.spice
 .include benches/probes.spice
 

@@ -23,6 +23,9 @@ POWER_WINDOW = 10e-6  # idle power is the mean over the last 10 us before each e
 CHANNEL_POWER = 0.01  # least share of the power that enabling a channel adds; one channel's string alone is 18 uW
 R_UNIT_NOMINAL = 491.3  # Ohm, one 2.85 by 3.13 um res_high_po unit, 376.2 of body at the kit's 317.4 Ohm/sq and 115.1 of heads
 SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
+DECAP_LINES = ("ibias", "idac")
+DECAP_FREQUENCY = 1e6
+LOSSY = 0.01  # largest conductance of a decoupling line as a share of its susceptance at 1 MHz
 
 
 class MeasureError(Exception):
@@ -626,6 +629,24 @@ def bench_settle(folder):
     _print("iref_ua", 1e6 * min(currents))
 
 
+def line_capacitance(frequency, current):
+    """Capacitance in F of a line driven by 1 V of ac, from the complex current it draws."""
+    susceptance = current.imag
+    if not susceptance > 0:
+        raise MeasureError(f"the line draws {current:.3g} A at {frequency:g} Hz, which is no capacitance")
+    if abs(current.real) > LOSSY * susceptance:
+        raise MeasureError(f"the line's conductance is {abs(current.real) / susceptance:.3g} of its susceptance")
+    return susceptance / (2 * math.pi * frequency)
+
+
+def bench_decap(folder):
+    for line in DECAP_LINES:
+        data = read_columns(_path(folder, f"decap_{line}.dat"), ["frequency", "current_re", "current_im"])
+        k = _at_frequency(data, DECAP_FREQUENCY)
+        current = complex(data["current_re"][k], data["current_im"][k])
+        _print(f"{line}_pf", 1e12 * line_capacitance(data["frequency"][k], current))
+
+
 def bench_aggressor(folder):
     events = read_columns(_path(folder, "aggressor_events.dat"),
                           ["period", "release", "edge", "start", "stop", "bits", "channels", "coupling"])
@@ -719,6 +740,7 @@ BENCHES = {
     "stability": bench_stability,
     "settle": bench_settle,
     "aggressor": bench_aggressor,
+    "decap": bench_decap,
 }
 
 

@@ -11,9 +11,10 @@ xref vdd 0 en 0 0 pbias nbias lerbias_ref
 xmirror vdd 0 en 0 0 pbias nbias idac_src ibias_src idac_b ibias_b idac_c ibias_c lerbias_mirror
 
 * TEST CURRENT
-* The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges. The top
-* level's idac decoupling is left out, so that the step reaches the tap faster than the
-* follower responds. It sits outside the follower's loop.
+* The transient's small step is 0.5 uA, 5% of the string current, with 2 ns edges. The
+* decoupling cell's idac pin is tied to VSS, so that only its 10 pF on ibias loads the
+* channel and the step reaches the tap faster than the follower responds.
+xdec ibias 0 0 lerbias_decap
 iprobe 0 idac dc 0 ac 1u pulse(0 0.5u 2u 2n 2n 1 2)
 
 * Running-state hints on the reference's own pins. The reference current is read through

@@ -1,15 +1,30 @@
-# Magic's antenna check on a drawn cell. The GDS is named by CHANNEL_GDS, and the .ext files
-# are written to the working folder.
-if {![file readable $env(CHANNEL_GDS)]} {
-    puts "antenna check stopped: cannot read $env(CHANNEL_GDS)"
+# Magic's antenna check on one drawn cell, named by DRAWN_CELL in the GDS named by DRAWN_GDS.
+# The .ext files are written to the working folder.
+foreach name {DRAWN_GDS DRAWN_CELL} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        puts "antenna check stopped: $name is not set"
+        quit -noprompt
+    }
+}
+set cell $env(DRAWN_CELL)
+if {![file readable $env(DRAWN_GDS)]} {
+    puts "antenna check stopped: cannot read $env(DRAWN_GDS)"
     quit -noprompt
 }
-gds read $env(CHANNEL_GDS)
-load lerbias_channel
-foreach block {lerbias_dac lerbias_buffer lerbias_filter} {
-    if {[lsearch [cellname list children lerbias_channel] $block] < 0} {
-        puts "antenna check stopped: lerbias_channel holds no $block"
-        quit -noprompt
+gds read $env(DRAWN_GDS)
+
+# load would make an empty cell of a name that the GDS lacks, and that passes.
+if {[lsearch [cellname list allcells] $cell] < 0} {
+    puts "antenna check stopped: $env(DRAWN_GDS) holds no cell $cell"
+    quit -noprompt
+}
+load $cell
+if {$cell eq "lerbias_channel"} {
+    foreach block {lerbias_dac lerbias_buffer lerbias_filter} {
+        if {[lsearch [cellname list children lerbias_channel] $block] < 0} {
+            puts "antenna check stopped: lerbias_channel holds no $block"
+            quit -noprompt
+        }
     }
 }
 

@@ -215,9 +215,9 @@ alter @itap[acmag] = 0"""
             part += "\n" + noise_lines("tap", "dac_noise.dat")
         by_code.append(part)
     return (_head("lerbias model: lerbias_dac alone from an ideal string current", corner,
-                  f"{root}/spice/lerbias_decap.spice", "leaves.spice")
+                  "leaves.spice")
             + f"xd {LEAF_PINS} model_dac\n"
-            + "xdec idac 0 lerbias_decap_idac\n"
+            + "xdec 0 idac 0 lerbias_decap\n"
             + f"iidac 0 idac dc {currents[0]:.6e} ac 0\nitap 0 tap dc 0 ac 0\n"
             + f"vibias ibias 0 dc {PIN_LEVEL}\nvgate gate 0 dc {PIN_LEVEL}\nvout out 0 dc {PIN_LEVEL}\n"
             + LEAF_DRIVERS
@@ -289,9 +289,9 @@ alter @iout[acmag] = 0
 {noise_lines('out', f'buffer_noise_{index}.dat')}"""
         parts.append(part)
     return (_head("lerbias model: lerbias_buffer alone in unity gain from an ideal bias current", corner,
-                  f"{root}/spice/lerbias_decap.spice", "leaves.spice")
+                  "leaves.spice")
             + f"xb {LEAF_PINS} model_buffer\n"
-            + "xdec ibias 0 lerbias_decap_ibias\n"
+            + "xdec ibias 0 0 lerbias_decap\n"
             + f"iibias 0 ibias dc {bias:.6e} ac 0\nvin tap 0 dc {levels[0]:.6f} ac 0\niout 0 out dc 0 ac 0\n"
             + f"vidac idac 0 dc {PIN_LEVEL}\nvgate gate 0 dc {PIN_LEVEL}\n"
             + LEAF_DRIVERS

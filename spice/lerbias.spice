@@ -36,12 +36,9 @@ croute_ibias_c_src ibias_c_src VSS 0.1p
 croute_ibias_c ibias_c VSS 0.1p
 
 * DECOUPLING AT THE CHANNEL ENDS
-xdec_ibias_a ibias_a VSS lerbias_decap_ibias
-xdec_idac_a idac_a VSS lerbias_decap_idac
-xdec_ibias_b ibias_b VSS lerbias_decap_ibias
-xdec_idac_b idac_b VSS lerbias_decap_idac
-xdec_ibias_c ibias_c VSS lerbias_decap_ibias
-xdec_idac_c idac_c VSS lerbias_decap_idac
+xdec_a ibias_a idac_a VSS lerbias_decap
+xdec_b ibias_b idac_b VSS lerbias_decap
+xdec_c ibias_c idac_c VSS lerbias_decap
 
 * CHANNELS
 xcha VDD VSS en_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel

@@ -1156,3 +1156,51 @@ def test_aggressor_with_garbled_events_fails(tmp_path, events):
                                                    + events + "\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_aggressor(str(tmp_path))
+
+
+# DECOUPLING CELL
+
+def decap_files(folder, farads, conductance=(0.0, 0.0), frequencies=(1e5, 1e6, 1e7)):
+    for line, capacitance, loss in zip(measure.DECAP_LINES, farads, conductance):
+        write(folder, f"decap_{line}.dat", ["frequency", "current_re", "current_im"],
+              [[f, loss, 2 * math.pi * f * capacitance] for f in frequencies])
+
+
+def test_decap_reads_each_line_in_pf(tmp_path, capsys):
+    decap_files(str(tmp_path), (10.2e-12, 5.1e-12))
+    measure.bench_decap(str(tmp_path))
+    found = figures(capsys)
+    assert found["ibias_pf"] == [pytest.approx(10.2)]
+    assert found["idac_pf"] == [pytest.approx(5.1)]
+
+
+@pytest.mark.parametrize("farads", [(-10e-12, 5e-12), (10e-12, 0.0)])
+def test_decap_refuses_a_line_that_is_no_capacitor(tmp_path, farads):
+    decap_files(str(tmp_path), farads)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_decap(str(tmp_path))
+
+
+def test_decap_refuses_a_lossy_line(tmp_path):
+    # 1 MOhm to VSS beside 10 pF is a conductance of 0.016 of the susceptance at 1 MHz
+    decap_files(str(tmp_path), (10e-12, 5e-12), conductance=(1e-6, 0.0))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_decap(str(tmp_path))
+
+
+def test_decap_without_1_mhz_fails(tmp_path):
+    decap_files(str(tmp_path), (10e-12, 5e-12), frequencies=(1e5, 1e7))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_decap(str(tmp_path))
+
+
+@pytest.mark.parametrize("line", ["ibias", "idac"])
+def test_decap_with_a_missing_or_garbled_file_fails(tmp_path, line):
+    decap_files(str(tmp_path), (10e-12, 5e-12))
+    (tmp_path / f"decap_{line}.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_decap(str(tmp_path))
+    decap_files(str(tmp_path), (10e-12, 5e-12))
+    (tmp_path / f"decap_{line}.dat").write_text("frequency current_re current_im\n1e6 0 nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_decap(str(tmp_path))
