@@ -1,5 +1,6 @@
 # LEF abstract of one drawn cell, named by DRAWN_CELL in the GDS named by DRAWN_GDS, written
-# to the working folder. -hide keeps the ports as pins and covers the rest with obstruction.
+# to CELL.magic.lef in the working folder. -hide keeps the ports as pins and covers the rest
+# with obstruction.
 foreach name {DRAWN_GDS DRAWN_CELL} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts "lef stopped: $name is not set"
@@ -13,5 +14,5 @@ if {[lsearch [cellname list allcells] $cell] < 0} {
     quit -noprompt
 }
 load $cell
-lef write $cell.lef -hide
+lef write $cell.magic.lef -hide
 quit -noprompt
