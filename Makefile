@@ -2,6 +2,7 @@ CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice build/netlist/lerbias_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/lerbias_channel.gds
+CORE_LAYOUT := build/layout/lerbias_core.gds
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/lerbias.toml
 BENCH ?= whole
@@ -37,15 +38,23 @@ build/netlist/lerbias_core.spice: spice/lerbias_core.spice build/netlist/lerbias
 	cat $^ > $@
 
 # LAYOUT
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(CORE_LAYOUT)
 
-$(LAYOUT): $(wildcard layout/lerbias_*.tcl)
+$(LAYOUT): $(filter-out layout/lerbias_core.tcl,$(wildcard layout/lerbias_*.tcl))
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/lerbias_channel.tcl) < /dev/null > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "$@ was not written"; exit 1; }
 	@grep -h "^channel area" build/layout/magic.log
+
+$(CORE_LAYOUT): layout/lerbias_core.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > lerbias_core.log 2>&1 \
+	  || { tail -20 lerbias_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/lerbias_core.log; echo "$@ was not written"; exit 1; }
+	@grep -h "^core area" build/layout/lerbias_core.log
 
 # OWN LAYOUT CHECKS
 # signoff's DRC has no capm.10 and runs no antenna rules, so both run here on the channel's

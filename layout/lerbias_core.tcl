@@ -1,0 +1,432 @@
+namespace eval lerbias_core {
+    variable track_pitch 0.72   ;# metal2 tracks, 0.32 um wide
+    variable spine_pitch 0.7    ;# metal3 columns, 0.34 um wide
+    variable gap 1.0            ;# between device bounding boxes in a row
+    variable row_gap 1.2
+    variable defs {}            ;# one generated cell per device kind
+    variable vias {}            ;# band net -> x of every via on that track
+    variable track_y {}         ;# band net -> y
+    variable rows {}
+
+    # Each row lists its devices as {name kind w l nf columns gates}: columns are the
+    # diffusion nets from left to right, gates the net of each finger. A row of kind p or n
+    # has its gate tracks above; its source and drain tracks run over the fingers (over) or
+    # below them (below). Rows are listed from the bottom.
+
+    # LOGIC AND SWITCHES, NMOS
+    lappend rows N2 n below {
+        {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
+        {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
+        {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
+        {XMCN nfet_01v8 1 0.5 1 {VSS nbias} {enb}}
+        {XMCNC nfet_01v8 0.42 0.5 1 {VSS ncas} {enb}}
+        {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
+        {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
+        {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
+        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
+        {XMENA nfet_01v8 1 0.5 2 {VSS tail_a VSS} {en_a en_a}}
+        {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
+        {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
+        {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
+        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
+        {XMENB nfet_01v8 1 0.5 2 {VSS tail_b VSS} {en_b en_b}}
+        {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
+        {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
+        {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
+        {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
+        {XMENC nfet_01v8 1 0.5 2 {VSS tail_c VSS} {en_c en_c}}
+        {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
+        {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
+        {XMPDC nfet_01v8 0.42 0.5 2 {cd_c VSS cb_c} {en_c_n en_c_n}}
+    }
+
+    # BETA MULTIPLIER PAIR, R_S AND THE LONG NMOS
+    # MN1 sits between the two halves of MN2, each half with a dummy finger at its outer
+    # end and MN1 with one on each side. Every dummy has all its terminals on one net.
+    lappend rows N1 n below {
+        {XMSL nfet_01v8 0.42 20 4 {sense sl1 sl2 sl3 VSS} {en en en en}}
+        {XMN2L nfet_01v8 40 4 5 {source source d2 source d2 source} {source nbias nbias nbias nbias}}
+        {XMN1 nfet_01v8 40 4 3 {VSS VSS nbias nbias} {VSS nbias nbias}}
+        {XMN2R nfet_01v8 40 4 5 {source d2 source d2 source source} {nbias nbias nbias nbias source}}
+        {XRS res_high_po_1p41 1.41 34.2 3 {VSS VSS VSS} {VSS source VSS}}
+        {XMNC2 nfet_01v8 10 2 2 {d2 pbias d2} {ncas ncas}}
+        {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
+        {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
+        {XMSB nfet_01v8 5 4 2 {tail_b vcas_b tail_b} {nbias nbias}}
+        {XMSC nfet_01v8 5 4 2 {tail_c vcas_c tail_c} {nbias nbias}}
+    }
+
+    # LOGIC AND SWITCHES, PMOS, BESIDE THE LAST CASCODE
+    lappend rows P7 p below {
+        {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
+        {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}}
+        {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}}
+        {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
+        {XMCPV pfet_01v8 1 0.5 2 {pbias VDD vcas} {en en}}
+        {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}}
+        {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}}
+        {XMINJ pfet_01v8 0.42 1 2 {nbias VDD ncas} {kick_n kick_n}}
+        {XMIPA pfet_01v8 1 0.5 1 {VDD en_a_n} {en_a}}
+        {XMBA pfet_01v8_lvt 1 4 2 {VDD vcas_a VDD} {vcas_a vcas_a}}
+        {XMOFFA pfet_01v8 0.42 8 1 {VDD vcas_a} {en_a}}
+        {XMSPDA pfet_01v8_lvt 4 0.35 1 {cd_a idac_a} {en_a_n}}
+        {XMSPBA pfet_01v8_lvt 4 0.35 1 {cb_a ibias_a} {en_a_n}}
+        {XMIPB pfet_01v8 1 0.5 1 {VDD en_b_n} {en_b}}
+        {XMBB pfet_01v8_lvt 1 4 2 {VDD vcas_b VDD} {vcas_b vcas_b}}
+        {XMOFFB pfet_01v8 0.42 8 1 {VDD vcas_b} {en_b}}
+        {XMSPDB pfet_01v8_lvt 4 0.35 1 {cd_b idac_b} {en_b_n}}
+        {XMSPBB pfet_01v8_lvt 4 0.35 1 {cb_b ibias_b} {en_b_n}}
+        {XMIPC pfet_01v8 1 0.5 1 {VDD en_c_n} {en_c}}
+        {XMBC pfet_01v8_lvt 1 4 2 {VDD vcas_c VDD} {vcas_c vcas_c}}
+        {XMOFFC pfet_01v8 0.42 8 1 {VDD vcas_c} {en_c}}
+        {XMSPDC pfet_01v8_lvt 4 0.35 1 {cd_c idac_c} {en_c_n}}
+        {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
+    }
+
+    # PMOS CASCODES
+    lappend rows C4 p over {
+        {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
+        {XMCBB pfet_01v8_lvt 20 8 10 {xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
+    }
+    set columns {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend columns xd_c cd_c
+    }
+    lappend rows C3 p over [list \
+        [list XMCDC pfet_01v8_lvt 20 8 20 [concat $columns xd_c] [lrepeat 20 vcas_c]]]
+    lappend rows C2 p over {
+        {XMCDA pfet_01v8_lvt 40 8 10 {xd_a cd_a xd_a cd_a xd_a cd_a xd_a cd_a xd_a cd_a xd_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
+        {XMCDB pfet_01v8_lvt 40 8 10 {xd_b cd_b xd_b cd_b xd_b cd_b xd_b cd_b xd_b cd_b xd_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
+    }
+    lappend rows C1 p over {
+        {XMC1 pfet_01v8_lvt 40 8 10 {x1 nbias x1 nbias x1 nbias x1 nbias x1 nbias x1} {vcas vcas vcas vcas vcas vcas vcas vcas vcas vcas}}
+        {XMC2 pfet_01v8_lvt 40 8 10 {x2 pbias x2 pbias x2 pbias x2 pbias x2 pbias x2} {vcas vcas vcas vcas vcas vcas vcas vcas vcas vcas}}
+    }
+
+    # MIRROR UNITS
+    # MP2 and the four outputs of the same unit in two rows of two-finger units, each
+    # device once in each row at mirrored places, with a dummy finger at each row end.
+    set gates [concat VDD [lrepeat 10 pbias] VDD]
+    lappend rows P2 p over [list \
+        [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
+        {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}}]
+    lappend rows P1 p over [list \
+        [list XMROW1 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD xd_a VDD xd_b VDD x1 VDD xd_c VDD x2 VDD VDD} $gates] \
+        {XMUB pfet_01v8_lvt 10 8 8 {VDD VDD xb_a VDD xb_b VDD xb_c VDD VDD} {VDD pbias pbias pbias pbias pbias pbias VDD}}]
+
+    # Nets that leave the cell, in port order, and the inner nets that benches read
+    variable ports {VDD VSS en_a en_b en_c idac_a ibias_a idac_b ibias_b idac_c ibias_c}
+    variable probed {pbias nbias vcas ncas source kick_n}
+}
+
+# HELPERS
+
+proc lerbias_core::rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc lerbias_core::via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc lerbias_core::via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# The kit's generator is run once per device kind; every copy is then placed by its origin.
+proc lerbias_core::kind {model w l nf} {
+    variable defs
+    set key [list $model $w $l $nf]
+    if {![dict exists $defs $key]} {
+        box 0um 0um 0um 0um
+        if {[string match res_* $model]} {
+            magic::gencell sky130::sky130_fd_pr__$model XGEN w $w l $l nx $nf guard 0
+        } else {
+            magic::gencell sky130::sky130_fd_pr__$model XGEN w $w l $l nf $nf \
+                guard 0 topc 1 botc 0
+        }
+        dict set defs $key [instance list celldef XGEN]
+        select cell XGEN
+        delete
+    }
+    return [dict get $defs $key]
+}
+
+# Geometry of a device relative to its origin: half width, diffusion top and bottom, the
+# top of the gate contacts (or of the resistor's upper heads), and the x of column k.
+proc lerbias_core::shape {model w l nf} {
+    if {[string match res_* $model]} {
+        set half [expr {($nf * 1.89 - 0.08) / 2.0}]
+        set head [expr {$l / 2.0 + 2.05}]
+        return [list $half $head [expr {-$head}] $head 1.89]
+    }
+    set pitch [expr {$l + 0.29}]
+    if {[string match pfet* $model]} {
+        set top [expr {$w / 2.0 - 0.18}]
+        set pad [expr {$top + 0.435}]
+        set half [expr {$nf * $pitch / 2.0 + 0.325}]
+    } else {
+        set top [expr {$w / 2.0 - 0.155}]
+        set pad [expr {$top + 0.39}]
+        set half [expr {$nf * $pitch / 2.0 + 0.27}]
+    }
+    return [list $half $top [expr {$top - $w}] $pad $pitch]
+}
+
+proc lerbias_core::uniq {items} {
+    set out {}
+    foreach item $items {
+        if {$item ni $out} {
+            lappend out $item
+        }
+    }
+    return $out
+}
+
+proc lerbias_core::want {band net x} {
+    variable vias
+    dict lappend vias [list $band $net] $x
+}
+
+# FLOORPLAN
+# Rows are stacked from the bottom. Every net that reaches more than one band of tracks gets
+# a metal3 column in the spine on the left, and each of its tracks runs to that column.
+proc lerbias_core::plan {} {
+    variable rows
+    variable ports
+    variable probed
+    variable spine {}
+    set bands {}
+    foreach {name type mode devices} $rows {
+        set gate_nets {}
+        set sd_nets [expr {$type eq "p" ? "VDD" : "VSS"}]
+        foreach device $devices {
+            lassign $device - model w l nf columns gates
+            lappend gate_nets {*}$gates
+            if {[string match res_* $model]} {
+                lappend sd_nets {*}$columns
+            } else {
+                lappend sd_nets {*}$columns
+            }
+        }
+        dict set bands $name.g [uniq $gate_nets]
+        dict set bands $name.s [uniq $sd_nets]
+    }
+    set count {}
+    dict for {band nets} $bands {
+        foreach net $nets {
+            dict incr count $net
+        }
+    }
+    foreach net [concat $ports $probed] {
+        dict set count $net 99
+    }
+    dict for {net n} $count {
+        if {$n > 1} {
+            lappend spine $net
+        }
+    }
+    return $bands
+}
+
+proc lerbias_core::draw {} {
+    variable rows
+    variable gap
+    variable row_gap
+    variable track_pitch
+    variable spine_pitch
+    variable vias
+    variable track_y
+    variable spine
+    variable ports
+    variable probed
+
+    load lerbias_core
+    set bands [plan]
+    set spine_x {}
+    set x 0.6
+    foreach net $spine {
+        dict set spine_x $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+    set row_x [expr {$x + 2.5}]
+    set right 0
+
+    set cursor 1.0
+    foreach {name type mode devices} $rows {
+        set sd_nets [dict get $bands $name.s]
+        set gate_nets [dict get $bands $name.g]
+        set supply [expr {$type eq "p" ? "VDD" : "VSS"}]
+
+        # Heights in the row: the tallest diffusion sets the row
+        set tallest 0
+        set lowest 0
+        foreach device $devices {
+            lassign $device - model w l nf
+            lassign [shape $model $w $l $nf] half top bottom pad
+            set tallest [expr {max($tallest, $top - $bottom)}]
+        }
+
+        # SOURCE AND DRAIN TRACKS BELOW
+        set y $cursor
+        if {$mode eq "below"} {
+            foreach net $sd_nets {
+                set y [expr {$y + $track_pitch}]
+                dict set track_y [list $name.s $net] $y
+            }
+            set y [expr {$y + $track_pitch}]
+        }
+
+        # Substrate or well tap
+        set tap_y [expr {$y + 0.2}]
+        set diff_bottom [expr {$tap_y + 0.5 + 0.9}]
+        set diff_top [expr {$diff_bottom + $tallest}]
+        if {$mode eq "over"} {
+            set y [expr {$diff_top - 0.6}]
+            foreach net $sd_nets {
+                dict set track_y [list $name.s $net] $y
+                set y [expr {$y - $track_pitch}]
+            }
+        }
+
+        # DEVICES
+        set x $row_x
+        set pad_top $diff_top
+        foreach device $devices {
+            lassign $device device_name model w l nf columns gates
+            lassign [shape $model $w $l $nf] half top bottom pad pitch
+            set origin_x [expr {$x + $half}]
+            set origin_y [expr {$diff_top - $top}]
+            set def [kind $model $w $l $nf]
+            select cell [getcell $def child 0 0 parent ${origin_x}um ${origin_y}um]
+            identify $device_name
+            select clear
+            set x [expr {$origin_x + $half + $gap}]
+            set pad_top [expr {max($pad_top, $origin_y + $pad)}]
+
+            if {[string match res_* $model]} {
+                # Resistor strips: lower heads to the tracks below, upper heads to the
+                # gate tracks above
+                for {set k 0} {$k < $nf} {incr k} {
+                    set cx [expr {$origin_x + ($k - ($nf - 1) / 2.0) * $pitch}]
+                    set low [expr {$origin_y + $bottom}]
+                    set net [lindex $columns $k]
+                    set ty [dict get $track_y [list $name.s $net]]
+                    rect metal1 [expr {$cx - 0.115}] [expr {$ty - 0.25}] [expr {$cx + 0.115}] [expr {$low + 0.5}]
+                    via1 $cx $ty
+                    want $name.s $net $cx
+                    set pad_y [expr {$origin_y + $pad}]
+                    dict lappend stubs $name [list $cx $pad_y [lindex $gates $k]]
+                }
+                continue
+            }
+            for {set k 0} {$k <= $nf} {incr k} {
+                set cx [expr {$origin_x + ($k - $nf / 2.0) * $pitch}]
+                set net [lindex $columns $k]
+                set ty [dict get $track_y [list $name.s $net]]
+                set low [expr {$origin_y + $bottom}]
+                if {$ty < $low} {
+                    rect metal1 [expr {$cx - 0.115}] [expr {$ty - 0.25}] [expr {$cx + 0.115}] [expr {$low + 0.1}]
+                } elseif {$ty > $origin_y + $top - 0.2 || $ty < $low + 0.2} {
+                    error "$device_name: track $net at $ty misses column $k"
+                }
+                via1 $cx $ty
+                want $name.s $net $cx
+            }
+            for {set k 0} {$k < $nf} {incr k} {
+                set cx [expr {$origin_x + ($k - ($nf - 1) / 2.0) * $pitch}]
+                dict lappend stubs $name [list $cx [expr {$origin_y + $pad}] [lindex $gates $k]]
+            }
+        }
+        set row_right [expr {$x - $gap}]
+        set right [expr {max($right, $row_right)}]
+
+        # GATE TRACKS ABOVE
+        set y [expr {$pad_top + 0.2}]
+        foreach net $gate_nets {
+            set y [expr {$y + $track_pitch}]
+            dict set track_y [list $name.g $net] $y
+        }
+        foreach stub [dict get $stubs $name] {
+            lassign $stub cx pad_y net
+            set ty [dict get $track_y [list $name.g $net]]
+            rect metal1 [expr {$cx - 0.115}] [expr {$pad_y - 0.1}] [expr {$cx + 0.115}] [expr {$ty + 0.25}]
+            via1 $cx $ty
+            want $name.g $net $cx
+        }
+        set row_top [expr {$y + $track_pitch}]
+
+        # TAP
+        # The tap is li alone under the columns; its left end climbs to the supply track.
+        set tap_x [expr {$row_x - 1.0}]
+        rect [expr {$type eq "p" ? "nsd" : "psd"}] [expr {$tap_x - 0.4}] $tap_y $row_right [expr {$tap_y + 0.5}]
+        rect li [expr {$tap_x - 0.3}] [expr {$tap_y + 0.08}] [expr {$row_right - 0.1}] [expr {$tap_y + 0.42}]
+        rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$tap_x - 0.2}] [expr {$tap_y + 0.165}] [expr {$row_right - 0.2}] [expr {$tap_y + 0.335}]
+        rect mcon [expr {$tap_x - 0.085}] [expr {$tap_y + 0.165}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.335}]
+        set ty [dict get $track_y [list $name.s $supply]]
+        rect metal1 [expr {$tap_x - 0.115}] [expr {min($ty, $tap_y) - 0.25}] [expr {$tap_x + 0.115}] [expr {max($ty, $tap_y + 0.5) + 0.25}]
+        via1 $tap_x $ty
+        want $name.s $supply $tap_x
+        if {$type eq "p"} {
+            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {$pad_top - 0.2}]
+        }
+
+        set cursor [expr {$row_top + $row_gap}]
+    }
+    set top [expr {$cursor - $row_gap + 0.5}]
+
+    # TRACKS AND SPINE
+    set spine_low {}
+    set spine_high {}
+    dict for {key xs} $vias {
+        lassign $key band net
+        set y [dict get $track_y $key]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $spine_x $net]} {
+            set sx [dict get $spine_x $net]
+            set x1 [expr {min($x1, $sx)}]
+            via2 $sx $y
+            if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {
+                dict set spine_low $net $y
+            }
+            if {![dict exists $spine_high $net] || $y > [dict get $spine_high $net]} {
+                dict set spine_high $net $y
+            }
+        }
+        rect metal2 [expr {$x1 - 0.25}] [expr {$y - 0.16}] [expr {$x2 + 0.25}] [expr {$y + 0.16}]
+    }
+    dict for {net sx} $spine_x {
+        set low [expr {[dict get $spine_low $net] - 0.3}]
+        if {$net in $ports} {
+            set low 0
+        }
+        rect metal3 [expr {$sx - 0.17}] $low [expr {$sx + 0.17}] [expr {[dict get $spine_high $net] + 0.3}]
+    }
+
+    # PORTS AND PROBED NETS
+    # Ports on the spine's foot at the cell's lower edge, probed nets where their column starts.
+    set index 1
+    foreach net $ports {
+        set sx [dict get $spine_x $net]
+        box [expr {$sx - 0.17}]um 0um [expr {$sx + 0.17}]um 0.6um
+        label $net FreeSans 0.3 0 0 0 c metal3
+        port make $index
+        incr index
+    }
+    foreach net $probed {
+        set sx [dict get $spine_x $net]
+        set low [dict get $spine_low $net]
+        box [expr {$sx - 0.17}]um [expr {$low - 0.3}]um [expr {$sx + 0.17}]um [expr {$low + 0.3}]um
+        label $net FreeSans 0.3 0 0 0 c metal3
+    }
+
+    set width [expr {$right + 1.0}]
+    puts [format "core area %.0f um2 (%.1f x %.1f um)" [expr {$width * $top}] $width $top]
+}
+
+lerbias_core::draw
+select top cell
+gds write lerbias_core.gds
+quit -noprompt
