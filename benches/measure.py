@@ -464,6 +464,28 @@ def bench_channel(folder):
     _print("gate_error_mv", 1e3 * max(abs(ops["pin"][k] - ops["tap"][k]) for k in row.values()))
 
 
+def output_spread(idac, ibias):
+    """Largest departure in percent of the outputs from their mean, each ibias counted twice
+    because it is half an idac by design."""
+    scaled = list(idac) + [2.0 * current for current in ibias]
+    mean = sum(scaled) / len(scaled)
+    if not mean > 0:
+        raise MeasureError("the outputs carry no current")
+    return 100.0 * max(abs(current - mean) for current in scaled) / mean
+
+
+def bench_core(folder):
+    names = [f"i_{kind}_{c}" for c in CHANNELS for kind in ("idac", "ibias")]
+    data = read_columns(_path(folder, "core_op.dat"), names)
+    if len(data[names[0]]) != 1:
+        raise MeasureError("the core bench writes one operating point")
+    current = {name: data[name][0] for name in names}
+    check_running([current["i_idac_a"]], "core")
+    _print("iref_ua", 1e6 * current["i_idac_a"])
+    _print("spread_pct", output_spread([current[f"i_idac_{c}"] for c in CHANNELS],
+                                       [current[f"i_ibias_{c}"] for c in CHANNELS]))
+
+
 def held_levels(time, code, values, dwell, codes):
     """Level of `values` at the end of each code's dwell, checked for settling within the dwell."""
     levels = []
@@ -713,6 +735,7 @@ BENCHES = {
     "whole": bench_whole,
     "match": bench_match,
     "channel": bench_channel,
+    "core": bench_core,
     "dnl": bench_dnl,
     "psrr": bench_psrr,
     "noise": bench_noise,

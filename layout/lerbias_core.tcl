@@ -41,14 +41,16 @@ namespace eval lerbias_core {
     }
 
     # BETA MULTIPLIER PAIR, R_S AND THE LONG NMOS
-    # MN1 sits between the two halves of MN2, each half with a dummy finger at its outer
-    # end and MN1 with one on each side. Every dummy has all its terminals on one net.
+    # Every device of the pair is two fingers. MN1 sits between the two halves of MN2, each
+    # half with a dummy finger at its outer end and MN1 with one on each side. Every dummy
+    # has all its terminals on one net. R_s is taller than the row, so it stands under the
+    # spine, where only tracks and the spine's metal3 pass over it.
     lappend rows N1 n below {
         {XMSL nfet_01v8 0.42 20 4 {sense sl1 sl2 sl3 VSS} {en en en en}}
-        {XMN2L nfet_01v8 40 4 5 {source source d2 source d2 source} {source nbias nbias nbias nbias}}
-        {XMN1 nfet_01v8 40 4 3 {VSS VSS nbias nbias} {VSS nbias nbias}}
-        {XMN2R nfet_01v8 40 4 5 {source d2 source d2 source source} {nbias nbias nbias nbias source}}
-        {XRS res_high_po_1p41 1.41 34.2 3 {VSS VSS VSS} {VSS source VSS}}
+        {XMN2L nfet_01v8 20 4 9 {source source d2 source d2 source d2 source d2 source} {source nbias nbias nbias nbias nbias nbias nbias nbias}}
+        {XMN1 nfet_01v8 20 4 4 {VSS VSS nbias VSS VSS} {VSS nbias nbias VSS}}
+        {XMN2R nfet_01v8 20 4 9 {source d2 source d2 source d2 source d2 source source} {nbias nbias nbias nbias nbias nbias nbias nbias source}}
+        {XRS res_high_po_1p41 1.41 34.2 3 {VSS VSS VSS} {VSS source VSS} 2.0}
         {XMNC2 nfet_01v8 10 2 2 {d2 pbias d2} {ncas ncas}}
         {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
         {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
@@ -84,23 +86,20 @@ namespace eval lerbias_core {
     }
 
     # PMOS CASCODES
+    # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
     lappend rows C4 p over {
         {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
         {XMCBB pfet_01v8_lvt 20 8 10 {xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
     }
-    set columns {}
-    for {set k 0} {$k < 10} {incr k} {
-        lappend columns xd_c cd_c
-    }
-    lappend rows C3 p over [list \
-        [list XMCDC pfet_01v8_lvt 20 8 20 [concat $columns xd_c] [lrepeat 20 vcas_c]]]
-    lappend rows C2 p over {
-        {XMCDA pfet_01v8_lvt 40 8 10 {xd_a cd_a xd_a cd_a xd_a cd_a xd_a cd_a xd_a cd_a xd_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
-        {XMCDB pfet_01v8_lvt 40 8 10 {xd_b cd_b xd_b cd_b xd_b cd_b xd_b cd_b xd_b cd_b xd_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
-    }
-    lappend rows C1 p over {
-        {XMC1 pfet_01v8_lvt 40 8 10 {x1 nbias x1 nbias x1 nbias x1 nbias x1 nbias x1} {vcas vcas vcas vcas vcas vcas vcas vcas vcas vcas}}
-        {XMC2 pfet_01v8_lvt 40 8 10 {x2 pbias x2 pbias x2 pbias x2 pbias x2 pbias x2} {vcas vcas vcas vcas vcas vcas vcas vcas vcas vcas}}
+    foreach {name source drain gate} {
+        XMCDC xd_c cd_c vcas_c  XMCDB xd_b cd_b vcas_b  XMCDA xd_a cd_a vcas_a
+        XMC2 x2 pbias vcas  XMC1 x1 nbias vcas} {
+        set columns $source
+        for {set k 0} {$k < 10} {incr k} {
+            lappend columns $drain $source
+        }
+        lappend rows R$name p over [list \
+            [list $name pfet_01v8_lvt 20 8 20 $columns [lrepeat 20 $gate]]]
     }
 
     # MIRROR UNITS
@@ -127,6 +126,8 @@ proc lerbias_core::rect {layer x1 y1 x2 y2} {
 }
 
 proc lerbias_core::via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.13}] [expr {$x + 0.19}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
@@ -263,9 +264,11 @@ proc lerbias_core::draw {} {
         set tallest 0
         set lowest 0
         foreach device $devices {
-            lassign $device - model w l nf
+            lassign $device - model w l nf - - at
             lassign [shape $model $w $l $nf] half top bottom pad
-            set tallest [expr {max($tallest, $top - $bottom)}]
+            if {$at eq ""} {
+                set tallest [expr {max($tallest, $top - $bottom)}]
+            }
         }
 
         # SOURCE AND DRAIN TRACKS BELOW
@@ -294,15 +297,20 @@ proc lerbias_core::draw {} {
         set x $row_x
         set pad_top $diff_top
         foreach device $devices {
-            lassign $device device_name model w l nf columns gates
+            lassign $device device_name model w l nf columns gates at
             lassign [shape $model $w $l $nf] half top bottom pad pitch
             set origin_x [expr {$x + $half}]
+            if {$at ne ""} {
+                set origin_x [expr {$at + $half}]
+            }
             set origin_y [expr {$diff_top - $top}]
             set def [kind $model $w $l $nf]
             select cell [getcell $def child 0 0 parent ${origin_x}um ${origin_y}um]
             identify $device_name
             select clear
-            set x [expr {$origin_x + $half + $gap}]
+            if {$at eq ""} {
+                set x [expr {$origin_x + $half + $gap}]
+            }
             set pad_top [expr {max($pad_top, $origin_y + $pad)}]
 
             if {[string match res_* $model]} {
@@ -313,7 +321,7 @@ proc lerbias_core::draw {} {
                     set low [expr {$origin_y + $bottom}]
                     set net [lindex $columns $k]
                     set ty [dict get $track_y [list $name.s $net]]
-                    rect metal1 [expr {$cx - 0.115}] [expr {$ty - 0.25}] [expr {$cx + 0.115}] [expr {$low + 0.5}]
+                    rect metal1 [expr {$cx - 0.115}] [expr {min($ty - 0.25, $low + 0.5)}] [expr {$cx + 0.115}] [expr {max($ty + 0.25, $low + 0.5)}]
                     via1 $cx $ty
                     want $name.s $net $cx
                     set pad_y [expr {$origin_y + $pad}]
@@ -342,8 +350,9 @@ proc lerbias_core::draw {} {
         set row_right [expr {$x - $gap}]
         set right [expr {max($right, $row_right)}]
 
-        # GATE TRACKS ABOVE
-        set y [expr {$pad_top + 0.2}]
+        # GATE TRACKS ABOVE, OVER THE UPPER TAP
+        set upper_y [expr {$pad_top + 0.35}]
+        set y [expr {$upper_y + 0.6}]
         foreach net $gate_nets {
             set y [expr {$y + $track_pitch}]
             dict set track_y [list $name.g $net] $y
@@ -357,19 +366,22 @@ proc lerbias_core::draw {} {
         }
         set row_top [expr {$y + $track_pitch}]
 
-        # TAP
-        # The tap is li alone under the columns; its left end climbs to the supply track.
+        # TAPS
+        # A tap strip below the diffusion and one above the gate contacts, in li alone under
+        # the columns and stubs. A column at their left ends joins both to the supply track.
         set tap_x [expr {$row_x - 1.0}]
-        rect [expr {$type eq "p" ? "nsd" : "psd"}] [expr {$tap_x - 0.4}] $tap_y $row_right [expr {$tap_y + 0.5}]
-        rect li [expr {$tap_x - 0.3}] [expr {$tap_y + 0.08}] [expr {$row_right - 0.1}] [expr {$tap_y + 0.42}]
-        rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$tap_x - 0.2}] [expr {$tap_y + 0.165}] [expr {$row_right - 0.2}] [expr {$tap_y + 0.335}]
-        rect mcon [expr {$tap_x - 0.085}] [expr {$tap_y + 0.165}] [expr {$tap_x + 0.085}] [expr {$tap_y + 0.335}]
+        foreach y [list $tap_y $upper_y] {
+            rect [expr {$type eq "p" ? "nsd" : "psd"}] [expr {$tap_x - 0.4}] $y $row_right [expr {$y + 0.5}]
+            rect li [expr {$tap_x - 0.3}] [expr {$y + 0.08}] [expr {$row_right - 0.1}] [expr {$y + 0.42}]
+            rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$tap_x - 0.2}] [expr {$y + 0.165}] [expr {$row_right - 0.2}] [expr {$y + 0.335}]
+            rect mcon [expr {$tap_x - 0.085}] [expr {$y + 0.165}] [expr {$tap_x + 0.085}] [expr {$y + 0.335}]
+        }
         set ty [dict get $track_y [list $name.s $supply]]
-        rect metal1 [expr {$tap_x - 0.115}] [expr {min($ty, $tap_y) - 0.25}] [expr {$tap_x + 0.115}] [expr {max($ty, $tap_y + 0.5) + 0.25}]
+        rect metal1 [expr {$tap_x - 0.115}] [expr {min($ty, $tap_y) - 0.25}] [expr {$tap_x + 0.115}] [expr {$upper_y + 0.5}]
         via1 $tap_x $ty
         want $name.s $supply $tap_x
         if {$type eq "p"} {
-            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {$pad_top - 0.2}]
+            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {$upper_y + 0.9}]
         }
 
         set cursor [expr {$row_top + $row_gap}]

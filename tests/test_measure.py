@@ -953,6 +953,38 @@ def test_channel_without_code_0_fails(tmp_path):
         measure.bench_channel(str(tmp_path))
 
 
+# CORE
+
+CORE_HEADER = ["scale", "i_idac_a", "i_ibias_a", "i_idac_b", "i_ibias_b", "i_idac_c", "i_ibias_c", "drop_rs"]
+
+
+def test_core_reads_iref_and_spread(tmp_path, capsys):
+    # ibias_b is 2% high once doubled; the mean of the six is then 0.333% high
+    row = [0.0, 10e-6, 5e-6, 10e-6, 5.1e-6, 10e-6, 5e-6, 0.08]
+    write(str(tmp_path), "core_op.dat", CORE_HEADER, [row])
+    measure.bench_core(str(tmp_path))
+    found = figures(capsys)
+    assert found["iref_ua"] == [pytest.approx(10.0)]
+    mean = (5 * 10e-6 + 10.2e-6) / 6
+    assert found["spread_pct"] == [pytest.approx(100 * (10.2e-6 - mean) / mean)]
+
+
+def test_core_refuses_a_dead_reference(tmp_path):
+    row = [0.0, 2e-9, 1e-9, 2e-9, 1e-9, 2e-9, 1e-9, 1e-5]
+    write(str(tmp_path), "core_op.dat", CORE_HEADER, [row])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core(str(tmp_path))
+
+
+def test_core_refuses_a_garbled_file(tmp_path):
+    (tmp_path / "core_op.dat").write_text(" ".join(CORE_HEADER) + "\n0 1e-5 5e-6 oops 5e-6 1e-5 5e-6 0.08\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core(str(tmp_path))
+    (tmp_path / "core_op.dat").write_text("scale i_idac_a\n0 1e-5\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_core(str(tmp_path))
+
+
 # AGGRESSOR
 
 AGGRESSOR_QUIET = 0.7  # stub gate-source voltage of both copies on ideal grids
