@@ -386,7 +386,7 @@ C {lab_pin.sym} 2020 -450 0 1 {name=l224 sig_type=std_logic lab=VDD}
 T {holds sense high while disabled, so no kick} 2110 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MSL0
 W=0.42
-L=20
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -397,10 +397,10 @@ C {lab_pin.sym} 2020 -280 0 1 {name=l225 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1980 -250 0 0 {name=l226 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2020 -220 0 1 {name=l227 sig_type=std_logic lab=sl1}
 C {lab_pin.sym} 2020 -250 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {four in series: 0.5 to 0.9 uA, under a quarter of the running MN2 branch} 2110 -260 0 0 0.2 0.2 {}
+T {six in series: 0.9 to 1.5 uA, about half of MSP's running current (L 20 has no valid ss model)} 2110 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MSL1
 W=0.42
-L=20
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -413,7 +413,7 @@ C {lab_pin.sym} 2420 -220 0 1 {name=l231 sig_type=std_logic lab=sl2}
 C {lab_pin.sym} 2420 -250 0 1 {name=l232 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -250 0 0 {name=MSL2
 W=0.42
-L=20
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -426,7 +426,7 @@ C {lab_pin.sym} 2820 -220 0 1 {name=l235 sig_type=std_logic lab=sl3}
 C {lab_pin.sym} 2820 -250 0 1 {name=l236 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -250 0 0 {name=MSL3
 W=0.42
-L=20
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -435,8 +435,34 @@ spiceprefix=X
 }
 C {lab_pin.sym} 3220 -280 0 1 {name=l237 sig_type=std_logic lab=sl3}
 C {lab_pin.sym} 3180 -250 0 0 {name=l238 sig_type=std_logic lab=en}
-C {lab_pin.sym} 3220 -220 0 1 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -220 0 1 {name=l239 sig_type=std_logic lab=sl4}
 C {lab_pin.sym} 3220 -250 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -250 0 0 {name=MSL4
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 -280 0 1 {name=l241 sig_type=std_logic lab=sl4}
+C {lab_pin.sym} 3580 -250 0 0 {name=l242 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3620 -220 0 1 {name=l243 sig_type=std_logic lab=sl5}
+C {lab_pin.sym} 3620 -250 0 1 {name=l244 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 -250 0 0 {name=MSL5
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4020 -280 0 1 {name=l245 sig_type=std_logic lab=sl5}
+C {lab_pin.sym} 3980 -250 0 0 {name=l246 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4020 -220 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -250 0 1 {name=l248 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPK1
 W=0.42
 L=0.5
@@ -446,10 +472,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -630 0 1 {name=l241 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 -600 0 0 {name=l242 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2420 -570 0 1 {name=l243 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2420 -600 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -630 0 1 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2380 -600 0 0 {name=l250 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -570 0 1 {name=l251 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2420 -600 0 1 {name=l252 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MNK1
 W=0.42
 L=0.5
@@ -459,10 +485,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 -480 0 1 {name=l245 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2380 -450 0 0 {name=l246 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 2420 -420 0 1 {name=l247 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 -450 0 1 {name=l248 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -480 0 1 {name=l253 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2380 -450 0 0 {name=l254 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2420 -420 0 1 {name=l255 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 -450 0 1 {name=l256 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -600 0 0 {name=MPK
 W=0.42
 L=0.5
@@ -472,10 +498,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -630 0 1 {name=l249 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2780 -600 0 0 {name=l250 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2820 -570 0 1 {name=l251 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 2820 -600 0 1 {name=l252 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 -630 0 1 {name=l257 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 -600 0 0 {name=l258 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 -570 0 1 {name=l259 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2820 -600 0 1 {name=l260 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -450 0 0 {name=MNK
 W=0.42
 L=0.5
@@ -485,10 +511,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 -480 0 1 {name=l253 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 2780 -450 0 0 {name=l254 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 2820 -420 0 1 {name=l255 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 -450 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -480 0 1 {name=l261 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 2780 -450 0 0 {name=l262 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 2820 -420 0 1 {name=l263 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -450 0 1 {name=l264 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -600 0 0 {name=MINJ
 W=0.42
 L=1
@@ -498,10 +524,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -630 0 1 {name=l257 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3180 -600 0 0 {name=l258 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 3220 -570 0 1 {name=l259 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 3220 -600 0 1 {name=l260 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 -630 0 1 {name=l265 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 -600 0 0 {name=l266 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 3220 -570 0 1 {name=l267 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3220 -600 0 1 {name=l268 sig_type=std_logic lab=VDD}
 T {injects into nbias only during the kick} 3310 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -450 0 0 {name=MINJC
 W=0.42
@@ -512,10 +538,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -480 0 1 {name=l261 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3180 -450 0 0 {name=l262 sig_type=std_logic lab=kick_n}
-C {lab_pin.sym} 3220 -420 0 1 {name=l263 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 3220 -450 0 1 {name=l264 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 -480 0 1 {name=l269 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3180 -450 0 0 {name=l270 sig_type=std_logic lab=kick_n}
+C {lab_pin.sym} 3220 -420 0 1 {name=l271 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 3220 -450 0 1 {name=l272 sig_type=std_logic lab=VDD}
 T {lifts the NMOS cascode gate during the kick} 3310 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=MINJV
 W=1
@@ -526,8 +552,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'i
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3220 -330 0 1 {name=l265 sig_type=std_logic lab=vcas}
-C {lab_pin.sym} 3180 -300 0 0 {name=l266 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 3220 -270 0 1 {name=l267 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3220 -300 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -330 0 1 {name=l273 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 3180 -300 0 0 {name=l274 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 3220 -270 0 1 {name=l275 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 -300 0 1 {name=l276 sig_type=std_logic lab=VSS}
 T {pulls the PMOS cascode gate low during the kick} 3310 -310 0 0 0.2 0.2 {}
