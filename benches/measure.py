@@ -476,10 +476,9 @@ def output_spread(idac, ibias):
 
 def bench_core(folder):
     names = [f"i_{kind}_{c}" for c in CHANNELS for kind in ("idac", "ibias")]
-    data = read_columns(_path(folder, "core_op.dat"), names)
-    if len(data[names[0]]) != 1:
-        raise MeasureError("the core bench writes one operating point")
-    current = {name: data[name][0] for name in names}
+    data = read_columns(_path(folder, "core.dat"), ["time"] + names)
+    stop = data["time"][-1]
+    current = {name: window_mean(data["time"], data[name], stop - 10e-6, stop) for name in names}
     check_running([current["i_idac_a"]], "core")
     _print("iref_ua", 1e6 * current["i_idac_a"])
     _print("spread_pct", output_spread([current[f"i_idac_{c}"] for c in CHANNELS],

@@ -46,7 +46,7 @@ namespace eval lerbias_core {
     # has all its terminals on one net. R_s is taller than the row, so it stands under the
     # spine, where only tracks and the spine's metal3 pass over it.
     lappend rows N1 n below {
-        {XMSL nfet_01v8 0.42 20 4 {sense sl1 sl2 sl3 VSS} {en en en en}}
+        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
         {XMN2L nfet_01v8 20 4 9 {source source d2 source d2 source d2 source d2 source} {source nbias nbias nbias nbias nbias nbias nbias nbias}}
         {XMN1 nfet_01v8 20 4 4 {VSS VSS nbias VSS VSS} {VSS nbias nbias VSS}}
         {XMN2R nfet_01v8 20 4 9 {source d2 source d2 source d2 source d2 source source} {nbias nbias nbias nbias nbias nbias nbias nbias source}}

@@ -955,13 +955,18 @@ def test_channel_without_code_0_fails(tmp_path):
 
 # CORE
 
-CORE_HEADER = ["scale", "i_idac_a", "i_ibias_a", "i_idac_b", "i_ibias_b", "i_idac_c", "i_ibias_c", "drop_rs"]
+CORE_HEADER = ["time", "i_idac_a", "i_ibias_a", "i_idac_b", "i_ibias_b", "i_idac_c", "i_ibias_c"]
+
+
+def core_rows(currents, stop=60e-6):
+    """Every output at its current from 20 us on, after a power-up from zero."""
+    times = [k * 1e-6 for k in range(int(round(stop / 1e-6)) + 1)]
+    return [[t] + [value if t >= 20e-6 else 0.0 for value in currents] for t in times]
 
 
 def test_core_reads_iref_and_spread(tmp_path, capsys):
     # ibias_b is 2% high once doubled; the mean of the six is then 0.333% high
-    row = [0.0, 10e-6, 5e-6, 10e-6, 5.1e-6, 10e-6, 5e-6, 0.08]
-    write(str(tmp_path), "core_op.dat", CORE_HEADER, [row])
+    write(str(tmp_path), "core.dat", CORE_HEADER, core_rows([10e-6, 5e-6, 10e-6, 5.1e-6, 10e-6, 5e-6]))
     measure.bench_core(str(tmp_path))
     found = figures(capsys)
     assert found["iref_ua"] == [pytest.approx(10.0)]
@@ -970,19 +975,24 @@ def test_core_reads_iref_and_spread(tmp_path, capsys):
 
 
 def test_core_refuses_a_dead_reference(tmp_path):
-    row = [0.0, 2e-9, 1e-9, 2e-9, 1e-9, 2e-9, 1e-9, 1e-5]
-    write(str(tmp_path), "core_op.dat", CORE_HEADER, [row])
+    write(str(tmp_path), "core.dat", CORE_HEADER, core_rows([2e-9, 1e-9, 2e-9, 1e-9, 2e-9, 1e-9]))
     with pytest.raises(measure.MeasureError):
         measure.bench_core(str(tmp_path))
 
 
 def test_core_refuses_a_garbled_file(tmp_path):
-    (tmp_path / "core_op.dat").write_text(" ".join(CORE_HEADER) + "\n0 1e-5 5e-6 oops 5e-6 1e-5 5e-6 0.08\n")
+    (tmp_path / "core.dat").write_text(" ".join(CORE_HEADER) + "\n0 1e-5 5e-6 oops 5e-6 1e-5 5e-6\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_core(str(tmp_path))
-    (tmp_path / "core_op.dat").write_text("scale i_idac_a\n0 1e-5\n")
+    (tmp_path / "core.dat").write_text("time i_idac_a\n0 1e-5\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_core(str(tmp_path))
+
+
+def test_output_spread_weighs_ibias_twice():
+    assert measure.output_spread([1.0, 1.0, 1.0], [0.5, 0.5, 0.5]) == pytest.approx(0.0)
+    # doubled, the six are 1, 1, 1, 1, 1 and 0.88 about a mean of 0.98
+    assert measure.output_spread([1.0, 1.0, 1.0], [0.5, 0.5, 0.44]) == pytest.approx(100 * 0.10 / 0.98)
 
 
 # AGGRESSOR
