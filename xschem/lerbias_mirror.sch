@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS} 400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MBA[1:0]
 W=1
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -59,7 +59,7 @@ C {lab_pin.sym} 420 -570 0 1 {name=l9 sig_type=std_logic lab=vcas_a}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 sig_type=std_logic lab=vcas_a}
 C {lab_pin.sym} 420 -630 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -600 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 510 -610 0 0 0.2 0.2 {}
+T {two copies of MB in lerbias_ref, unit V_SD near 0.34 V at tt} 510 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MSA[1:0]
 W=5
 L=4
@@ -269,7 +269,7 @@ C {lab_pin.sym} 2020 -450 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS} 2400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -600 0 0 {name=MBB[1:0]
 W=1
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -280,7 +280,7 @@ C {lab_pin.sym} 2420 -570 0 1 {name=l73 sig_type=std_logic lab=vcas_b}
 C {lab_pin.sym} 2380 -600 0 0 {name=l74 sig_type=std_logic lab=vcas_b}
 C {lab_pin.sym} 2420 -630 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -600 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 2510 -610 0 0 0.2 0.2 {}
+T {two copies of MB in lerbias_ref, unit V_SD near 0.34 V at tt} 2510 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -450 0 0 {name=MSB[1:0]
 W=5
 L=4
@@ -490,7 +490,7 @@ C {lab_pin.sym} 4020 -450 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {CASCODE BIAS} 4400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4400 -600 0 0 {name=MBC[1:0]
 W=1
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -501,7 +501,7 @@ C {lab_pin.sym} 4420 -570 0 1 {name=l137 sig_type=std_logic lab=vcas_c}
 C {lab_pin.sym} 4380 -600 0 0 {name=l138 sig_type=std_logic lab=vcas_c}
 C {lab_pin.sym} 4420 -630 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4420 -600 0 1 {name=l140 sig_type=std_logic lab=VDD}
-T {two copies of MB in lerbias_ref, unit V_SD near 0.28 V at tt} 4510 -610 0 0 0.2 0.2 {}
+T {two copies of MB in lerbias_ref, unit V_SD near 0.34 V at tt} 4510 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 -450 0 0 {name=MSC[1:0]
 W=5
 L=4

@@ -112,7 +112,7 @@ T {R_s about 8.2 kOhm, I R_s about 82 mV at tt} 460 -160 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 800 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=MB
 W=1
-L=4
+L=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -123,7 +123,7 @@ C {lab_pin.sym} 820 -570 0 1 {name=l28 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 780 -600 0 0 {name=l29 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 820 -630 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -600 0 1 {name=l31 sig_type=std_logic lab=VDD}
-T {same unit as MBA and MBB in lerbias_mirror} 910 -610 0 0 0.2 0.2 {}
+T {same unit as MBA, MBB and MBC in lerbias_mirror; L 6 puts the PMOS units near 0.27 V of V_SD at slow, where I_ref no longer follows VDD} 910 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=MS
 W=5
 L=4
