@@ -3,6 +3,7 @@ namespace eval lerbias_core {
     variable spine_pitch 0.7    ;# metal3 columns, 0.34 um wide
     variable gap 1.0            ;# between device bounding boxes in a row
     variable row_gap 1.2
+    variable row_x 3.0
     variable defs {}            ;# one generated cell per device kind
     variable vias {}            ;# band net -> x of every via on that track
     variable track_y {}         ;# band net -> y
@@ -10,11 +11,14 @@ namespace eval lerbias_core {
 
     # Each row lists its devices as {name kind w l nf columns gates}: columns are the
     # diffusion nets from left to right, gates the net of each finger. A row of kind p or n
-    # has its gate tracks above; its source and drain tracks run over the fingers (over) or
-    # below them (below). Rows are listed from the bottom.
+    # has its gate tracks above; its source and drain tracks run over the tallest fingers
+    # (over) or below every device (below). The entry ring puts a tap across the row. Rows
+    # are listed from the bottom.
 
-    # LOGIC AND SWITCHES, NMOS
+    # LOGIC, SWITCHES AND SMALL NMOS
     lappend rows N2 n below {
+        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
+        {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
         {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
         {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
         {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
@@ -23,44 +27,46 @@ namespace eval lerbias_core {
         {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
         {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
         {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
-        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
+        {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
         {XMENA nfet_01v8 1 0.5 2 {VSS tail_a VSS} {en_a en_a}}
+        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
         {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
         {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
         {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
-        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
+        {XMSB nfet_01v8 5 4 2 {tail_b vcas_b tail_b} {nbias nbias}}
         {XMENB nfet_01v8 1 0.5 2 {VSS tail_b VSS} {en_b en_b}}
+        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
         {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
         {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
         {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
-        {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
+        {XMSC nfet_01v8 5 4 2 {tail_c vcas_c tail_c} {nbias nbias}}
         {XMENC nfet_01v8 1 0.5 2 {VSS tail_c VSS} {en_c en_c}}
+        {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
         {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
         {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
         {XMPDC nfet_01v8 0.42 0.5 2 {cd_c VSS cb_c} {en_c_n en_c_n}}
     }
 
-    # BETA MULTIPLIER PAIR, R_S AND THE LONG NMOS
+    # BETA MULTIPLIER PAIR AND R_S
     # Every device of the pair is two fingers. MN1 sits between the two halves of MN2, each
-    # half with a dummy finger at its outer end and MN1 with one on each side. Every dummy
-    # has all its terminals on one net. R_s is taller than the row, so it stands under the
-    # spine, where only tracks and the spine's metal3 pass over it.
-    lappend rows N1 n below {
-        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
+    # half with a dummy finger at its outer end and MN1 with one on each side, and a tap
+    # closes the ring at each end. Every dummy has all its terminals on one net. R_s lies
+    # along the foot of the row, its middle strip between two dummy strips.
+    lappend rows N1 n over {
+        ring
         {XMN2L nfet_01v8 20 4 9 {source source d2 source d2 source d2 source d2 source} {source nbias nbias nbias nbias nbias nbias nbias nbias}}
         {XMN1 nfet_01v8 20 4 4 {VSS VSS nbias VSS VSS} {VSS nbias nbias VSS}}
         {XMN2R nfet_01v8 20 4 9 {source d2 source d2 source d2 source d2 source source} {nbias nbias nbias nbias nbias nbias nbias nbias source}}
-        {XRS res_high_po_1p41 1.41 34.2 3 {VSS VSS VSS} {VSS source VSS} 2.0}
+        ring
         {XMNC2 nfet_01v8 10 2 2 {d2 pbias d2} {ncas ncas}}
-        {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
-        {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
-        {XMSB nfet_01v8 5 4 2 {tail_b vcas_b tail_b} {nbias nbias}}
-        {XMSC nfet_01v8 5 4 2 {tail_c vcas_c tail_c} {nbias nbias}}
+        {XRS res_high_po_1p41 1.41 34.2 3 {source VSS} {}}
     }
 
-    # LOGIC AND SWITCHES, PMOS, BESIDE THE LAST CASCODE
-    lappend rows P7 p below {
+    # PMOS CASCODES, WITH THE SMALL PMOS AT THEIR ENDS
+    # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
+    lappend rows P7 p over {
         {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
+        {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
         {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}}
         {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}}
         {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
@@ -69,37 +75,30 @@ namespace eval lerbias_core {
         {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}}
         {XMINJ pfet_01v8 0.42 1 2 {nbias VDD ncas} {kick_n kick_n}}
         {XMIPA pfet_01v8 1 0.5 1 {VDD en_a_n} {en_a}}
-        {XMBA pfet_01v8_lvt 1 4 2 {VDD vcas_a VDD} {vcas_a vcas_a}}
-        {XMOFFA pfet_01v8 0.42 8 1 {VDD vcas_a} {en_a}}
-        {XMSPDA pfet_01v8_lvt 4 0.35 1 {cd_a idac_a} {en_a_n}}
-        {XMSPBA pfet_01v8_lvt 4 0.35 1 {cb_a ibias_a} {en_a_n}}
         {XMIPB pfet_01v8 1 0.5 1 {VDD en_b_n} {en_b}}
-        {XMBB pfet_01v8_lvt 1 4 2 {VDD vcas_b VDD} {vcas_b vcas_b}}
-        {XMOFFB pfet_01v8 0.42 8 1 {VDD vcas_b} {en_b}}
-        {XMSPDB pfet_01v8_lvt 4 0.35 1 {cd_b idac_b} {en_b_n}}
-        {XMSPBB pfet_01v8_lvt 4 0.35 1 {cb_b ibias_b} {en_b_n}}
         {XMIPC pfet_01v8 1 0.5 1 {VDD en_c_n} {en_c}}
-        {XMBC pfet_01v8_lvt 1 4 2 {VDD vcas_c VDD} {vcas_c vcas_c}}
-        {XMOFFC pfet_01v8 0.42 8 1 {VDD vcas_c} {en_c}}
-        {XMSPDC pfet_01v8_lvt 4 0.35 1 {cd_c idac_c} {en_c_n}}
-        {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
     }
-
-    # PMOS CASCODES
-    # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
     lappend rows C4 p over {
         {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
         {XMCBB pfet_01v8_lvt 20 8 10 {xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
+        {XMSPBA pfet_01v8_lvt 4 0.35 1 {cb_a ibias_a} {en_a_n}}
+        {XMSPBB pfet_01v8_lvt 4 0.35 1 {cb_b ibias_b} {en_b_n}}
     }
-    foreach {name source drain gate} {
-        XMCDC xd_c cd_c vcas_c  XMCDB xd_b cd_b vcas_b  XMCDA xd_a cd_a vcas_a
-        XMC2 x2 pbias vcas  XMC1 x1 nbias vcas} {
+    foreach {name source drain gate channel} {
+        XMCDC xd_c cd_c vcas_c c  XMCDB xd_b cd_b vcas_b b  XMCDA xd_a cd_a vcas_a a
+        XMC2 x2 pbias vcas {}  XMC1 x1 nbias vcas {}} {
         set columns $source
         for {set k 0} {$k < 10} {incr k} {
             lappend columns $drain $source
         }
-        lappend rows R$name p over [list \
-            [list $name pfet_01v8_lvt 20 8 20 $columns [lrepeat 20 $gate]]]
+        set devices [list [list $name pfet_01v8_lvt 20 8 20 $columns [lrepeat 20 $gate]]]
+        if {$channel ne ""} {
+            lappend devices \
+                [list XMSPD$channel pfet_01v8_lvt 4 0.35 1 [list cd_$channel idac_$channel] [list en_${channel}_n]] \
+                [list XMB$channel pfet_01v8_lvt 1 4 2 [list VDD vcas_$channel VDD] [list vcas_$channel vcas_$channel]] \
+                [list XMOFF$channel pfet_01v8 0.42 8 1 [list VDD vcas_$channel] [list en_$channel]]
+        }
+        lappend rows R$name p over $devices
     }
 
     # MIRROR UNITS
@@ -155,12 +154,13 @@ proc lerbias_core::kind {model w l nf} {
 }
 
 # Geometry of a device relative to its origin: half width, diffusion top and bottom, the
-# top of the gate contacts (or of the resistor's upper heads), and the x of column k.
+# top of its gate contacts, and its finger pitch. R_s lies on its side, so its half width
+# and height are its length and width.
 proc lerbias_core::shape {model w l nf} {
     if {[string match res_* $model]} {
-        set half [expr {($nf * 1.89 - 0.08) / 2.0}]
-        set head [expr {$l / 2.0 + 2.05}]
-        return [list $half $head [expr {-$head}] $head 1.89]
+        set half [expr {$l / 2.0 + 2.28}]
+        set high [expr {($nf * 1.89 - 0.08) / 2.0}]
+        return [list $half $high [expr {-$high}] $high 1.89]
     }
     set pitch [expr {$l + 0.29}]
     if {[string match pfet* $model]} {
@@ -190,88 +190,99 @@ proc lerbias_core::want {band net x} {
     dict lappend vias [list $band $net] $x
 }
 
-# FLOORPLAN
-# Rows are stacked from the bottom. Every net that reaches more than one band of tracks gets
-# a metal3 column in the spine on the left, and each of its tracks runs to that column.
-proc lerbias_core::plan {} {
+# Source and drain nets of each row, and gate nets; the supply comes first.
+proc lerbias_core::bands {} {
     variable rows
-    variable ports
-    variable probed
-    variable spine {}
     set bands {}
     foreach {name type mode devices} $rows {
         set gate_nets {}
         set sd_nets [expr {$type eq "p" ? "VDD" : "VSS"}]
         foreach device $devices {
-            lassign $device - model w l nf columns gates
-            lappend gate_nets {*}$gates
-            if {[string match res_* $model]} {
-                lappend sd_nets {*}$columns
-            } else {
-                lappend sd_nets {*}$columns
+            if {$device eq "ring"} {
+                continue
             }
+            lassign $device - model w l nf columns gates
+            lappend sd_nets {*}$columns
+            lappend gate_nets {*}$gates
         }
         dict set bands $name.g [uniq $gate_nets]
         dict set bands $name.s [uniq $sd_nets]
     }
-    set count {}
-    dict for {band nets} $bands {
-        foreach net $nets {
-            dict incr count $net
-        }
-    }
-    foreach net [concat $ports $probed] {
-        dict set count $net 99
-    }
-    dict for {net n} $count {
-        if {$n > 1} {
-            lappend spine $net
-        }
-    }
     return $bands
+}
+
+# A tap strip in li, with contacts along it
+proc lerbias_core::tap {type x1 y1 x2 y2} {
+    rect [expr {$type eq "p" ? "nsd" : "psd"}] $x1 $y1 $x2 $y2
+    rect li [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y2 - 0.08}]
+    rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+}
+
+# R_s on its side: the middle strip's left head to its track by a metal2 jog past the
+# dummy's head, every other head to VSS. The lower dummy head takes the tap below.
+proc lerbias_core::resistor {name x y l nets row tap_y} {
+    variable track_y
+    lassign $nets left right
+    set inner [expr {$l / 2.0 - 0.055}]
+    set outer [expr {$l / 2.0 + 2.05}]
+    set head_x [expr {$x - ($inner + $outer) / 2.0}]
+    set source_y [dict get $track_y [list $row.s $left]]
+    set vss_y [dict get $track_y [list $row.s $right]]
+
+    set jog_x [expr {$x - $outer - 1.0}]
+    via1 [expr {$x - $outer + 0.4}] $y
+    rect metal2 [expr {$jog_x - 0.19}] [expr {$y - 0.13}] [expr {$x - $outer + 0.59}] [expr {$y + 0.13}]
+    via1 $jog_x $y
+    rect metal1 [expr {$jog_x - 0.115}] [expr {$y - 0.19}] [expr {$jog_x + 0.115}] [expr {$source_y + 0.25}]
+    via1 $jog_x $source_y
+    want $row.s $left $jog_x
+
+    rect metal1 [expr {$head_x - 0.115}] [expr {$y + 2.4}] [expr {$head_x + 0.115}] [expr {$vss_y + 0.25}]
+    via1 $head_x $vss_y
+    want $row.s $right $head_x
+
+    rect metal1 [expr {$head_x - 0.115}] [expr {$tap_y + 0.1}] [expr {$head_x + 0.115}] [expr {$y - 2.4}]
+    rect mcon [expr {$head_x - 0.085}] [expr {$tap_y + 0.165}] [expr {$head_x + 0.085}] [expr {$tap_y + 0.335}]
+
+    set bar_x [expr {$x + ($inner + $outer) / 2.0}]
+    rect metal1 [expr {$bar_x - 0.4}] [expr {$y - 2.5}] [expr {$bar_x + 0.4}] [expr {$y + 2.5}]
+    rect metal1 [expr {$bar_x - 0.115}] [expr {$y + 2.4}] [expr {$bar_x + 0.115}] [expr {$vss_y + 0.25}]
+    via1 $bar_x $vss_y
+    want $row.s $right $bar_x
 }
 
 proc lerbias_core::draw {} {
     variable rows
     variable gap
     variable row_gap
+    variable row_x
     variable track_pitch
     variable spine_pitch
     variable vias
     variable track_y
-    variable spine
     variable ports
     variable probed
 
     load lerbias_core
-    set bands [plan]
-    set spine_x {}
-    set x 0.6
-    foreach net $spine {
-        dict set spine_x $net $x
-        set x [expr {$x + $spine_pitch}]
-    }
-    set row_x [expr {$x + 2.5}]
+    set bands [bands]
     set right 0
-
     set cursor 1.0
     foreach {name type mode devices} $rows {
         set sd_nets [dict get $bands $name.s]
         set gate_nets [dict get $bands $name.g]
         set supply [expr {$type eq "p" ? "VDD" : "VSS"}]
 
-        # Heights in the row: the tallest diffusion sets the row
         set tallest 0
-        set lowest 0
         foreach device $devices {
-            lassign $device - model w l nf - - at
-            lassign [shape $model $w $l $nf] half top bottom pad
-            if {$at eq ""} {
-                set tallest [expr {max($tallest, $top - $bottom)}]
+            if {$device eq "ring"} {
+                continue
             }
+            lassign $device - model w l nf
+            lassign [shape $model $w $l $nf] half top bottom
+            set tallest [expr {max($tallest, $top - $bottom)}]
         }
 
-        # SOURCE AND DRAIN TRACKS BELOW
+        # SOURCE AND DRAIN TRACKS
         set y $cursor
         if {$mode eq "below"} {
             foreach net $sd_nets {
@@ -280,8 +291,6 @@ proc lerbias_core::draw {} {
             }
             set y [expr {$y + $track_pitch}]
         }
-
-        # Substrate or well tap
         set tap_y [expr {$y + 0.2}]
         set diff_bottom [expr {$tap_y + 0.5 + 0.9}]
         set diff_top [expr {$diff_bottom + $tallest}]
@@ -292,72 +301,67 @@ proc lerbias_core::draw {} {
                 set y [expr {$y - $track_pitch}]
             }
         }
+        set pad_top [expr {$diff_top + 0.435}]
+        set upper_y [expr {$pad_top + 0.35}]
 
         # DEVICES
+        # Tops are aligned, so every gate contact sits at one height.
         set x $row_x
-        set pad_top $diff_top
+        set stubs {}
         foreach device $devices {
-            lassign $device device_name model w l nf columns gates at
-            lassign [shape $model $w $l $nf] half top bottom pad pitch
-            set origin_x [expr {$x + $half}]
-            if {$at ne ""} {
-                set origin_x [expr {$at + $half}]
-            }
-            set origin_y [expr {$diff_top - $top}]
-            set def [kind $model $w $l $nf]
-            select cell [getcell $def child 0 0 parent ${origin_x}um ${origin_y}um]
-            identify $device_name
-            select clear
-            if {$at eq ""} {
-                set x [expr {$origin_x + $half + $gap}]
-            }
-            set pad_top [expr {max($pad_top, $origin_y + $pad)}]
-
-            if {[string match res_* $model]} {
-                # Resistor strips: lower heads to the tracks below, upper heads to the
-                # gate tracks above
-                for {set k 0} {$k < $nf} {incr k} {
-                    set cx [expr {$origin_x + ($k - ($nf - 1) / 2.0) * $pitch}]
-                    set low [expr {$origin_y + $bottom}]
-                    set net [lindex $columns $k]
-                    set ty [dict get $track_y [list $name.s $net]]
-                    rect metal1 [expr {$cx - 0.115}] [expr {min($ty - 0.25, $low + 0.5)}] [expr {$cx + 0.115}] [expr {max($ty + 0.25, $low + 0.5)}]
-                    via1 $cx $ty
-                    want $name.s $net $cx
-                    set pad_y [expr {$origin_y + $pad}]
-                    dict lappend stubs $name [list $cx $pad_y [lindex $gates $k]]
-                }
+            if {$device eq "ring"} {
+                tap $type $x $tap_y [expr {$x + 0.5}] [expr {$upper_y + 0.5}]
+                set x [expr {$x + 0.5 + $gap}]
                 continue
             }
+            lassign $device device_name model w l nf columns gates
+            lassign [shape $model $w $l $nf] half top bottom pad pitch
+            if {[string match res_* $model]} {
+                set x [expr {$x + 1.5}]
+                set origin_x [expr {$x + $half}]
+                set origin_y [expr {$diff_bottom + $top}]
+                select cell [getcell [kind $model $w $l $nf] 90 child 0 0 parent ${origin_x}um ${origin_y}um]
+                identify $device_name
+                select clear
+                resistor $device_name $origin_x $origin_y $l $columns $name $tap_y
+                set x [expr {$origin_x + $half + $gap}]
+                continue
+            }
+            set origin_x [expr {$x + $half}]
+            set origin_y [expr {$diff_top - $top}]
+            select cell [getcell [kind $model $w $l $nf] child 0 0 parent ${origin_x}um ${origin_y}um]
+            identify $device_name
+            select clear
+            set x [expr {$origin_x + $half + $gap}]
+
+            set low [expr {$origin_y + $bottom}]
             for {set k 0} {$k <= $nf} {incr k} {
                 set cx [expr {$origin_x + ($k - $nf / 2.0) * $pitch}]
                 set net [lindex $columns $k]
                 set ty [dict get $track_y [list $name.s $net]]
-                set low [expr {$origin_y + $bottom}]
-                if {$ty < $low} {
+                if {$ty > $diff_top - 0.2} {
+                    error "$device_name: track $net at $ty is above its diffusion"
+                } elseif {$ty < $low + 0.25} {
                     rect metal1 [expr {$cx - 0.115}] [expr {$ty - 0.25}] [expr {$cx + 0.115}] [expr {$low + 0.1}]
-                } elseif {$ty > $origin_y + $top - 0.2 || $ty < $low + 0.2} {
-                    error "$device_name: track $net at $ty misses column $k"
                 }
                 via1 $cx $ty
                 want $name.s $net $cx
             }
             for {set k 0} {$k < $nf} {incr k} {
                 set cx [expr {$origin_x + ($k - ($nf - 1) / 2.0) * $pitch}]
-                dict lappend stubs $name [list $cx [expr {$origin_y + $pad}] [lindex $gates $k]]
+                lappend stubs [list $cx [expr {$origin_y + $pad}] [lindex $gates $k]]
             }
         }
         set row_right [expr {$x - $gap}]
         set right [expr {max($right, $row_right)}]
 
-        # GATE TRACKS ABOVE, OVER THE UPPER TAP
-        set upper_y [expr {$pad_top + 0.35}]
+        # GATE TRACKS, OVER THE UPPER TAP
         set y [expr {$upper_y + 0.6}]
         foreach net $gate_nets {
             set y [expr {$y + $track_pitch}]
             dict set track_y [list $name.g $net] $y
         }
-        foreach stub [dict get $stubs $name] {
+        foreach stub $stubs {
             lassign $stub cx pad_y net
             set ty [dict get $track_y [list $name.g $net]]
             rect metal1 [expr {$cx - 0.115}] [expr {$pad_y - 0.1}] [expr {$cx + 0.115}] [expr {$ty + 0.25}]
@@ -367,13 +371,11 @@ proc lerbias_core::draw {} {
         set row_top [expr {$y + $track_pitch}]
 
         # TAPS
-        # A tap strip below the diffusion and one above the gate contacts, in li alone under
-        # the columns and stubs. A column at their left ends joins both to the supply track.
+        # A strip below the diffusion and one above the gate contacts, in li alone under the
+        # columns and stubs. A column at their left ends joins both to the supply track.
         set tap_x [expr {$row_x - 1.0}]
         foreach y [list $tap_y $upper_y] {
-            rect [expr {$type eq "p" ? "nsd" : "psd"}] [expr {$tap_x - 0.4}] $y $row_right [expr {$y + 0.5}]
-            rect li [expr {$tap_x - 0.3}] [expr {$y + 0.08}] [expr {$row_right - 0.1}] [expr {$y + 0.42}]
-            rect [expr {$type eq "p" ? "nsc" : "psc"}] [expr {$tap_x - 0.2}] [expr {$y + 0.165}] [expr {$row_right - 0.2}] [expr {$y + 0.335}]
+            tap $type [expr {$tap_x - 0.4}] $y $row_right [expr {$y + 0.5}]
             rect mcon [expr {$tap_x - 0.085}] [expr {$y + 0.165}] [expr {$tap_x + 0.085}] [expr {$y + 0.335}]
         }
         set ty [dict get $track_y [list $name.s $supply]]
@@ -387,8 +389,47 @@ proc lerbias_core::draw {} {
         set cursor [expr {$row_top + $row_gap}]
     }
     set top [expr {$cursor - $row_gap + 0.5}]
+    set width [expr {$right + 1.0}]
 
-    # TRACKS AND SPINE
+    # SPINE
+    # Every net that reaches more than one band of tracks gets a metal3 column over the rows,
+    # as near the middle of its vias as a free place allows, and each of its tracks runs to it.
+    set reach {}
+    dict for {key xs} $vias {
+        lassign $key band net
+        dict lappend reach $net {*}$xs
+        dict incr count $net
+    }
+    foreach net [concat $ports $probed] {
+        dict set count $net 99
+    }
+    set spine_x {}
+    set taken {}
+    dict for {net n} $count {
+        if {$n < 2} {
+            continue
+        }
+        set xs [lsort -real [dict get $reach $net]]
+        set middle [lindex $xs [expr {[llength $xs] / 2}]]
+        set slot [expr {round(($middle - $row_x) / $spine_pitch)}]
+        set last [expr {int(($width - $row_x - 1.0) / $spine_pitch)}]
+        for {set step 0} {1} {incr step} {
+            set free {}
+            foreach candidate [list [expr {$slot - $step}] [expr {$slot + $step}]] {
+                if {$candidate >= 0 && $candidate <= $last && $candidate ni $taken} {
+                    lappend free $candidate
+                }
+            }
+            if {$free ne ""} {
+                break
+            }
+        }
+        set slot [lindex $free 0]
+        lappend taken $slot
+        dict set spine_x $net [expr {$row_x + 0.5 + $slot * $spine_pitch}]
+    }
+
+    # TRACKS
     set spine_low {}
     set spine_high {}
     dict for {key xs} $vias {
@@ -399,6 +440,7 @@ proc lerbias_core::draw {} {
         if {[dict exists $spine_x $net]} {
             set sx [dict get $spine_x $net]
             set x1 [expr {min($x1, $sx)}]
+            set x2 [expr {max($x2, $sx)}]
             via2 $sx $y
             if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {
                 dict set spine_low $net $y
@@ -418,11 +460,12 @@ proc lerbias_core::draw {} {
     }
 
     # PORTS AND PROBED NETS
-    # Ports on the spine's foot at the cell's lower edge, probed nets where their column starts.
+    # Ports at the foot of their columns on the cell's lower edge, probed nets where their
+    # column starts.
     set index 1
     foreach net $ports {
         set sx [dict get $spine_x $net]
-        box [expr {$sx - 0.17}]um 0um [expr {$sx + 0.17}]um 0.6um
+        box values [expr {$sx - 0.17}]um 0um [expr {$sx + 0.17}]um 0.6um
         label $net FreeSans 0.3 0 0 0 c metal3
         port make $index
         incr index
@@ -430,11 +473,10 @@ proc lerbias_core::draw {} {
     foreach net $probed {
         set sx [dict get $spine_x $net]
         set low [dict get $spine_low $net]
-        box [expr {$sx - 0.17}]um [expr {$low - 0.3}]um [expr {$sx + 0.17}]um [expr {$low + 0.3}]um
+        box values [expr {$sx - 0.17}]um [expr {$low - 0.3}]um [expr {$sx + 0.17}]um [expr {$low + 0.3}]um
         label $net FreeSans 0.3 0 0 0 c metal3
     }
 
-    set width [expr {$right + 1.0}]
     puts [format "core area %.0f um2 (%.1f x %.1f um)" [expr {$width * $top}] $width $top]
 }
 
