@@ -2,7 +2,7 @@ namespace eval lerbias_core {
     variable track_pitch 0.72   ;# metal2 tracks, 0.32 um wide
     variable spine_pitch 0.7    ;# metal3 columns, 0.34 um wide
     variable gap 1.0            ;# between device bounding boxes in a row
-    variable row_gap 1.2
+    variable row_gap 0.35
     variable row_x 3.0
     variable defs {}            ;# one generated cell per device kind
     variable vias {}            ;# band net -> x of every via on that track
@@ -18,7 +18,6 @@ namespace eval lerbias_core {
     # LOGIC, SWITCHES AND SMALL NMOS
     lappend rows N2 n below {
         {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
-        {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
         {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
         {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
         {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
@@ -27,20 +26,14 @@ namespace eval lerbias_core {
         {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
         {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
         {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
-        {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
-        {XMENA nfet_01v8 1 0.5 2 {VSS tail_a VSS} {en_a en_a}}
         {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
         {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
         {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
         {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
-        {XMSB nfet_01v8 5 4 2 {tail_b vcas_b tail_b} {nbias nbias}}
-        {XMENB nfet_01v8 1 0.5 2 {VSS tail_b VSS} {en_b en_b}}
         {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
         {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
         {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
         {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
-        {XMSC nfet_01v8 5 4 2 {tail_c vcas_c tail_c} {nbias nbias}}
-        {XMENC nfet_01v8 1 0.5 2 {VSS tail_c VSS} {en_c en_c}}
         {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
         {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
         {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
@@ -60,23 +53,20 @@ namespace eval lerbias_core {
         ring
         {XMNC2 nfet_01v8 10 2 2 {d2 pbias d2} {ncas ncas}}
         {XRS res_high_po_1p41 1.41 34.2 3 {source VSS} {}}
+        {XMS nfet_01v8 5 4 1 {tail vcas} {nbias}}
+        {XMSA nfet_01v8 5 4 2 {tail_a vcas_a tail_a} {nbias nbias}}
+        {XMENA nfet_01v8 1 0.5 2 {VSS tail_a VSS} {en_a en_a}}
+        {XMSB nfet_01v8 5 4 2 {tail_b vcas_b tail_b} {nbias nbias}}
+        {XMENB nfet_01v8 1 0.5 2 {VSS tail_b VSS} {en_b en_b}}
+        {XMSC nfet_01v8 5 4 2 {tail_c vcas_c tail_c} {nbias nbias}}
+        {XMENC nfet_01v8 1 0.5 2 {VSS tail_c VSS} {en_c en_c}}
     }
 
-    # PMOS CASCODES, WITH THE SMALL PMOS AT THEIR ENDS
+    # PMOS CASCODES, WITH THE SMALL PMOS AT THE ROWS' ENDS
     # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
     lappend rows P7 p over {
         {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
         {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
-        {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}}
-        {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}}
-        {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
-        {XMCPV pfet_01v8 1 0.5 2 {pbias VDD vcas} {en en}}
-        {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}}
-        {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}}
-        {XMINJ pfet_01v8 0.42 1 2 {nbias VDD ncas} {kick_n kick_n}}
-        {XMIPA pfet_01v8 1 0.5 1 {VDD en_a_n} {en_a}}
-        {XMIPB pfet_01v8 1 0.5 1 {VDD en_b_n} {en_b}}
-        {XMIPC pfet_01v8 1 0.5 1 {VDD en_c_n} {en_c}}
     }
     lappend rows C4 p over {
         {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
@@ -96,7 +86,12 @@ namespace eval lerbias_core {
             lappend devices \
                 [list XMSPD$channel pfet_01v8_lvt 4 0.35 1 [list cd_$channel idac_$channel] [list en_${channel}_n]] \
                 [list XMB$channel pfet_01v8_lvt 1 4 2 [list VDD vcas_$channel VDD] [list vcas_$channel vcas_$channel]] \
-                [list XMOFF$channel pfet_01v8 0.42 8 1 [list VDD vcas_$channel] [list en_$channel]]
+                [list XMOFF$channel pfet_01v8 0.42 8 1 [list VDD vcas_$channel] [list en_$channel]] \
+                [list XMIP$channel pfet_01v8 1 0.5 1 [list VDD en_${channel}_n] [list en_$channel]]
+        } elseif {$name eq "XMC1"} {
+            lappend devices \
+                {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}} \
+                {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
         }
         lappend rows R$name p over $devices
     }
@@ -107,7 +102,12 @@ namespace eval lerbias_core {
     set gates [concat VDD [lrepeat 10 pbias] VDD]
     lappend rows P2 p over [list \
         [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
-        {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}}]
+        {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}} \
+        {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}} \
+        {XMCPV pfet_01v8 1 0.5 2 {pbias VDD vcas} {en en}} \
+        {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}} \
+        {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}} \
+        {XMINJ pfet_01v8 0.42 1 2 {nbias VDD ncas} {kick_n kick_n}}]
     lappend rows P1 p over [list \
         [list XMROW1 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD xd_a VDD xd_b VDD x1 VDD xd_c VDD x2 VDD VDD} $gates] \
         {XMUB pfet_01v8_lvt 10 8 8 {VDD VDD xb_a VDD xb_b VDD xb_c VDD VDD} {VDD pbias pbias pbias pbias pbias pbias VDD}}]
@@ -190,10 +190,21 @@ proc lerbias_core::want {band net x} {
     dict lappend vias [list $band $net] $x
 }
 
-# Source and drain nets of each row, and gate nets; the supply comes first.
+# Source and drain nets of each row, and gate nets; the supply comes first. A net on one
+# diffusion column alone (inside a series stack) needs no track.
 proc lerbias_core::bands {} {
     variable rows
+    variable bare
     set bands {}
+    set uses {}
+    foreach {name type mode devices} $rows {
+        foreach device $devices {
+            foreach net [concat [lindex $device 5] [lindex $device 6]] {
+                dict incr uses $net
+            }
+        }
+    }
+    set bare [dict keys [dict filter $uses value 1]]
     foreach {name type mode devices} $rows {
         set gate_nets {}
         set sd_nets [expr {$type eq "p" ? "VDD" : "VSS"}]
@@ -202,7 +213,11 @@ proc lerbias_core::bands {} {
                 continue
             }
             lassign $device - model w l nf columns gates
-            lappend sd_nets {*}$columns
+            foreach net $columns {
+                if {$net ni $bare} {
+                    lappend sd_nets $net
+                }
+            }
             lappend gate_nets {*}$gates
         }
         dict set bands $name.g [uniq $gate_nets]
@@ -262,6 +277,7 @@ proc lerbias_core::draw {} {
     variable track_y
     variable ports
     variable probed
+    variable bare
 
     load lerbias_core
     set bands [bands]
@@ -292,7 +308,7 @@ proc lerbias_core::draw {} {
             set y [expr {$y + $track_pitch}]
         }
         set tap_y [expr {$y + 0.2}]
-        set diff_bottom [expr {$tap_y + 0.5 + 0.9}]
+        set diff_bottom [expr {$tap_y + 0.5 + 0.45}]
         set diff_top [expr {$diff_bottom + $tallest}]
         if {$mode eq "over"} {
             set y [expr {$diff_top - 0.6}]
@@ -338,6 +354,9 @@ proc lerbias_core::draw {} {
             for {set k 0} {$k <= $nf} {incr k} {
                 set cx [expr {$origin_x + ($k - $nf / 2.0) * $pitch}]
                 set net [lindex $columns $k]
+                if {$net in $bare} {
+                    continue
+                }
                 set ty [dict get $track_y [list $name.s $net]]
                 if {$ty > $diff_top - 0.2} {
                     error "$device_name: track $net at $ty is above its diffusion"
@@ -356,7 +375,7 @@ proc lerbias_core::draw {} {
         set right [expr {max($right, $row_right)}]
 
         # GATE TRACKS, OVER THE UPPER TAP
-        set y [expr {$upper_y + 0.6}]
+        set y [expr {$pad_top + 0.45 - $track_pitch}]
         foreach net $gate_nets {
             set y [expr {$y + $track_pitch}]
             dict set track_y [list $name.g $net] $y
@@ -368,7 +387,7 @@ proc lerbias_core::draw {} {
             via1 $cx $ty
             want $name.g $net $cx
         }
-        set row_top [expr {$y + $track_pitch}]
+        set row_top [expr {$y + 0.45}]
 
         # TAPS
         # A strip below the diffusion and one above the gate contacts, in li alone under the
@@ -383,12 +402,12 @@ proc lerbias_core::draw {} {
         via1 $tap_x $ty
         want $name.s $supply $tap_x
         if {$type eq "p"} {
-            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {$upper_y + 0.9}]
+            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {max($upper_y + 0.9, $row_top + $row_gap)}]
         }
 
         set cursor [expr {$row_top + $row_gap}]
     }
-    set top [expr {$cursor - $row_gap + 0.5}]
+    set top [expr {$cursor + 0.3}]
     set width [expr {$right + 1.0}]
 
     # SPINE
