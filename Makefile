@@ -91,8 +91,11 @@ antenna: $(LAYOUT) layout/antenna.tcl
 	  echo "antenna check violated: $$areas areas"; exit 1; fi; \
 	  echo "antenna check clean: 0 areas"
 
-# The committed picture of the drawn channel
+# The committed pictures of the drawn cells
 doc/lerbias_channel.png: $(LAYOUT) layout/render_layout.py
+	$(PYTHON_EXE) layout/render_layout.py $< $@
+
+doc/lerbias_core.png: $(CORE_LAYOUT) layout/render_layout.py
 	$(PYTHON_EXE) layout/render_layout.py $< $@
 
 # ONE BENCH AT ONE CORNER

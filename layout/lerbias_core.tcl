@@ -10,35 +10,10 @@ namespace eval lerbias_core {
     variable rows {}
 
     # Each row lists its devices as {name kind w l nf columns gates}: columns are the
-    # diffusion nets from left to right, gates the net of each finger. A row of kind p or n
-    # has its gate tracks above; its source and drain tracks run over the tallest fingers
+    # diffusion nets from left to right, gates the net of each finger. A row of kind p, n or
+    # pn has its gate tracks above; its source and drain tracks run over the tallest fingers
     # (over) or below every device (below). The entry ring puts a tap across the row. Rows
     # are listed from the bottom.
-
-    # LOGIC, SWITCHES AND SMALL NMOS
-    lappend rows N2 n below {
-        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
-        {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
-        {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
-        {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
-        {XMCN nfet_01v8 1 0.5 1 {VSS nbias} {enb}}
-        {XMCNC nfet_01v8 0.42 0.5 1 {VSS ncas} {enb}}
-        {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
-        {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
-        {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
-        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
-        {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
-        {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
-        {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
-        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
-        {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
-        {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
-        {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
-        {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
-        {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
-        {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
-        {XMPDC nfet_01v8 0.42 0.5 2 {cd_c VSS cb_c} {en_c_n en_c_n}}
-    }
 
     # BETA MULTIPLIER PAIR AND R_S
     # Every device of the pair is two fingers. MN1 sits between the two halves of MN2, each
@@ -64,9 +39,33 @@ namespace eval lerbias_core {
 
     # PMOS CASCODES, WITH THE SMALL PMOS AT THE ROWS' ENDS
     # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
-    lappend rows P7 p over {
+    # The last cascode shares its row with the logic, the switches and the long NMOS stack,
+    # whose columns reach down to the tracks over the cascode.
+    lappend rows P7 pn over {
         {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
         {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
+        split
+        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
+        {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
+        {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
+        {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
+        {XMCN nfet_01v8 1 0.5 1 {VSS nbias} {enb}}
+        {XMCNC nfet_01v8 0.42 0.5 1 {VSS ncas} {enb}}
+        {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
+        {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
+        {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
+        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
+        {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
+        {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
+        {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
+        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
+        {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
+        {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
+        {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
+        {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
+        {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
+        {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
+        {XMPDC nfet_01v8 0.42 0.5 2 {cd_c VSS cb_c} {en_c_n en_c_n}}
     }
     lappend rows C4 p over {
         {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
@@ -207,9 +206,9 @@ proc lerbias_core::bands {} {
     set bare [dict keys [dict filter $uses value 1]]
     foreach {name type mode devices} $rows {
         set gate_nets {}
-        set sd_nets [expr {$type eq "p" ? "VDD" : "VSS"}]
+        set sd_nets [dict get {p VDD n VSS pn {VDD VSS}} $type]
         foreach device $devices {
-            if {$device eq "ring"} {
+            if {$device in {ring split}} {
                 continue
             }
             lassign $device - model w l nf columns gates
@@ -286,11 +285,10 @@ proc lerbias_core::draw {} {
     foreach {name type mode devices} $rows {
         set sd_nets [dict get $bands $name.s]
         set gate_nets [dict get $bands $name.g]
-        set supply [expr {$type eq "p" ? "VDD" : "VSS"}]
 
         set tallest 0
         foreach device $devices {
-            if {$device eq "ring"} {
+            if {$device in {ring split}} {
                 continue
             }
             lassign $device - model w l nf
@@ -322,12 +320,20 @@ proc lerbias_core::draw {} {
 
         # DEVICES
         # Tops are aligned, so every gate contact sits at one height.
+        # A row of kind pn holds PMOS, then split, then NMOS, each part with its own taps.
         set x $row_x
         set stubs {}
+        set sections [list [list [string index $type 0] $row_x]]
         foreach device $devices {
             if {$device eq "ring"} {
                 tap $type $x $tap_y [expr {$x + 0.5}] [expr {$upper_y + 0.5}]
                 set x [expr {$x + 0.5 + $gap}]
+                continue
+            }
+            if {$device eq "split"} {
+                lset sections 0 [list {*}[lindex $sections 0] [expr {$x - $gap}]]
+                set x [expr {$x - $gap + 3.5}]
+                lappend sections [list n $x]
                 continue
             }
             lassign $device device_name model w l nf columns gates
@@ -392,17 +398,24 @@ proc lerbias_core::draw {} {
         # TAPS
         # A strip below the diffusion and one above the gate contacts, in li alone under the
         # columns and stubs. A column at their left ends joins both to the supply track.
-        set tap_x [expr {$row_x - 1.0}]
-        foreach y [list $tap_y $upper_y] {
-            tap $type [expr {$tap_x - 0.4}] $y $row_right [expr {$y + 0.5}]
-            rect mcon [expr {$tap_x - 0.085}] [expr {$y + 0.165}] [expr {$tap_x + 0.085}] [expr {$y + 0.335}]
+        if {[llength [lindex $sections end]] == 2} {
+            lset sections end [list {*}[lindex $sections end] $row_right]
         }
-        set ty [dict get $track_y [list $name.s $supply]]
-        rect metal1 [expr {$tap_x - 0.115}] [expr {min($ty, $tap_y) - 0.25}] [expr {$tap_x + 0.115}] [expr {$upper_y + 0.5}]
-        via1 $tap_x $ty
-        want $name.s $supply $tap_x
-        if {$type eq "p"} {
-            rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$row_right + 0.4}] [expr {max($upper_y + 0.9, $row_top + $row_gap)}]
+        foreach section $sections {
+            lassign $section part left section_right
+            set supply [dict get {p VDD n VSS} $part]
+            set tap_x [expr {$left - 1.0}]
+            foreach y [list $tap_y $upper_y] {
+                tap $part [expr {$tap_x - 0.4}] $y $section_right [expr {$y + 0.5}]
+                rect mcon [expr {$tap_x - 0.085}] [expr {$y + 0.165}] [expr {$tap_x + 0.085}] [expr {$y + 0.335}]
+            }
+            set ty [dict get $track_y [list $name.s $supply]]
+            rect metal1 [expr {$tap_x - 0.115}] [expr {min($ty, $tap_y) - 0.25}] [expr {$tap_x + 0.115}] [expr {$upper_y + 0.5}]
+            via1 $tap_x $ty
+            want $name.s $supply $tap_x
+            if {$part eq "p"} {
+                rect nwell [expr {$tap_x - 0.8}] [expr {$tap_y - 0.4}] [expr {$section_right + 0.4}] [expr {max($upper_y + 0.9, $row_top + $row_gap)}]
+            }
         }
 
         set cursor [expr {$row_top + $row_gap}]
