@@ -97,7 +97,8 @@ namespace eval lerbias_core {
 
     # MIRROR UNITS
     # MP2 and the four outputs of the same unit in two rows of two-finger units, each
-    # device once in each row at mirrored places, with a dummy finger at each row end.
+    # device once in each row at mirrored places, with a dummy finger at each row end. MPN
+    # and MSP follow in the second row, then the cascode bias and the start-up's PMOS.
     set gates [concat VDD [lrepeat 10 pbias] VDD]
     lappend rows P2 p over [list \
         [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
