@@ -11,16 +11,16 @@ namespace eval lerbias_core {
 
     # Each row lists its devices as {name kind w l nf columns gates}: columns are the
     # diffusion nets from left to right, gates the net of each finger. A row of kind p, n or
-    # pn has its gate tracks above; its source and drain tracks run over the tallest fingers
-    # (over) or below every device (below). The entry ring puts a tap across the row. Rows
-    # are listed from the bottom.
+    # pn has its gate tracks above and its source and drain tracks over the tallest fingers,
+    # where the shorter devices' columns reach down to them. The entry ring puts a tap across
+    # the row. Rows are listed from the bottom.
 
     # BETA MULTIPLIER PAIR AND R_S
     # Every device of the pair is two fingers. MN1 sits between the two halves of MN2, each
     # half with a dummy finger at its outer end and MN1 with one on each side, and a tap
     # closes the ring at each end. Every dummy has all its terminals on one net. R_s lies
     # along the foot of the row, its middle strip between two dummy strips.
-    lappend rows N1 n over {
+    lappend rows N1 n {
         ring
         {XMN2L nfet_01v8 20 4 9 {source source d2 source d2 source d2 source d2 source} {source nbias nbias nbias nbias nbias nbias nbias nbias}}
         {XMN1 nfet_01v8 20 4 4 {VSS VSS nbias VSS VSS} {VSS nbias nbias VSS}}
@@ -41,7 +41,7 @@ namespace eval lerbias_core {
     # Fingers of 20 um keep every point of the diffusion within reach of the well taps.
     # The last cascode shares its row with the logic, the switches and the long NMOS stack,
     # whose columns reach down to the tracks over the cascode.
-    lappend rows P7 pn over {
+    lappend rows P7 pn {
         {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
         {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
         split
@@ -67,7 +67,7 @@ namespace eval lerbias_core {
         {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
         {XMPDC nfet_01v8 0.42 0.5 2 {cd_c VSS cb_c} {en_c_n en_c_n}}
     }
-    lappend rows C4 p over {
+    lappend rows C4 p {
         {XMCBA pfet_01v8_lvt 20 8 10 {xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a cb_a xb_a} {vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a vcas_a}}
         {XMCBB pfet_01v8_lvt 20 8 10 {xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b cb_b xb_b} {vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b vcas_b}}
         {XMSPBA pfet_01v8_lvt 4 0.35 1 {cb_a ibias_a} {en_a_n}}
@@ -92,7 +92,7 @@ namespace eval lerbias_core {
                 {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}} \
                 {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
         }
-        lappend rows R$name p over $devices
+        lappend rows R$name p $devices
     }
 
     # MIRROR UNITS
@@ -100,7 +100,7 @@ namespace eval lerbias_core {
     # device once in each row at mirrored places, with a dummy finger at each row end. MPN
     # and MSP follow in the second row, then the cascode bias and the start-up's PMOS.
     set gates [concat VDD [lrepeat 10 pbias] VDD]
-    lappend rows P2 p over [list \
+    lappend rows P2 p [list \
         [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
         {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}} \
         {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}} \
@@ -108,7 +108,7 @@ namespace eval lerbias_core {
         {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}} \
         {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}} \
         {XMINJ pfet_01v8 0.42 1 2 {nbias VDD ncas} {kick_n kick_n}}]
-    lappend rows P1 p over [list \
+    lappend rows P1 p [list \
         [list XMROW1 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD xd_a VDD xd_b VDD x1 VDD xd_c VDD x2 VDD VDD} $gates] \
         {XMUB pfet_01v8_lvt 10 8 8 {VDD VDD xb_a VDD xb_b VDD xb_c VDD VDD} {VDD pbias pbias pbias pbias pbias pbias VDD}}]
 
@@ -197,7 +197,7 @@ proc lerbias_core::bands {} {
     variable bare
     set bands {}
     set uses {}
-    foreach {name type mode devices} $rows {
+    foreach {name type devices} $rows {
         foreach device $devices {
             foreach net [concat [lindex $device 5] [lindex $device 6]] {
                 dict incr uses $net
@@ -205,7 +205,7 @@ proc lerbias_core::bands {} {
         }
     }
     set bare [dict keys [dict filter $uses value 1]]
-    foreach {name type mode devices} $rows {
+    foreach {name type devices} $rows {
         set gate_nets {}
         set sd_nets [dict get {p VDD n VSS pn {VDD VSS}} $type]
         foreach device $devices {
@@ -283,7 +283,7 @@ proc lerbias_core::draw {} {
     set bands [bands]
     set right 0
     set cursor 1.0
-    foreach {name type mode devices} $rows {
+    foreach {name type devices} $rows {
         set sd_nets [dict get $bands $name.s]
         set gate_nets [dict get $bands $name.g]
 
@@ -298,23 +298,16 @@ proc lerbias_core::draw {} {
         }
 
         # SOURCE AND DRAIN TRACKS
-        set y $cursor
-        if {$mode eq "below"} {
-            foreach net $sd_nets {
-                set y [expr {$y + $track_pitch}]
-                dict set track_y [list $name.s $net] $y
-            }
-            set y [expr {$y + $track_pitch}]
-        }
-        set tap_y [expr {$y + 0.2}]
+        set tap_y [expr {$cursor + 0.2}]
         set diff_bottom [expr {$tap_y + 0.5 + 0.45}]
         set diff_top [expr {$diff_bottom + $tallest}]
-        if {$mode eq "over"} {
-            set y [expr {$diff_top - 0.6}]
-            foreach net $sd_nets {
-                dict set track_y [list $name.s $net] $y
-                set y [expr {$y - $track_pitch}]
-            }
+        set y [expr {$diff_top - 0.6}]
+        foreach net $sd_nets {
+            dict set track_y [list $name.s $net] $y
+            set y [expr {$y - $track_pitch}]
+        }
+        if {$y + $track_pitch < $diff_bottom + 0.3} {
+            error "row $name: [llength $sd_nets] tracks do not fit over its fingers"
         }
         set pad_top [expr {$diff_top + 0.435}]
         set upper_y [expr {$pad_top + 0.35}]
@@ -365,9 +358,7 @@ proc lerbias_core::draw {} {
                     continue
                 }
                 set ty [dict get $track_y [list $name.s $net]]
-                if {$ty > $diff_top - 0.2} {
-                    error "$device_name: track $net at $ty is above its diffusion"
-                } elseif {$ty < $low + 0.25} {
+                if {$ty < $low + 0.25} {
                     rect metal1 [expr {$cx - 0.115}] [expr {$ty - 0.25}] [expr {$cx + 0.115}] [expr {$low + 0.1}]
                 }
                 via1 $cx $ty
