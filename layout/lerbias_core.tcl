@@ -235,7 +235,7 @@ proc lerbias_core::tap {type x1 y1 x2 y2} {
 
 # R_s on its side: the middle strip's left head to its track by a metal2 jog past the
 # dummy's head, every other head to VSS. The lower dummy head takes the tap below.
-proc lerbias_core::resistor {name x y l nets row tap_y} {
+proc lerbias_core::resistor {x y l nets row tap_y} {
     variable track_y
     lassign $nets left right
     set inner [expr {$l / 2.0 - 0.055}]
@@ -339,7 +339,7 @@ proc lerbias_core::draw {} {
                 select cell [getcell [kind $model $w $l $nf] 90 child 0 0 parent ${origin_x}um ${origin_y}um]
                 identify $device_name
                 select clear
-                resistor $device_name $origin_x $origin_y $l $columns $name $tap_y
+                resistor $origin_x $origin_y $l $columns $name $tap_y
                 set x [expr {$origin_x + $half + $gap}]
                 continue
             }
