@@ -84,7 +84,7 @@ namespace eval lerbias_core {
         if {$channel ne ""} {
             lappend devices \
                 [list XMSPD$channel pfet_01v8_lvt 4 0.35 1 [list cd_$channel idac_$channel] [list en_${channel}_n]] \
-                [list XMB$channel pfet_01v8_lvt 1 4 2 [list VDD vcas_$channel VDD] [list vcas_$channel vcas_$channel]] \
+                [list XMB$channel pfet_01v8_lvt 1 6 2 [list VDD vcas_$channel VDD] [list vcas_$channel vcas_$channel]] \
                 [list XMOFF$channel pfet_01v8 0.42 8 1 [list VDD vcas_$channel] [list en_$channel]] \
                 [list XMIP$channel pfet_01v8 1 0.5 1 [list VDD en_${channel}_n] [list en_$channel]]
         } elseif {$name eq "XMC1"} {
@@ -103,7 +103,7 @@ namespace eval lerbias_core {
     lappend rows P2 p [list \
         [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
         {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}} \
-        {XMB pfet_01v8_lvt 1 4 1 {VDD vcas} {vcas}} \
+        {XMB pfet_01v8_lvt 1 6 1 {VDD vcas} {vcas}} \
         {XMCPV pfet_01v8 1 0.5 2 {pbias VDD vcas} {en en}} \
         {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}} \
         {XMPK pfet_01v8 0.42 0.5 2 {kick VDD kick_n} {sense kick}} \
