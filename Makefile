@@ -1,7 +1,7 @@
 CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter lerbias_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice build/netlist/lerbias_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := lerbias_channel lerbias_decap
+DRAWN := lerbias_core lerbias_channel lerbias_decap
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 LEFS := $(DRAWN:%=build/lef/%.lef)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -51,6 +51,7 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$@ was not written"; exit 1; }
 	@grep -h "^[a-z]* area [0-9]" build/layout/$*.log
+
 
 # OWN LAYOUT CHECKS
 # signoff's DRC has no capm.10 and runs no antenna rules, so both run here on every drawn
