@@ -194,7 +194,7 @@ model-fault: netlists layout
 	rm -rf $(MODEL_FAULT)
 	mkdir -p $(MODEL_FAULT)/src
 	git ls-files -z --cached --others --exclude-standard | tar --null -T - -cf - | tar -xf - -C $(MODEL_FAULT)/src
-	cd $(MODEL_FAULT)/src && patch -p1 < tests/faults/rs_half_length.patch
+	cd $(MODEL_FAULT)/src && patch -p1 < tests/faults/core_rs_half_length.patch
 	$(MAKE) -C $(MODEL_FAULT)/src netlists layout
 	signoff sim $(CONFIG) model --corner tt --out $(MODEL_FAULT)/clean
 	cd $(MODEL_FAULT)/src && signoff sim $(CONFIG) model --corner tt --out build/model
