@@ -310,11 +310,13 @@ a bench with separate grids for the reference and the LNA.
      - The 5 pF at the string top, drawn inside the channel, would put a pole near 0.9 MHz below
        the follower's crossing and hide its overshoot from the stability bench.
      - minor
-     - The channel-end decoupling is two subcircuits in ``spice/lerbias_decap.spice``, one
-       capacitor per line, used by the top level and by every bench that builds a channel end.
-       The stability bench takes the ibias one alone. Drawing them as their own cell beside the
-       channel comes with the drawn core.
-     - ``buffer_overshoot`` (stability bench, without the idac capacitor).
+     - The channel-end decoupling is its own drawn cell, lerbias_decap (one stacked-MIM capacitor
+       per line: about 10 pF on ibias and 5 pF on idac at the low-capacitance corner), placed
+       beside each channel and joined in the top level. The stability bench ties the cell's
+       idac pin to VSS, so only the ibias capacitor loads it.
+     - ``buffer_overshoot`` and ``buffer_gain_margin`` (stability bench, extracted decoupling
+       cell with its idac capacitor tied out), and ``decap_ibias`` and ``decap_idac`` in
+       ``signoff/lerbias_decap.toml`` (11.87 and 5.93 pF at tt, extracted).
    * - R28
      - A ratio of the two copies' mean shifts would measure a bench constant: with the
        counter's 20 uA mean through a 2.4 Ohm strap the ground moves about 47 uV, so the ratio
@@ -330,11 +332,15 @@ a bench with separate grids for the reference and the LNA.
    * - R29
      - A metal5 VDD strap over the stacked C_f either shorts to its VSS top plate (a crash, which
        is no catch) or couples a few fF against the 0.4 pF needed, so the layout fault no longer
-       fails psrr.
+       fails psrr. A schematic fault in the reference reaches nothing once the core is drawn.
      - serious
      - The layout fault ties the metal5 plate of one stacked C_f square to VDD, about 1.27 pF onto
-       the gate. The core's faults stay schematic until the core is drawn.
-     - Fault ``vdd_on_cf_plate`` on ``psrr``: 30.1 dB at tt, slow and fast.
+       the gate. The core's two faults are patches to its layout script: every kick path cut,
+       and R_s at half length. The model's reference block is simulated from the extracted core.
+     - Fault ``vdd_on_cf_plate`` on ``psrr`` (30.1 dB at tt, slow and fast), ``core_kick_open``
+       on ``startup`` and ``core_rs_half_length`` on ``iref_typical`` in
+       ``signoff/lerbias.toml``, ``core_rs_half_length`` on ``core_iref`` in
+       ``signoff/lerbias_core.toml``, and ``make model-fault``.
    * - R30
      - CI took 24 min 37 s, of which the aggressor at tt was 10 to 15 minutes. A third
        channel, more configurations and faults, and an aggressor with twice the channels and
@@ -387,15 +393,41 @@ against the specification and the landed design.
      - ``make antenna`` (0 areas on the channel), and the fault ``no_code_line_diodes`` of
        ``signoff/lerbias_channel.toml``: the DAC's layout script without the six code-line
        diodes gives 68 areas on metal3 and the check's failure line.
+   * - R33
+     - Rejection below 10 kHz fell with the code: 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at code
+       63 (tt), because I_ref moved by 4.6 %/V. MN2's drain sat at pbias, one PMOS V_SG below
+       VDD, so its drain-source voltage followed the supply.
+     - serious
+     - An NMOS cascode MNC2 (W 20, L 2) holds MN2's drain near 0.3 V, its gate ncas from a quarter
+       copy of MP2 into a narrow, long NMOS diode (MNN, W 1, L 8). With the drain held, the PMOS
+       units sat near triode at slow and still followed VDD, so the cascode-bias diodes went from
+       L 4 to L 6. I_ref's supply sensitivity with the outputs held is 0.08, 0.15 and 0.06 %/V at
+       tt, slow and fast (the model's reference block, enables on the supply).
+     - ``psrr_low`` (at least 60 dB at 1 kHz, codes 0, 32 and 63, every enabled gate, 100 Hz
+       printed beside it): PSRR_LOW_FIGURES, and at least 60.8 dB at every crossing of
+       ``doc/crossings.md``. ``model_rejection`` follows it through the leaf blocks.
+   * - R34
+     - A cascode gate biased from the core sits at 0 V while the core carries no current, so the
+       old kick (nbias and the PMOS cascode gate) could not start MN2's branch, and its sense,
+       which read nbias, ended the kick with the loop still open.
+     - serious
+     - The kick also lifts ncas (MINJC), ncas is clamped to VSS while disabled (MCNC), and the
+       sense reads the MN2 branch's current through a quarter copy of MP2 (MSP) against a weak
+       pull-down from the enable (six W 0.42, L 8 NMOS in series, 0.9 to 1.5 uA), so the kick
+       ends only once that branch runs. Two inverters turn sense into kick and kick_n.
+     - ``startup`` on the extracted core (STARTUP_FIGURES), the enable sweep of
+       ``doc/crossings.md`` (1 us to 1 ms low), and the fault ``core_kick_open``, which cuts all
+       three kick paths in the core's layout script and leaves the reference at zero current.
    * - R35
      - One decoupling subcircuit for every channel end would put the 5 pF back at the string top
        in the stability bench, and a decoupling cell that is not listed would have no DRC, LVS
        or own layout checks.
      - minor
-     - One subcircuit per line (``lerbias_decap_ibias``, ``lerbias_decap_idac``), so each size is
-       written once and the stability bench takes the ibias capacitor alone. The drawn cell
-       with its own layout key comes with the drawn core.
-     - ``buffer_phase_margin``, ``buffer_gain_margin`` and ``buffer_overshoot`` (stability bench).
+     - lerbias_decap is a listed cell with its own layout key, one capacitor per line, and its
+       own configuration. ``make capm10`` and ``make antenna`` run on every drawn GDS (core,
+       channel and decoupling cell).
+     - ``signoff/lerbias_decap.toml`` (DRC, LVS, extraction, ``decap_ibias``, ``decap_idac`` and
+       two planted layout faults caught by the own checks), and the stability bench's rows.
    * - R36
      - A zero-volt source on a mirror output line would be an ideal source between the blocks
        in the product's netlist, and a line behind one channel's enable reads 0 while another

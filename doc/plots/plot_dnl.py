@@ -64,7 +64,7 @@ def plot(nominal, mismatch=None, output=None):
         axis.set_xlim(0, 64)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=7, loc="lower right")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror. DNL of the held buffer outputs of channels A, B and C, end-point LSB (limit +-{LIMIT} LSB, off scale). "
+    runs.save(fig, f"Extracted core, channels and decoupling cells. DNL of the held buffer outputs of channels A, B and C, end-point LSB (limit +-{LIMIT} LSB, off scale). "
                    f"Runs: {words}.", output)
 
 

@@ -45,7 +45,7 @@ def plot(run, output):
     for axis in (left, right):
         axis.set_xlim(0, 63)
         axis.grid(alpha=0.3)
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal (no mismatch), tt, slow and fast. Held buffer outputs of the dnl "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, nominal (no mismatch), tt, slow and fast. Held buffer outputs of the dnl "
                    f"staircase, equal to the gate pins at DC; {runs.lines()}. Gates B and C lie within {1e6 * apart:.1f} uV of gate A. Run folder {run}.",
               output)
 

@@ -38,7 +38,7 @@ def plot(run, output):
         axis.set_xlabel("code")
         axis.set_xlim(0, 63)
         axis.grid(alpha=0.3, which="both")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Operating points at every code of channel A, LNA stub nfet_01v8 "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, nominal. Operating points at every code of channel A, LNA stub nfet_01v8 "
                    f"W = 100 um, L = 0.15 um behind 10 kOhm, drain on its own 1.8 V supply. Run folder {run}.", output)
 
 

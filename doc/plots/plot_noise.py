@@ -47,7 +47,7 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e7)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="lower left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .noise estimate, nominal; {runs.lines()}. "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, .noise estimate, nominal; {runs.lines()}. "
                    f"Gates B and C lie within {100 * apart:.1f} % of gate A. Run folder {run}.", output)
 
 

@@ -46,7 +46,7 @@ def plot(run, output):
     axis.set_xlim(1e3, 1e8)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, loc="upper left")
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, .ac from VDD (1 V) to the gate pins, nominal; {runs.lines()}, legend channel A. "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, .ac from VDD (1 V) to the gate pins, nominal; {runs.lines()}, legend channel A. "
                    f"Gates B and C lie within {apart:.2f} dB of gate A. Run folder {run}.", output)
 
 

@@ -68,7 +68,7 @@ def plot(run, output):
     for axis in [whole] + panels:
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Errors in each corner's own LSB, grey band +-0.5 LSB; dash-dot lines: "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, nominal. Errors in each corner's own LSB, grey band +-0.5 LSB; dash-dot lines: "
                    f"gate A settled; {runs.lines()}. Gates B and C lie within {1e6 * apart:.1f} uV of gate A throughout. Run folder {run}.", output)
 
 

@@ -105,7 +105,7 @@ def plot(run, output):
         axis.set_xlabel("temperature (C)")
         axis.set_xlim(-45, 90)
         axis.grid(alpha=0.3)
-    runs.save(fig, f"Extracted channel with schematic reference and mirror, nominal. Operating points at codes 0 and 63, "
+    runs.save(fig, f"Extracted core, channels and decoupling cells, nominal. Operating points at codes 0 and 63, "
                    f"step = (code 63 - code 0) / 63, each process corner at its own supply and passives, "
                    f"temperature swept; {runs.lines(channels)}. {closeness}. Run folder {run}.", output)
 

@@ -5,11 +5,11 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 ```
                 VDD (shared with digital)
                  |
- en_a,en_b,en_c ->[ lerbias_ref ]--pbias,nbias-->[ lerbias_mirror ]==idac_a,ibias_a==> route ==> channel A
-                  beta multiplier, start-up       wide-swing cascoded     ==idac_b,ibias_b==> route ==> channel B
-                                                  PMOS outputs            ==idac_c,ibias_c==> route ==> channel C
+ en_a,en_b,en_c ->[ lerbias_core: lerbias_ref --pbias,nbias--> lerbias_mirror ]==idac_a,ibias_a==> route ==> channel A
+                    beta multiplier with a cascoded       wide-swing cascoded   ==idac_b,ibias_b==> route ==> channel B
+                    MN2 branch, start-up                  PMOS outputs          ==idac_c,ibias_c==> route ==> channel C
 
- at each channel end: 10 pF on ibias, 5 pF on idac (lerbias_decap_ibias, lerbias_decap_idac)
+ at each channel end: lerbias_decap, 10 pF on ibias and 5 pF on idac
 
  lerbias_channel (one per stage):
    idac --> string top
@@ -90,25 +90,26 @@ bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench
 bash .ci/install && make check                         # the tests, then signoff run on every configuration
 ```
 
-`make check` is what CI runs (`.ci/run`). It runs the measurement and model tests, builds every netlist from the xschem sources and the channel's layout from its Magic script, runs the capm.10 and antenna checks on the channel, runs `signoff run` whole on each configuration in `signoff/` (side by side, each printed when all have ended), and prints `signoff/pending`.
+`make check` is what CI runs (`.ci/run`). It runs the measurement, model and view tests, builds every netlist from the xschem sources and every drawn cell from its Magic script, runs the capm.10 and antenna checks on every drawn cell, runs `signoff run` whole on each configuration in `signoff/` (side by side, each printed when all have ended), and prints `signoff/pending`.
 
 | target | what it does |
 |---|---|
 | `make sim BENCH=NAME CORNER=tt` | one bench at one corner (tt, slow or fast), while designing |
-| `make layout` | draws lerbias_channel into `build/layout/lerbias_channel.gds` and prints its area |
-| `make doc/lerbias_channel.png` | the picture of the drawn channel |
-| `make layout-checks` | the own capm.10 check (`make capm10`) and Magic's antenna check (`make antenna`) on the drawn channel; part of `make check` |
+| `make layout` | draws lerbias_core, lerbias_channel and lerbias_decap into `build/layout/CELL.gds` and prints each area |
+| `make pictures` | the committed pictures of the drawn cells, `doc/CELL.png` |
+| `make layout-checks` | the own capm.10 check (`make capm10`) and Magic's antenna check (`make antenna`) on every drawn cell; part of `make check` |
+| `make lef`, `make views` | the LEF abstract of each drawn cell into `build/lef/`, and its copy into `views/`, which is committed |
 | `make crossings` | every bench once at eight crossings of process, supply, temperature and passives, and the model at two of them (outside CI, recorded in `doc/crossings.md`) |
 | `make enable-sweep` | the start-up bench with every enable low for 1 us to 1 ms before en_a rises, and again before en_c rises (outside CI, recorded in `doc/crossings.md`) |
 | `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
-| `make model-fault` | plants R_s at half length in a copy of the tree and prints the model's step and its agreement with the transistors, with and without it |
+| `make model-fault` | plants R_s at half length in the core's layout script in a copy of the tree and prints the model's step and its agreement with the transistors, with and without it |
 | `make aggressor-corners` | the aggressor bench with all three channels and the bus-coupling run, at tt, slow and fast (outside CI, which runs channel A alone at tt) |
 | `make plots` | the datasheet's simulations into `build/plots/` and every picture in `doc/plots/` (outside CI; needs matplotlib) |
 | `make plot-pictures` | redraws the pictures from the runs already in `build/plots/` |
 
 ## Benches
 
-Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the circuit on their own supply grids (`benches/aggressor_die.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref, steer the solver toward the running state, and refuse a reference below 1 uA, which is its zero-current state. `benches/probes.spice` is the one file that names nets inside the reference and mirror: it holds the solver hints and the probes, so drawing the core will change that file alone. I_ref is read as the drop across channel A's idac route resistor (200 Ohm, `route_ohm` in the top level) over its value, because the mirror is 1:1 within 0.05% and the specification allows no ideal source between the blocks. The start-up is read from the drop across R_s, which follows the reference without the slew of a mirror output's cascode gate, and the injector residue from a bench copy of the injector held at the core's kick_n, nbias and VDD. The noise bench also refuses a total that is not positive, and the whole bench a string whose taps 0 to 63 span fewer than 50 or more than 80 steps of I_ref x 491.3 Ohm (the nominal unit). The decks clear every plot before each operating point and read the code back from the pins, so a failed point can never be written under the next code's label. The drawn channel is simulated from its extraction in every bench.
+Most benches instantiate the whole circuit (`benches/harness.spice`). Stability and channel build channel A alone with its pin drivers and route loads (`benches/channel_pins.spice`), the aggressor bench builds two copies of the circuit on their own supply grids (`benches/aggressor_die.spice`), and the model bench writes its own decks from those files. The pins are driven through 1 kOhm with 2 ns edges, and each gate pin is loaded by an LNA stub: 10 kOhm of res_high_po into an nfet_01v8 of W = 100 um and L = 0.15 um, whose drain sits on a separate bench supply. Each deck writes plain data files, and `benches/measure.py` turns them into the figures. Benches that rest on an operating point print I_ref, steer the solver toward the running state, and refuse a reference below 1 uA, which is its zero-current state. `benches/probes.spice` is the one file that names nets inside the core: it holds the solver hints and the probes, and it names only nets that are labelled in the drawn core's top cell (pbias, nbias, vcas, ncas, source, kick_n), which its extraction keeps. I_ref is read as the drop across channel A's idac route resistor (200 Ohm, `route_ohm` in the top level) over its value, because the mirror is 1:1 within 0.05% and the specification allows no ideal source between the blocks. The start-up is read from the drop across R_s, which follows the reference without the slew of a mirror output's cascode gate, and the injector residue from a bench copy of the injector held at the core's kick_n, nbias and VDD. The noise bench also refuses a total that is not positive, and the whole bench a string whose taps 0 to 63 span fewer than 50 or more than 80 steps of I_ref x 491.3 Ohm (the nominal unit). The decks clear every plot before each operating point and read the code back from the pins, so a failed point can never be written under the next code's label. The drawn core, channels and decoupling cells are simulated from their extractions in every bench, and only the routes between them keep estimated loads.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -118,11 +119,13 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 | whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63 on all three channels, then power-up at mid code with channel C off and with all three on; also prints each string's tap span in steps of I_ref x 491.3 Ohm | lsb_typical, gate_tracking, buffer_accuracy, power, power_three |
 | match | operating points at codes 0 and 63 on all three channels, 20 mismatch samples at tt; the step mismatch is the worst of the pairs A-B, A-C and B-C | step_mismatch, buffer_offset |
 | dnl | a staircase through all 64 codes on all three channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
-| psrr | .ac from VDD to the three gate pins at mid code, read at 1 MHz, and at codes 0, 32 and 63 read at 100 Hz and 1 kHz as printed figures; the high logic pins (the enables and the high code bits) follow VDD, as logic on the same supply would | psrr, psrr_stretch |
+| psrr | .ac from VDD to the three gate pins at mid code, read at 1 MHz, and at codes 0, 32 and 63 read at 1 kHz (the worst is psrr_low) and 100 Hz (printed); the high logic pins (the enables and the high code bits) follow VDD, as logic on the same supply would | psrr, psrr_stretch, psrr_low |
 | noise | .noise at the three gate pins at mid code, 1 kHz to 10 MHz | noise |
-| stability | the reference, the mirror and channel A with a test current into the string top, codes 0, 32 and 63 | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
+| stability | the core and channel A with a test current into the string top, codes 0, 32 and 63, with the decoupling cell's idac pin tied to VSS | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms, all three channels | gate_settle |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
+| core | lerbias_core alone from a 10 us supply ramp, every output held at 0.9 V through 1 kOhm (in `signoff/lerbias_core.toml`) | core_iref, core_spread |
+| decap | lerbias_decap alone, each line's capacitance to VSS from an .ac current at 1 MHz (in `signoff/lerbias_decap.toml`) | decap_ibias, decap_idac |
 | model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter into the LNA stub), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels | model_agreement, model_rejection, model_noise |
 | aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
@@ -132,7 +135,19 @@ The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPI
 
 ## Layout
 
-The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capacitors at each channel's ibias and idac inputs) is not drawn. One lerbias_channel is drawn by `layout/lerbias_channel.tcl`, which sources one short script per block (`layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`). The DAC is placed on the left and the buffer 10 um to its right. The filter cell shares the buffer's origin, so its capacitor array sits above the buffer and R_f runs in a column on the right. The blocks are joined on metal2 and metal3. Every transistor, resistor and diode comes from the kit's Magic generators. The MIM squares are painted in the script, because the kit's generator puts a bottom-plate contact beside every square, which would land on the shared middle plate of a stacked pair. The whole channel is extracted as one cell, and DRC (the kit's KLayout deck and Magic's full rules) and LVS run on that cell in `signoff/lerbias_channel.toml`.
+Three cells are drawn, each by one Magic Tcl script: lerbias_core (the reference and the mirror with its three output sets, `layout/lerbias_core.tcl`), lerbias_channel (`layout/lerbias_channel.tcl`, which sources one short script per block: `layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`) and lerbias_decap (the decoupling at one channel end, `layout/lerbias_decap.tcl`). The top level joins one core, three channels and three decoupling cells, and it is not drawn, so its routes keep their estimated loads (200 Ohm and 0.2 pF a line). Every transistor, resistor and diode comes from the kit's Magic generators. The MIM squares are painted in the scripts, because the kit's generator puts a bottom-plate contact beside every square, which would land on the shared middle plate of a stacked pair. Each cell is extracted as one cell (capacitance only) and simulated from that extraction in every bench, and DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and one row on the cell alone run in its own configuration: `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`.
+
+![drawn lerbias_core](doc/lerbias_core.png)
+
+The core is a stack of device rows, each with its metal2 tracks over its tallest fingers, joined by metal3 columns. From the bottom:
+
+| rows | what is drawn |
+|---|---|
+| the beta multiplier's pair | MN1 (two fingers of 20 um) between the two halves of MN2 (eight fingers each side), a dummy finger at each outer end and on each side of MN1, closed by a p+ tap ring; the cascode MNC2, R_s as one straight res_high_po strip of 34.2 um between two dummy strips along the row's foot, and the NMOS of the cascode-bias branches |
+| the mirror units | MP2, MP1, MUDA, MUDB and MUDC (W 49, L 9.8 each) as four fingers of 12.25 um, two in each of two rows at mirrored places, so each device's centroid is the array's; a dummy finger at each row end; MPN, MSP and MUBA/B/C (W 20) beside them |
+| the cascodes | MC1, MC2, MCDA, MCDB, MCDC (10 x 40/8) and MCBA, MCBB, MCBC (5 x 40/8) in fingers of 20 um, every point within 15 um of a well tap, in merged n-wells; the cascode-bias diodes, the switches and pull-downs of each channel, the enable logic and the start-up at the rows' ends |
+
+The core measures 202.5 um x 240.8 um, 48,750 um2 (48,191 um2 by signoff's count), under the aim of 50,000 um2, and no device is shortened. Its ports are labelled on metal3 at the bottom edge, and the nets that the benches read (pbias, nbias, vcas, ncas, source, kick_n) are labelled on their metal3 columns, so the extraction keeps their names. The plan asked for the PMOS units in one interdigitated row and for R_s as a serpentine. One row of their twenty fingers would be about 216 um long, wider than the cell, so they are drawn as the two-row array above, whose centroids coincide in both directions. R_s fits straight along the pair's row, and a straight strip adds no bend or head resistance.
 
 ![drawn lerbias_channel](doc/lerbias_channel.png)
 
@@ -144,25 +159,32 @@ The top level (reference, mirror, routes, and the 10 pF and 5 pF decoupling capa
 
 The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um2.
 
-The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff, and each fails on any marker or area and on a run that did not reach its end:
+![drawn lerbias_decap](doc/lerbias_decap.png)
 
-- `make capm10` runs the six capm.10 expressions of the SKY130 KLayout DRC deck (sky130A.lydrc) on the channel's GDS (`layout/capm10.drc`). Its planted case, `tests/faults/cc_over_input_pair.patch`, puts C_c back over the input pair and is a [[fault]] of `signoff/lerbias_channel.toml`, which runs the check on a patched copy and expects the refusal.
-- `make antenna` runs Magic's antenna check (extract, then antennacheck) on the channel (`layout/antenna.tcl`). antennacheck writes what it finds only into Magic's feedback list, so the script clears that list before the check and prints its count and every area after it, and the check fails on any area and on a log without the count. Its planted case, `tests/faults/no_code_line_diodes.patch`, leaves the DAC's code-line diodes out (68 areas on metal3) and is a [[fault]] of `signoff/lerbias_channel.toml`.
+The decoupling cell holds one capacitor per line, each a set of stacked squares of 26.5 um (cap_mim_m3_1 under cap_mim_m3_2): four on ibias and two on idac, sized so that the low-capacitance corner still gives 10 pF and 5 pF. Each line sits on the middle metal4, with VSS on metal3 below and metal5 above. The cell measures 93.5 um x 62.5 um, 5,844 um2, and sits beside its channel in the top level, not inside it, because 5 pF at the string top would put a pole below the follower's crossing and hide its overshoot from the stability bench. The stability bench ties the cell's idac pin to VSS, so only the 10 pF on ibias loads it.
 
-Both stand in for what signoff leaves out, and each has its 'tool:' row in `signoff/pending`.
+The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff on every drawn cell's GDS, and each fails on any marker or area in any cell and on a cell whose run did not reach its end:
+
+- `make capm10` runs the six capm.10 expressions of the SKY130 KLayout DRC deck (sky130A.lydrc) on each GDS (`layout/capm10.drc`). Its planted cases put C_c back over the channel's input pair (`tests/faults/cc_over_input_pair.patch`, a [[fault]] of `signoff/lerbias_channel.toml`) and a metal1 shape across a decoupling square's edge (`tests/faults/decap_metal1_under_capm.patch`, a [[fault]] of `signoff/lerbias_decap.toml`).
+- `make antenna` runs Magic's antenna check (extract, then antennacheck) on each cell (`layout/antenna.tcl`). antennacheck writes what it finds only into Magic's feedback list, so the script clears that list before the check and prints its count and every area after it, and the check fails on any area and on a log without the count. Its planted cases leave the DAC's code-line diodes out (68 areas on metal3, `tests/faults/no_code_line_diodes.patch`) and take a small gate up to the decoupling cell's ibias plate with no diode (19 areas, `tests/faults/decap_gate_on_plate.patch`).
+
+Both stand in for what signoff leaves out, and each drawn cell has its two 'tool:' rows in `signoff/pending`.
+
+For the chip's integrator, `make lef` writes a LEF abstract of each drawn cell with Magic (`lef write -hide`: the pins on their metal, everything else as obstruction) and `make views` copies them to `views/`, where they are committed and checked by signoff against a fresh build. `views/lerbias.v` is a Verilog stub of the top cell with its ports in the order of `spice/lerbias.spice` (VDD and VSS as inout), and a test compares the two.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter |
-| `spice/` | lerbias_channel, the channel-end decoupling (lerbias_decap_ibias, lerbias_decap_idac) and the top cell lerbias, with estimated route loads |
-| `layout/` | the Magic Tcl scripts of the drawn channel, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), and `render_layout.py`, which makes its picture |
+| `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter, lerbias_decap |
+| `spice/` | the levels above: lerbias_core (reference and mirror), lerbias_channel and the top cell lerbias, with estimated route loads |
+| `layout/` | the Magic Tcl scripts of the drawn cells, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), the LEF writer (`lef.tcl`), and `render_layout.py`, which makes the pictures |
+| `views/` | the integrator's views: a LEF abstract of each drawn cell (made by `make lef` and `make views`) and the Verilog stub of the top cell |
 | `benches/` | ngspice decks, the LNA stub, the pin drivers, the probes (`probes.spice`), `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `enable_sweep.toml`, `aggressor_corners.toml`) |
 | `model/` | the Python model of gate bias, DAC error, supply rejection and noise from leaf-block simulations, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurements and of the model, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet, design review, design failures, the crossings record and the picture of the channel |
+| `tests/` | tests of the measurements, the model and the views, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review, design failures, the crossings record and the pictures of the drawn cells (made by `make pictures`) |
 | `doc/plots/` | the datasheet's pictures, the script that draws each, and `plots.toml` with the plot-only benches |
 
 ## Pins
