@@ -412,9 +412,11 @@ against the specification and the landed design.
        which read nbias, ended the kick with the loop still open.
      - serious
      - The kick also lifts ncas (MINJC), ncas is clamped to VSS while disabled (MCNC), and the
-       sense reads the MN2 branch's current through a quarter copy of MP2 (MSP) against a weak
-       pull-down from the enable (six W 0.42, L 8 NMOS in series, 0.9 to 1.5 uA), so the kick
-       ends only once that branch runs. Two inverters turn sense into kick and kick_n.
+       sense reads the MN2 branch's current through a copy of that branch's PMOS stack (a half
+       copy of MP2, MSP, under a copy of its cascode, MSC, on vcas) against a weak pull-down
+       from the enable (eight W 0.42, L 8 NMOS in series, 0.7 to 1.8 uA), so the kick ends only
+       once the branch carries current through its cascodes. Two inverters turn sense into
+       kick and kick_n.
      - ``startup`` on the extracted core (STARTUP_FIGURES), the enable sweep of
        ``doc/crossings.md`` (1 us to 1 ms low), and the fault ``core_kick_open``, which cuts all
        three kick paths in the core's layout script and leaves the reference at zero current.

@@ -45,7 +45,7 @@ namespace eval lerbias_core {
         {XMCBC pfet_01v8_lvt 20 8 10 {xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c cb_c xb_c} {vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c vcas_c}}
         {XMSPBC pfet_01v8_lvt 4 0.35 1 {cb_c ibias_c} {en_c_n}}
         split
-        {XMSL nfet_01v8 0.42 8 6 {sense sl1 sl2 sl3 sl4 sl5 VSS} {en en en en en en}}
+        {XMSL nfet_01v8 0.42 8 8 {sense sl1 sl2 sl3 sl4 sl5 sl6 sl7 VSS} {en en en en en en en en}}
         {XMEN nfet_01v8 1 0.5 1 {VSS tail} {en}}
         {XMNOR nfet_01v8 0.42 0.5 3 {enb VSS enb VSS} {en_a en_b en_c}}
         {XMNE nfet_01v8 0.42 0.5 1 {VSS en} {enb}}
@@ -54,14 +54,6 @@ namespace eval lerbias_core {
         {XMNN nfet_01v8 1 8 1 {VSS ncas} {ncas}}
         {XMNK nfet_01v8 0.42 0.5 2 {kick VSS kick_n} {sense kick}}
         {XMINJV nfet_01v8 1 0.5 1 {VSS vcas} {kick}}
-        {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}}
-        {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}}
-        {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}}
-        {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
-        {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}}
-        {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}}
-        {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}}
-        {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
         {XMINC nfet_01v8 0.42 0.5 1 {VSS en_c_n} {en_c}}
         {XMSNDC nfet_01v8 2 0.5 1 {cd_c idac_c} {en_c}}
         {XMSNBC nfet_01v8 2 0.5 1 {cb_c ibias_c} {en_c}}
@@ -92,7 +84,17 @@ namespace eval lerbias_core {
                 {XMNORP pfet_01v8 1 0.5 3 {VDD nor_mid nor_low enb} {en_a en_b en_c}} \
                 {XMPE pfet_01v8 1 0.5 1 {VDD en} {enb}}
         }
-        lappend rows R$name p $devices
+        # The output switches of channels A and B sit at the ends of the reference's cascode
+        # rows, which leaves the last cascode row room for the start-up's long NMOS stack.
+        set type p
+        if {$name eq "XMC2"} {
+            set type pn
+            lappend devices split {XMINA nfet_01v8 0.42 0.5 1 {VSS en_a_n} {en_a}} {XMSNDA nfet_01v8 2 0.5 1 {cd_a idac_a} {en_a}} {XMSNBA nfet_01v8 2 0.5 1 {cb_a ibias_a} {en_a}} {XMPDA nfet_01v8 0.42 0.5 2 {cd_a VSS cb_a} {en_a_n en_a_n}}
+        } elseif {$name eq "XMC1"} {
+            set type pn
+            lappend devices split {XMINB nfet_01v8 0.42 0.5 1 {VSS en_b_n} {en_b}} {XMSNDB nfet_01v8 2 0.5 1 {cd_b idac_b} {en_b}} {XMSNBB nfet_01v8 2 0.5 1 {cb_b ibias_b} {en_b}} {XMPDB nfet_01v8 0.42 0.5 2 {cd_b VSS cb_b} {en_b_n en_b_n}}
+        }
+        lappend rows R$name $type $devices
     }
 
     # MIRROR UNITS
@@ -102,7 +104,8 @@ namespace eval lerbias_core {
     set gates [concat VDD [lrepeat 10 pbias] VDD]
     lappend rows P2 p [list \
         [list XMROW2 pfet_01v8_lvt 12.25 9.8 12 {VDD VDD x2 VDD xd_c VDD x1 VDD xd_b VDD xd_a VDD VDD} $gates] \
-        {XMPS pfet_01v8_lvt 12.25 9.8 2 {ncas VDD sense} {pbias pbias}} \
+        {XMPS pfet_01v8_lvt 12.25 9.8 3 {ncas VDD sense_source VDD} {pbias pbias pbias}} \
+        {XMSC pfet_01v8_lvt 10 1 1 {sense_source sense} {vcas}} \
         {XMB pfet_01v8_lvt 1 6 1 {VDD vcas} {vcas}} \
         {XMCPV pfet_01v8 1 0.5 2 {pbias VDD vcas} {en en}} \
         {XMSU pfet_01v8 0.42 0.5 1 {VDD sense} {en}} \

@@ -357,7 +357,7 @@ C {lab_pin.sym} 1220 400 0 1 {name=l216 sig_type=std_logic lab=VSS}
 T {holds the cascode gate at VSS while disabled} 1310 390 0 0 0.2 0.2 {}
 T {START-UP} 2000 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -600 0 0 {name=MSP
-W=12.25
+W=24.5
 L=9.8
 nf=1
 mult=1
@@ -367,9 +367,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2020 -630 0 1 {name=l217 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -600 0 0 {name=l218 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 2020 -570 0 1 {name=l219 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2020 -570 0 1 {name=l219 sig_type=std_logic lab=sense_source}
 C {lab_pin.sym} 2020 -600 0 1 {name=l220 sig_type=std_logic lab=VDD}
-T {1/4 of MP2: reads the current in the MN2 branch} 2110 -610 0 0 0.2 0.2 {}
+T {1/2 of MP2, with MSC a copy of the MP2 branch: sense rises only on that branch's current} 2110 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -450 0 0 {name=MSU
 W=0.42
 L=0.5
@@ -397,7 +397,7 @@ C {lab_pin.sym} 2020 -280 0 1 {name=l225 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1980 -250 0 0 {name=l226 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2020 -220 0 1 {name=l227 sig_type=std_logic lab=sl1}
 C {lab_pin.sym} 2020 -250 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {six in series: 0.9 to 1.5 uA, about half of MSP's running current (L 20 has no valid ss model)} 2110 -260 0 0 0.2 0.2 {}
+T {eight in series: 0.7 to 1.8 uA, under half of MSP's running current at every corner (L 20 has no valid ss model)} 2110 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -250 0 0 {name=MSL1
 W=0.42
 L=8
@@ -461,7 +461,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 4020 -280 0 1 {name=l245 sig_type=std_logic lab=sl5}
 C {lab_pin.sym} 3980 -250 0 0 {name=l246 sig_type=std_logic lab=en}
-C {lab_pin.sym} 4020 -220 0 1 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4020 -220 0 1 {name=l247 sig_type=std_logic lab=sl6}
 C {lab_pin.sym} 4020 -250 0 1 {name=l248 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -600 0 0 {name=MPK1
 W=0.42
@@ -557,3 +557,43 @@ C {lab_pin.sym} 3180 -300 0 0 {name=l274 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 3220 -270 0 1 {name=l275 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3220 -300 0 1 {name=l276 sig_type=std_logic lab=VSS}
 T {pulls the PMOS cascode gate low during the kick} 3310 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MSC
+W=10
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l301 sig_type=std_logic lab=sense_source}
+C {lab_pin.sym} 1980 0 0 0 {name=l302 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 2020 30 0 1 {name=l303 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 2020 0 0 1 {name=l304 sig_type=std_logic lab=VDD}
+T {off while the PMOS cascode gate is high, so a floating pbias cannot end the kick} 2110 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 -250 0 0 {name=MSL6
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 -280 0 1 {name=l305 sig_type=std_logic lab=sl6}
+C {lab_pin.sym} 4380 -250 0 0 {name=l306 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4420 -220 0 1 {name=l307 sig_type=std_logic lab=sl7}
+C {lab_pin.sym} 4420 -250 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -250 0 0 {name=MSL7
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4820 -280 0 1 {name=l309 sig_type=std_logic lab=sl7}
+C {lab_pin.sym} 4780 -250 0 0 {name=l310 sig_type=std_logic lab=en}
+C {lab_pin.sym} 4820 -220 0 1 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 -250 0 1 {name=l312 sig_type=std_logic lab=VSS}

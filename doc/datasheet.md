@@ -4,18 +4,19 @@ lerbias sets the gate bias of up to three gain stages of a wideband receiver LNA
 
     gate(code) = V_GS,replica(I_DAC) + code x I_DAC x R_unit + V_os,buffer
 
-Each figure below names its source: the extracted channel (every channel simulated from the Magic extraction of the drawn lerbias_channel, with the reference and mirror as schematic and estimated route loads), the schematic, or the Python model in `model/`, whose parameters come from simulations of the leaf blocks alone at each corner (the reference with its mirror, the replica, the DAC, the buffer and the filter).
+Each figure below names its source: the extraction (the drawn lerbias_core, every lerbias_channel and every lerbias_decap simulated from their Magic extractions, capacitance only, with estimated loads on the routes between them), an earlier run whose reference and mirror were schematic (named where it is used), or the Python model in `model/`, whose parameters come from simulations of the leaf blocks alone at each corner (the extracted core, and the replica, the DAC, the buffer and the filter cut from the extracted channel).
 
 The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
 | CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit 873e985, 2026-12-21 (the same figures as on 7755ab3) |
-| plots | gate against code, DNL, rejection and noise spectra, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d (the circuit of the CI run), into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
-| model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c (the circuit of the CI run), into `build/model/` |
+| spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit aee0835, the circuit of the CI run, into `build/plots/spectra/` |
+| plots | gate against code, DNL, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d, the reference before R33 with the reference and mirror as schematic, into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
+| model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |
 
-The aggressor table and picture come from the two-channel circuit before the third stage, and were not rerun: `make aggressor-corners` with three channels takes about 20 minutes per transient at tt. The CI run's aggressor figure is from the three-channel circuit.
+The reference was changed after the plots and the model records were made: MN2's branch gained an NMOS cascode and the cascode-bias diodes grew from L 4 to L 6 (design review R33), which moved I_ref at tt from 10.04 to 9.66 uA and the step from 5.016 to 4.826 mV. Only the rejection and noise spectra were rerun on the new circuit. The gate, step, temperature, LNA, linearity, settling and model tables below come from the earlier circuit, with the reference and mirror as schematic, and say so. The aggressor table and picture come from the two-channel circuit before the third stage, and were not rerun: `make aggressor-corners` with three channels takes about 20 minutes per transient at tt. The CI run's aggressor figure is from the present circuit.
 
 ## Pins
 
@@ -47,7 +48,7 @@ The corners of every table are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high r
 
 ## Rows
 
-Every row of the specification and every row of our own, from the CI run. The worst value is over the three corners, or over the 20 mismatch samples for the sampled rows. Every row is read on all three channels, also where the locked row's text says "both channels". Every figure comes from simulation with the drawn channel extracted and the reference and mirror as schematic, except the three model rows, which compare the model with that circuit, and channel_accuracy, which simulates the extracted channel alone from bench currents.
+Every row of the specification and every row of our own, from the CI run. The worst value is over the three corners, or over the 20 mismatch samples for the sampled rows. Every row is read on all three channels, also where the locked row's text says "both channels". Every figure comes from simulation of the extracted core, channels and decoupling cells, except the three model rows, which compare the model with that circuit, and the rows on one cell alone (channel_accuracy, core_iref, core_spread, decap_ibias, decap_idac). signoff words aggressor_disturb as met on the schematic. Its deck also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which are not extracted here, and we take that to be the reason.
 
 | row | limit | tt | worst | netlists |
 |---|---|---|---|---|
@@ -154,23 +155,24 @@ The nominal DNL of about 0.001 LSB is at the resolution of the staircase's settl
 
 ![supply rejection from 1 kHz to 100 MHz](plots/psrr.png)
 
-Supply rejection is taken from VDD to each gate pin at mid code, with the reference and mirror on the same supply and the high logic pins (the enables and code bit 5) following VDD.
+Supply rejection is taken from VDD to each gate pin, with the core on the same supply and the high logic pins (the enables and the high code bits) following VDD.
 
 | frequency | tt | slow | fast | source |
 |---|---|---|---|---|
-| 1 kHz | 43.7 dB | 43.5 dB | 43.3 dB | extracted channel, psrr_sweep in `make plots` |
-| 1 MHz | 69.2 dB | 67.1 dB | 69.0 dB | extracted channel, CI (psrr row, at least 40 dB) |
-| 100 MHz | 90.4 dB | 91.4 dB | 89.3 dB | extracted channel, psrr_sweep in `make plots` |
+| 1 kHz, mid code | 66.4 dB | 63.8 dB | 67.3 dB | extraction, psrr_sweep (spectra run) |
+| 1 kHz, worst of codes 0, 32 and 63 | 64.8 dB | 62.0 dB | 65.7 dB | extraction, CI (psrr_low row, at least 60 dB) |
+| 1 MHz, mid code | 68.8 dB | 66.8 dB | 68.6 dB | extraction, CI (psrr row, at least 40 dB) |
+| 100 MHz, mid code | 90.4 dB | 91.4 dB | 89.3 dB | extraction, psrr_sweep (spectra run) |
 
-Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. A DC step of VDD moves I_ref by about 4.6 %/V at tt, and tap k moves by that current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. The psrr bench prints it at codes 0, 32 and 63 on every enabled gate (CI run, all three gates alike):
+Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.02 dB):
 
 | code | 100 Hz, tt / slow / fast (dB) | 1 kHz, tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 53.3 / 51.8 / 54.1 | 56.4 / 55.7 / 56.3 |
-| 32 | 40.5 / 39.4 / 41.0 | 43.7 / 43.5 / 43.3 |
-| 63 | 35.6 / 34.6 / 36.1 | 38.8 / 38.8 / 38.5 |
+| 0 | 69.4 / 64.8 / 70.9 | 68.5 / 66.0 / 69.4 |
+| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.8 / 67.3 |
+| 63 | 64.4 / 60.1 / 66.0 | 64.8 / 62.0 / 65.7 |
 
-The specification holds rejection at 1 MHz only. The model predicts these figures from its leaf blocks within 0.35 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz. The earlier plot, on the single-MIM channel with quiet logic pins (commit 6d42b13), gave 144 dB there; the logic pins that now follow VDD couple onto the tree and the string through a few fF each in the extraction, and we have not separated the two changes.
+psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.8 dB (sf_cold, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.1 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks within 0.26 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
 
 ## Noise
 
@@ -243,25 +245,42 @@ Bus coupling onto the routes is a separate mechanism. On the product's current l
 
 ## Layout
 
+Three cells are drawn in Magic, each by one script from the kit's device generators, and each passes DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction (capacitance only) as one cell in its own configuration. The top level joins one lerbias_core, three lerbias_channel and three lerbias_decap, and it is not drawn, so the routes between them keep their estimated loads (200 Ohm and 0.2 pF a line).
+
+| cell | size (um) | area (um2) | aim |
+|---|---|---|---|
+| lerbias_core | 202.5 x 240.8 | 48,750 | under 50,000 |
+| lerbias_channel | 182.4 x 258.0 | 47,059 | under 50,000 |
+| lerbias_decap | 93.5 x 62.5 | 5,844 | |
+
+![drawn lerbias_core](lerbias_core.png)
+
+In lerbias_core, MN1 sits between the two halves of MN2 with dummy fingers at both ends and beside MN1, inside a p+ ring. MP2, MP1 and the three idac output units are four fingers each, two in each of two rows at mirrored places, with a dummy finger at each row end. R_s is one straight res_high_po strip between two dummy strips. The cascodes are drawn in fingers of 20 um in merged n-wells. The nets that the benches read are labelled in the top cell, so the extraction keeps their names.
+
 ![drawn lerbias_channel](lerbias_channel.png)
 
-One lerbias_channel (string, replica, switch tree, buffer and filter) is drawn in Magic, passes DRC (the kit's KLayout deck and Magic's full rules) and LVS as one cell, and is extracted (capacitance only) for every simulation. Every transistor, resistor and diode comes from the kit's device generators, and the MIM squares are painted in the script. The reference, the mirror, the routes and the decoupling capacitors at each channel's current inputs (10 pF on ibias, 5 pF on idac) are not drawn.
-
-| block | size (um) |
+| block of lerbias_channel | size (um) |
 |---|---|
 | lerbias_dac | 60.9 x 250.5 |
 | lerbias_buffer | 87.5 x 112.7 |
 | lerbias_filter | 111.5 x 258.0, placed over the buffer |
-| lerbias_channel | 182.4 x 258.0 (47,059 um2) |
 
-C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer. The gate net is the middle metal4, with VSS on metal3 below and on a metal5 sheet above, so a supply strap that an integrator runs over the channel on metal5 does not couple onto the gate. R_f runs in its own column beside the array. No MIM lies over nwell, diff, tap, poly, li1 or metal1 (capm.10 of the kit's periphery rules), and each code line has an antenna diode. Both rules are checked by the project (`make capm10`, `make antenna`), because signoff's DRC leaves them out.
+C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer. The gate net is the middle metal4, with VSS on metal3 below and on a metal5 sheet above, so a supply strap that an integrator runs over the channel on metal5 does not couple onto the gate. R_f runs in its own column beside the array.
+
+![drawn lerbias_decap](lerbias_decap.png)
+
+lerbias_decap holds one stacked-MIM capacitor per line (four squares of 26.5 um on ibias, two on idac), with the line on the middle metal4 between VSS on metal3 and metal5. It gives 11.9 pF and 5.9 pF at tt and at least 10.5 pF and 5.3 pF at fast (extracted, decap bench). It is placed beside its channel, not in it, so the 5 pF stays off the string top in the stability bench.
+
+No MIM lies over nwell, diff, tap, poly, li1 or metal1 (capm.10 of the kit's periphery rules), and no gate is left without an antenna path. Both rules are checked by the project on every drawn cell (`make capm10`, `make antenna`), because signoff's DRC leaves them out.
+
+For the integrator, `views/` holds a LEF abstract of each drawn cell, written by Magic with the pins on metal and everything else as obstruction, and a Verilog stub of the top cell (`views/lerbias.v`) with its ports in the order of the SPICE top cell and VDD and VSS as inout.
 
 ## Limitations
 
-- Only the channel is drawn. The reference, the mirror, the routes (estimated as 200 Ohm and 0.2 pF per line) and the bias decoupling capacitors are schematic, so every row of the whole circuit is met on the schematic for those parts.
+- The core, the channels and the decoupling cells are drawn and extracted, but the top level is not: the routes between them are estimated as 200 Ohm and 0.2 pF per line.
 - The gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need.
-- Rejection at 1 kHz is 43.7 dB at mid code and 38.5 to 38.8 dB at code 63 over the corners, and 34.6 dB at code 63 and 100 Hz at slow. The specification holds it at 1 MHz only.
+- Rejection at 100 Hz and code 63 is 60.1 dB at slow and 58.7 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - The aggressor bench models the grid as one lumped strap per rail per place at the typical sheet resistance, with no pad inductance, on-die decoupling or substrate coupling, and a single 6-bit counter as the aggressor. The ratio between the routes follows that grid and is a property of the bench.
-- The decoupling capacitors (10 pF and 5 pF per channel, about 7,400 um2 of MIM) are in the top level, which is not drawn.
+- Most tables of this sheet other than the rows, rejection and noise come from the circuit before the reference's cascode, with the reference and mirror as schematic (see the runs table).

@@ -10,7 +10,8 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 - **Disabled mirror outputs leaked 31 nA per channel at fast.** Pulling only the cascode gate to VDD leaves an lvt cascode at V_GS = 0, which still conducts at 85 C. Each output now has a pass switch and a pull-down to VSS when its channel is off.
 - **Switching one channel disturbed the other.** A shared cascode bias passed to each channel through a switch shared its charge with the newly enabled line. Each channel now has its own cascode-bias branch.
 - **A start-up sense that compared the MN2 branch with MN1's current held the kick on.** With the cascode on MN2, the first sense set a quarter copy of MP2 (the MN2 branch's current) against an eighth copy of MN1. The injector's own 11.7 uA flows through MN1, so the two copies balanced with sense at 0.2 V, the kick never ended and I_ref sat at 14.9 uA at tt. The pull-down is now a fixed weak current from the enable alone, so the kick ends once the MN2 branch carries about four times that current.
-- **The start-up's weak pull-down stopped the slow corner's runs.** It was first four nfet_01v8 of W 0.42 um and L 20 um in series. The kit's model for that size has a negative pclm at ss, a fatal parameter check, so every bench at slow failed its first operating point. It is now six devices of L 8 um in series (0.9 to 1.5 uA over the corners).
+- **The start-up's weak pull-down stopped the slow corner's runs.** It was first four nfet_01v8 of W 0.42 um and L 20 um in series. The kit's model for that size has a negative pclm at ss, a fatal parameter check, so every bench at slow failed its first operating point. It was then six devices of L 8 um in series.
+- **At -40 C and 1.98 V the start-up sense sat at its threshold, and a floating pbias could end the kick.** In the crossings run the six-device pull-down drew 2.42 uA at fast_cold, as much as the quarter copy of MP2 could give, so sense sat 0.3 V below VDD, and 13 of 160 match samples at cold_high and fast_cold and the whole bench at fast_cold lost their operating point. A half copy of MP2 cured the margin but then failed to start from the supply ramp at fast_cold: pbias was left low while the PMOS cascode gate sat at VDD, so the copy conducted although MP2's branch carried nothing, and sense never fell. The copy is now a half copy of MP2 (MSP) in series with a copy of its cascode (MSC, gate on vcas), so it reads the branch's current only when the cascodes conduct, and the pull-down is eight devices (0.7 to 1.8 uA). The schematic with outputs held at 0.9 V then gives sense within 60 mV of VDD at every corner and crossing tried, and starts from the ramp at fast_cold in 9.4 us.
 - **The cascode on MN2 left 0.14 %/V of supply sensitivity at slow.** With MN2's drain held, the PMOS units sat at 0.2 V of source-drain voltage at 1.62 V, -40 C and ss, near triode, so their currents followed VDD through the cascode-bias line. The cascode-bias diodes (MB and the mirror's MBA, MBB, MBC) went from L 4 to L 6 um, which lowers the cascode gates and gives the units about 0.27 V. I_ref's sensitivity fell to 0.002 %/V at tt and under 0.02 %/V at the extremes (schematic, outputs held at 0.9 V), and psrr_low rose from 59.97 to 62.07 dB at slow.
 
 ## DAC
