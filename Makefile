@@ -141,7 +141,15 @@ signoff: netlists layout lef
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test layout-checks signoff
+# The own layout checks run beside signoff's configurations, and their output is printed once
+# both have ended. Either failing fails the check.
+check: test netlists layout
+	@mkdir -p build
+	@$(MAKE) --no-print-directory layout-checks > build/layout-checks.log 2>&1 & checks=$$!; \
+	  $(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	  wait $$checks; checks_status=$$?; \
+	  echo "== make layout-checks"; cat build/layout-checks.log; \
+	  test $$signoff_status -eq 0 && test $$checks_status -eq 0
 
 clean:
 	rm -rf build spec

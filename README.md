@@ -21,37 +21,42 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, then `signoff run` on `signoff/lerbias.toml` and `signoff/lerbias_channel.toml`) on a clean clone of commit 873e985, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 23 min 24 s of wall time. An earlier clean-clone run on 7755ab3, whose circuit is the same, gave the same figures. Three channels run in every bench. One lerbias_channel is drawn, and every channel of every bench is simulated from its extraction (Magic, capacitance only). The reference, the mirror, the routes and the decoupling capacitors at the channel ends stay schematic, with estimated route loads, which is why signoff words every row of the whole circuit as met on the schematic. The rows that the specification holds on the extracted channel (dnl, psrr, noise, buffer_accuracy) therefore come from the extraction. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. Both configurations gave SIGNOFF PASS (`signoff/lerbias_channel.toml`: DRC clean in both decks, LVS matched). Before signoff, the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on the channel. `signoff/pending` holds only the two 'tool:' rows for those rules, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit b52eeff, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 28 min 36 s of wall time. Three channels run in every bench. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. All four configurations gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds only the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| iref (uA) | extracted channels, schematic reference and mirror | 5 to 20 | 10.04 | 7.244 | 13.66 |
-| iref_typical (uA) | extracted channels, schematic reference and mirror | 9 to 11, at tt | 10.04 |  |  |
-| startup (us) | extracted channels, schematic reference and mirror | at most 20 | 12.03 | 15.02 | 9.703 |
-| dnl (LSB) | extracted channels, schematic reference and mirror | at most 0.5, 20 mismatch samples at tt | 0.0346 |  |  |
-| psrr (dB) | extracted channels, schematic reference and mirror | at least 40 | 69.23 | 67.11 | 68.98 |
-| psrr_stretch (dB) | extracted channels, schematic reference and mirror | at least 50, stretch | 69.23 | 67.11 | 68.98 |
-| noise (uVrms) | extracted channels, schematic reference and mirror | at most 60 | 8.394 | 6.749 | 10.27 |
-| buffer_accuracy (mV) | extracted channels, schematic reference and mirror | at most 10, at slow |  | 0.298 |  |
-| power (uW), A and B on, C off | extracted channels, schematic reference and mirror | at most 300, at tt | 191.7 |  |  |
-| lsb_typical (mV) | extracted channels, schematic reference and mirror | 4.5 to 5.5, at tt | 5.016 |  |  |
-| gate_tracking (mV) | extracted channels, schematic reference and mirror | at most 10 | 0.248 | 0.298 | 0.310 |
-| buffer_phase_margin (deg) | extracted channels, schematic reference and mirror | at least 60 | 84.82 | 89.68 | 75.60 |
-| model_agreement (mV) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 2 | 0.0018 | 0.0004 | 0.0059 |
-| aggressor_disturb (uV) | extracted channels, schematic reference and mirror | at most 60, at tt | 10.16 |  |  |
-| injector_residue (nA) | extracted channels, schematic reference and mirror | at most 100 | 0.0012 | 0.078 | 0.0017 |
-| power_three (uW), all three on | extracted channels, schematic reference and mirror | at most 300, at tt | 267.9 |  |  |
-| off_current (nA) | extracted channels, schematic reference and mirror | at most 100 | 1.77 | 1.37 | 15.98 |
-| off_gate (mV) | extracted channels, schematic reference and mirror | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | extracted channels, schematic reference and mirror | at most 1 | 0.0502 | 0.0237 | 0.0851 |
-| buffer_gain_margin (dB) | extracted channels, schematic reference and mirror | at least 6 | 10.14 | 12.35 | 8.445 |
-| buffer_overshoot (%) | extracted channels, schematic reference and mirror | at most 10 | 1.76 | 2.03 | 1.43 |
-| gate_settle (us) | extracted channels, schematic reference and mirror | at most 1500 | 903.3 | 1160.4 | 681.9 |
-| step_mismatch (%), worst of three pairs | extracted channels, schematic reference and mirror | at most 2, 20 mismatch samples at tt | 0.812 |  |  |
-| buffer_offset (mV) | extracted channels, schematic reference and mirror | at most 10, 20 mismatch samples at tt | 1.945 |  |  |
-| model_rejection (dB) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 3 | 0.339 | 0.308 | 0.346 |
-| model_noise (%) | model from leaf blocks against extracted channels, schematic reference and mirror | at most 20 | 0.154 | 0.108 | 0.168 |
-| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.247 | 0.396 | 0.232 |
+| iref (uA) | extracted core, channels and decoupling | 5 to 20 | 9.657 | 6.978 | 13.14 |
+| iref_typical (uA) | extracted core, channels and decoupling | 9 to 11, at tt | 9.657 |  |  |
+| startup (us) | extracted core, channels and decoupling | at most 20 | 12.37 | 14.86 | 10.25 |
+| dnl (LSB) | extracted core, channels and decoupling | at most 0.5, 20 mismatch samples at tt | 0.03956 |  |  |
+| psrr (dB) | extracted core, channels and decoupling | at least 40 | 68.84 | 66.85 | 68.58 |
+| psrr_stretch (dB) | extracted core, channels and decoupling | at least 50, stretch | 68.84 | 66.85 | 68.58 |
+| noise (uVrms) | extracted core, channels and decoupling | at most 60 | 8.361 | 6.677 | 10.24 |
+| buffer_accuracy (mV) | extracted core, channels and decoupling | at most 10, at slow |  | 0.289 |  |
+| power (uW), A and B on, C off | extracted core, channels and decoupling | at most 300, at tt | 189.5 |  |  |
+| lsb_typical (mV) | extracted core, channels and decoupling | 4.5 to 5.5, at tt | 4.826 |  |  |
+| gate_tracking (mV) | extracted core, channels and decoupling | at most 10 | 0.2385 | 0.289 | 0.2995 |
+| buffer_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 83.22 | 87.9 | 74.39 |
+| model_agreement (mV) | model from leaf blocks against the extracted core, channels and decoupling | at most 2 | 0.04397 | 0.001941 | 0.002343 |
+| aggressor_disturb (uV) | extracted core, channels and decoupling, kit schematics of the counter and pin cells | at most 60, at tt | 1.47 |  |  |
+| injector_residue (nA) | extracted core, channels and decoupling | at most 100 | 0.001189 | 0.001023 | 0.001692 |
+| power_three (uW), all three on | extracted core, channels and decoupling | at most 300, at tt | 262.9 |  |  |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | extracted core, channels and decoupling | at least 60 | 64.72 | 61.98 | 65.65 |
+| off_current (nA) | extracted core, channels and decoupling | at most 100 | 1.85 | 1.452 | 15.72 |
+| off_gate (mV) | extracted core, channels and decoupling | at most 5 | below 0.001 | below 0.001 | below 0.001 |
+| cross_disturb (mV) | extracted core, channels and decoupling | at most 1 | 0.05149 | 0.02513 | 0.08591 |
+| buffer_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 10.54 | 12.89 | 8.796 |
+| buffer_overshoot (%) | extracted core, channels and decoupling | at most 10 | 1.789 | 2.274 | 1.627 |
+| gate_settle (us) | extracted core, channels and decoupling | at most 1500 | 908.2 | 1167.5 | 681 |
+| step_mismatch (%), worst of three pairs | extracted core, channels and decoupling | at most 2, 20 mismatch samples at tt | 0.8766 |  |  |
+| buffer_offset (mV) | extracted core, channels and decoupling | at most 10, 20 mismatch samples at tt | 1.885 |  |  |
+| model_rejection (dB) | model from leaf blocks against the extracted core, channels and decoupling | at most 3 | 0.1286 | 0.2798 | 0.09511 |
+| model_noise (%) | model from leaf blocks against the extracted core, channels and decoupling | at most 20 | 0.1554 | 0.105 | 0.1712 |
+| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.2468 | 0.3957 | 0.2322 |
+| core_iref (uA) | extracted core alone | 5 to 20 | 9.657 | 6.977 | 13.14 |
+| core_spread (%) | extracted core alone | at most 1 | 0.01356 | 0.1605 | 0.07706 |
+| decap_ibias (pF) | extracted decoupling cell alone | at least 9.5 | 11.87 | 13.27 | 10.55 |
+| decap_idac (pF) | extracted decoupling cell alone | at least 4.75 | 5.932 | 6.63 | 5.271 |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The locked rows read at "both channels" in the limits file are read on all three channels here, and the locked power row keeps the specification's case (A and B at mid code, C disabled). The rows from aggressor_disturb on are the project's own: channel A's gate disturbance from the digital aggressor, the start-up residue left in the core, the power with all three channels on, the current with every enable low, the level of a disabled gate, the move of channel A's gate while B and C are switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the worst step mismatch over the three channel pairs and the buffer offset under mismatch, the model's rejection and noise against the transistors, and the drawn channel fed by bench currents.
 
@@ -59,27 +64,31 @@ Every planted fault was caught in the same run:
 
 | fault | caught by |
 |---|---|
-| start-up injectors left unconnected | startup, 40 us (no start, the whole ramp segment) at every corner |
-| R_s at half length | iref_typical, 22.10 uA |
+| every start-up kick path cut in the core's layout script (`core_kick_open`) | startup, 40 us (no start, the whole ramp segment) at every corner |
+| R_s drawn at half length in the core's layout script (`core_rs_half_length`) | iref_typical, 21.64 uA, and core_iref in `signoff/lerbias_core.toml` at tt and fast |
 | the metal5 plate of one stacked C_f square tied to VDD | psrr, 30.1 dB at every corner |
 | C_c drawn back over the buffer's input pair | the own capm.10 check (`make capm10`), in `signoff/lerbias_channel.toml` |
 | the DAC's code-line antenna diodes left out | the own antenna check (`make antenna`, 68 feedback areas), in `signoff/lerbias_channel.toml` |
+| a metal1 shape across a decoupling square's edge | the own capm.10 check (3 markers), in `signoff/lerbias_decap.toml` |
+| a small gate taken up to the decoupling cell's ibias plate with no diode | the own antenna check (19 feedback areas), in `signoff/lerbias_decap.toml` |
 
-Supply rejection below 10 kHz falls with the code, because the gate then follows the reference current's own supply sensitivity through the string. The psrr bench prints it as figures, not rows (CI run, every gate alike):
+Supply rejection below 10 kHz falls with the code, because the gate then follows the string current's own supply sensitivity through the string. MN2's drain is now held by an NMOS cascode (design review R33), and psrr_low holds the rejection at 1 kHz to 60 dB at codes 0, 32 and 63 on every enabled gate; the 100 Hz figure is printed beside it (CI run, every gate within 0.03 dB):
 
 | code | 100 Hz tt / slow / fast (dB) | 1 kHz tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 53.3 / 51.8 / 54.1 | 56.4 / 55.7 / 56.3 |
-| 32 | 40.5 / 39.4 / 41.0 | 43.7 / 43.5 / 43.3 |
-| 63 | 35.6 / 34.6 / 36.1 | 38.8 / 38.8 / 38.5 |
+| 0 | 69.4 / 64.8 / 70.9 | 68.5 / 66.0 / 69.4 |
+| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.7 / 67.3 |
+| 63 | 64.4 / 60.1 / 66.0 | 64.7 / 62.0 / 65.6 |
 
-`make model-fault` plants the R_s fault in a copy of the tree and runs the model there (commit 1bccf3c, the circuit of the CI run): the model's step moves from 5.016 mV to 11.042 mV at tt with I_ref at 22.10 uA, and the model still agrees with the transistors within 0.013 mV, 0.38 dB and 0.10%. The drawn channel covers 47,059 um2, under its 50,000 um2 aim.
+Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt.
 
-In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 10.16 uV at tt in CI. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.84 mV (static -1.38 mV, the ground difference between the places), 279 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
+`make model-fault` plants the R_s fault in the core's layout script in a copy of the tree and runs the model there, with its reference block simulated from the faulted core's extraction (commit aee0835, whose reference differs from the CI run's in the start-up sense alone): the model's step moves from 4.825 mV to 10.81 mV at tt with I_ref at 21.64 uA, and the model still agrees with the transistors within 0.0022 mV, 0.36 dB and 0.07%. The drawn core covers 48,145 um2 and the drawn channel 47,059 um2, each under its 50,000 um2 aim, and the decoupling cell 5,844 um2.
+
+In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.47 uV at tt in CI, down from 10.16 uV before the reference's cascode; we take the drop to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1835 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
 
 The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep were rerun outside CI on the three-channel circuit of the CI run, and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 323.8 uW at hot_low and 322.6 uW at res_low_ss with all three channels on. The worst step mismatch over the three pairs was 1.29% at sf_cold.
 
-`signoff/pending` holds the two 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out. Every row of the specification is met, and every part of it is built.
+`signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell. Every row of the specification is met, and every part of it is built.
 
 ## Setting up and running
 
@@ -90,7 +99,7 @@ bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench
 bash .ci/install && make check                         # the tests, then signoff run on every configuration
 ```
 
-`make check` is what CI runs (`.ci/run`). It runs the measurement, model and view tests, builds every netlist from the xschem sources and every drawn cell from its Magic script, runs the capm.10 and antenna checks on every drawn cell, runs `signoff run` whole on each configuration in `signoff/` (side by side, each printed when all have ended), and prints `signoff/pending`.
+`make check` is what CI runs (`.ci/run`). It runs the measurement, model and view tests, builds every netlist from the xschem sources and every drawn cell from its Magic script, then runs the capm.10 and antenna checks on every drawn cell beside `signoff run` on each configuration in `signoff/` (the configurations side by side, each printed when all have ended), prints `signoff/pending`, and last prints the layout checks' output. Either failing fails the check.
 
 | target | what it does |
 |---|---|
@@ -144,10 +153,10 @@ The core is a stack of device rows, each with its metal2 tracks over its tallest
 | rows | what is drawn |
 |---|---|
 | the beta multiplier's pair | MN1 (two fingers of 20 um) between the two halves of MN2 (eight fingers each side), a dummy finger at each outer end and on each side of MN1, closed by a p+ tap ring; the cascode MNC2, R_s as one straight res_high_po strip of 34.2 um between two dummy strips along the row's foot, and the NMOS of the cascode-bias branches |
-| the mirror units | MP2, MP1, MUDA, MUDB and MUDC (W 49, L 9.8 each) as four fingers of 12.25 um, two in each of two rows at mirrored places, so each device's centroid is the array's; a dummy finger at each row end; MPN, MSP and MUBA/B/C (W 20) beside them |
-| the cascodes | MC1, MC2, MCDA, MCDB, MCDC (10 x 40/8) and MCBA, MCBB, MCBC (5 x 40/8) in fingers of 20 um, every point within 15 um of a well tap, in merged n-wells; the cascode-bias diodes, the switches and pull-downs of each channel, the enable logic and the start-up at the rows' ends |
+| the mirror units | MP2, MP1, MUDA, MUDB and MUDC (W 49, L 9.8 each) as four fingers of 12.25 um, two in each of two rows at mirrored places, so each device's centroid is the array's; a dummy finger at each row end; MPN, MSP, MSC and MUBA/B/C (W 20) beside them |
+| the cascodes | MC1, MC2, MCDA, MCDB, MCDC (10 x 40/8) and MCBA, MCBB, MCBC (5 x 40/8) in fingers of 20 um, every point within 15 um of a well tap, in merged n-wells; the cascode-bias diodes, the switches and pull-downs of each channel, the enable logic and the start-up (its eight-device pull-down as one series stack of fingers) at the rows' ends |
 
-The core measures 202.5 um x 240.8 um, 48,750 um2 (48,191 um2 by signoff's count), under the aim of 50,000 um2, and no device is shortened. Its ports are labelled on metal3 at the bottom edge, and the nets that the benches read (pbias, nbias, vcas, ncas, source, kick_n) are labelled on their metal3 columns, so the extraction keeps their names. The plan asked for the PMOS units in one interdigitated row and for R_s as a serpentine. One row of their twenty fingers would be about 216 um long, wider than the cell, so they are drawn as the two-row array above, whose centroids coincide in both directions. R_s fits straight along the pair's row, and a straight strip adds no bend or head resistance.
+The core measures 199.4 um x 241.5 um, 48,145 um2 (47,651 um2 by signoff's count), under the aim of 50,000 um2, and no device is shortened. Its ports are labelled on metal3 at the bottom edge, and the nets that the benches read (pbias, nbias, vcas, ncas, source, kick_n) are labelled on their metal3 columns, so the extraction keeps their names. The plan asked for the PMOS units in one interdigitated row and for R_s as a serpentine. One row of their twenty fingers would be about 216 um long, wider than the cell, so they are drawn as the two-row array above, whose centroids coincide in both directions. R_s fits straight along the pair's row, and a straight strip adds no bend or head resistance.
 
 ![drawn lerbias_channel](doc/lerbias_channel.png)
 
@@ -163,7 +172,7 @@ The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um
 
 The decoupling cell holds one capacitor per line, each a set of stacked squares of 26.5 um (cap_mim_m3_1 under cap_mim_m3_2): four on ibias and two on idac, sized so that the low-capacitance corner still gives 10 pF and 5 pF. Each line sits on the middle metal4, with VSS on metal3 below and metal5 above. The cell measures 93.5 um x 62.5 um, 5,844 um2, and sits beside its channel in the top level, not inside it, because 5 pF at the string top would put a pole below the follower's crossing and hide its overshoot from the stability bench. The stability bench ties the cell's idac pin to VSS, so only the 10 pF on ibias loads it.
 
-The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` before signoff on every drawn cell's GDS, and each fails on any marker or area in any cell and on a cell whose run did not reach its end:
+The kit's periphery rules forbid a MIM (capm) across nwell, diff, tap, poly, li1 or metal1 (capm.10), and signoff's DRC decks leave that rule out. signoff also runs no antenna rules. Two checks of our own therefore run in `make check` beside signoff on every drawn cell's GDS, and each fails on any marker or area in any cell and on a cell whose run did not reach its end:
 
 - `make capm10` runs the six capm.10 expressions of the SKY130 KLayout DRC deck (sky130A.lydrc) on each GDS (`layout/capm10.drc`). Its planted cases put C_c back over the channel's input pair (`tests/faults/cc_over_input_pair.patch`, a [[fault]] of `signoff/lerbias_channel.toml`) and a metal1 shape across a decoupling square's edge (`tests/faults/decap_metal1_under_capm.patch`, a [[fault]] of `signoff/lerbias_decap.toml`).
 - `make antenna` runs Magic's antenna check (extract, then antennacheck) on each cell (`layout/antenna.tcl`). antennacheck writes what it finds only into Magic's feedback list, so the script clears that list before the check and prints its count and every area after it, and the check fails on any area and on a log without the count. Its planted cases leave the DAC's code-line diodes out (68 areas on metal3, `tests/faults/no_code_line_diodes.patch`) and take a small gate up to the decoupling cell's ibias plate with no diode (19 areas, `tests/faults/decap_gate_on_plate.patch`).

@@ -10,7 +10,7 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit 873e985, 2026-12-21 (the same figures as on 7755ab3) |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit b52eeff, 2026-12-21 |
 | spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit aee0835, the circuit of the CI run, into `build/plots/spectra/` |
 | plots | gate against code, DNL, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d, the reference before R33 with the reference and mirror as schematic, into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
@@ -52,33 +52,38 @@ Every row of the specification and every row of our own, from the CI run. The wo
 
 | row | limit | tt | worst | netlists |
 |---|---|---|---|---|
-| iref (uA) | 5 to 20 | 10.04 | 7.244 | extracted channels, schematic reference and mirror |
-| iref_typical (uA) | 9 to 11, at tt | 10.04 | 10.04 | extracted channels, schematic reference and mirror |
-| startup (us) | at most 20 | 12.03 | 15.02 | extracted channels, schematic reference and mirror |
-| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.0346 | 0.0346 | extracted channels, schematic reference and mirror |
-| psrr (dB) | at least 40 | 69.23 | 67.11 | extracted channels, schematic reference and mirror |
-| psrr_stretch (dB) | at least 50, stretch | 69.23 | 67.11 | extracted channels, schematic reference and mirror |
-| noise (uVrms) | at most 60 | 8.394 | 10.27 | extracted channels, schematic reference and mirror |
-| buffer_accuracy (mV) | at most 10, at slow |  | 0.298 | extracted channels, schematic reference and mirror |
-| power (uW), A and B on, C off | at most 300, at tt | 191.7 | 191.7 | extracted channels, schematic reference and mirror |
-| lsb_typical (mV) | 4.5 to 5.5, at tt | 5.016 | 5.016 | extracted channels, schematic reference and mirror |
-| gate_tracking (mV) | at most 10 | 0.248 | 0.310 | extracted channels, schematic reference and mirror |
-| buffer_phase_margin (deg) | at least 60 | 84.82 | 75.60 | extracted channels, schematic reference and mirror |
-| model_agreement (mV) | at most 2 | 0.0018 | 0.0059 | model from leaf blocks vs extracted channels, schematic reference and mirror |
-| aggressor_disturb (uV) | at most 60, at tt | 10.16 | 10.16 | extracted channels, schematic reference and mirror |
-| injector_residue (nA) | at most 100 | 0.0012 | 0.078 | extracted channels, schematic reference and mirror |
-| power_three (uW), all three on | at most 300, at tt | 267.9 | 267.9 | extracted channels, schematic reference and mirror |
-| off_current (nA) | at most 100 | 1.77 | 15.98 | extracted channels, schematic reference and mirror |
-| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted channels, schematic reference and mirror |
-| cross_disturb (mV) | at most 1 | 0.0502 | 0.0851 | extracted channels, schematic reference and mirror |
-| buffer_gain_margin (dB) | at least 6 | 10.14 | 8.445 | extracted channels, schematic reference and mirror |
-| buffer_overshoot (%) | at most 10 | 1.76 | 2.03 | extracted channels, schematic reference and mirror |
-| gate_settle (us) | at most 1500 | 903.3 | 1160.4 | extracted channels, schematic reference and mirror |
-| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 0.812 | 0.812 | extracted channels, schematic reference and mirror |
-| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 1.945 | 1.945 | extracted channels, schematic reference and mirror |
-| model_rejection (dB) | at most 3 | 0.339 | 0.346 | model from leaf blocks vs extracted channels, schematic reference and mirror |
-| model_noise (%) | at most 20 | 0.154 | 0.168 | model from leaf blocks vs extracted channels, schematic reference and mirror |
-| channel_accuracy (mV) | at most 10 | 0.247 | 0.396 | extracted channel |
+| iref (uA) | 5 to 20 | 9.657 | 6.978 | extracted core, channels and decoupling |
+| iref_typical (uA) | 9 to 11, at tt | 9.657 | 9.657 | extracted core, channels and decoupling |
+| startup (us) | at most 20 | 12.37 | 14.86 | extracted core, channels and decoupling |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.03956 | 0.03956 | extracted core, channels and decoupling |
+| psrr (dB) | at least 40 | 68.84 | 66.85 | extracted core, channels and decoupling |
+| psrr_stretch (dB) | at least 50, stretch | 68.84 | 66.85 | extracted core, channels and decoupling |
+| noise (uVrms) | at most 60 | 8.361 | 10.24 | extracted core, channels and decoupling |
+| buffer_accuracy (mV) | at most 10, at slow |  | 0.289 | extracted core, channels and decoupling |
+| power (uW), A and B on, C off | at most 300, at tt | 189.5 | 189.5 | extracted core, channels and decoupling |
+| lsb_typical (mV) | 4.5 to 5.5, at tt | 4.826 | 4.826 | extracted core, channels and decoupling |
+| gate_tracking (mV) | at most 10 | 0.2385 | 0.2995 | extracted core, channels and decoupling |
+| buffer_phase_margin (deg) | at least 60 | 83.22 | 74.39 | extracted core, channels and decoupling |
+| model_agreement (mV) | at most 2 | 0.04397 | 0.04397 | model from leaf blocks against the extracted core, channels and decoupling |
+| aggressor_disturb (uV) | at most 60, at tt | 1.47 | 1.47 | extracted core, channels and decoupling, kit schematics of the counter and pin cells |
+| injector_residue (nA) | at most 100 | 0.001189 | 0.001692 | extracted core, channels and decoupling |
+| power_three (uW), all three on | at most 300, at tt | 262.9 | 262.9 | extracted core, channels and decoupling |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | at least 60 | 64.72 | 61.98 | extracted core, channels and decoupling |
+| off_current (nA) | at most 100 | 1.85 | 15.72 | extracted core, channels and decoupling |
+| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted core, channels and decoupling |
+| cross_disturb (mV) | at most 1 | 0.05149 | 0.08591 | extracted core, channels and decoupling |
+| buffer_gain_margin (dB) | at least 6 | 10.54 | 8.796 | extracted core, channels and decoupling |
+| buffer_overshoot (%) | at most 10 | 1.789 | 2.274 | extracted core, channels and decoupling |
+| gate_settle (us) | at most 1500 | 908.2 | 1167.5 | extracted core, channels and decoupling |
+| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 0.8766 | 0.8766 | extracted core, channels and decoupling |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 1.885 | 1.885 | extracted core, channels and decoupling |
+| model_rejection (dB) | at most 3 | 0.1286 | 0.2798 | model from leaf blocks against the extracted core, channels and decoupling |
+| model_noise (%) | at most 20 | 0.1554 | 0.1712 | model from leaf blocks against the extracted core, channels and decoupling |
+| channel_accuracy (mV) | at most 10 | 0.2468 | 0.3957 | extracted channel alone |
+| core_iref (uA) | 5 to 20 | 9.657 | 6.977 | extracted core alone |
+| core_spread (%) | at most 1 | 0.01356 | 0.1605 | extracted core alone |
+| decap_ibias (pF) | at least 9.5 | 11.87 | 10.55 | extracted decoupling cell alone |
+| decap_idac (pF) | at least 4.75 | 5.932 | 5.271 | extracted decoupling cell alone |
 
 psrr_stretch is a stretch row and gates nothing. iref_typical, lsb_typical, power, power_three and aggressor_disturb are held at tt only, and buffer_accuracy at slow only. The power row keeps the specification's case, channels A and B at mid code with C disabled.
 
@@ -96,7 +101,7 @@ The gate rises linearly with the code from the replica's V_GS. The step is I_DAC
 | step, mean over 63 codes (mV) | 5.016 | 4.004 | 6.026 |
 | single steps, least to largest (mV) | 5.013 to 5.019 | 4.001 to 4.007 | 6.021 to 6.030 |
 
-These come from the dnl staircase run nominal in `make plots` (held buffer outputs, which equal the gate pins at DC because the gate draws no current). Channels A, B and C agree to the printed digits. The Python model predicts the gate at the eight codes of the whole bench from its leaf blocks within 0.0018, 0.0004 and 0.0059 mV at tt, slow and fast (CI run), against the 2 mV of model_agreement.
+These come from the dnl staircase run nominal in `make plots` on commit fe9b43d, before the reference's cascode, with the reference and mirror as schematic (held buffer outputs, which equal the gate pins at DC because the gate draws no current). Channels A, B and C agree to the printed digits. In the CI run the step at tt is 4.826 mV (lsb_typical), because I_ref fell from 10.04 to 9.657 uA with the cascode on MN2. The Python model predicts the gate at the eight codes of the whole bench from its leaf blocks within 0.044, 0.0019 and 0.0023 mV at tt, slow and fast (CI run), against the 2 mV of model_agreement.
 
 ## Step against temperature
 
@@ -160,19 +165,19 @@ Supply rejection is taken from VDD to each gate pin, with the core on the same s
 | frequency | tt | slow | fast | source |
 |---|---|---|---|---|
 | 1 kHz, mid code | 66.4 dB | 63.8 dB | 67.3 dB | extraction, psrr_sweep (spectra run) |
-| 1 kHz, worst of codes 0, 32 and 63 | 64.8 dB | 62.0 dB | 65.7 dB | extraction, CI (psrr_low row, at least 60 dB) |
-| 1 MHz, mid code | 68.8 dB | 66.8 dB | 68.6 dB | extraction, CI (psrr row, at least 40 dB) |
+| 1 kHz, worst of codes 0, 32 and 63 | 64.7 dB | 62.0 dB | 65.6 dB | extraction, CI (psrr_low row, at least 60 dB) |
+| 1 MHz, mid code | 68.8 dB | 66.9 dB | 68.6 dB | extraction, CI (psrr row, at least 40 dB) |
 | 100 MHz, mid code | 90.4 dB | 91.4 dB | 89.3 dB | extraction, psrr_sweep (spectra run) |
 
-Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.02 dB):
+Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.03 dB):
 
 | code | 100 Hz, tt / slow / fast (dB) | 1 kHz, tt / slow / fast (dB) |
 |---|---|---|
 | 0 | 69.4 / 64.8 / 70.9 | 68.5 / 66.0 / 69.4 |
-| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.8 / 67.3 |
-| 63 | 64.4 / 60.1 / 66.0 | 64.8 / 62.0 / 65.7 |
+| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.7 / 67.3 |
+| 63 | 64.4 / 60.1 / 66.0 | 64.7 / 62.0 / 65.6 |
 
-psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.8 dB (sf_cold, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.1 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks within 0.26 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
+psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.8 dB (sf_cold, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.1 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks within 0.28 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
 
 ## Noise
 
@@ -182,10 +187,10 @@ Noise is estimated by .noise at mid code on the three gate pins from 1 kHz to 10
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| integrated, 1 kHz to 10 MHz (uVrms) | 8.39 | 6.75 | 10.27 | extracted channel, CI (noise row, at most 60) |
-| density at 1 kHz (nV/rtHz) | 245 | 208 | 281 | extracted channel, noise_density in `make plots` |
+| integrated, 1 kHz to 10 MHz (uVrms) | 8.36 | 6.68 | 10.24 | extraction, CI (noise row, at most 60) |
+| density at 1 kHz (nV/rtHz) | 244 | 205 | 279 | extraction, noise_density (spectra run) |
 
-The model splits the total by source at mid code, from its leaf blocks (`make model-report`, model figures):
+The model splits the total by source at mid code, from its leaf blocks (`make model-report` on commit 1bccf3c, before the reference's cascode, model figures):
 
 | source | tt | slow | fast |
 |---|---|---|---|
@@ -196,7 +201,7 @@ The model splits the total by source at mid code, from its leaf blocks (`make mo
 | buffer bias current | 0.01 | 0.01 | 0.01 |
 | total (uVrms) | 8.41 | 6.76 | 10.29 |
 
-The model's total lies within 0.17% of the transistors' at every corner (model_noise).
+The model's total lies within 0.17% of the transistors' at every corner (model_noise, CI run).
 
 The filter resistor sets the floor. The reference and mirror arrive with a gain that grows with the code, as dI (code R_unit + 1/gm_replica).
 
@@ -227,17 +232,17 @@ One counter runs on the product's grid, and its supply current is copied into th
 
 | figure (uV) | tt, CI | tt | slow | fast |
 |---|---|---|---|---|
-| product: static error | -9.67 | -18.0 | -14.7 | -27.4 |
-| product: settled error | -10.1 | -18.5 | -15.1 | -27.9 |
-| product: error (aggressor_disturb) | 10.2 | 18.5 | 15.1 | 28.0 |
-| alternative: static error | -1379 | -2739 | -1928 | -4656 |
-| alternative: error, the peak | 2836 | 4195 | 2692 | 6861 |
-| ratio of the errors | 279 | 227 | 179 | 245 |
-| ground difference between the places, window mean | 1636 | 3270 | 2300 | 5510 |
+| product: static error | -0.98 | -18.0 | -14.7 | -27.4 |
+| product: settled error | -0.96 | -18.5 | -15.1 | -27.9 |
+| product: error (aggressor_disturb) | 1.47 | 18.5 | 15.1 | 28.0 |
+| alternative: static error | -1195 | -2739 | -1928 | -4656 |
+| alternative: error, the peak | 2697 | 4195 | 2692 | 6861 |
+| ratio of the errors | 1835 | 227 | 179 | 245 |
+| ground difference between the places, window mean | 1447 / 1239 (product / alternative) | 3270 | 2300 | 5510 |
 | product with bus coupling, settled (channel A / B) | not run | 29.5 / 31.8 | 37.9 / 29.3 | 44.5 / 30.0 |
 | alternative with bus coupling, peak at the pin | not run | 8000 | 5800 | 10200 |
 
-The first column is the CI run with channel A alone in each copy. The other three come from `make aggressor-corners`, with both channels in each copy (so twice the stub current in the grid), tt and fast on commit f6ca21f and slow rerun alone on commit 9719809 with a longer run limit, which changed nothing else. Channels A and B gave the same errors on the grid. Every figure is from the extracted channel with the reference, mirror, routes and decoupling as schematic.
+The first column is the CI run with channel A alone in each copy, on the extracted core, channels and decoupling. The product's static error fell from -9.67 uV before the reference's cascode to -0.98 uV, which we take to come from the cascoded reference following the sag of its own supply far less; that was not separated. The other three columns come from `make aggressor-corners` on the earlier, two-channel circuit, with both channels in each copy (so twice the stub current in the grid), tt and fast on commit f6ca21f and slow rerun alone on commit 9719809 with a longer run limit, which changed nothing else. Channels A and B gave the same errors on the grid. Those figures are from the extracted channel with the reference, mirror, routes and decoupling as schematic.
 
 Each stub draws about 0.66 mA at mid code at tt into VSS_lna, so the LNA's ground sits 1.6 mV (one stub) to 3.3 mV (two) above the reference's. A gate voltage made beside the reference carries that difference into the stage whole, as a static error of about a third of a step per stub. The product makes its gate voltage against the LNA's own ground and is off by 10 to 30 uV, about 200 times less. The ratio follows the grid resistance, a bench constant, and is printed rather than held by a row. aggressor_disturb holds the product's error to 60 uV at tt.
 
@@ -249,7 +254,7 @@ Three cells are drawn in Magic, each by one script from the kit's device generat
 
 | cell | size (um) | area (um2) | aim |
 |---|---|---|---|
-| lerbias_core | 202.5 x 240.8 | 48,750 | under 50,000 |
+| lerbias_core | 199.4 x 241.5 | 48,145 | under 50,000 |
 | lerbias_channel | 182.4 x 258.0 | 47,059 | under 50,000 |
 | lerbias_decap | 93.5 x 62.5 | 5,844 | |
 

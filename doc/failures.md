@@ -35,6 +35,8 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 
 - **The redrawn filter broke capm.2b_a and capm.11 by 1.3 um.** Magic places a cell by the lower-left corner of its bounding box, not by its origin, and the first stacked C_f array began 1.3 um right of the filter's origin. The filter therefore landed 1.3 um left of the buffer, with its metal3 plate 1.0 um from the VDD column. The filter's VSS rail now starts at its origin, under the buffer's own rail.
 - **The antenna diodes first simulated as 1.2 kA at 0.5 V.** The xschem diode symbol's template gives area in units of 1e-12 um2 (area=1e12 for 1 um2), while the kit's diode subcircuit and Magic's extraction take um2 and um. LVS matched either way. The schematic now states area=0.2025 and perim=1.8, as extracted, which gives 3.5 nA forward at 0.5 V and 1.8 pA reverse at 1.8 V at tt.
+- **The core's first draft had 20 antenna areas.** Its sense and kick gate tracks ran long on metal2 before their via to the metal3 column, so Magic's antenna check found 20 gates over the ratio. The metal3 columns now sit over the rows near their vias, and the check reads 0 areas.
+- **Eight pull-down devices widened the core past its aim.** The start-up's longer stack made the last cascode row 218 um long and the core 52,743 um2. Channel A's and B's output switches moved to the ends of the reference's two cascode rows, and the core is 48,145 um2.
 
 ## Benches
 
