@@ -92,7 +92,7 @@ The crossings of process, supply, temperature and passives, the nominal DNL at s
 
 ## Setting up and running
 
-The machine needs the `signoff` command, ngspice, xschem, Magic, KLayout and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest and NumPy). `make plots` also needs matplotlib (`python3 -m pip install matplotlib`). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
+The machine needs the `signoff` command, ngspice, xschem, Magic, KLayout, Yosys (for the Verilog stub's test) and the SKY130 kit under `$PDK_ROOT`; `.ci/install` checks for them and installs the rest (pytest and NumPy). `make plots` also needs matplotlib (`python3 -m pip install matplotlib`). signoff is the project's sign-off tool, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. Two commands set up a fresh machine and run the project:
 
 ```
 bash .ci/install && make sim BENCH=whole CORNER=tt     # the whole-circuit bench at the typical corner
