@@ -15,11 +15,11 @@ The crossings are [[corner]] entries in `benches/crossings.toml`, which includes
 | sf_cold | sf | 1.62 | -40 | nominal |
 | fs_cold | fs | 1.62 | -40 | nominal |
 
-Every figure below comes from the whole circuit with three channels, the drawn lerbias_channel simulated from its extraction (Magic, capacitance only) and the reference, the mirror, the routes and the decoupling capacitors at the channel ends from their schematics. The circuit and benches are those of the CI run on commit 7755ab3: three channels, the idac output units and the reference's PMOS pair at 49/9.8, and every bench reading the reference through `benches/probes.spice`.
+Every figure below comes from the whole circuit with three channels, with the drawn lerbias_core, lerbias_channel and lerbias_decap simulated from their extractions (Magic, capacitance only), and only the routes between them estimated. The circuit and benches are those of the CI run on commit b52eeff: the reference with the NMOS cascode on MN2 (design review R33), the start-up that senses MN2's branch through a copy of its PMOS stack (R34), and every bench reading the core through `benches/probes.spice`.
 
 ## Results at the crossings
 
-Run: `make crossings` on d964228 (the circuit and benches of 7755ab3), 2026-12-21 from 10:06 to 10:48 UTC, with 6 parallel runs on 8 cores while other simulations (the datasheet plots and the enable sweep) used up to 6 more. Its first command is
+Run: `make crossings` on commit b52eeff, 2026-12-21 from 16:08 UTC, with 6 parallel runs on 8 cores while the enable sweep below used 2 more. Its first command is
 
 ```
 signoff sim benches/crossings.toml reference startup enable whole match psrr noise stability settle \
@@ -30,59 +30,62 @@ and the full output is in `build/crossings.log`. The match bench ran its 20 fixe
 
 | figure | limit | cold_high | hot_low | fast_cold | slow_hot | res_high_ff | res_low_ss | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| iref (uA) | 5 to 20 | 7.40 | 13.47 | 10.19 | 9.81 | 8.62 | 12.14 | 8.30 | 8.41 |
-| startup, slowest of three starts (us) | at most 20 | 13.18 | 10.89 | 11.43 | 12.97 | 11.89 | 12.16 | 14.84 | 13.13 |
-| start after en_a alone (us) |  | 2.26 | 3.70 | 2.47 | 3.85 | 3.74 | 3.00 | 3.16 | 3.36 |
-| start after en_c alone (us) |  | 2.23 | 3.72 | 2.49 | 3.88 | 3.86 | 3.00 | 3.20 | 3.37 |
-| injector residue (nA) | at most 100 | 0.0013 | 0.0013 | 0.0014 | 0.0013 | 0.0012 | 0.0012 | 0.072 | 0.0009 |
-| off current (nA) | at most 100 | 1.73 | 15.57 | 1.79 | 3.95 | 2.13 | 1.69 | 1.42 | 1.38 |
+| iref (uA) | 5 to 20 | 6.98 | 13.14 | 9.58 | 9.58 | 8.23 | 11.78 | 8.02 | 8.02 |
+| startup, slowest of three starts (us) | at most 20 | 13.12 | 11.45 | 11.75 | 13.22 | 12.54 | 12.26 | 14.67 | 13.79 |
+| start after en_a alone (us) |  | 3.60 | 4.49 | 4.05 | 4.92 | 4.79 | 4.07 | 3.18 | 4.87 |
+| start after en_c alone (us) |  | 3.59 | 4.52 | 3.94 | 5.01 | 4.78 | 4.14 | 3.19 | 4.94 |
+| injector residue (nA) | at most 100 | 0.0013 | 0.0013 | 0.0014 | 0.0013 | 0.0012 | 0.0012 | 0.0148 | 0.0009 |
+| off current (nA) | at most 100 | 1.83 | 15.31 | 1.89 | 3.44 | 2.22 | 1.78 | 1.50 | 1.47 |
 | disabled gates (mV) | at most 5 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 | below 0.001 |
-| cross disturbance (mV) | at most 1 | 0.024 | 0.085 | 0.046 | 0.052 | 0.044 | 0.059 | 0.026 | 0.042 |
-| lsb (mV) | 4.5 to 5.5 at tt only | 4.09 | 5.94 | 4.29 | 5.69 | 4.91 | 5.18 | 4.06 | 4.11 |
+| cross disturbance (mV) | at most 1 | 0.025 | 0.085 | 0.047 | 0.054 | 0.045 | 0.061 | 0.027 | 0.042 |
+| lsb (mV) | 4.5 to 5.5 at tt only | 3.86 | 5.80 | 4.03 | 5.56 | 4.69 | 5.03 | 3.92 | 3.92 |
 | tap span (steps of I_ref x 491.3 Ohm) | 50 to 80, bench guard | 70.9 | 56.6 | 54.0 | 74.4 | 73.0 | 54.7 | 62.7 | 62.7 |
-| gate tracking (mV) | at most 10 | 0.17 | 0.44 | 0.19 | 0.33 | 0.20 | 0.31 | 0.34 | 0.27 |
-| buffer error (mV) | at most 10 at slow only | 0.17 | 0.44 | 0.19 | 0.33 | 0.20 | 0.31 | 0.34 | 0.27 |
-| power, A and B on (uW) | at most 300 at tt only | 155.5 | 231.5 | 214.4 | 168.1 | 165.3 | 230.7 | 141.5 | 143.9 |
-| power, all three on (uW) | at most 300 at tt only | 217.0 | **323.8** | 299.3 | 235.2 | 230.9 | **322.6** | 197.9 | 201.1 |
-| step mismatch, worst pair of 20 samples (%) | at most 2 | 1.28 | 0.63 | 0.92 | 0.77 | 0.83 | 0.79 | 1.29 | 1.01 |
-| offset, worst of 20 (mV) | at most 10 | 2.15 | 2.09 | 1.90 | 2.11 | 1.90 | 2.01 | 2.18 | 1.97 |
-| psrr at 1 MHz (dB) | at least 40 | 70.1 | 68.4 | 68.2 | 69.8 | 71.0 | 67.8 | 68.1 | 66.8 |
-| psrr at 100 Hz, code 63 (dB, printed) |  | 35.4 | 35.4 | 35.5 | 35.3 | 35.8 | 35.4 | 34.5 | 35.0 |
-| noise (uVrms) | at most 60 | 6.7 | 10.3 | 8.8 | 7.8 | 7.0 | 10.1 | 7.7 | 7.7 |
-| phase margin (deg) | at least 60 | 95.0 | 71.5 | 79.4 | 90.2 | 91.5 | 76.1 | 83.3 | 81.5 |
-| gain margin (dB) | at least 6 | 10.0 | 9.5 | 9.4 | 10.6 | 10.2 | 9.8 | 12.4 | 11.4 |
-| overshoot (%) | at most 10 | 1.7 | 4.6 | 2.0 | 1.6 | 1.4 | 4.4 | 2.9 | 4.2 |
-| gate settling (us) | at most 1500 | 1152 | 685 | 713 | 1111 | 1167 | 669 | 923 | 943 |
+| gate tracking (mV) | at most 10 | 0.16 | 0.43 | 0.18 | 0.33 | 0.19 | 0.30 | 0.33 | 0.26 |
+| buffer error (mV) | at most 10 at slow only | 0.16 | 0.43 | 0.18 | 0.33 | 0.19 | 0.30 | 0.33 | 0.26 |
+| power, A and B on (uW) | at most 300 at tt only | 151.4 | 231.5 | 208.1 | 168.5 | 162.2 | 230.0 | 141.3 | 141.3 |
+| power, all three on (uW) | at most 300 at tt only | 209.4 | 321.5 | 287.8 | 234.1 | 224.8 | 319.2 | 195.8 | 195.9 |
+| step mismatch, worst pair of 20 samples (%) | at most 2 | 1.31 | 0.65 | 0.95 | 0.84 | 0.87 | 0.87 | 1.31 | 0.95 |
+| offset, worst of 20 (mV) | at most 10 | 2.03 | 1.98 | 1.86 | 2.08 | 1.84 | 1.95 | 2.21 | 1.92 |
+| psrr at 1 MHz (dB) | at least 40 | 69.5 | 68.1 | 67.7 | 69.5 | 70.6 | 67.3 | 67.7 | 66.4 |
+| psrr_low, 1 kHz, codes 0, 32, 63 (dB) | at least 60 | 64.9 | 61.1 | 65.1 | 63.3 | 65.4 | 63.7 | 60.7 | 62.7 |
+| psrr at 100 Hz, worst code (dB, printed) |  | 64.7 | 59.7 | 65.4 | 61.3 | 64.7 | 63.5 | 58.8 | 61.5 |
+| noise (uVrms) | at most 60 | 6.7 | 10.2 | 8.7 | 7.8 | 7.0 | 10.1 | 7.6 | 7.6 |
+| phase margin (deg) | at least 60 | 92.5 | 70.5 | 77.3 | 89.1 | 89.6 | 74.8 | 81.8 | 79.6 |
+| gain margin (dB) | at least 6 | 10.9 | 9.6 | 10.0 | 10.9 | 10.9 | 10.1 | 12.8 | 11.8 |
+| overshoot (%) | at most 10 | 1.8 | 4.4 | 2.1 | 1.6 | 1.4 | 4.8 | 3.0 | 4.8 |
+| gate settling (us) | at most 1500 | 1163 | 684 | 720 | 1115 | 1174 | 672 | 928 | 949 |
 
-No block stopped working at any crossing, and the reference started in every run. Every row is met except three that are held at the typical corner only. `signoff sim --corner` judges every row at every corner it is given, so the log lists them as missed:
-- iref_typical at six crossings (13.47 uA at worst, hot_low, against 9 to 11 uA). The spread of 7.4 to 13.5 uA lies inside the 5 to 20 uA that holds at every corner.
-- lsb_typical at six crossings (4.06 to 5.94 mV against 4.5 to 5.5 mV). The step follows the reference by design.
-- power_three at hot_low (323.8 uW) and res_low_ss (322.6 uW), against the 300 uW that the project holds at tt with all three channels on. Low resistance gives the most current there. The specification's power row, with two channels, reaches 231.5 uW at most.
+No block stopped working at any crossing, the reference started in every run, and every operating point of the 160 match samples and of the whole bench was solved. Every row is met except three that are held at the typical corner only. `signoff sim --corner` judges every row at every corner it is given, so the log lists them as missed:
+- iref_typical at six crossings (13.14 uA at worst, hot_low, against 9 to 11 uA). The spread of 6.98 to 13.14 uA lies inside the 5 to 20 uA that holds at every corner.
+- lsb_typical at six crossings (3.86 to 5.80 mV against 4.5 to 5.5 mV). The step follows the reference by design.
+- power_three at hot_low (321.5 uW) and res_low_ss (319.2 uW), against the 300 uW that the project holds at tt with all three channels on. The specification's power row, with two channels, reaches 231.5 uW at most.
 
 `make crossings` reads those verdicts from the log and fails only on a run that gave no value.
 
 Figures closest to their limits:
-- Step mismatch, now the worst of the three channel pairs, reaches 1.29% against 2% at sf_cold and 1.28% at cold_high. Before the idac output units were enlarged, one pair gave 1.69% and 1.68% there (commit c189d9b), and three pairs 1.52% at sf_cold.
-- Gate settling reaches 1167 us against 1500 us where R_f and C_f are both high (res_high_ff, cold_high, slow_hot). This is the filter's time constant.
-- The supply-ramp start-up is slowest at sf_cold (14.84 us against 20 us), 0.5 us slower than with two channels.
-- The follower is weakest at hot_low and res_low_ss: 71.5 degrees of phase margin and 4.6% overshoot at hot_low, as with two channels.
+- psrr_low, the new row, reaches 60.7 dB at sf_cold and 61.1 dB at hot_low against 60 dB, always at code 63. At 100 Hz, which is printed and not held, code 63 gives 58.8 dB at sf_cold and 59.7 dB at hot_low. Before the cascode on MN2 the 100 Hz figure was 34.5 to 35.8 dB at every crossing.
+- Step mismatch, the worst of the three channel pairs, reaches 1.31% against 2% at sf_cold and cold_high.
+- Gate settling reaches 1174 us against 1500 us where R_f and C_f are both high (res_high_ff, cold_high, slow_hot). This is the filter's time constant.
+- The supply-ramp start-up is slowest at sf_cold (14.67 us against 20 us).
+- The follower is weakest at hot_low and res_low_ss: 70.5 degrees of phase margin at hot_low and 4.8% overshoot at res_low_ss.
 - The tap span is nearest its bound at fast_cold (54.0 steps against 50).
-- Rejection at 100 Hz and code 63 is 34.5 to 35.8 dB at every crossing. It is printed, not a row, and follows the reference current's supply sensitivity.
+
+An earlier run of the same command, on the reference whose start-up sense was a quarter copy of MP2 alone against six pull-down devices (commit e854265, reference and mirror as schematic), lost the operating point in 13 of the 160 match samples at cold_high and fast_cold and in the whole bench at fast_cold. There the pull-down drew as much as the sense copy could give, so sense sat near its threshold. That start-up was replaced before this run (design failures, section Reference and mirror).
 
 ## The model at two crossings
 
-Run: the third command of the same `make crossings`, `signoff sim benches/crossings.toml model --corner sf_cold,hot_low -j 2 --out build/crossings_model`. The model's parameters come from the leaf blocks simulated at the crossing.
+Run: the third command of the same `make crossings` on b52eeff, `signoff sim benches/crossings.toml model --corner sf_cold,hot_low -j 2 --out build/crossings_model`. The model's parameters come from the leaf blocks simulated at the crossing, the reference block from the extracted core.
 
 | figure | limit | sf_cold | hot_low |
 |---|---|---|---|
-| model_agreement (mV) | at most 2 | 0.0193 | 0.0039 |
-| model_rejection (dB) | at most 3 | 0.299 | 0.310 |
-| model_noise (%) | at most 20 | 0.157 | 0.163 |
-| model step, channel A (mV) | | 4.055 | 5.945 |
+| model_agreement (mV) | at most 2 | 0.0002 | 0.0013 |
+| model_rejection (dB) | at most 3 | 0.228 | 0.158 |
+| model_noise (%) | at most 20 | 0.158 | 0.162 |
+| model step, channel A (mV) | | 3.922 | 5.798 |
 
 ## DNL at slow, fast and the crossings
 
-Run: the second command of the same `make crossings` on d964228, with its output in the same log:
+Run: the second command of the same `make crossings` on b52eeff, with its output in the same log:
 
 ```
 signoff sim benches/crossings.toml dnl --samples 0 \
@@ -93,7 +96,7 @@ The bench ran nominal, without mismatch, on all three channels, so it shows the 
 
 | corner | slow | fast | cold_high | hot_low | fast_cold | slow_hot | res_high_ff | res_low_ss | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|---|
-| DNL (LSB, limit 0.5) | 0.0007 | 0.0009 | 0.0041 | 0.0008 | 0.0017 | 0.0008 | 0.0006 | 0.0007 | 0.0039 | 0.0008 |
+| DNL (LSB, limit 0.5) | 0.0007 | 0.0009 | 0.0041 | 0.0008 | 0.0017 | 0.0007 | 0.0007 | 0.0007 | 0.0041 | 0.0011 |
 
 An earlier run of the same command on the schematic failed at 9 of these 10 corners, in the bench rather than the circuit. The bench reads the code back from the code pins and refused a dwell more than 0.001 of a code off, while the trapezoidal integrator left the pins ringing by a few millivolts from one time point to the next. The check now allows 0.05 of a code, which still refuses a wrong code, and every corner gives a figure.
 
