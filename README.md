@@ -21,7 +21,7 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit b52eeff, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 28 min 36 s of wall time. Three channels run in every bench. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. All four configurations gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds only the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit b52eeff, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 28 min 36 s of wall time. `make check` then moved the own layout checks beside signoff, and a clean clone of commit 78f512c, the same circuit and benches, passed again with the same figures in 32 min 49 s, while the enable sweep kept three to four simulations running on the same machine. Three channels run in every bench. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. All four configurations gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds only the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt.
 
 In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.47 uV at tt in CI, down from 10.16 uV before the reference's cascode; we take the drop to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1835 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high).
+The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms points at slow and fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high).
 
 `signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell. Every row of the specification is met, and every part of it is built.
 

@@ -102,29 +102,30 @@ An earlier run of the same command on the schematic failed at 9 of these 10 corn
 
 ## Enable low time
 
-`benches/startup.sp` ramps VDD over 10 us with every enable high and takes them all low at 40 us. It raises en_a alone t_low later and follows it for 25 us, takes every enable low again, and raises en_c alone t_low after that. The default t_low of 10 us gives the events used in CI. The sweep below ran on an earlier version of the bench that took the enables low at 50 us and followed each start for 40 us (commit 21863f7). The shorter run of commit 570ea03 gives the same ramp starts (12.03, 15.02 and 9.70 us at tt, slow and fast) and starts from en_a and en_c within 0.04 us of the old default. `signoff sim ... --at t_low=...` sets the parameter. Each start is read from the drop across R_s, to 1% of its final value.
+`benches/startup.sp` ramps VDD over 10 us with every enable high and takes them all low at 40 us. It raises en_a alone t_low later and follows it for 25 us, takes every enable low again, and raises en_c alone t_low after that. The default t_low of 10 us gives the events used in CI. `signoff sim ... --at t_low=...` sets the parameter. Each start is read from the drop across R_s, to 1% of its final value.
 
-Run: the command of `make enable-sweep` on commit 21863f7 (the circuit and start-up bench of the CI run), 2026-12-21 from 09:04 UTC, with 4 parallel runs on 8 cores while other simulations used the rest. At 1 ms low the bench simulates about 2.1 ms of the three-channel circuit, and those three runs passed signoff's 30 minutes on the shared machine. They were rerun from 10:17 to 10:56 UTC from `benches/enable_sweep.toml`, which doubles the time-outs and which `make enable-sweep` now uses:
+Run: the command of `make enable-sweep` on commit b52eeff (the circuit and start-up of the CI run, the core extracted), 2026-12-21 from 16:09 UTC, with 2 parallel runs in place of 6 while the crossings used the rest. At 1 ms low the bench simulates about 2.1 ms of the circuit and takes about 40 minutes a run on the shared machine, so the fast corner and the slow corner's 1 ms point were started again in folders of their own (`build/enable_sweep_fast`, `build/enable_sweep_slow1m`) when the first run reached them too late:
 
 ```
-signoff sim signoff/lerbias.toml startup --corner tt,slow,fast --at t_low=1u,3u,10u,30u,100u,300u,1m -j 4 --out build/enable_sweep
-signoff sim benches/enable_sweep.toml startup --corner tt,slow,fast --at t_low=1m -j 3 --out build/enable_sweep_1m
+signoff sim benches/enable_sweep.toml startup --corner tt,slow,fast --at t_low=1u,3u,10u,30u,100u,300u,1m -j 2 --out build/enable_sweep
+signoff sim benches/enable_sweep.toml startup --corner fast --at t_low=1u,3u,10u,30u,100u,300u,1m -j 3 --out build/enable_sweep_fast
+signoff sim benches/enable_sweep.toml startup --corner slow --at t_low=1m --out build/enable_sweep_slow1m
 ```
-
-The outputs are in `build/enable_sweep.log` and `build/enable_sweep_1m.log`.
 
 | t_low | en_a start, tt / slow / fast (us) | en_c start, tt / slow / fast (us) |
 |---|---|---|
-| 1 us | 3.34 / 3.18 / 4.03 | 3.24 / 3.28 / 3.93 |
-| 3 us | 3.19 / 3.08 / 3.99 | 3.23 / 3.25 / 3.91 |
-| 10 us | 3.21 / 3.23 / 3.96 | 3.28 / 3.22 / 3.93 |
-| 30 us | 3.27 / 3.28 / 3.95 | 3.27 / 3.20 / 3.92 |
-| 100 us | 3.27 / 3.25 / 3.95 | 3.23 / 3.25 / 3.93 |
-| 300 us | 3.27 / 3.21 / 3.95 | 3.31 / 3.25 / 3.92 |
-| 1 ms | 3.24 / 3.21 / 3.95 | 3.28 / 3.22 / 3.93 |
-| supply-ramp start, every t_low | 12.03 / 15.02 / 9.70 | |
+| 1 us | 4.47 / 3.29 / 4.94 | 4.34 / 3.34 / 4.93 |
+| 3 us | 4.45 / 3.19 / 4.87 | 4.42 / 3.30 / 5.01 |
+| 10 us | 4.61 / 3.31 / 4.98 | 4.49 / 3.34 / 5.02 |
+| 30 us | 4.46 / 3.32 / 5.00 | 4.53 / 3.36 / 5.05 |
+| 100 us | 4.52 / 3.36 / 4.98 | 4.62 / 3.33 / 4.97 |
+| 300 us | 4.54 / 3.37 / 5.04 | 4.51 / 3.40 / 4.94 |
+| 1 ms | 4.70 / not run / not run | 4.69 / not run / not run |
+| supply-ramp start, every t_low | 12.37 / 14.86 / 10.25 | |
 
-The startup row takes the slowest of the three starts, so its worst figure in the sweep is the supply-ramp start at slow, 15.02 us against 20 us, at every low time. The starts from an enable now take 3.1 to 4.0 us at every low time and corner. The earlier record (commit c1939f1, two channels) read the start on a mirror output line and gave 2.2 to 5.7 us, with a scatter from a bump in that line's current 4 to 6 us after en_a rose. Read at R_s, that scatter is gone, which suggests that the bump was in the output line rather than in the core. It was not traced further.
+Every start that ran settled. The 1 ms points at slow and fast were still running when this record was written, and are not recorded here; the 300 us points settled at every corner and the 1 ms point at tt.
+
+The startup row takes the slowest of the three starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.86 us against 20 us, at every low time. The starts from an enable take 3.2 to 5.1 us at every low time and corner that ran, against 3.1 to 4.0 us with the earlier start-up, which sensed nbias (commit 21863f7). The restart is about a microsecond longer at tt and fast and unchanged at slow. We take that to come from the new sense, which waits for current through MN2's branch and its cascodes, but did not separate it.
 
 The low time hardly matters, because the clamps pull the reference current below 1% within a few tens of nanoseconds of the enables falling, and even 1 us low gives a full restart from zero current. Channel C starts the reference alone as A does, so the start-up fires on a rise of any of the three enables.
 
