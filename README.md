@@ -86,7 +86,7 @@ Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt.
 
 In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.47 uV at tt in CI, down from 10.16 uV before the reference's cascode; we take the drop to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1835 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms points at slow and fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high).
+The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms point at fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high).
 
 `signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell. Every row of the specification is met, and every part of it is built.
 

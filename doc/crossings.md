@@ -120,10 +120,10 @@ signoff sim benches/enable_sweep.toml startup --corner slow --at t_low=1m --out 
 | 30 us | 4.46 / 3.32 / 5.00 | 4.53 / 3.36 / 5.05 |
 | 100 us | 4.52 / 3.36 / 4.98 | 4.62 / 3.33 / 4.97 |
 | 300 us | 4.54 / 3.37 / 5.04 | 4.51 / 3.40 / 4.94 |
-| 1 ms | 4.70 / not run / not run | 4.69 / not run / not run |
+| 1 ms | 4.70 / 3.39 / not recorded | 4.69 / 3.39 / not recorded |
 | supply-ramp start, every t_low | 12.37 / 14.86 / 10.25 | |
 
-Every start that ran settled. The 1 ms points at slow and fast were still running when this record was written, and are not recorded here; the 300 us points settled at every corner and the 1 ms point at tt.
+Every start that ran settled. The 1 ms point at fast was still running when this record was written, and is not recorded here; the 300 us points settled at every corner and the 1 ms points at tt and slow.
 
 The startup row takes the slowest of the three starts, so its worst figure in the sweep is the supply-ramp start at slow, 14.86 us against 20 us, at every low time. The starts from an enable take 3.2 to 5.1 us at every low time and corner that ran, against 3.1 to 4.0 us with the earlier start-up, which sensed nbias (commit 21863f7). The restart is about a microsecond longer at tt and fast and unchanged at slow. We take that to come from the new sense, which waits for current through MN2's branch and its cascodes, but did not separate it.
 
