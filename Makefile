@@ -1,4 +1,4 @@
-CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter lerbias_decap
+CELLS := lerbias_ref lerbias_mirror lerbias_dac lerbias_buffer lerbias_filter lerbias_bypass lerbias_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/lerbias_channel.spice build/netlist/lerbias_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := lerbias_core lerbias_channel lerbias_decap
@@ -30,8 +30,8 @@ build/netlist/%.spice: xschem/%.sch
 	  -o . $(abspath $<)
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no subckt $*"; exit 1; }
 
-# The drawn channel's schematic for LVS: its own level with the three leaves below it.
-build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/lerbias_dac.spice build/netlist/lerbias_buffer.spice build/netlist/lerbias_filter.spice
+# The drawn channel's schematic for LVS: its own level with the four leaves below it.
+build/netlist/lerbias_channel.spice: spice/lerbias_channel.spice build/netlist/lerbias_dac.spice build/netlist/lerbias_buffer.spice build/netlist/lerbias_filter.spice build/netlist/lerbias_bypass.spice
 	cat $^ > $@
 
 # The core's schematic for LVS: its own level with the reference and the mirror below it.

@@ -80,7 +80,7 @@ ccouple_ibias_a ibias_a_current bus1 0
 
 * PRODUCT, CHANNEL A AT THE LNA
 xdec_a_current ibias_a_current idac_a_current vss_lna_current lerbias_decap
-xcha_current vdd_lna_current vss_lna_current high_current idac_a_current ibias_a_current
+xcha_current vdd_lna_current vss_lna_current high_current low_current idac_a_current ibias_a_current
 + high_current low_current low_current low_current low_current low_current gate_a_current lerbias_channel
 xstub_a_current gate_a_current lna_drain vss_lna_current lna_stub
 
@@ -89,7 +89,7 @@ xstub_a_current gate_a_current lna_drain vss_lna_current lna_stub
 * the reference current of this copy.
 vsense_idac_a_voltage idac_a_voltage idac_a_pin_voltage dc 0
 xdec_a_voltage ibias_a_voltage idac_a_pin_voltage vss_ref_voltage lerbias_decap
-xcha_voltage vdd_ref_voltage vss_ref_voltage high_voltage idac_a_pin_voltage ibias_a_voltage
+xcha_voltage vdd_ref_voltage vss_ref_voltage high_voltage low_voltage idac_a_pin_voltage ibias_a_voltage
 + high_voltage low_voltage low_voltage low_voltage low_voltage low_voltage gate_a_src_voltage lerbias_channel
 
 * ALTERNATIVE, GATE ROUTE TO THE LNA

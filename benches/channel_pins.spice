@@ -1,8 +1,9 @@
 * Channel A on its own with its pin drivers, route loads and LNA load
-* Benches define vvdd (node vdd) and drive idac_src and ibias_src. Enable and code bits come
-* from 1.8 V CMOS through 1 kOhm; every code source sits at code 0 until a bench alters it.
+* Benches define vvdd (node vdd) and drive idac_src and ibias_src. Enable, fast pin and code
+* bits come from 1.8 V CMOS through 1 kOhm; every code source sits at code 0 and the fast pin
+* low until a bench alters them.
 
-xcha vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
+xcha vdd 0 en fast idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
 
 * ESTIMATED ROUTES
 * 200 Ohm and 0.2 pF per current line, split as a pi section. The channel-end decoupling is
@@ -18,6 +19,8 @@ croute_ibias ibias 0 0.1p
 * PIN DRIVERS
 ven en_in 0 dc {vdd}
 ren en_in en 1k
+vfast fast_in 0 dc 0
+rfast fast_in fast 1k
 vcode5 code5_in 0 dc 0
 vcode4 code4_in 0 dc 0
 vcode3 code3_in 0 dc 0

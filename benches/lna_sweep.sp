@@ -9,7 +9,7 @@ ven_a en_a_in 0 dc {vdd}
 ven_b en_b_in 0 dc {vdd}
 ven_c en_c_in 0 dc {vdd}
 
-xdut vdd 0 en_a en_b en_c
+xdut vdd 0 en_a en_b en_c fast_a fast_b fast_c
 + code_a5 code_a4 code_a3 code_a2 code_a1 code_a0
 + code_b5 code_b4 code_b3 code_b2 code_b1 code_b0
 + code_c5 code_c4 code_c3 code_c2 code_c1 code_c0
@@ -20,6 +20,9 @@ xdut vdd 0 en_a en_b en_c
 ren_a en_a_in en_a 1k
 ren_b en_b_in en_b 1k
 ren_c en_c_in en_c 1k
+vfast_a fast_a 0 dc 0
+vfast_b fast_b 0 dc 0
+vfast_c fast_c 0 dc 0
 vcode_a5 code_a5_in 0 dc 0
 vcode_a4 code_a4_in 0 dc 0
 vcode_a3 code_a3_in 0 dc 0

@@ -3,7 +3,7 @@
 * Estimated resistance of each long current line, also read by the benches' reference probe
 .param route_ohm=200
 
-.subckt lerbias VDD VSS en_a en_b en_c
+.subckt lerbias VDD VSS en_a en_b en_c fast_a fast_b fast_c
 + code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0]
 + code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0]
 + code_c[5] code_c[4] code_c[3] code_c[2] code_c[1] code_c[0]
@@ -40,8 +40,8 @@ xdec_b ibias_b idac_b VSS lerbias_decap
 xdec_c ibias_c idac_c VSS lerbias_decap
 
 * CHANNELS
-xcha VDD VSS en_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel
-xchb VDD VSS en_b idac_b ibias_b code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0] gate_b lerbias_channel
-xchc VDD VSS en_c idac_c ibias_c code_c[5] code_c[4] code_c[3] code_c[2] code_c[1] code_c[0] gate_c lerbias_channel
+xcha VDD VSS en_a fast_a idac_a ibias_a code_a[5] code_a[4] code_a[3] code_a[2] code_a[1] code_a[0] gate_a lerbias_channel
+xchb VDD VSS en_b fast_b idac_b ibias_b code_b[5] code_b[4] code_b[3] code_b[2] code_b[1] code_b[0] gate_b lerbias_channel
+xchc VDD VSS en_c fast_c idac_c ibias_c code_c[5] code_c[4] code_c[3] code_c[2] code_c[1] code_c[0] gate_c lerbias_channel
 
 .ends lerbias
