@@ -42,7 +42,7 @@ build/netlist/lerbias_core.spice: spice/lerbias_core.spice build/netlist/lerbias
 # Each drawn cell has one Magic script, layout/CELL.tcl, which writes build/layout/CELL.gds.
 layout: $(LAYOUTS)
 
-build/layout/lerbias_channel.gds: layout/lerbias_dac.tcl layout/lerbias_buffer.tcl layout/lerbias_filter.tcl
+build/layout/lerbias_channel.gds: layout/lerbias_dac.tcl layout/lerbias_buffer.tcl layout/lerbias_filter.tcl layout/lerbias_bypass.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }

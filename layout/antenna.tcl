@@ -20,7 +20,7 @@ if {[lsearch [cellname list allcells] $cell] < 0} {
 }
 load $cell
 if {$cell eq "lerbias_channel"} {
-    foreach block {lerbias_dac lerbias_buffer lerbias_filter} {
+    foreach block {lerbias_dac lerbias_buffer lerbias_filter lerbias_bypass} {
         if {[lsearch [cellname list children lerbias_channel] $block] < 0} {
             puts "antenna check stopped: lerbias_channel holds no $block"
             quit -noprompt

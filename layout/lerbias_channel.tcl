@@ -1,5 +1,5 @@
 set layout_dir [file dirname [file normalize [info script]]]
-foreach block {dac buffer filter} {
+foreach block {dac buffer filter bypass} {
     source [file join $layout_dir lerbias_$block.tcl]
 }
 
@@ -90,11 +90,14 @@ lerbias_buffer_draw
 lerbias_channel::survey lerbias_buffer {VDD VSS en ibias inp inn out}
 lerbias_filter_draw
 lerbias_channel::survey lerbias_filter {VSS in gate}
+lerbias_bypass_draw
+lerbias_channel::survey lerbias_bypass {VDD VSS fast in gate}
 
 namespace eval lerbias_channel {
     lassign [dict get $size lerbias_dac] dac_width dac_height
     lassign [dict get $size lerbias_buffer] buffer_width buffer_height
     lassign [dict get $size lerbias_filter] filter_width filter_height
+    lassign [dict get $size lerbias_bypass] bypass_width bypass_height
     set buffer_x [expr {$dac_width + $gap}]
     # The filter cell shares the buffer's origin: its capacitors sit above the buffer and
     # R_f to its right.
@@ -102,10 +105,19 @@ namespace eval lerbias_channel {
     set width [expr {$filter_x + $filter_width}]
     set height [expr {max($dac_height, $buffer_height, $filter_height)}]
 
+    # The bypass sits above C_f, left of the metal4 stub that takes the gate down to the
+    # plates, so that its resistor ends next to the gate and its switch and inverter stay
+    # far from R_f.
+    set plate_top [expr {[lindex $lerbias_filter::rows end] + $lerbias_filter::unit}]
+    set stub_x [expr {$filter_x + $lerbias_filter::stub_x}]
+    set bypass_x [expr {$stub_x - 1.0 - $bypass_width}]
+    set bypass_y [expr {$plate_top + 0.7}]
+
     load lerbias_channel
     place lerbias_dac 0 0
     place lerbias_buffer $buffer_x 0
     place lerbias_filter $filter_x 0
+    place lerbias_bypass $bypass_x $bypass_y
     load lerbias_channel
 
     # VSS
@@ -144,6 +156,41 @@ namespace eval lerbias_channel {
     jog $filter_in $column $out_mid
     label out c metal3
 
+    # BYPASS
+    # in from the top of the output column, over the bypass
+    set in [pin lerbias_bypass in]
+    set in_top [expr {$height - 0.2}]
+    rect metal3 $column $out_mid [expr {$column + 0.8}] $in_top
+    rect metal3 [lindex $in 0] [expr {[lindex $in 3] - 0.2}] [expr {$column + 0.8}] $in_top
+
+    # gate to the stub, on metal4
+    lassign [pin lerbias_bypass gate] x1 y1 x2 y2
+    rect metal4 $x1 $y1 [expr {$stub_x + 1.0}] $y2
+
+    # VSS from the C_f plate below
+    lassign [pin lerbias_bypass VSS] x1 y1 x2 y2
+    rect metal3 [expr {$x1 + 12.0}] [expr {$plate_top + 0.1}] [expr {$x2 - 3.0}] $y2
+    via2 [expr {$x1 + 12.2}] [expr {$y1 + 0.1}] [expr {$x2 - 3.2}] [expr {$y2 - 0.1}]
+
+    # VDD up from the DAC's rail in the first gap
+    lassign [pin lerbias_bypass VDD] x1 y1 x2 y2
+    set vdd_x [expr {$dac_width + $gap - 2.0}]
+    rect metal2 $vdd_x [expr {$dac_vdd + 3.0}] [expr {$vdd_x + 1.0}] $y2
+    rect metal2 $vdd_x $y1 $x2 $y2
+
+    # fast from the bottom edge, beside en, up the first gap and over the VDD column
+    lassign [pin lerbias_bypass fast] x1 y1 x2 y2
+    set fast_x [expr {$dac_width + 5.0}]
+    set fast_pin [expr {[lindex [pin lerbias_buffer en] 0] - 1.8}]
+    set fast_mid [expr {($y1 + $y2) / 2.0}]
+    set fast_over [expr {$dac_vdd + 4.0}]
+    rect metal3 $fast_x 0 [expr {$fast_pin + 0.8}] 0.8
+    rect metal3 $fast_x 0 [expr {$fast_x + 0.8}] [expr {$fast_over + 0.6}]
+    rect metal3 $fast_x $fast_over [expr {$x1 - 0.3}] [expr {$fast_over + 0.6}]
+    rect metal3 [expr {$x1 - 0.7}] [expr {$fast_mid - 0.3}] [expr {$x1 - 0.3}] [expr {$fast_over + 0.6}]
+    rect metal3 [expr {$x1 - 0.7}] [expr {$fast_mid - 0.3}] [expr {$x1 + 0.7}] [expr {$fast_mid + 0.3}]
+    via2 [expr {$x1 + 0.2}] [expr {$fast_mid - 0.2}] [expr {$x1 + 0.6}] [expr {$fast_mid + 0.2}]
+
     # PORTS
     label_port gate metal4 [pin lerbias_filter gate]
     label_port idac metal2 [pin lerbias_dac idac]
@@ -151,6 +198,7 @@ namespace eval lerbias_channel {
         lassign [pin lerbias_buffer $name] x1 y1 x2 y2
         label_port $name metal3 [list $x1 0 $x2 1.0]
     }
+    label_port fast metal3 [list $fast_pin 0 [expr {$fast_pin + 0.8}] 1.0]
     for {set bit 0} {$bit < 6} {incr bit} {
         label_port code\[$bit\] metal2 [pin lerbias_dac code\[$bit\]]
     }

@@ -4,6 +4,7 @@ namespace eval lerbias_filter {
     variable unit 25.0          ;# side of every capm and cap2m square
     variable columns {1.5 29.5 56.0}
     variable rows {87.5 115.5 142.0 168.5 195.0 221.5}
+    variable stub_x 64.0        ;# metal4 from the gate line down to the C_f plate
 }
 
 proc lerbias_filter::rect {layer x1 y1 x2 y2} {
@@ -85,8 +86,8 @@ proc lerbias_filter_draw {} {
         via via2 [expr {$x_gate - 0.2}] 255.34 [expr {$x_gate + 0.2}] 255.74
         via via3 [expr {$x_gate - 0.2}] 255.34 [expr {$x_gate + 0.2}] 255.74
         rect metal3 [expr {$x_gate - 0.3}] 255.24 [expr {$x_gate + 0.3}] 255.84
-        rect metal4 64.0 254.9 [expr {$x_gate + 0.3}] 256.2
-        rect metal4 64.0 246.0 66.0 256.2
+        rect metal4 $stub_x 254.9 [expr {$x_gate + 0.3}] 256.2
+        rect metal4 $stub_x 246.0 [expr {$stub_x + 2.0}] 256.2
         rect metal4 100.0 254.9 101.0 256.2
         label gate c metal4
         port make
