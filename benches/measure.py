@@ -26,6 +26,10 @@ SPAN_STEPS = (50.0, 80.0)  # tap(63) - tap(0) in steps of I_ref x R_UNIT_NOMINAL
 DECAP_LINES = ("ibias", "idac")
 DECAP_FREQUENCY = 1e6
 LOSSY = 0.01  # largest conductance of a decoupling line as a share of its susceptance at 1 MHz
+FAST_EVENTS = (("enable", FULL_SCALE), ("fall", 0), ("rise", FULL_SCALE))  # each event and the code after it
+EXIT_BEFORE = 4e-6  # the gate's level before a fast pin falls is its mean over this time up to the fall
+EXIT_AFTER = (1e-6, 5e-6)  # and after it, over this span from the fall, once the buffer output has recovered
+SUPPLY_WINDOW = 10e-6  # VDD's current is the mean over the last 10 us before a fast pin falls or an event ends
 
 
 class MeasureError(Exception):
@@ -340,27 +344,32 @@ def bench_startup(folder):
 
 def bench_enable(folder):
     channels = CHANNELS
-    enables = [f"enable_{c}" for c in channels]
-    ops = read_columns(_path(folder, "enable_ops.dat"), enables + ["ivdd", "pin_a", "pin_b", "pin_c", "iref"])
+    pins = [f"{kind}_{c}" for kind in ("enable", "fast") for c in channels]
+    ops = read_columns(_path(folder, "enable_ops.dat"), pins + ["ivdd", "pin_a", "pin_b", "pin_c", "iref"])
     wave = read_columns(_path(folder, "enable.dat"), ["time", "pin_a", "out_a"])
-    state = {tuple(int(ops[name][k]) for name in enables): k for k in range(len(ops["iref"]))}
-    needed = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 0, 1), (1, 1, 1))
+    state = {tuple(int(ops[name][k]) for name in pins): k for k in range(len(ops["iref"]))}
+
+    # Enables, then fast pins: the five enable states in normal mode, every channel off with
+    # every fast pin high, and A alone with the fast pins of the disabled B and C high.
+    normal = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 0, 1), (1, 1, 1))
+    needed = [levels + (0, 0, 0) for levels in normal] + [(0, 0, 0, 1, 1, 1), (1, 0, 0, 0, 1, 1)]
     for levels in needed:
         if levels not in state:
-            raise MeasureError(f"no operating point with en_a, en_b, en_c = {levels}")
-    running = [state[levels] for levels in needed[1:]]
+            raise MeasureError(f"no operating point with en_a, en_b, en_c, fast_a, fast_b, fast_c = {levels}")
+    running = [state[levels] for levels in needed if any(levels[:3])]
     check_running([ops["iref"][k] for k in running], "enable")
 
-    # Every disabled gate, in the off state and beside a running channel A
+    # Every disabled gate, in the off state and beside a running channel A, fast pins low or high
     off_gates = [abs(ops[f"pin_{c}"][state[levels]]) for levels in needed
                  for c, level in zip(channels, levels) if not level]
-    alone = state[(1, 0, 0)]
-    static = max(abs(ops["pin_a"][k] - ops["pin_a"][alone]) for k in running)
+    alone = state[(1, 0, 0, 0, 0, 0)]
+    static = max(abs(ops["pin_a"][state[levels + (0, 0, 0)]] - ops["pin_a"][alone]) for levels in normal[1:])
     time = wave["time"]
     moving = largest_excursion(time, wave["pin_a"], time[0], time[-1], wave["pin_a"][0])
     glitch = largest_excursion(time, wave["out_a"], time[0], time[-1], wave["out_a"][0])
     _print("iref_ua", 1e6 * min(ops["iref"][k] for k in running))
-    _print("off_current_na", 1e9 * abs(ops["ivdd"][state[(0, 0, 0)]]))
+    _print("off_current_na", 1e9 * abs(ops["ivdd"][state[(0, 0, 0, 0, 0, 0)]]))
+    _print("off_current_fast_na", 1e9 * abs(ops["ivdd"][state[(0, 0, 0, 1, 1, 1)]]))
     _print("off_gate_mv", 1e3 * max(off_gates))
     _print("static_disturb_mv", 1e3 * static)
     _print("disturb_mv", 1e3 * max(static, moving))
@@ -575,45 +584,53 @@ def bench_noise(folder):
     _print("iref_ua", 1e6 * min(totals[f"iref_{c}"][0] for c in CHANNELS))
 
 
-def bench_stability(folder):
-    ops = read_columns(_path(folder, "stability_codes.dat"), ["code", "iref"])
+def _stability_mode(folder, prefix, label):
+    """Loop and step figures of one pass of the stability bench, printed under `label`."""
+    ops = read_columns(_path(folder, f"{prefix}_codes.dat"), ["code", "iref"])
     if sorted(int(c) for c in ops["code"]) != [0, 32, 63]:
-        raise MeasureError("stability must be run at codes 0, 32 and 63")
-    check_running(ops["iref"], "stability")
+        raise MeasureError(f"{prefix}: stability must be run at codes 0, 32 and 63")
+    check_running(ops["iref"], prefix)
     phase, gain, peaking, beyond = [], [], [], []
     for code in (int(c) for c in ops["code"]):
-        data = read_columns(_path(folder, f"stability_{code}.dat"),
+        data = read_columns(_path(folder, f"{prefix}_{code}.dat"),
                            ["frequency", "out_re", "out_im", "tap_re", "tap_im"])
         closed = [complex(ore, oim) / complex(tre, tim) for ore, oim, tre, tim in
                   zip(data["out_re"], data["out_im"], data["tap_re"], data["tap_im"])]
         if abs(closed[0] - 1.0) > FOLLOWING:
-            raise MeasureError(f"code {code}: the output does not follow the tap (gain {abs(closed[0]):.4g})")
+            raise MeasureError(f"{prefix}, code {code}: the output does not follow the tap (gain {abs(closed[0]):.4g})")
         loop = follower_loop_gain(closed)
         phase.append(phase_margin(data["frequency"], loop))
         gain.append(gain_margin(data["frequency"], loop))
         loop_peaking, fed_forward = peaking_db(data["frequency"], closed, loop)
         peaking.append(loop_peaking)
         beyond.append(fed_forward)
-        _print(f"phase_margin_code{code}_deg", phase[-1])
-        _print(f"gain_margin_code{code}_db", gain[-1])
-        _print(f"peaking_code{code}_db", peaking[-1])
-    _print("phase_margin_deg", min(phase))
-    _print("gain_margin_db", min(gain))
-    _print("peaking_db", max(peaking))
-    _print("feedforward_gain_db", max(beyond))
+        _print(f"{label}phase_margin_code{code}_deg", phase[-1])
+        _print(f"{label}gain_margin_code{code}_db", gain[-1])
+        _print(f"{label}peaking_code{code}_db", peaking[-1])
+    _print(f"{label}phase_margin_deg", min(phase))
+    _print(f"{label}gain_margin_db", min(gain))
+    _print(f"{label}peaking_db", max(peaking))
+    _print(f"{label}feedforward_gain_db", max(beyond))
 
     start = read_columns(_path(folder, "stability_step.dat"), ["start"])["start"][0]
     overshoot, settle = [], []
     for code in (0, FULL_SCALE):
-        data = read_columns(_path(folder, f"stability_step_{code}.dat"), ["time", "out", "tap"])
+        data = read_columns(_path(folder, f"{prefix}_step_{code}.dat"), ["time", "out", "tap"])
         percent, seconds = step_response(data["time"], data["out"], start)
         overshoot.append(percent)
         settle.append(seconds)
-        _print(f"overshoot_code{code}_pct", percent)
-        _print(f"step_settle_code{code}_ns", 1e9 * seconds)
-    _print("overshoot_pct", max(overshoot))
-    _print("step_settle_ns", 1e9 * max(settle))
-    _print("iref_ua", 1e6 * min(ops["iref"]))
+        _print(f"{label}overshoot_code{code}_pct", percent)
+        _print(f"{label}step_settle_code{code}_ns", 1e9 * seconds)
+    _print(f"{label}overshoot_pct", max(overshoot))
+    _print(f"{label}step_settle_ns", 1e9 * max(settle))
+    return min(ops["iref"])
+
+
+def bench_stability(folder):
+    normal = _stability_mode(folder, "stability", "")
+    _print("iref_ua", 1e6 * normal)
+    fast = _stability_mode(folder, "stability_fast", "fast_")
+    _print("fast_iref_ua", 1e6 * fast)
 
 
 def bench_settle(folder):
@@ -649,6 +666,83 @@ def bench_settle(folder):
         _print(f"settle_{name}_us", 1e6 * seconds)
     _print("settle_us", 1e6 * max(worst.values()))
     _print("iref_ua", 1e6 * min(currents))
+
+
+def fast_events(events):
+    """Start, end and fast-pin fall of each event of the fast bench, checked for order."""
+    names = [name for name, _ in FAST_EVENTS]
+    times = [events[name] for name in names] + [events["stop"]]
+    hold = events["hold"]
+    if not (0 < times[0] and all(first < second for first, second in zip(times, times[1:]))):
+        raise MeasureError("the fast bench's events are out of order")
+    windows = {}
+    for name, start, end in zip(names, times, times[1:]):
+        if not EXIT_BEFORE < hold < end - start - EXIT_AFTER[1]:
+            raise MeasureError(f"the {name} event's fast pins fall {1e6 * hold:g} us into a {1e6 * (end - start):g} us window")
+        windows[name] = (start, end, start + hold)
+    return windows
+
+
+def exit_step(time, values, fall):
+    """Move of a waveform when a fast pin falls: its mean just after the fall minus its mean just before."""
+    before = window_mean(time, values, fall - EXIT_BEFORE, fall)
+    after = window_mean(time, values, fall + EXIT_AFTER[0], fall + EXIT_AFTER[1])
+    return after - before
+
+
+def bench_fast(folder):
+    ops = read_columns(_path(folder, "fast_ops.dat"), ["code", "iref"] + [f"pin_{c}" for c in CHANNELS])
+    data = read_columns(_path(folder, "fast.dat"), ["time", "iref", "ivdd"] + [f"pin_{c}" for c in CHANNELS])
+    events = {name: values[0] for name, values in
+              read_columns(_path(folder, "fast_events.dat"), ["enable", "fall", "rise", "stop", "hold"]).items()}
+    row = _by_code(ops)
+    if 0 not in row or FULL_SCALE not in row:
+        raise MeasureError("the fast bench needs operating points at codes 0 and 63")
+    check_running(ops["iref"], "fast, operating points")
+    windows = fast_events(events)
+    time, iref = data["time"], data["iref"]
+    if time[-1] < events["stop"] * 0.999:
+        raise MeasureError("the transient ends before its last event's window")
+
+    # The reference must start from its off state at the enable, and run through every hold
+    # and to the end of every window.
+    enable = windows["enable"][0]
+    off = max(current for t, current in zip(time, iref) if t < enable)
+    if off >= RUNNING_CURRENT:
+        raise MeasureError(f"fast: the reference carries {1e6 * off:.3g} uA before the enable")
+    ends = [at for _, end, fall in windows.values() for at in (fall, end)]
+    check_running([window_mean(time, iref, at - SUPPLY_WINDOW, at) for at in ends], "fast")
+
+    # Each gate against its own normal-mode level at the code after the event, to half of its
+    # own LSB. A gate still outside the band at the end of a window gives the whole window.
+    settle, steps, settled = [], [], True
+    for channel in CHANNELS:
+        levels = {code: ops[f"pin_{channel}"][k] for code, k in row.items()}
+        lsb = step_size(levels[0], levels[FULL_SCALE])
+        if lsb <= 0:
+            raise MeasureError(f"channel {channel}: the gate does not rise with the code")
+        pin = data[f"pin_{channel}"]
+        for name, code in FAST_EVENTS:
+            start, end, fall = windows[name]
+            seconds, inside = settle_time(time, pin, start, end, levels[code], 0.5 * lsb / abs(levels[code]))
+            step = exit_step(time, pin, fall)
+            _print(f"settle_{name}_{channel}_us", 1e6 * seconds)
+            _print(f"exit_step_{name}_{channel}_mv", 1e3 * step)
+            settle.append(seconds)
+            steps.append(step)
+            settled = settled and inside
+        _print(f"lsb_{channel}_mv", 1e3 * lsb)
+    _print("settle_us", 1e6 * max(settle))
+    _print("settled", 1.0 if settled else 0.0)
+    _print("exit_step_mv", 1e3 * max(abs(step) for step in steps))
+
+    # VDD's current at code 63 after the last event, with every fast pin high and then low
+    start, end, fall = windows["rise"]
+    supply = {"fast": window_mean(time, data["ivdd"], fall - SUPPLY_WINDOW, fall),
+              "normal": window_mean(time, data["ivdd"], end - SUPPLY_WINDOW, end)}
+    for mode, current in supply.items():
+        _print(f"supply_{mode}_ua", -1e6 * current)
+    _print("iref_ua", 1e6 * min(ops["iref"]))
 
 
 def line_capacitance(frequency, current):
@@ -762,6 +856,7 @@ BENCHES = {
     "noise": bench_noise,
     "stability": bench_stability,
     "settle": bench_settle,
+    "fast": bench_fast,
     "aggressor": bench_aggressor,
     "decap": bench_decap,
 }

@@ -530,8 +530,8 @@ def second_order_step(time, start, before, step, damping, omega):
     return values
 
 
-def stability_files(folder, poles, damping=(0.7, 0.7), irefs=(10e-6, 10e-6, 10e-6)):
-    write(folder, "stability_codes.dat", ["scale", "code", "iref"],
+def stability_mode_files(folder, prefix, poles, damping, irefs):
+    write(folder, f"{prefix}_codes.dat", ["scale", "code", "iref"],
           [[0.0, code, iref] for code, iref in zip((0, 32, 63), irefs)])
     for code, pole2 in zip((0, 32, 63), poles):
         freq, gain = three_pole(pole2)
@@ -540,11 +540,18 @@ def stability_files(folder, poles, damping=(0.7, 0.7), irefs=(10e-6, 10e-6, 10e-
             tap = 0.2 + 0.1j
             out = tap * t / (1.0 + t)
             rows.append([f, out.real, out.imag, tap.real, tap.imag])
-        write(folder, f"stability_{code}.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
+        write(folder, f"{prefix}_{code}.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
     time = [k * 5e-9 for k in range(1201)]
     for code, zeta in zip((0, 63), damping):
         out = second_order_step(time, 2e-6, 0.6, 0.005, zeta, 2 * math.pi * 3e6)
-        write(folder, f"stability_step_{code}.dat", ["time", "out", "tap"], [[t, v, 0.6] for t, v in zip(time, out)])
+        write(folder, f"{prefix}_step_{code}.dat", ["time", "out", "tap"], [[t, v, 0.6] for t, v in zip(time, out)])
+
+
+def stability_files(folder, poles, damping=(0.7, 0.7), irefs=(10e-6, 10e-6, 10e-6),
+                    fast_poles=(3e6, 3e6, 3e6), fast_damping=(0.9, 0.9), fast_irefs=(10e-6, 10e-6, 10e-6)):
+    """Normal-mode files from poles, damping and irefs, and the fast pass's from their fast_ twins."""
+    stability_mode_files(folder, "stability", poles, damping, irefs)
+    stability_mode_files(folder, "stability_fast", fast_poles, fast_damping, fast_irefs)
     write(folder, "stability_step.dat", ["start"], [[2e-6]])
 
 
@@ -569,6 +576,40 @@ def test_stability_prints_the_lower_reference(tmp_path, capsys, irefs):
 @pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6, 10e-6), (10e-6, 10e-6, 0.5e-6)])
 def test_stability_refuses_a_dead_reference(tmp_path, irefs):
     stability_files(str(tmp_path), (1e6, 3e6, 10e6), irefs=irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("poles", [(1e6, 3e6, 10e6), (10e6, 3e6, 1e6)])
+def test_stability_fast_pass_is_read_from_its_own_files(tmp_path, capsys, poles):
+    # The fast pass holds the worst code; the normal pass is the same 3 MHz loop at every code.
+    stability_files(str(tmp_path), (3e6, 3e6, 3e6), (0.9, 0.9), fast_poles=poles, fast_damping=(0.3, 0.9))
+    measure.bench_stability(str(tmp_path))
+    found = figures(capsys)
+    worst, normal = three_pole(1e6), three_pole(3e6)
+    assert found["fast_phase_margin_deg"] == [pytest.approx(measure.phase_margin(*worst), abs=1e-3)]
+    assert found["fast_gain_margin_db"] == [pytest.approx(reference_gain_margin(1e6), abs=0.2)]
+    assert found["fast_overshoot_pct"] == [pytest.approx(100 * math.exp(-math.pi * 0.3 / math.sqrt(1 - 0.09)), rel=0.02)]
+    assert found["fast_overshoot_code0_pct"] == found["fast_overshoot_pct"]
+    code = (0, 32, 63)[poles.index(1e6)]
+    assert found[f"fast_phase_margin_code{code}_deg"] == found["fast_phase_margin_deg"]
+    assert found["phase_margin_deg"] == [pytest.approx(measure.phase_margin(*normal), abs=1e-3)]
+    assert found["gain_margin_db"] == [pytest.approx(reference_gain_margin(3e6), abs=0.2)]
+    assert found["overshoot_pct"][0] < 1.0
+    assert found["phase_margin_deg"][0] > found["fast_phase_margin_deg"][0] + 10
+
+
+@pytest.mark.parametrize("irefs", [(0.5e-6, 10e-6, 10e-6), (10e-6, 10e-6, 0.5e-6)])
+def test_stability_refuses_a_dead_reference_in_the_fast_pass(tmp_path, irefs):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6), fast_irefs=irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["stability_fast_codes.dat", "stability_fast_32.dat", "stability_fast_step_63.dat"])
+def test_stability_without_a_fast_file_fails(tmp_path, name):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    os.remove(tmp_path / name)
     with pytest.raises(measure.MeasureError):
         measure.bench_stability(str(tmp_path))
 
@@ -715,24 +756,31 @@ def test_startup_without_channel_c_fails(tmp_path):
         measure.bench_startup(str(tmp_path))
 
 
-ENABLE_STATES = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (1, 0, 1), (1, 1, 1))
+ENABLE_STATES = ((0, 0, 0, 0, 0, 0), (1, 0, 0, 0, 0, 0), (1, 1, 0, 0, 0, 0), (1, 0, 1, 0, 0, 0), (1, 1, 1, 0, 0, 0),
+                 (0, 0, 0, 1, 1, 1), (1, 0, 0, 0, 1, 1))
 
 
-def enable_files(folder, statics=(0.0, 0.0, 0.0), moving=0.0, irefs=(10e-6,) * 4, raised=None, states=ENABLE_STATES):
-    """Operating points in ENABLE_STATES; statics move pin A in the last three, and `raised` puts
-    one disabled gate (state index, channel) at 0.4 mV over the others' 0.1 mV."""
+def enable_files(folder, statics=(0.0, 0.0, 0.0), moving=0.0, irefs=(10e-6,) * 5, raised=None, states=ENABLE_STATES):
+    """Operating points in ENABLE_STATES (enables, then fast pins); statics move pin A in states 2 to 4,
+    and `raised` puts one disabled gate (state index, channel) at 0.4 mV over the others' 0.1 mV. The
+    off state draws 20 nA with the fast pins low and 30 nA with them high."""
     rows = []
+    running = iter(irefs)
     for k, levels in enumerate(states):
         pins = []
-        for c, level in zip("abc", levels):
+        for c, level in zip("abc", levels[:3]):
             if level:
-                pins.append(0.8 + (statics[k - 2] if c == "a" and k >= 2 else 0.0))
+                pins.append(0.8 + (statics[k - 2] if c == "a" and 2 <= k <= 4 else 0.0))
             else:
                 pins.append(0.4e-3 if raised == (k, c) else 0.1e-3)
-        current = -20e-9 if k == 0 else -150e-6
-        rows.append([0.0, *levels, current, *pins, 0.0 if k == 0 else irefs[k - 1]])
+        if any(levels[:3]):
+            current, iref = -150e-6, next(running, 10e-6)
+        else:
+            current, iref = -30e-9 if any(levels[3:]) else -20e-9, 0.0
+        rows.append([0.0, *levels, current, *pins, iref])
     write(folder, "enable_ops.dat",
-          ["scale", "enable_a", "enable_b", "enable_c", "ivdd", "pin_a", "pin_b", "pin_c", "iref"], rows)
+          ["scale", "enable_a", "enable_b", "enable_c", "fast_a", "fast_b", "fast_c", "ivdd", "pin_a", "pin_b", "pin_c",
+           "iref"], rows)
     time = [k * 1e-6 for k in range(241)]
     pin = [0.8 + (moving if 10 <= k < 60 else 0.0) for k in range(241)]
     write(folder, "enable.dat", ["time", "pin_a", "out_a"], zip(time, pin, pin))
@@ -746,6 +794,7 @@ def test_enable_takes_the_larger_disturbance(tmp_path, capsys, static, moving):
     assert found["disturb_mv"] == [pytest.approx(0.5)]
     assert found["static_disturb_mv"] == [pytest.approx(1e3 * static)]
     assert found["off_current_na"] == [pytest.approx(20.0)]
+    assert found["off_current_fast_na"] == [pytest.approx(30.0)]
     assert found["off_gate_mv"] == [pytest.approx(0.1)]
 
 
@@ -756,25 +805,35 @@ def test_enable_takes_the_largest_static_move(tmp_path, capsys, statics):
     assert figures(capsys)["static_disturb_mv"] == [pytest.approx(0.3)]
 
 
-@pytest.mark.parametrize("raised", [(0, "a"), (0, "b"), (0, "c"), (1, "b"), (1, "c"), (2, "c"), (3, "b")])
+@pytest.mark.parametrize("raised", [(0, "a"), (0, "b"), (0, "c"), (1, "b"), (1, "c"), (2, "c"), (3, "b"),
+                                    (5, "a"), (5, "b"), (5, "c"), (6, "b"), (6, "c")])
 def test_enable_takes_every_disabled_gate(tmp_path, capsys, raised):
     enable_files(str(tmp_path), raised=raised)
     measure.bench_enable(str(tmp_path))
     assert figures(capsys)["off_gate_mv"] == [pytest.approx(0.4)]
 
 
-@pytest.mark.parametrize("dead", range(4))
+@pytest.mark.parametrize("dead", range(5))
 def test_enable_refuses_a_dead_reference_with_a_channel_on(tmp_path, dead):
-    irefs = [10e-6] * 4
+    irefs = [10e-6] * 5
     irefs[dead] = 0.5e-6
     enable_files(str(tmp_path), irefs=irefs)
     with pytest.raises(measure.MeasureError):
         measure.bench_enable(str(tmp_path))
 
 
-@pytest.mark.parametrize("missing", range(5))
+@pytest.mark.parametrize("missing", range(7))
 def test_enable_without_a_state_fails(tmp_path, missing):
-    enable_files(str(tmp_path), states=ENABLE_STATES[:missing] + ((0, 1, 1),) + ENABLE_STATES[missing + 1:])
+    enable_files(str(tmp_path), states=ENABLE_STATES[:missing] + ((0, 1, 1, 0, 0, 0),) + ENABLE_STATES[missing + 1:])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_enable(str(tmp_path))
+
+
+def test_enable_without_the_fast_columns_fails(tmp_path):
+    enable_files(str(tmp_path))
+    data = measure.read_columns(str(tmp_path / "enable_ops.dat"), ["fast_a"])
+    del data["fast_a"]
+    write(str(tmp_path), "enable_ops.dat", list(data), zip(*data.values()))
     with pytest.raises(measure.MeasureError):
         measure.bench_enable(str(tmp_path))
 
@@ -1248,3 +1307,160 @@ def test_decap_with_a_missing_or_garbled_file_fails(tmp_path, line):
     (tmp_path / f"decap_{line}.dat").write_text("frequency current_re current_im\n1e6 0 nan\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_decap(str(tmp_path))
+
+
+FAST_TIMES = {"enable": 20e-6, "fall": 170e-6, "rise": 320e-6, "stop": 470e-6, "hold": 40e-6}
+FAST_LEVELS = {0: 0.6, 63: 0.6 + 63 * 0.005}
+HALF_LSB = 0.0025
+
+
+def fast_files(folder, taus=(1e-6, 1e-6, 1e-6), exits=None, drift=None, stop=None, iref=lambda t: 10e-6,
+               op_irefs=(10e-6, 10e-6), supply=(-150e-6, -150e-6), times=FAST_TIMES):
+    """The fast bench's files: each gate leaves VSS at the enable and steps to 0 and to 63, each time
+    settling with its own tau. exits[(event, channel)] adds a step at the fast pin's fall, which then
+    decays at R_f C_f, and drift[(event, channel)] makes a gate creep towards that offset from the
+    fall. VDD's current is supply[0] while the fast pins are high and supply[1] otherwise."""
+    exits, drift = exits or {}, drift or {}
+    events = [("enable", 63), ("fall", 0), ("rise", 63)]
+    ends = {"enable": times["fall"], "fall": times["rise"], "rise": times["stop"]}
+    end = stop if stop is not None else times["stop"]
+    time = [k * 0.1e-6 for k in range(int(round(end / 0.1e-6)) + 1)]
+    columns = []
+    for channel, tau in zip("abc", taus):
+        pin, previous = [], 0.0
+        for t in time:
+            value = 0.0
+            for name, code in events:
+                start, fall = times[name], times[name] + times["hold"]
+                if start <= t < ends[name]:
+                    value = FAST_LEVELS[code] + (previous_level(events, name) - FAST_LEVELS[code]) * math.exp(-(t - start) / tau)
+                    if t >= fall:
+                        value += exits.get((name, channel), 0.0) * math.exp(-(t - fall) / 160e-6)
+                        value += drift.get((name, channel), 0.0) * (1 - math.exp(-(t - fall) / 160e-6))
+            pin.append(value)
+        columns.append(pin)
+    fast_high = [any(times[name] <= t < times[name] + times["hold"] for name, _ in events) for t in time]
+    write(folder, "fast.dat", ["time", "iref", "ivdd", "pin_a", "pin_b", "pin_c"],
+          zip(time, [iref(t) if t >= times["enable"] else 1e-12 for t in time],
+              [supply[0] if high else supply[1] for high in fast_high], *columns))
+    write(folder, "fast_ops.dat", ["scale", "code", "iref", "pin_a", "pin_b", "pin_c"],
+          [[1.8, code, current] + [FAST_LEVELS[code]] * 3 for code, current in zip((63, 0), op_irefs)])
+    write(folder, "fast_events.dat", ["enable", "fall", "rise", "stop", "hold"],
+          [[times[name] for name in ("enable", "fall", "rise", "stop", "hold")]])
+
+
+def previous_level(events, name):
+    names = [event for event, _ in events]
+    index = names.index(name)
+    return 0.0 if index == 0 else FAST_LEVELS[events[index - 1][1]]
+
+
+@pytest.mark.parametrize("taus", [(1e-6, 2e-6, 3e-6), (3e-6, 2e-6, 1e-6)])
+def test_fast_settle_takes_the_slowest_gate_and_event(tmp_path, capsys, taus):
+    fast_files(str(tmp_path), taus)
+    measure.bench_fast(str(tmp_path))
+    found = figures(capsys)
+    high, low = FAST_LEVELS[63], FAST_LEVELS[0]
+    assert found["settle_us"] == [pytest.approx(3.0 * math.log(high / HALF_LSB), rel=1e-2)]
+    assert found["settled"] == [1.0]
+    for channel, tau in zip("abc", taus):
+        assert found[f"settle_enable_{channel}_us"] == [pytest.approx(1e6 * tau * math.log(high / HALF_LSB), rel=1e-2)]
+        assert found[f"settle_fall_{channel}_us"] == [pytest.approx(1e6 * tau * math.log((high - low) / HALF_LSB), rel=1e-2)]
+        assert found[f"settle_rise_{channel}_us"] == [pytest.approx(1e6 * tau * math.log((high - low) / HALF_LSB), rel=1e-2)]
+        assert found[f"lsb_{channel}_mv"] == [pytest.approx(5.0)]
+
+
+@pytest.mark.parametrize("event", ["enable", "fall", "rise"])
+@pytest.mark.parametrize("size", [40e-6, -40e-6])
+def test_fast_exit_step_of_known_size(tmp_path, capsys, event, size):
+    exits = {(name, channel): 10e-6 for name in ("enable", "fall", "rise") for channel in "abc"}
+    exits[(event, "b")] = size
+    fast_files(str(tmp_path), exits=exits)
+    measure.bench_fast(str(tmp_path))
+    found = figures(capsys)
+    # The step decays at R_f C_f by about 2% over the window after the fall.
+    assert found["exit_step_mv"] == [pytest.approx(1e3 * abs(size), rel=0.03)]
+    assert found[f"exit_step_{event}_b_mv"] == [pytest.approx(1e3 * size, rel=0.03)]
+    assert found["exit_step_rise_c_mv"] == [pytest.approx(1e-2, rel=0.03)]
+    assert found["settle_us"][0] < 10.0
+
+
+def test_fast_gate_drifting_after_the_fall_gives_the_whole_window(tmp_path, capsys):
+    # 1.5 half-LSB towards an offset at R_f C_f: the band is left 65 us after the fall and never re-entered.
+    fast_files(str(tmp_path), drift={("fall", "c"): 3 * HALF_LSB})
+    measure.bench_fast(str(tmp_path))
+    found = figures(capsys)
+    assert found["settle_fall_c_us"] == [pytest.approx(150.0)]
+    assert found["settle_us"] == [pytest.approx(150.0)]
+    assert found["settled"] == [0.0]
+
+
+def test_fast_gate_drifting_back_inside_the_window_is_timed(tmp_path, capsys):
+    # An exit step of 1.5 half-LSB decays back into the band 160 ln 1.5 us after the fall.
+    fast_files(str(tmp_path), exits={("enable", "a"): 1.5 * HALF_LSB})
+    measure.bench_fast(str(tmp_path))
+    found = figures(capsys)
+    assert found["settle_enable_a_us"] == [pytest.approx(40.0 + 160.0 * math.log(1.5), rel=1e-2)]
+    assert found["settled"] == [1.0]
+
+
+def test_fast_reads_the_supply_with_the_fast_pins_high_and_low(tmp_path, capsys):
+    fast_files(str(tmp_path), supply=(-160e-6, -150e-6))
+    measure.bench_fast(str(tmp_path))
+    found = figures(capsys)
+    assert found["supply_fast_ua"] == [pytest.approx(160.0)]
+    assert found["supply_normal_ua"] == [pytest.approx(150.0)]
+
+
+def test_fast_run_that_ends_early_fails(tmp_path):
+    fast_files(str(tmp_path), stop=400e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+@pytest.mark.parametrize("op_irefs", [(0.5e-6, 10e-6), (10e-6, 0.2e-6)])
+def test_fast_refuses_a_dead_reference_at_an_operating_point(tmp_path, op_irefs):
+    fast_files(str(tmp_path), op_irefs=op_irefs)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+@pytest.mark.parametrize("dead", [(50e-6, 60e-6), (300e-6, 320e-6), (460e-6, 471e-6)])
+def test_fast_refuses_a_dead_reference_in_the_transient(tmp_path, dead):
+    fast_files(str(tmp_path), iref=lambda t: 0.5e-6 if dead[0] <= t < dead[1] else 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+def test_fast_refuses_a_reference_running_before_the_enable(tmp_path):
+    fast_files(str(tmp_path))
+    data = measure.read_columns(str(tmp_path / "fast.dat"), ["time", "iref", "ivdd", "pin_a", "pin_b", "pin_c"])
+    data["iref"] = [10e-6] * len(data["time"])
+    write(str(tmp_path), "fast.dat", list(data), zip(*data.values()))
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["fast.dat", "fast_ops.dat", "fast_events.dat"])
+def test_fast_without_a_file_fails(tmp_path, name):
+    fast_files(str(tmp_path))
+    os.remove(tmp_path / name)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+def test_fast_without_code_0_fails(tmp_path):
+    fast_files(str(tmp_path))
+    write(str(tmp_path), "fast_ops.dat", ["scale", "code", "iref", "pin_a", "pin_b", "pin_c"],
+          [[1.8, 63, 10e-6] + [FAST_LEVELS[63]] * 3, [1.8, 63, 10e-6] + [FAST_LEVELS[63]] * 3])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
+
+
+@pytest.mark.parametrize("times", [dict(FAST_TIMES, rise=160e-6), dict(FAST_TIMES, hold=148e-6), dict(FAST_TIMES, hold=2e-6)])
+def test_fast_events_out_of_order_fail(tmp_path, times):
+    fast_files(str(tmp_path))
+    write(str(tmp_path), "fast_events.dat", ["enable", "fall", "rise", "stop", "hold"],
+          [[times[name] for name in ("enable", "fall", "rise", "stop", "hold")]])
+    with pytest.raises(measure.MeasureError):
+        measure.bench_fast(str(tmp_path))
