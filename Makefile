@@ -221,6 +221,8 @@ define DRAW_PLOTS
 $(PYTHON) doc/plots/plot_gate.py $(PLOT_RUNS)/nominal doc/plots/gate.png
 $(PYTHON) doc/plots/plot_dnl.py $(PLOT_RUNS)/nominal $(PLOT_RUNS)/dnl_mismatch doc/plots/dnl.png
 $(PYTHON) doc/plots/plot_settle.py $(PLOT_RUNS)/nominal doc/plots/settle.png
+$(PYTHON) doc/plots/plot_fast.py settle $(PLOT_RUNS)/nominal doc/plots/fast_settle.png
+$(PYTHON) doc/plots/plot_fast.py timing $(PLOT_RUNS)/nominal doc/plots/fast_timing.png
 $(PYTHON) doc/plots/plot_psrr.py $(PLOT_RUNS)/spectra doc/plots/psrr.png
 $(PYTHON) doc/plots/plot_noise.py $(PLOT_RUNS)/spectra doc/plots/noise.png
 $(PYTHON) doc/plots/plot_lna.py $(PLOT_RUNS)/spectra doc/plots/lna.png
@@ -234,7 +236,7 @@ plots: .SHELLFLAGS := -o pipefail -c
 
 plots: netlists layout
 	@mkdir -p $(PLOT_RUNS)
-	signoff sim $(PLOT_CONFIG) dnl settle --samples 0 --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/nominal 2>&1 | tee $(PLOT_RUNS)/nominal.log
+	signoff sim $(PLOT_CONFIG) dnl settle fast --samples 0 --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/nominal 2>&1 | tee $(PLOT_RUNS)/nominal.log
 	signoff sim $(PLOT_CONFIG) psrr_sweep noise_density lna_sweep --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/spectra 2>&1 | tee $(PLOT_RUNS)/spectra.log
 	signoff sim $(PLOT_CONFIG) step_temperature --corner tt,slow,fast --at temp=$(PLOT_TEMPS) -j 2 --out $(PLOT_RUNS)/temperature 2>&1 | tee $(PLOT_RUNS)/temperature.log
 	signoff sim $(PLOT_CONFIG) dnl --corner tt -j 2 --out $(PLOT_RUNS)/dnl_mismatch 2>&1 | tee $(PLOT_RUNS)/dnl_mismatch.log
