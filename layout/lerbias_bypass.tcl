@@ -79,9 +79,9 @@ proc lerbias_bypass_draw {} {
         load lerbias_bypass
 
         # DEVICES
-        # Lower-left corners. The inverter's gate contacts face each other at the height of
-        # the fast strip, and MSN's gates are contacted at alternate ends, as the kit draws
-        # a 0.15 um pair.
+        # Lower-left corners. Both inverter gates are contacted at the height of the fast
+        # strip, MINVN's on its top and MINVP's on its bottom. MSN's two gates are contacted
+        # at opposite ends, as the kit draws a 0.15 um pair.
         set diode_x 0.2
         set diode_y 1.1
         set inverter_n_x 2.5
