@@ -452,3 +452,69 @@ against the specification and the landed design.
        sf_cold and 1.15 to 1.01 % at fs_cold, before and after the change, on the schematic
        reference and mirror with the extracted channel.
 
+Review of the fast-start mode
+-----------------------------
+
+The plan's fast-start mode was read against the landed buffer, filter and benches (R38 to R40).
+R41 was found here while the bypass was simulated and drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - An NMOS bypass across R_f is off at the top codes at the slow corner. At ss, 1.62 V and
+       -40 C the gate sits near 0.88 V at code 63, so an NMOS driven to 1.62 V has 0.74 V of
+       gate-source voltage with 0.88 V of source-body bias, and a small switch would be hundreds
+       of kOhm or more.
+     - serious
+     - A complementary low-threshold switch like the DAC tree's (lerbias_bypass: MSN
+       nfet_01v8_lvt W 6 L 0.15 and MSP pfet_01v8_lvt W 12 L 0.35, the PMOS gate from a local
+       inverter). Its worst on-resistance at ss, 1.62 V, -40 C and mid-rail is about 2 kOhm
+       (schematic, W 4 and 8 gave 3.1 kOhm), a fifth of the resistor in series.
+     - ``fast_settle`` at every corner (9.85, 13.57 and 6.62 us at tt, slow and fast, the enable
+       at code 63 the slowest event), and the fault ``fast_bypass_gates_open``, which leaves both
+       switch gates unconnected in the layout script; the gate then follows R_f C_f and
+       ``fast_settle`` reads its whole 150 us window.
+   * - R39
+     - A bypass of a few kOhm puts C_f on the buffer output: 40 pF on an output stage with gm
+       near 0.4 mS gives a pole near 1 MHz, under the follower's 3 MHz crossing, and an estimated
+       phase margin of 30 to 50 degrees.
+     - serious
+     - A fixed res_high_po resistor RB (W 1, L 28, about 10 kOhm) in series with the switch. It
+       sets the fast time constant with C_f (about 0.5 us) and makes the load resistive above
+       about 400 kHz. In fast mode the loop gain has a pole-zero doublet near 300 to 400 kHz and
+       crosses at 1.4 to 2.6 MHz.
+     - ``fast_phase_margin`` (at least 60 degrees), ``fast_gain_margin`` (at least 6 dB) and
+       ``fast_overshoot`` (at most 10 %), codes 0, 32 and 63, the stability bench's second pass
+       with the fast pin high: 85.0, 86.3 and 81.2 degrees, 15.8, 17.3 and 14.2 dB, and 7.1, 6.5
+       and 7.0 % at tt, slow and fast.
+   * - R40
+     - A sink boost for fast falls rested on a slip of a factor of 1,000 (15 uA into 40 pF is
+       0.375 V/us, not per ms), and the boost's stop would bump the buffer output by 0.3 to 0.45 V
+       with the switch still closed.
+     - minor
+     - No boost. The output stage is unchanged, and a full-scale fall slews in under 1 us before
+       the RC tail.
+     - ``fast_settle``'s fall event (63 to 0: 2.18, 3.90 and 1.59 us at tt, slow and fast), and the
+       normal-mode stability rows, which are unchanged in what they measure.
+   * - R41
+     - With the fast pin low the switch's PMOS gate sits at VDD, and its overlap and junctions
+       to the n-well couple VDD onto the gate net, and the fast pin's falling edge puts the
+       switch's channel charge on C_f.
+     - minor
+     - The switch sits on the buffer side of RB, the fast line runs on metal3 in the gap beside
+       the DAC, away from R_f and the gate net (0.13 fF from fast to gate in the extraction). The
+       cost was measured, not removed: the
+       bypass takes about 1.3 dB from the 1 MHz rejection and 0.6 dB from the 1 kHz rejection
+       at code 63 (schematic, tt). Tying MSP's n-well to its source instead of VDD gave back
+       1.4 dB and 0.4 dB at slow on the schematic and was not drawn.
+     - ``psrr`` and ``psrr_low`` with every fast pin at VSS (67.63, 66.42 and 67.12 dB, and 64.02,
+       61.48 and 64.93 dB at tt, slow and fast on the extraction, against 68.84, 66.85, 68.58 and
+       64.72, 61.98, 65.65 dB before the bypass), and ``fast_exit_step`` (0.035, 0.040 and 0.051
+       mV at tt, slow and fast, under the 0.5 mV limit).

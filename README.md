@@ -1,6 +1,6 @@
 # lerbias
 
-lerbias is the gate-bias generator for the gain stages of a wideband receiver LNA on SKY130, with three channels (1.8 V supply, shared with digital logic). A beta-multiplier reference sits in a quiet corner of the die, and its current, not a gate voltage, is carried to each stage by a wide-swing cascoded PMOS mirror. Digital noise coupled onto the long route therefore arrives as a small current error rather than as a gate-voltage error. At each stage the current flows through a 64-unit res_high_po string stacked on a diode-connected replica of the LNA device, so code 0 sits at the replica's V_GS and every code adds one step of nominally 5 mV. A two-stage Miller buffer copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor filters it into the LNA gate.
+lerbias is the gate-bias generator for the gain stages of a wideband receiver LNA on SKY130, with three channels (1.8 V supply, shared with digital logic). A beta-multiplier reference sits in a quiet corner of the die, and its current, not a gate voltage, is carried to each stage by a wide-swing cascoded PMOS mirror. Digital noise coupled onto the long route therefore arrives as a small current error rather than as a gate-voltage error. At each stage the current flows through a 64-unit res_high_po string stacked on a diode-connected replica of the LNA device, so code 0 sits at the replica's V_GS and every code adds one step of nominally 5 mV. A two-stage Miller buffer copies the selected tap, and a 4 MOhm res_high_po resistor with a 40 pF MIM capacitor filters it into the LNA gate. While a channel's fast pin is high, a low-threshold switch and a 10 kOhm resistor bypass the 4 MOhm resistor, so the gate settles in microseconds after an enable or a code change rather than in about a millisecond.
 
 ```
                 VDD (shared with digital)
@@ -13,10 +13,10 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
  lerbias_channel (one per stage):
    idac --> string top
-            [ 64 x res_high_po ]  taps 0..63 --[ 6-level TG tree ]-- tap --> [ lerbias_buffer ]--out--[ R_f ]--+-- gate
-            [ replica nfet_01v8, diode ]  = tap 0             code[5:0]              ibias, en                 [ C_f ]
-             |                                                                                                 |
-            VSS                                                                                               VSS
+            [ 64 x res_high_po ]  taps 0..63 --[ 6-level TG tree ]-- tap --> [ lerbias_buffer ]--out--+--[ R_f ]------+-- gate
+            [ replica nfet_01v8, diode ]  = tap 0             code[5:0]              ibias, en         |               |
+             |                                                                                        +-[TG]-[R_b]-+ [ C_f ]
+            VSS                                                                                     fast (lerbias_bypass) VSS
 ```
 
 ## Results
@@ -185,7 +185,7 @@ For the chip's integrator, `make lef` writes a LEF abstract of each drawn cell w
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter, lerbias_decap |
+| `xschem/` | leaf cells: lerbias_ref, lerbias_mirror, lerbias_dac, lerbias_buffer, lerbias_filter, lerbias_bypass, lerbias_decap |
 | `spice/` | the levels above: lerbias_core (reference and mirror), lerbias_channel and the top cell lerbias, with estimated route loads |
 | `layout/` | the Magic Tcl scripts of the drawn cells, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), the LEF writer (`lef.tcl`), and `render_layout.py`, which makes the pictures |
 | `views/` | the integrator's views: a LEF abstract of each drawn cell (made by `make lef` and `make views`) and the Verilog stub of the top cell |
@@ -198,12 +198,13 @@ For the chip's integrator, `make lef` writes a LEF abstract of each drawn cell w
 
 ## Pins
 
-The top cell is `lerbias VDD VSS en_a en_b en_c code_a[5:0] code_b[5:0] code_c[5:0] gate_a gate_b gate_c` (spice/lerbias.spice).
+The top cell is `lerbias VDD VSS en_a en_b en_c fast_a fast_b fast_c code_a[5:0] code_b[5:0] code_c[5:0] gate_a gate_b gate_c` (spice/lerbias.spice).
 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS is the LNA's local ground |
 | en_a, en_b, en_c | input | channel enables, 1.8 V CMOS, static; the reference runs while any of them is high |
+| fast_a, fast_b, fast_c | input | fast-start, 1.8 V CMOS, static between events; while high, the channel's R_f is bypassed. Hold it high for 40 us after raising the channel's enable or changing its code, then low |
 | code_a[5:0], code_b[5:0], code_c[5:0] | input | 6-bit binary codes, static |
 | gate_a, gate_b, gate_c | output | gate bias into the LNA's own gate-feed resistor, pulled to VSS while disabled |
 
@@ -213,3 +214,13 @@ A chip with two gain stages ties en_c low. Channel C then draws no current, and 
 |---|---|---|---|
 | all three low | off | | gate at VSS |
 | one or more high | on; the start-up fires on every rise of the enables' OR | biased | gate at VSS, no current |
+
+Each channel's fast pin acts on that channel alone:
+
+| en | fast | channel |
+|---|---|---|
+| low | low or high | gate at VSS, no current; the bypass, if closed, ties the gate to the held-low buffer output |
+| high | low | normal mode: the gate follows the buffer output through R_f C_f (160 us at tt) |
+| high | high | fast mode: the gate follows the buffer output through the bypass, about 12 kOhm with C_f (0.5 us) |
+
+The fast pin is meant for the first 40 us after a channel's enable rises or its code changes. While it is high the rejection and noise rows of the normal mode do not hold, because R_f C_f no longer filters the buffer output. A chip that does not use the mode ties the fast pins low.
