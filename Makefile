@@ -192,11 +192,17 @@ enable-sweep: netlists layout
 # the transistors in each.
 MODEL_FAULT := build/model_fault
 
-.PHONY: model-report model-fault
+.PHONY: model-report model-settle model-fault
 
 model-report: netlists layout
 	signoff sim $(CONFIG) model --corner tt,slow,fast -j 2 --out build/model
 	$(PYTHON) -m model.report build/model
+
+# model-settle runs the model with the settle and fast benches at every corner and prints the
+# model's settling in both modes beside the transistors', with their ratio.
+model-settle: netlists layout
+	signoff sim $(CONFIG) model settle fast --corner tt,slow,fast -j 2 --out build/model_settle
+	$(PYTHON) -m model.report settle build/model_settle
 
 model-fault: netlists layout
 	rm -rf $(MODEL_FAULT)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import carve, decks, fit
+from . import carve, decks, fit, settling
 from .channel import FULL_SCALE, MID_CODE, Channel, integrate, interpolate_log
 from .spice import ModelError, complex_column, read_table, run_deck
 
@@ -25,6 +25,17 @@ FILTER_TEST_CURRENT = 10e-9
 MIRROR_STEP = 0.01
 REJECTION_FREQUENCIES = (1e3, 1e6)
 NOISE_BAND = (1e3, 10e6)
+BYPASS_DROP = 5e-3         # drop across the bypass leaf on either side of each level, V
+SINK_OVERDRIVE = 0.1       # buffer output held this far above its input to read the sink, V
+RAMP = 10e-6               # supply ramp of the power-up, as in the settle bench
+ENABLE_AT = 5e-6           # enables raised with the supply up, after this quiet time
+STARTUP_LENGTH = 40e-6     # start-up transient after the ramp's start or the enable
+STARTUP_STEP = 20e-9       # print step of the start-up transients
+STARTUP_LIMIT = 100e-9     # and their largest time step
+STARTUP_HELD = 2e-3        # largest distance of a start-up's last current from the held mirror's
+STARTUP_STEADY = 1e-4      # largest move of that current over the transient's last 10 us
+SETTLE_CODES = (0, FULL_SCALE)
+BIAS_NODE_AT = 1e6         # frequency at which the buffer's bias node is read as a capacitance, Hz
 
 
 # COMPARISON
@@ -249,7 +260,7 @@ def buffer_read(corner, bias, levels):
     return inputs, offsets, freq, by_code, bias_volts, noise_freq, noise
 
 
-# LEAF: FILTER
+# LEAF: FILTER WITH ITS OPEN BYPASS
 
 def filter_read(corner):
     levels = filter_levels(corner.vdd)
@@ -272,6 +283,110 @@ def filter_read(corner):
                   "input_supply": supply["input"], "output_impedance": output["gate"]}
     c_f = 1.0 / (2 * math.pi * r_f * fit.pole_frequency(freq, response["gate"]))
     return drops["level"], drops["drop"], r_f, c_f, freq, parameters, noise_freq, noise["onoise_spectrum"] ** 2
+
+
+# LEAF: BYPASS
+
+def bypass_read(corner, levels):
+    """Bypass resistance from in to gate with fast high, and with fast low the current that the
+    open bypass puts into the gate and its conductance, at each level."""
+    corner.run("bypass", decks.bypass(corner, levels, BYPASS_DROP))
+    table = table_of(corner, "bypass.dat", ["fast", "out", "drop", "current"])
+    expected = [(1, level, drop) for level in levels for drop in (-BYPASS_DROP, BYPASS_DROP)]
+    expected += [(0, level, drop) for level in levels for drop in (-BYPASS_DROP, 0.0, BYPASS_DROP)]
+    if len(table["fast"]) != len(expected):
+        raise ModelError(f"the bypass deck wrote {len(table['fast'])} points, expected {len(expected)}")
+    for row, (state, level, drop) in enumerate(expected):
+        if abs(table["fast"][row] - state) > CODE_READ:
+            raise ModelError(f"bypass point {row + 1}: the fast pin reads {table['fast'][row]:g}, not {state}")
+        if abs(table["out"][row] - level) > 1e-6 or abs(table["drop"][row] - drop) > 1e-6:
+            raise ModelError(f"bypass point {row + 1} sat at {table['out'][row]:.4f} V and {table['drop'][row]:g} V")
+    current = list(table["current"])
+    closed, leak, open_siemens = [], [], []
+    for k in range(len(levels)):
+        below, above = current[2 * k], current[2 * k + 1]
+        closed.append(2 * BYPASS_DROP / (below - above))
+        base = 2 * len(levels) + 3 * k
+        below, zero, above = current[base:base + 3]
+        leak.append(zero)
+        open_siemens.append((below - above) / (2 * BYPASS_DROP))
+    for k, value in enumerate(closed):
+        if not value > 0:
+            raise ModelError(f"the closed bypass reads {value:g} Ohm at {levels[k]:.4f} V")
+        if not abs(open_siemens[k]) * value < 1e-3:
+            raise ModelError(f"the open bypass conducts {open_siemens[k]:g} S at {levels[k]:.4f} V, "
+                             f"against {value:g} Ohm closed")
+    return closed, leak, open_siemens
+
+
+def buffer_sink_read(corner, bias, levels):
+    corner.run("buffer_sink", decks.buffer_sink(corner, bias, levels, SINK_OVERDRIVE))
+    table = table_of(corner, "buffer_sink.dat", ["tap", "out", "sink"])
+    if len(table["sink"]) != len(levels):
+        raise ModelError("the sink deck did not write every level")
+    for row, level in enumerate(levels):
+        if abs(table["tap"][row] - level) > 1e-6 or abs(table["out"][row] - level - SINK_OVERDRIVE) > 1e-4:
+            raise ModelError(f"the buffer's output was not held above its input at {level:.4f} V")
+        if not table["sink"][row] > 0:
+            raise ModelError(f"the buffer's output stage sinks {table['sink'][row]:g} A at {level:.4f} V")
+    return [float(value) for value in table["sink"]]
+
+
+# LEAF: REFERENCE WITH ITS MIRROR STARTING
+
+def startup_read(corner, route, top, holds, held):
+    """String and bias currents against time at power-up on the ramp and after the enables rise."""
+    deck = decks.startup(corner, route, top, holds, RAMP, ENABLE_AT, STARTUP_LENGTH, STARTUP_STEP, STARTUP_LIMIT)
+    corner.run("startup", deck)
+    names = list(decks.OUTPUTS)
+    events = {}
+    for event, origin, stop in (("ramp", 0.0, STARTUP_LENGTH), ("enable", ENABLE_AT, ENABLE_AT + STARTUP_LENGTH)):
+        table = table_of(corner, f"startup_{event}.dat", names)
+        time = next(iter(table.values()))
+        if len(time) < 100 or np.any(np.diff(time) <= 0) or time[-1] < stop * (1 - 1e-6):
+            raise ModelError(f"the {event} start-up transient is short or does not rise in time")
+        tail = time >= time[-1] - 10e-6
+        for c in decks.CHANNELS:
+            current = table[f"idac_{c}"]
+            last = float(current[-1])
+            reference_running(last, f"start-up on the {event}, channel {c}")
+            if abs(last / held[f"idac_{c}"] - 1) > STARTUP_HELD:
+                raise ModelError(f"the {event} start-up ends at {last:.5g} A on channel {c}, "
+                                 f"the held mirror gives {held[f'idac_{c}']:.5g} A")
+            if np.ptp(current[tail]) > STARTUP_STEADY * last:
+                raise ModelError(f"the {event} start-up still moves at its end on channel {c}")
+        events[event] = (origin, time, {name: table[name] for name in names})
+    return events
+
+
+def drive(channel, code, current):
+    """Buffer output at a code while the string carries `current`, from the channel's leaves.
+
+    Below the replica's lowest read the level is taken in proportion to the current; the gate
+    is far from its band there, and only the area under the drive reaches it.
+    """
+    lowest = channel.replica_currents[0]
+    current = np.clip(np.asarray(current, dtype=float), 0.0, None)
+    full = channel.gate(code, lowest)
+    return np.array([channel.gate(code, value) if value >= lowest else full * value / lowest for value in current])
+
+
+def node_capacitance(freq, impedance, at):
+    """Capacitance of a node from its impedance, Im(1 / Z) / omega, at one frequency."""
+    admittance = 1.0 / at_frequency(freq, impedance, at)
+    capacitance = admittance.imag / (2 * math.pi * at)
+    if not capacitance > 0:
+        raise ModelError(f"the node's admittance at {at:g} Hz is {admittance:.4g} S, which holds no capacitance")
+    return capacitance
+
+
+def time_constant(freq, response):
+    """First moment of a low-pass response, Im(1 / H) / omega, at its lowest frequency."""
+    inverse = 1.0 / response[0]
+    tau = inverse.imag / (2 * math.pi * freq[0])
+    if not tau > 0 or not inverse.imag < 0.5:
+        raise ModelError(f"the filter's response at {freq[0]:g} Hz gives no time constant (1/H = {inverse:.4g})")
+    return tau
 
 
 # MODEL FROM THE LEAVES
@@ -375,6 +490,76 @@ def characterise(corner):
     return channels, checks
 
 
+# SETTLING FROM THE LEAVES
+
+def settle(corner, channels, checks):
+    """Settling of every gate in both modes: the filter, bypass and buffer leaves set each code
+    step, and the enable events add the reference's start-up from its own transient.
+
+    After an enable the buffer's output is held low until its bias node, with the decoupling
+    on it, has taken C_bias x V_bias from the mirror. On the supply ramp it is not held, and the
+    model leaves out what it does before its bias arrives.
+    """
+    with open(os.path.join(ROOT, "spice", "lerbias.spice")) as handle:
+        top = carve.top_core(handle.read(), decks.OUTPUTS)
+    first = channels["a"]
+    closed, leak, open_siemens = bypass_read(corner, [first.gate(code) for code in decks.AC_CODES])
+    bench_bias = checks["bias_bench_current"]
+    sinks = buffer_sink_read(corner, bench_bias, [first.tap(code) for code in SETTLE_CODES])
+    events = startup_read(corner, checks["route_ohm"], top, checks["holds"], checks["held_currents"])
+    tau_f = time_constant(first.ac_freq, first.filter["response"])
+    c_bias = node_capacitance(first.ac_freq, first.buffer[MID_CODE]["bias_node_impedance"], BIAS_NODE_AT)
+    r_out = {code: float(first.buffer[code]["output_impedance"][0].real) for code in decks.AC_CODES}
+    if not all(value > 0 for value in r_out.values()):
+        raise ModelError(f"the buffer's output resistance reads {r_out}")
+
+    predicted = {}
+    for c, channel in channels.items():
+        model = settling.Settling(r_f=checks["r_f"], tau_f=tau_f, r_on=dict(zip(decks.AC_CODES, closed)),
+                                  r_out=r_out, sink=sinks[0] * channel.i_bias / bench_bias)
+        low, high = channel.gate(0), channel.gate(FULL_SCALE)
+        band = 0.5 * (high - low) / FULL_SCALE
+        found = {}
+        for mode, fast in (("normal", False), ("fast", True)):
+            found[f"{mode}_rise"] = model.full_scale(fast, True, low, high)
+            found[f"{mode}_fall"] = model.full_scale(fast, False, low, high)
+        found["fast_fall_slew"] = max(0.0, (high - low - model.sink * model.resistance(True, 0))
+                                      * model.capacitance() / model.sink)
+        origin, time, currents = events["ramp"]
+        found["normal_powerup"] = settling.event_settle(time, drive(channel, 0, currents[f"idac_{c}"]),
+                                                        model.tau(False, 0), band, origin)
+        origin, time, currents = events["enable"]
+        biased = settling.charge_time(time, currents[f"ibias_{c}"], c_bias * checks["holds"][f"ibias_{c}"], origin)
+        if biased is None:
+            raise ModelError(f"channel {c}: the buffer's bias node has not charged at the start-up's end")
+        found["enable_bias"] = biased
+        for code in SETTLE_CODES:
+            level = np.where(time >= origin + biased, drive(channel, code, currents[f"idac_{c}"]), 0.0)
+            start = settling.band_entry(time, level, level[-1], band, origin)
+            if start is None:
+                raise ModelError(f"channel {c}: the string current has not settled at the start-up's end")
+            found[f"enable_start_code{code}"] = start
+            found[f"fast_enable_code{code}"] = settling.event_settle(time, level, model.tau(True, code), band, origin)
+        found["tau_b_code0"] = model.tau(True, 0)
+        found["tau_b_code63"] = model.tau(True, FULL_SCALE)
+        predicted[c] = found
+
+    figures = {f"{name}_us": 1e6 * max(found[name] for found in predicted.values()) for name in predicted["a"]}
+    figures["tau_f_us"] = 1e6 * tau_f
+    for code, value in zip(decks.AC_CODES, closed):
+        figures[f"bypass_r_on_code{code}_kohm"] = 1e-3 * value
+    figures["bypass_leak_pa"] = 1e12 * max(leak, key=abs)
+    figures["bypass_open_ps"] = 1e12 * max(open_siemens, key=abs)
+    figures["sink_code0_ua"] = 1e6 * sinks[0]
+    figures["sink_code63_ua"] = 1e6 * sinks[1]
+    figures["buffer_r_out_ohm"] = max(r_out.values())
+    figures["bias_node_pf"] = 1e12 * c_bias
+    parameters = {"tau_f": tau_f, "r_f": checks["r_f"], "r_on": dict(zip(decks.AC_CODES, closed)),
+                  "bypass_leak": leak, "bypass_open": open_siemens, "r_out": r_out, "sinks": sinks, "c_bias": c_bias,
+                  "predicted": predicted}
+    return figures, parameters
+
+
 # WHOLE CIRCUIT
 
 def run_whole(corner):
@@ -437,8 +622,17 @@ def write_outputs(corner, channels, checks, ops, rows, model_rejection, rejectio
             handle.write(f"{c},{1e6 * model_noise[c]:.4f},{1e6 * noise[c]:.4f}\n")
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+
+
 def evaluate(corner):
     channels, checks = characterise(corner)
+    before = cpu_seconds()
+    settle_figures, checks["settling"] = settle(corner, channels, checks)
+    settle_figures["settling_cpu_s"] = cpu_seconds() - before
     ops, rows, rejection, whole_noise = run_whole(corner)
 
     figures = {}
@@ -494,6 +688,8 @@ def evaluate(corner):
         if name != "total":
             figures[f"noise_{name}_uvrms"] = 1e6 * value
 
+    figures.update(settle_figures)
+
     for name, value in figures.items():
         if not math.isfinite(value):
             raise ModelError(f"{name} is {value}")
@@ -508,9 +704,7 @@ def main():
     except (ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

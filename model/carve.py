@@ -3,13 +3,13 @@ import re
 from .spice import ModelError
 
 CHANNEL = "lerbias_channel"
-CHANNEL_PORTS = ("VDD", "VSS", "en", "idac", "ibias", "code[5]", "code[4]", "code[3]", "code[2]",
+CHANNEL_PORTS = ("VDD", "VSS", "en", "fast", "idac", "ibias", "code[5]", "code[4]", "code[3]", "code[2]",
                  "code[1]", "code[0]", "gate")
 # Every leaf subcircuit written here takes these ports, so that a parasitic capacitor between
 # two blocks' pins keeps both of its ends.
 LEAF_PORTS = CHANNEL_PORTS + ("tap", "out")
-LEAVES = ("dac", "buffer", "filter")
-PREFIXES = {"xdac_": "dac", "xbuffer_": "buffer", "xfilter_": "filter"}
+LEAVES = ("dac", "buffer", "filter", "bypass")
+PREFIXES = {"xdac_": "dac", "xbuffer_": "buffer", "xfilter_": "filter", "xbypass_": "bypass"}
 TAPS = 64
 
 
@@ -91,6 +91,8 @@ def pin_leaf(nets):
     names = set(nets)
     if "gate" in names:
         return "filter"
+    if "fast" in names:
+        return "bypass"
     if "idac" in names or any(net.startswith("code[") for net in names):
         return "dac"
     if names & {"ibias", "en", "out"}:
@@ -113,44 +115,62 @@ def split_flat(elements):
     devices = [(line, element_nodes(line)) for line in elements if line[0].lower() != "c"]
     capacitors = [(line, element_nodes(line)) for line in elements if line[0].lower() == "c"]
 
-    # Devices, then chains of devices joined by unnamed nets
-    waiting = []
+    def place(line, nets, leaf):
+        placed[leaf].append(line)
+        for net in nets:
+            if net not in shared:
+                owner.setdefault(net, leaf)
+
+    def spread(waiting):
+        """Place every waiting device that shares an unnamed net with a placed one."""
+        while waiting:
+            left = []
+            for line, nets in waiting:
+                known = [owner[net] for net in nets if net in owner]
+                if known:
+                    place(line, nets, known[0])
+                else:
+                    left.append((line, nets))
+            if len(left) == len(waiting):
+                return left
+            waiting = left
+        return []
+
+    # Devices named by a prefix or on the fast pin. A device between the gate and an unnamed
+    # net waits, because the bypass resistor and R_f's last strip both look like that; the
+    # bypass's own devices claim their nets first, and what is left on the gate is R_f.
+    waiting, on_gate = [], []
     for line, nets in devices:
         leaves = {private_leaf(net) for net in nets} - {None}
         if len(leaves) > 1:
             raise ModelError(f"a device joins two leaves: {line}")
         unnamed = any(net not in shared and private_leaf(net) is None for net in nets)
         if leaves:
-            leaf = leaves.pop()
-        elif "gate" in nets or not unnamed:
-            leaf = pin_leaf(nets)
+            place(line, nets, leaves.pop())
+        elif "fast" in nets:
+            place(line, nets, "bypass")
+        elif "gate" in nets and unnamed:
+            on_gate.append((line, nets))
+        elif not unnamed and pin_leaf(nets) is not None:
+            place(line, nets, pin_leaf(nets))
         else:
-            leaf = None
-        if leaf is None:
             waiting.append((line, nets))
-            continue
-        placed[leaf].append(line)
-        for net in nets:
-            if net not in shared:
-                owner.setdefault(net, leaf)
-    while waiting:
-        left = []
-        for line, nets in waiting:
-            known = [owner[net] for net in nets if net in owner]
-            if not known:
-                left.append((line, nets))
-                continue
-            placed[known[0]].append(line)
-            for net in nets:
-                if net not in shared:
-                    owner.setdefault(net, known[0])
-        if len(left) == len(waiting):
-            # Dummies on the rails alone change no figure
-            if all(set(nets) <= {"VDD", "VSS"} for _, nets in left):
-                placed["buffer"].extend(line for line, _ in left)
-                break
+
+    # Chains of devices joined by unnamed nets, then R_f from the gate
+    left = spread(waiting + on_gate)
+    remaining = []
+    for line, nets in left:
+        if "gate" in nets:
+            place(line, nets, "filter")
+        else:
+            remaining.append((line, nets))
+    left = spread(remaining)
+    if left:
+        # Dummies on the rails alone change no figure
+        if all(set(nets) <= {"VDD", "VSS"} for _, nets in left):
+            placed["buffer"].extend(line for line, _ in left)
+        else:
             raise ModelError(f"{len(left)} channel devices on no leaf, such as: {left[0][0]}")
-        waiting = left
 
     # Parasitic capacitors
     across = 0.0
@@ -178,7 +198,7 @@ def leaf_text(name, elements, ports=LEAF_PORTS):
 
 
 def hierarchical(cells, ports, elements):
-    """Leaf wrappers where lerbias_channel instantiates lerbias_dac, _buffer and _filter."""
+    """Leaf wrappers where lerbias_channel instantiates lerbias_dac, _buffer, _filter and _bypass."""
     instances = {}
     for line in elements:
         words = words_of(line)
@@ -218,7 +238,7 @@ def replica_lines(elements, node):
 
 
 def leaves(netlist_text, tap_count=TAPS):
-    """Leaf subcircuits model_dac, model_buffer, model_filter and model_replica of the netlist.
+    """Leaf subcircuits model_dac, model_buffer, model_filter, model_bypass and model_replica of the netlist.
 
     Returns (spice text, tap net names inside an instance of model_dac, summary).
     """
@@ -229,7 +249,11 @@ def leaves(netlist_text, tap_count=TAPS):
     if tuple(ports) != CHANNEL_PORTS:
         raise ModelError(f"{CHANNEL} ports are {ports}, expected {list(CHANNEL_PORTS)}")
 
-    if all(f"lerbias_{leaf}" in cells for leaf in LEAVES):
+    present = [leaf for leaf in LEAVES if f"lerbias_{leaf}" in cells]
+    if present and len(present) != len(LEAVES):
+        missing = [f"lerbias_{leaf}" for leaf in LEAVES if leaf not in present]
+        raise ModelError(f"the netlist has no {', '.join(missing)} beside its other leaves")
+    if present:
         texts, inner = hierarchical(cells, ports, elements)
         dac_ports, dac_elements = cells["lerbias_dac"]
         rename = dict(zip(dac_ports, ["VDD", "VSS", "idac"] + [f"code[{b}]" for b in range(5, -1, -1)] + ["tap"]))
@@ -242,6 +266,10 @@ def leaves(netlist_text, tap_count=TAPS):
         summary = {"netlist": "hierarchical", "across_f": 0.0}
     else:
         placed, across = split_flat(elements)
+        empty = [leaf for leaf in LEAVES if not any(line[0].lower() != "c" for line in placed[leaf])]
+        if empty:
+            raise ModelError(f"no device of the extracted channel falls in {', '.join(empty)}, "
+                             f"whose nets carry the prefix {', '.join(f'x{leaf}_' for leaf in empty)}")
         texts = {leaf: leaf_text(f"model_{leaf}", placed[leaf]) for leaf in LEAVES}
         tap0 = "xdac_t[0]"
         replica = replica_lines(placed["dac"], tap0)

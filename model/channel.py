@@ -92,10 +92,11 @@ class Channel:
     def step(self):
         return self.i_dac * self.r_unit
 
-    def tap(self, code):
+    def tap(self, code, current=None):
         code_bits(code)
-        rise = self.step() * code
-        return self.replica() + rise + self.curvature * rise ** 2
+        current = self.i_dac if current is None else current
+        rise = current * self.r_unit * code
+        return self.replica(current) + rise + self.curvature * rise ** 2
 
     def buffer_offset(self, tap):
         return interpolate_level(self.offset_levels, self.offset_values, tap, f"channel {self.name} buffer offset")
@@ -103,8 +104,8 @@ class Channel:
     def filter_drop(self, level):
         return interpolate_level(self.drop_levels, self.drop_values, level, f"channel {self.name} filter drop")
 
-    def gate(self, code):
-        tap = self.tap(code)
+    def gate(self, code, current=None):
+        tap = self.tap(code, current)
         out = tap + self.buffer_offset(tap)
         return out + self.filter_drop(out)
 

@@ -11,7 +11,7 @@ AC_SWEEP = "dec 10 100 100meg"
 NOISE_SWEEP = "dec 20 1k 10meg"
 WHOLE_AC = "dec 1 1k 1meg"
 PIN_LEVEL = 0.7          # dc level of a leaf's pins that another leaf drives, V
-LEAF_PINS = "vdd 0 en idac ibias code5 code4 code3 code2 code1 code0 gate tap out"
+LEAF_PINS = "vdd 0 en fast idac ibias code5 code4 code3 code2 code1 code0 gate tap out"
 
 
 def _head(title, corner, *includes):
@@ -78,6 +78,8 @@ LEAF_DRIVERS = """
 vvdd vdd 0 dc {vdd} ac 0
 ven en_in 0 dc {vdd} ac 0
 ren en_in en 1k
+vfast fast_in 0 dc 0 ac 0
+rfast fast_in fast 1k
 """ + "".join(f"vcode{bit} code{bit}_in 0 dc 0 ac 0\nrcode{bit} code{bit}_in code{bit} 1k\n" for bit in range(BITS))
 
 CONTROL_HEAD = """.control
@@ -107,15 +109,15 @@ def nodeset(root):
     return "\n".join(kept) + "\n"
 
 
-def core(route, lines):
+def core(route, lines, supply="dc {vdd} ac 0", enable="dc {vdd} ac 0"):
     """The reference and the mirror with their routes, as the top level joins them."""
     wrapper = [f".param route_ohm={route:g}",
                ".subckt model_core VDD VSS en_a en_b en_c " + " ".join(OUTPUTS)] + list(lines)
     wrapper += [".ends model_core",
                 "xdut vdd 0 en_a en_b en_c " + " ".join(OUTPUTS) + " model_core",
-                "vvdd vdd 0 dc {vdd} ac 0"]
+                f"vvdd vdd 0 {supply}"]
     for c in CHANNELS:
-        wrapper += [f"ven_{c} en_{c}_in 0 dc {{vdd}} ac 0", f"ren_{c} en_{c}_in en_{c} 1k"]
+        wrapper += [f"ven_{c} en_{c}_in 0 {enable}", f"ren_{c} en_{c}_in en_{c} 1k"]
     return "\n".join(wrapper) + "\n"
 
 
@@ -168,6 +170,49 @@ wrdata mirror_admittance.dat {complex_names(OUTPUTS)}
 
 * CURRENT NOISE, READ ACROSS 1 OHM
 {noise}
+.endc
+.end
+""")
+
+
+def startup(corner, route, top, holds, ramp, enable_at, length, step, limit):
+    """The reference with its mirror starting up, every output held at its operating voltage and
+    the current out of each written against time.
+
+    First the supply and the enables ramp together from 0 over `ramp`, as at power-up; then the
+    supply stays up, the enables low until `enable_at`, and they rise in 2 ns. The holds follow
+    the supply on its ramp, so no output is driven above the supply while it rises.
+    """
+    ramp_pwl = f"pwl(0 0 {ramp:.4g} {{vdd}})"
+    sources = "\n".join(f"vh_{name} hold_{name} 0 pwl(0 0 {ramp:.4g} {holds[name]:.6f})\nvm_{name} hold_{name} {name} 0"
+                        for name in OUTPUTS)
+    saved = " ".join(f"i(vm_{name})" for name in OUTPUTS)
+    lets = "\n".join(f"let {name} = -i(vm_{name})" for name in OUTPUTS)
+    names = " ".join(OUTPUTS)
+    rise = enable_at + 2e-9
+    constant = "\n".join(f"alter vh_{name} pwl = [ 0 {holds[name]:.6f} 1 {holds[name]:.6f} ]" for name in OUTPUTS)
+    enables = "\n".join(f"alter ven_{c} pwl = [ 0 0 {enable_at:.6g} 0 {rise:.9g} $&level ]" for c in CHANNELS)
+    return (_head("lerbias model: reference with its mirror starting up, outputs held", corner)
+            + core(route, top, supply=f"dc {{vdd}} {ramp_pwl}", enable=f"dc {{vdd}} {ramp_pwl}") + sources + "\n"
+            + "* The held outputs ring from step to step under the trapezoidal rule after the enable's edge.\n"
+            + ".options method=gear\n"
+            + CONTROL_HEAD + f"""set wr_vecnames
+save {saved}
+
+* POWER-UP ON THE SUPPLY RAMP
+tran {step:.4g} {length:.6g} 0 {limit:.4g}
+{lets}
+wrdata startup_ramp.dat {names}
+
+* ENABLES RAISED WITH THE SUPPLY UP
+let level = const.high
+alter vvdd pwl = [ 0 $&level 1 $&level ]
+{constant}
+{enables}
+destroy all
+tran {step:.4g} {enable_at + length:.6g} 0 {limit:.4g}
+{lets}
+wrdata startup_enable.dat {names}
 .endc
 .end
 """)
@@ -307,17 +352,73 @@ wrdata buffer_offset.dat out bias
 """)
 
 
+def buffer_sink(corner, bias, levels, overdrive):
+    """lerbias_buffer from an ideal bias current with its output held above its input.
+
+    The follower then turns its output PMOS off, and the held source carries what the output
+    stage sinks, the current that a falling gate slews at.
+    """
+    ops = "\n".join(f"alter vin dc = {level:.6f}\nalter vforce dc = {level + overdrive:.6f}\ndestroy all\nop\n"
+                    "let tap = v(tap)\nlet out = v(out)\nlet sink = -i(vforce)\nwrdata buffer_sink.dat tap out sink"
+                    for level in levels)
+    return (_head("lerbias model: lerbias_buffer alone, its output held above its input", corner, "leaves.spice")
+            + f"xb {LEAF_PINS} model_buffer\n"
+            + "xdec ibias 0 0 lerbias_decap\n"
+            + f"iibias 0 ibias dc {bias:.6e}\nvin tap 0 dc {levels[0]:.6f}\nvforce out 0 dc {levels[0] + overdrive:.6f}\n"
+            + f"vidac idac 0 dc {PIN_LEVEL}\nvgate gate 0 dc {PIN_LEVEL}\n"
+            + LEAF_DRIVERS
+            + CONTROL_HEAD + f"""echo "scale tap out sink" > buffer_sink.dat
+set appendwrite
+{ops}
+.endc
+.end
+""")
+
+
+# BYPASS
+
+def bypass(corner, levels, delta):
+    """lerbias_bypass alone between two ideal sources, at each level: closed, then open.
+
+    Each operating point holds `in` (the buffer output) at the level and the gate a small drop
+    from it, and writes the current that reaches the gate source. The fast pin is read back, so
+    a row can never carry the wrong state.
+    """
+    points = []
+    for state, drops in ((1, (-delta, delta)), (0, (-delta, 0.0, delta))):
+        level_of_fast = "$&level" if state else "0"
+        for level in levels:
+            for drop in drops:
+                points.append(f"let level = const.high\nalter vfast dc = {level_of_fast}\nalter vout dc = {level:.6f}\n"
+                              f"alter vgate dc = {level + drop:.6f}\ndestroy all\nop\n"
+                              "let fast = v(fast) / const.high\nlet out = v(out)\nlet drop = v(gate) - v(out)\n"
+                              "let current = i(vgate)\nwrdata bypass.dat fast out drop current")
+    return (_head("lerbias model: lerbias_bypass alone between ideal sources", corner, "leaves.spice")
+            + f"xp {LEAF_PINS} model_bypass\n"
+            + f"vout out 0 dc {levels[0]:.6f}\nvgate gate 0 dc {levels[0]:.6f}\n"
+            + f"vidac idac 0 dc {PIN_LEVEL}\nvibias ibias 0 dc {PIN_LEVEL}\nvtap tap 0 dc {PIN_LEVEL}\n"
+            + LEAF_DRIVERS
+            + CONTROL_HEAD + f"""echo "scale fast out drop current" > bypass.dat
+set appendwrite
+{chr(10).join(points)}
+.endc
+.end
+""")
+
+
 # FILTER
 
 def filter_deck(corner, root, levels, test_current):
-    """lerbias_filter driven from an ideal source, loaded by the LNA stub."""
+    """lerbias_filter driven from an ideal source, loaded by the LNA stub, with the open bypass
+    across it as in normal mode, whose junctions couple the supply into the gate net."""
     drops = "\n".join(f"alter vf dc = {level:.6f}\ndestroy all\nop\nlet level = {level:.6f}\n"
                       "let drop = v(gate) - v(out)\nwrdata filter_drop.dat level drop" for level in levels)
     middle = levels[len(levels) // 2]
     supply = ["vvdd", "ven"]
-    return (_head("lerbias model: lerbias_filter alone into the LNA stub", corner, f"{root}/benches/lna_stub.spice",
-                  "leaves.spice")
+    return (_head("lerbias model: lerbias_filter with its open bypass, into the LNA stub", corner,
+                  f"{root}/benches/lna_stub.spice", "leaves.spice")
             + f"xf {LEAF_PINS} model_filter\n"
+            + f"xp {LEAF_PINS} model_bypass\n"
             + "xstub gate lna_drain 0 lna_stub\nvlna lna_drain 0 dc 1.8\n"
             + f"vf out 0 dc {middle:.6f} ac 0\nigate 0 gate dc 0\n"
             + f"vidac idac 0 dc {PIN_LEVEL}\nvibias ibias 0 dc {PIN_LEVEL}\nvtap tap 0 dc {PIN_LEVEL}\n"

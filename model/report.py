@@ -2,6 +2,7 @@ import glob
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -188,14 +189,109 @@ def step(clean, faulty):
     return steps
 
 
+# SETTLING BESIDE THE TRANSISTORS
+# Each row: mode, event, the model's figure, the bench and the pattern of its figures. A bench
+# prints one figure per event, or one per event and channel, whose worst is taken.
+SETTLE_ROWS = (
+    ("normal", "power-up at code 0", "normal_powerup_us", "settle", r"settle_powerup_us"),
+    ("normal", "code 0 to 63", "normal_rise_us", "settle", r"settle_rise_us"),
+    ("normal", "code 63 to 0", "normal_fall_us", "settle", r"settle_fall_us"),
+    ("fast", "enable at code 63", "fast_enable_code63_us", "fast", r"fast_settle_enable_[abc]_us"),
+    ("fast", "code 0 to 63", "fast_rise_us", "fast", r"fast_settle_rise_[abc]_us"),
+    ("fast", "code 63 to 0", "fast_fall_us", "fast", r"fast_settle_fall_[abc]_us"),
+)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def printed(path):
+    """Every 'name = number' line of a run's log, as {name: value}."""
+    if not os.path.isfile(path):
+        raise ModelError(f"missing {path}")
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE_LINE.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"{path}: {match.group(1)} is {match.group(2)}") from None
+            if not math.isfinite(value):
+                raise ModelError(f"{path}: {match.group(1)} is {value}")
+            found[match.group(1)] = value
+    return found
+
+
+def bench_figures(run, bench, corner):
+    folder = os.path.join(run, "spec", bench, corner)
+    for name in ("post.log", "command.log"):
+        if os.path.isfile(os.path.join(folder, name)):
+            return printed(os.path.join(folder, name))
+    raise ModelError(f"no run of bench {bench} at {corner} in {run}")
+
+
+def worst_of(figures, pattern, where):
+    values = [value for name, value in figures.items() if re.fullmatch(pattern, name)]
+    if not values:
+        raise ModelError(f"{where} printed no figure {pattern}")
+    return max(values)
+
+
+def settle_table(run, model_run, benches):
+    """Rows of (mode, event, corner, model, transistors) for every corner and every row whose bench is in `benches`."""
+    rows = []
+    for corner in CORNERS:
+        path = os.path.join(model_run, "spec", "model", corner, "params.json")
+        if not os.path.isfile(path):
+            raise ModelError(f"missing model figures {path}")
+        try:
+            with open(path) as handle:
+                model = json.load(handle)["figures"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise ModelError(f"{path}: {error}") from None
+        runs = {bench: bench_figures(run, bench, corner) for bench in benches}
+        for mode, event, name, bench, pattern in SETTLE_ROWS:
+            if bench not in benches:
+                continue
+            if name not in model or not isinstance(model[name], (int, float)) or not model[name] > 0:
+                raise ModelError(f"{path}: no prediction {name}")
+            transistors = worst_of(runs[bench], pattern, f"bench {bench} at {corner}")
+            if not transistors > 0:
+                raise ModelError(f"bench {bench} at {corner}: {pattern} is {transistors}")
+            rows.append((mode, event, corner, float(model[name]), transistors, bench))
+    return rows
+
+
+def settle_report(run, model_run=None, fast=True):
+    benches = ("settle", "fast") if fast else ("settle",)
+    rows = settle_table(run, model_run or run, benches)
+    lines = ["| mode | event | corner | model (us) | transistors (us) | model / transistors |",
+             "|---|---|---|---|---|---|"]
+    for mode, event, corner, model, transistors, _ in rows:
+        lines.append(f"| {mode} | {event} | {corner} | {model:.4g} | {transistors:.4g} | {model / transistors:.3f} |")
+    print("\n".join(lines))
+    if not fast:
+        print("fast mode: no fast bench in this comparison")
+    return rows
+
+
 def main(argv):
     try:
         if len(argv) == 2:
             report(argv[1])
         elif len(argv) == 4 and argv[1] == "step":
             step(argv[2], argv[3])
+        elif 3 <= len(argv) <= 5 and argv[1] == "settle":
+            words = argv[2:]
+            fast = "--normal-only" not in words
+            folders = [word for word in words if word != "--normal-only"]
+            if len(folders) not in (1, 2):
+                raise ModelError("settle takes a run folder and an optional model run folder")
+            settle_report(folders[0], folders[1] if len(folders) == 2 else None, fast)
         else:
-            print("usage: python3 -m model.report RUN_FOLDER | step CLEAN_FOLDER FAULT_FOLDER", file=sys.stderr)
+            print("usage: python3 -m model.report RUN_FOLDER | step CLEAN_FOLDER FAULT_FOLDER"
+                  " | settle RUN_FOLDER [MODEL_RUN_FOLDER] [--normal-only]", file=sys.stderr)
             return 2
     except (ModelError, ValueError) as error:
         print(f"model report: {error}", file=sys.stderr)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model import Channel, ModelError, code_bits, unit_sigma
-from model import bench, carve, decks, fit, report
+from model import bench, carve, decks, fit, report, settling
 from model.channel import replica_curve
 from model.spice import check_log, read_table
 
@@ -454,6 +454,13 @@ LEAVES = {
     "buffer": (buffer_files, lambda corner: bench.buffer_read(corner, 5e-6, BUFFER_LEVELS), "buffer_supply_1.dat"),
     "filter": (filter_files, bench.filter_read, "filter_response.dat"),
     "whole": (whole_files, bench.run_whole, "whole_ops.dat"),
+    "bypass": (lambda folder: bypass_files(folder), lambda corner: bench.bypass_read(corner, [0.55, 0.71, 0.86]),
+               "bypass.dat"),
+    "buffer_sink": (lambda folder: sink_files(folder), lambda corner: bench.buffer_sink_read(corner, 5e-6, (0.55, 0.86)),
+                    "buffer_sink.dat"),
+    "startup": (lambda folder: startup_files(folder),
+                lambda corner: bench.startup_read(corner, 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}, HELD),
+                "startup_enable.dat"),
 }
 
 
@@ -610,7 +617,7 @@ def test_no_leaf_deck_simulates_the_channel_or_the_top_level():
 # CARVING THE EXTRACTED CHANNEL
 
 FLAT = """* extracted
-.subckt lerbias_channel VDD VSS en idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
+.subckt lerbias_channel VDD VSS en fast idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
 X0 xdac_t[0] xdac_t[0] VSS VSS sky130_fd_pr__nfet_01v8 ad=0.66 pd=4.33
 + as=0.66 ps=4.33 w=4 l=0.15
 X1 VSS xdac_t[0] xdac_t[0] VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
@@ -624,11 +631,19 @@ X8 gate net_1 VSS sky130_fd_pr__res_high_po_0p35 l=250
 X9 net_1 out VSS sky130_fd_pr__res_high_po_0p35 l=250
 X10 gate VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 X11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2
+X12 net_3 fast VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+X13 net_3 fast VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X14 VSS fast sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 pj=1.8
+X15 out fast net_2 VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15
+X16 net_2 net_3 out VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35
+X17 gate net_2 VSS sky130_fd_pr__res_high_po_1p00 l=28
 Cw0 VDD gate 1.1e-15
 Cw1 gate xbuffer_first 2e-15
 Cw2 xdac_t[1] xbuffer_tail 3e-15
 Cw3 net_1 VSS 1e-15
 Cw4 tap en 1e-16
+Cw5 net_2 VSS 2e-15
+Cw6 fast code[0] 1e-16
 .ends lerbias_channel
 """
 
@@ -639,6 +654,7 @@ def test_flat_channel_splits_by_leaf():
     assert sorted(names["dac"]) == ["Cw2", "X0", "X1", "X2", "X3", "X4"]
     assert sorted(names["buffer"]) == ["Cw1", "Cw4", "X11", "X5", "X6", "X7"]
     assert sorted(names["filter"]) == ["Cw0", "Cw3", "X10", "X8", "X9"]
+    assert sorted(names["bypass"]) == ["Cw5", "Cw6", "X12", "X13", "X14", "X15", "X16", "X17"]
     assert across == pytest.approx(3e-15)
     grounded = [line for line in placed["dac"] if line.startswith("Cw2")][0]
     assert grounded.split()[1:3] == ["xdac_t[1]", "VSS"]
@@ -654,6 +670,30 @@ def test_flat_replica_takes_both_orientations():
     assert taps == ["xdac_t[0]", "xdac_t[1]"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_bypass_resistor_on_an_unnamed_net_is_not_taken_for_r_f(order):
+    # RB and R_f's last strip both join the gate to a net with no name; the switch claims RB's
+    lines = carve.subcircuits(FLAT)["lerbias_channel"][1][::order]
+    placed, _ = carve.split_flat(lines)
+    assert any(line.startswith("X17 ") for line in placed["bypass"])
+    assert any(line.startswith("X8 ") for line in placed["filter"])
+    assert not any(line.startswith("X17 ") for line in placed["filter"])
+
+
+def test_named_bypass_nets_place_by_their_prefix():
+    named = FLAT.replace("net_2", "xbypass_mid").replace("net_3", "xbypass_fast_n")
+    placed, _ = carve.split_flat(carve.subcircuits(named)["lerbias_channel"][1])
+    assert sorted(line.split()[0] for line in placed["bypass"]) == ["Cw5", "Cw6", "X12", "X13", "X14", "X15",
+                                                                    "X16", "X17"]
+
+
+def test_flat_channel_without_a_bypass_is_refused():
+    lines = [line for line in FLAT.splitlines()
+             if not line.startswith(("X12", "X13", "X14", "X15", "X16", "X17", "Cw5", "Cw6"))]
+    with pytest.raises(ModelError, match="bypass"):
+        carve.leaves("\n".join(lines) + "\n", tap_count=2)
+
+
 def test_device_across_two_leaves_is_refused():
     bad = FLAT.replace("X6 out xbuffer_first", "X6 xdac_t[1] xbuffer_first")
     with pytest.raises(ModelError):
@@ -664,14 +704,16 @@ def test_channel_with_other_ports_is_refused():
     with pytest.raises(ModelError):
         carve.leaves(FLAT.replace("code[0] gate", "code[0] gate_pin"))
     with pytest.raises(ModelError):
+        carve.leaves(FLAT.replace("en fast idac", "en idac"))
+    with pytest.raises(ModelError):
         carve.leaves("* nothing\n")
 
 
-def test_hierarchical_channel_wraps_its_leaves():
-    text = """.subckt lerbias_channel VDD VSS en idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
+HIERARCHICAL = """.subckt lerbias_channel VDD VSS en fast idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
 xdac VDD VSS idac code[5] code[4] code[3] code[2] code[1] code[0] tap lerbias_dac
 xbuffer VDD VSS en ibias tap out out lerbias_buffer
 xfilter out gate VSS lerbias_filter
+xbypass VDD VSS fast out gate lerbias_bypass
 .ends lerbias_channel
 .subckt lerbias_dac VDD VSS idac code[5] code[4] code[3] code[2] code[1] code[0] tap
 XMREP t[0] t[0] VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad='int((nf+1)/2) * W/nf * 0.29'
@@ -680,12 +722,29 @@ XMREP t[0] t[0] VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=96 nf=24 ad='int((nf+1)
 .ends
 .subckt lerbias_filter in gate VSS
 .ends
+.subckt lerbias_bypass VDD VSS fast in gate
+.ends
 """
-    leaves_text, taps, summary = carve.leaves(text)
+
+
+def test_hierarchical_channel_wraps_its_leaves():
+    leaves_text, taps, summary = carve.leaves(HIERARCHICAL)
     assert summary["netlist"] == "hierarchical"
     assert "xbuffer VDD VSS en ibias tap out out lerbias_buffer" in leaves_text
     assert "XMREP t0 t0 VSS VSS sky130_fd_pr__nfet_01v8" in leaves_text
     assert taps[5] == "xdac.t[5]"
+    bypass = leaves_text[leaves_text.index(".subckt model_bypass"):]
+    assert bypass.splitlines()[0] == ".subckt model_bypass " + " ".join(carve.LEAF_PORTS)
+    assert bypass.splitlines()[1] == "xbypass VDD VSS fast out gate lerbias_bypass"
+
+
+def test_hierarchical_channel_without_its_bypass_is_refused():
+    without = HIERARCHICAL.replace(".subckt lerbias_bypass VDD VSS fast in gate\n.ends\n", "")
+    with pytest.raises(ModelError, match="lerbias_bypass"):
+        carve.leaves(without)
+    unused = HIERARCHICAL.replace("xbypass VDD VSS fast out gate lerbias_bypass\n", "")
+    with pytest.raises(ModelError, match="every leaf"):
+        carve.leaves(unused)
 
 
 def test_route_resistance_from_the_top_level():
@@ -750,3 +809,254 @@ def test_missing_environment_raises():
 def test_report_needs_every_corner(tmp_path):
     with pytest.raises(ModelError):
         report.corner_files(str(tmp_path))
+
+
+# SETTLING
+
+def test_normal_step_settles_in_tau_ln_of_step_over_half_an_lsb():
+    # 63 LSB to half an LSB through 162.5 us: ln 126 time constants
+    lsb = 4.8e-3
+    assert settling.exponential(63 * lsb, lsb / 2, 162.5e-6) == pytest.approx(162.5e-6 * math.log(126), rel=1e-12)
+    assert settling.exponential(-63 * lsb, lsb / 2, 162.5e-6) == pytest.approx(785.93e-6, rel=1e-4)
+    assert settling.exponential(lsb / 4, lsb / 2, 162.5e-6) == 0.0
+    with pytest.raises(ValueError):
+        settling.exponential(0.3, 0.0, 1e-6)
+    with pytest.raises(ValueError):
+        settling.exponential(0.3, 1e-3, -1e-6)
+
+
+def test_rise_is_exponential_and_fall_slews_first():
+    # 10 kOhm, 40 pF, 15 uA: the fall needs 0.3 V / 10 kOhm = 30 uA, slews at 0.375 V/us down to
+    # a drop of 0.15 V, then settles from there
+    band = 1.2e-3
+    rise = settling.code_step(0.3, band, 10e3, 40e-12, 15e-6)
+    assert rise == pytest.approx(0.4e-6 * math.log(0.3 / band), rel=1e-12)
+    fall = settling.code_step(-0.3, band, 10e3, 40e-12, 15e-6)
+    assert fall == pytest.approx(0.15 * 40e-12 / 15e-6 + 0.4e-6 * math.log(0.15 / band), rel=1e-12)
+    assert fall - rise == pytest.approx(0.4e-6 - 0.4e-6 * math.log(2), rel=1e-9)
+
+
+def test_small_fall_and_a_fall_through_r_f_do_not_slew():
+    band = 1.2e-3
+    assert settling.code_step(-0.1, band, 10e3, 40e-12, 15e-6) == pytest.approx(0.4e-6 * math.log(0.1 / band))
+    assert settling.code_step(-0.3, band, 4e6, 40e-12, 15e-6) == pytest.approx(160e-6 * math.log(0.3 / band))
+    with pytest.raises(ValueError):
+        settling.code_step(-0.3, band, 10e3, 40e-12, 0.0)
+
+
+def test_first_order_response_to_a_step_and_a_ramp():
+    time = np.linspace(0, 5e-6, 51)
+    step = settling.first_order(time, np.ones(51), 1e-6)
+    assert step == pytest.approx(1 - np.exp(-time / 1e-6), abs=1e-12)
+    ramp = settling.first_order(time, time / 1e-6, 1e-6)
+    # a ramp of slope 1/tau lags by one tau: t/tau - 1 + exp(-t/tau)
+    assert ramp == pytest.approx(time / 1e-6 - 1 + np.exp(-time / 1e-6), abs=1e-12)
+    with pytest.raises(ValueError):
+        settling.first_order(time[::-1], np.ones(51), 1e-6)
+
+
+def test_event_settle_after_a_late_step_and_beyond_the_samples():
+    time = np.linspace(0, 50e-6, 5001)
+    drive = np.where(time >= 10e-6, 0.6, 0.0)
+    tau, band = 1e-6, 0.6e-3
+    # the step lands on a sample, so the gate starts at 10 us and needs tau ln 1000
+    expected = 10e-6 - 5e-6 + tau * math.log(1000)
+    assert settling.event_settle(time, drive, tau, band, 5e-6) == pytest.approx(expected, rel=1e-3)
+    slow = settling.event_settle(time, drive, 100e-6, band, 0.0)
+    assert slow == pytest.approx(10e-6 + 100e-6 * math.log(1000), rel=1e-3)
+
+
+def test_band_entry_finds_the_last_entry():
+    time = np.arange(6.0)
+    assert settling.band_entry(time, [0, 1, 0.5, 1.2, 1.0, 1.0], 1.0, 0.1, 0.0) == pytest.approx(3.5)
+    assert settling.band_entry(time, [1.0] * 6, 1.0, 0.1, 2.0) == 0.0
+    assert settling.band_entry(time, [1.0] * 5 + [2.0], 1.0, 0.1, 0.0) is None
+
+
+def settling_model(**changes):
+    values = dict(r_f=4e6, tau_f=162e-6, r_on={0: 9e3, 32: 9.5e3, 63: 10e3}, r_out={0: 60.0, 32: 60.0, 63: 60.0},
+                  sink=15e-6)
+    values.update(changes)
+    return settling.Settling(**values)
+
+
+def test_bypass_closes_across_r_f_in_fast_mode():
+    model = settling_model()
+    assert model.capacitance() == pytest.approx(40.5e-12)
+    assert model.resistance(False, 63) == pytest.approx(4e6 + 60)
+    assert model.resistance(True, 63) == pytest.approx(10e3 * 4e6 / (4e6 + 10e3) + 60)
+    assert model.tau(True, 0) == pytest.approx((9e3 * 4e6 / (4e6 + 9e3) + 60) * 40.5e-12)
+    with pytest.raises(ValueError):
+        model.resistance(True, 45)
+
+
+def test_full_scale_steps_read_the_final_code():
+    model = settling_model()
+    low, high = 0.55, 0.55 + 63 * 4.8e-3
+    band = 2.4e-3
+    rise = model.full_scale(True, True, low, high)
+    assert rise == pytest.approx(model.tau(True, 63) * math.log((high - low) / band), rel=1e-9)
+    fall = model.full_scale(True, False, low, high)
+    limit = 15e-6 * model.resistance(True, 0)
+    assert fall == pytest.approx((high - low - limit) * 40.5e-12 / 15e-6 + model.tau(True, 0) * math.log(limit / band),
+                                 rel=1e-9)
+    assert model.full_scale(False, False, low, high) == pytest.approx(model.tau(False, 0) * math.log(126), rel=1e-9)
+
+
+# BYPASS, SINK AND START-UP READS
+
+def bypass_files(folder, closed=10e3, leak=2e-13, open_siemens=1e-12, fast=(1, 0)):
+    levels = [0.55, 0.71, 0.86]
+    rows = []
+    for state, drops in ((fast[0], (-5e-3, 5e-3)), (fast[1], (-5e-3, 0.0, 5e-3))):
+        for level in levels:
+            for drop in drops:
+                current = -drop / closed if state else leak - drop * open_siemens
+                rows.append([0.0, state, level, drop, current])
+    write_table(folder / "bypass.dat", ["scale", "fast", "out", "drop", "current"], rows)
+    return levels
+
+
+def test_bypass_read_of_a_known_switch(tmp_path):
+    levels = bypass_files(tmp_path)
+    closed, leak, open_siemens = bench.bypass_read(FakeCorner(tmp_path), levels)
+    assert closed == pytest.approx([10e3] * 3)
+    assert leak == pytest.approx([2e-13] * 3)
+    assert open_siemens == pytest.approx([1e-12] * 3)
+
+
+@pytest.mark.parametrize("changes", [dict(fast=(0, 0)), dict(fast=(1, 1)), dict(open_siemens=1e-6), dict(closed=-10e3)])
+def test_bypass_read_refuses_a_wrong_state_or_a_switch_that_does_not_switch(tmp_path, changes):
+    levels = bypass_files(tmp_path, **changes)
+    with pytest.raises(ModelError):
+        bench.bypass_read(FakeCorner(tmp_path), levels)
+
+
+def test_bypass_read_refuses_a_point_at_another_level(tmp_path):
+    levels = bypass_files(tmp_path)
+    with pytest.raises(ModelError):
+        bench.bypass_read(FakeCorner(tmp_path), [0.55, 0.72, 0.86])
+
+
+def sink_files(folder, sink=15e-6, levels=(0.55, 0.86)):
+    write_table(folder / "buffer_sink.dat", ["scale", "tap", "out", "sink"],
+                [[0.0, level, level + bench.SINK_OVERDRIVE, sink] for level in levels])
+
+
+def test_sink_read(tmp_path):
+    sink_files(tmp_path)
+    assert bench.buffer_sink_read(FakeCorner(tmp_path), 5e-6, (0.55, 0.86)) == pytest.approx([15e-6, 15e-6])
+    sink_files(tmp_path, sink=-1e-9)
+    with pytest.raises(ModelError):
+        bench.buffer_sink_read(FakeCorner(tmp_path), 5e-6, (0.55, 0.86))
+
+
+HELD = {f"idac_{c}": 10e-6 for c in decks.CHANNELS}
+
+
+def startup_files(folder, final=10e-6, start=12e-6, wobble=0.0):
+    for event, origin in (("ramp", 0.0), ("enable", bench.ENABLE_AT)):
+        time = np.linspace(0, origin + bench.STARTUP_LENGTH, 501)
+        current = np.where(time > origin + start, final, 0.0) * (1 + wobble * np.sin(time / 1e-7))
+        write_table(folder / f"startup_{event}.dat", ["time"] + list(decks.OUTPUTS),
+                    [[t] + [i, i / 2] * 3 for t, i in zip(time, current)])
+
+
+def test_startup_read(tmp_path):
+    startup_files(tmp_path)
+    events = bench.startup_read(FakeCorner(tmp_path), 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}, HELD)
+    origin, time, currents = events["enable"]
+    assert origin == bench.ENABLE_AT
+    assert currents["idac_b"][-1] == pytest.approx(10e-6)
+    assert currents["ibias_c"][-1] == pytest.approx(5e-6)
+
+
+@pytest.mark.parametrize("changes", [dict(final=0.2e-6), dict(final=10.5e-6), dict(wobble=1e-3)])
+def test_startup_read_refuses_a_dead_a_distant_or_a_moving_end(tmp_path, changes):
+    startup_files(tmp_path, **changes)
+    with pytest.raises(ModelError):
+        bench.startup_read(FakeCorner(tmp_path), 200.0, TOP, {name: 0.8 for name in decks.OUTPUTS}, HELD)
+
+
+def test_drive_follows_the_gate_and_scales_below_the_replica():
+    channel = make_channel()
+    assert bench.drive(channel, 45, [10e-6])[0] == pytest.approx(channel.gate(45))
+    assert bench.drive(channel, 0, [4e-6])[0] == pytest.approx(channel.gate(0, 8e-6) / 2)
+    assert bench.drive(channel, 0, [-1e-9])[0] == 0.0
+
+
+def test_filter_time_constant_from_its_response():
+    response = 1 / (1 + 1j * 2 * math.pi * FREQ * 162.5e-6)
+    assert bench.time_constant(FREQ, response) == pytest.approx(162.5e-6, rel=1e-9)
+    with pytest.raises(ModelError):
+        bench.time_constant(FREQ, np.conj(response))
+
+
+# SETTLING BESIDE THE TRANSISTORS
+
+def settle_run(folder, model=None, settle=None, fast=None):
+    model = dict(normal_powerup_us=880.0, normal_rise_us=786.0, normal_fall_us=786.0, fast_enable_code63_us=9.0,
+                 fast_rise_us=2.0, fast_fall_us=2.2) if model is None else model
+    settle = "settle_powerup_us = 870.85\nsettle_rise_us = 785.8\nsettle_fall_us = 786.0\nsettle_us = 870.85\n" \
+        if settle is None else settle
+    fast = "fast_settle_enable_a_us = 10\nfast_settle_enable_b_us = 12\nfast_settle_enable_c_us = 11\n" \
+           "fast_settle_rise_a_us = 4\nfast_settle_fall_a_us = 1.1\nfast_settle_fall_b_us = 1.0\n" if fast is None else fast
+    for corner in report.CORNERS:
+        for bench_name, text in (("settle", settle), ("fast", fast)):
+            run = folder / "spec" / bench_name / corner
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "post.log").write_text(text)
+        run = folder / "spec" / "model" / corner
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "params.json").write_text(json.dumps({"figures": model}))
+
+
+def test_settle_table_sets_the_model_beside_the_worst_channel(tmp_path):
+    settle_run(tmp_path)
+    rows = report.settle_table(str(tmp_path), str(tmp_path), ("settle", "fast"))
+    assert len(rows) == 6 * len(report.CORNERS)
+    by_event = {(mode, event): (model, transistors) for mode, event, corner, model, transistors, _ in rows
+                if corner == "tt"}
+    assert by_event[("normal", "code 0 to 63")] == (786.0, 785.8)
+    assert by_event[("fast", "enable at code 63")] == (9.0, 12.0)
+    assert by_event[("fast", "code 63 to 0")] == (2.2, 1.1)
+    normal_only = report.settle_table(str(tmp_path), str(tmp_path), ("settle",))
+    assert {row[0] for row in normal_only} == {"normal"}
+
+
+@pytest.mark.parametrize("changes", [dict(fast="fast_settle_rise_a_us = 4\n"), dict(settle="settle_rise_us = 785.8\n"),
+                                     dict(settle="settle_powerup_us = 870.85x\nsettle_rise_us = 1\nsettle_fall_us = 1\n"),
+                                     dict(model=dict(normal_rise_us=786.0))])
+def test_settle_table_refuses_a_missing_or_garbled_figure(tmp_path, changes):
+    settle_run(tmp_path, **changes)
+    with pytest.raises(ModelError):
+        report.settle_table(str(tmp_path), str(tmp_path), ("settle", "fast"))
+
+
+def test_settle_table_needs_every_run(tmp_path):
+    settle_run(tmp_path)
+    (tmp_path / "spec" / "fast" / "slow" / "post.log").unlink()
+    with pytest.raises(ModelError):
+        report.settle_table(str(tmp_path), str(tmp_path), ("settle", "fast"))
+    report.settle_table(str(tmp_path), str(tmp_path), ("settle",))
+    (tmp_path / "spec" / "model" / "fast" / "params.json").write_text("{")
+    with pytest.raises(ModelError):
+        report.settle_table(str(tmp_path), str(tmp_path), ("settle",))
+
+
+def test_charge_time_of_a_current_that_ramps_then_holds():
+    # 10 uA reached linearly over 2 us from 1 us after the origin, then held: 10 pC by 3 us, 15 pC by 3.5 us
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.clip((time - 1e-6) / 2e-6, 0, 1) * 10e-6
+    assert settling.charge_time(time, current, 15e-12, 0.0) == pytest.approx(3.5e-6, rel=1e-6)
+    assert settling.charge_time(time, current, 15e-12, 1e-6) == pytest.approx(2.5e-6, rel=1e-6)
+    assert settling.charge_time(time, current, 1e-9, 0.0) is None
+
+
+def test_node_capacitance_from_its_impedance():
+    impedance = 1 / (20e-6 + 2j * math.pi * FREQ * 14e-12)
+    assert bench.node_capacitance(FREQ, impedance, 1e6) == pytest.approx(14e-12, rel=1e-9)
+    with pytest.raises(ModelError):
+        bench.node_capacitance(FREQ, np.conj(impedance), 1e6)
+    with pytest.raises(ModelError):
+        bench.node_capacitance(FREQ, impedance, 1.5e6)

@@ -64,7 +64,7 @@ def test_stub_ports_equal_the_subckt():
 
 
 def test_the_subckt_has_every_pin_of_the_top_cell():
-    assert len(subckt_ports(read(TOP), "lerbias")) == 2 + 3 + 18 + 3
+    assert len(subckt_ports(read(TOP), "lerbias")) == 2 + 3 + 3 + 18 + 3
 
 
 @pytest.mark.parametrize("old, new", [
@@ -89,5 +89,6 @@ def test_yosys_reads_the_stub_with_the_same_ports(tmp_path):
     ports = json.loads(netlist.read_text())["modules"]["lerbias"]["ports"]
     widths = [(name, port["direction"], len(port["bits"])) for name, port in ports.items()]
     assert widths == [("VDD", "inout", 1), ("VSS", "inout", 1), ("en_a", "input", 1), ("en_b", "input", 1),
-                      ("en_c", "input", 1), ("code_a", "input", 6), ("code_b", "input", 6), ("code_c", "input", 6),
+                      ("en_c", "input", 1), ("fast_a", "input", 1), ("fast_b", "input", 1), ("fast_c", "input", 1),
+                      ("code_a", "input", 6), ("code_b", "input", 6), ("code_c", "input", 6),
                       ("gate_a", "output", 1), ("gate_b", "output", 1), ("gate_c", "output", 1)]
