@@ -15,6 +15,9 @@ REJECTION_BAND = (1e3, 100e6)
 NOISE_BAND = (1e3, 10e6)
 REJECTION_CODES = (0, MID_CODE, FULL_SCALE)
 AGREEMENT = ("iref_ua", "gate_error_mv", "rejection_error_db", "noise_error_pct")
+SETTLING = ("normal_powerup_us", "normal_rise_us", "normal_fall_us", "fast_enable_code0_us", "fast_enable_code63_us",
+            "fast_rise_us", "fast_fall_us", "tau_f_us", "tau_b_code63_us", "bypass_r_on_code0_kohm",
+            "bypass_r_on_code63_kohm", "sink_code0_ua", "settling_cpu_s")
 
 
 # PARAMETERS
@@ -109,10 +112,11 @@ def summarise(corner, stored, channels, folder):
     rms = write_noise(os.path.join(folder, f"noise_{corner}.csv"), noisier(channels))
     sigma_dnl, sigma_inl = channels["a"].random_dnl_lsb()
     figures = stored.get("figures", {})
-    for name in AGREEMENT:
+    for name in AGREEMENT + SETTLING:
         if name not in figures:
             raise ModelError(f"{corner}: the model run printed no {name}")
     return {
+        "settling": {name: figures[name] for name in SETTLING},
         "corner": corner,
         "lsb_mv": 1e3 * min(lsb for lsb, _, _ in records.values()),
         "inl_lsb": worst({name: inl for name, (_, inl, _) in records.items()}),
@@ -148,7 +152,20 @@ COLUMNS = (
     ("  reference and mirror", lambda s: f"{s['noise']['reference_mirror']:.2f}"),
     ("  buffer", lambda s: f"{s['noise']['buffer']:.2f}"),
     ("  buffer bias current", lambda s: f"{s['noise']['buffer_bias']:.2f}"),
-    ("  filter and LNA stub", lambda s: f"{s['noise']['filter']:.2f}"),
+    ("  filter with its open bypass, and LNA stub", lambda s: f"{s['noise']['filter']:.2f}"),
+    ("settling to half an LSB, normal mode: power-up at code 0 (us)", lambda s: f"{s['settling']['normal_powerup_us']:.1f}"),
+    ("  code 0 to 63 (us)", lambda s: f"{s['settling']['normal_rise_us']:.1f}"),
+    ("  code 63 to 0 (us)", lambda s: f"{s['settling']['normal_fall_us']:.1f}"),
+    ("settling, fast mode: enable at code 0 (us)", lambda s: f"{s['settling']['fast_enable_code0_us']:.2f}"),
+    ("  enable at code 63 (us)", lambda s: f"{s['settling']['fast_enable_code63_us']:.2f}"),
+    ("  code 0 to 63 (us)", lambda s: f"{s['settling']['fast_rise_us']:.2f}"),
+    ("  code 63 to 0 (us)", lambda s: f"{s['settling']['fast_fall_us']:.2f}"),
+    ("R_f C_f with the LNA stub (us)", lambda s: f"{s['settling']['tau_f_us']:.1f}"),
+    ("bypass closed, code 63: time constant (us)", lambda s: f"{s['settling']['tau_b_code63_us']:.3f}"),
+    ("bypass resistance, code 0 / 63 (kOhm)",
+     lambda s: f"{s['settling']['bypass_r_on_code0_kohm']:.2f} / {s['settling']['bypass_r_on_code63_kohm']:.2f}"),
+    ("buffer sink current at code 0 (uA)", lambda s: f"{s['settling']['sink_code0_ua']:.2f}"),
+    ("settling leaves, CPU (s)", lambda s: f"{s['settling']['settling_cpu_s']:.1f}"),
 )
 
 
@@ -269,7 +286,8 @@ def settle_report(run, model_run=None, fast=True):
     lines = ["| mode | event | corner | model (us) | transistors (us) | model / transistors |",
              "|---|---|---|---|---|---|"]
     for mode, event, corner, model, transistors, _ in rows:
-        lines.append(f"| {mode} | {event} | {corner} | {model:.4g} | {transistors:.4g} | {model / transistors:.3f} |")
+        shown = [f"{value:.1f}" if value >= 100 else f"{value:.3f}" for value in (model, transistors)]
+        lines.append(f"| {mode} | {event} | {corner} | {shown[0]} | {shown[1]} | {model / transistors:.3f} |")
     print("\n".join(lines))
     if not fast:
         print("fast mode: no fast bench in this comparison")
