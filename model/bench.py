@@ -36,6 +36,9 @@ STARTUP_HELD = 2e-3        # largest distance of a start-up's last current from 
 STARTUP_STEADY = 1e-4      # largest move of that current over the transient's last 10 us
 SETTLE_CODES = (0, FULL_SCALE)
 BIAS_NODE_AT = 1e6         # frequency at which the buffer's bias node is read as a capacitance, Hz
+STARTUP_NOTE = ("settling: the enable and power-up predictions include the reference's start-up from its own "
+                "transient, and after an enable the charging of the buffer's bias node; on the supply ramp they "
+                "leave out the buffer's output before its bias arrives")
 
 
 # COMPARISON
@@ -705,6 +708,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds()
+    print(STARTUP_NOTE)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
