@@ -213,9 +213,9 @@ SETTLE_ROWS = (
     ("normal", "power-up at code 0", "normal_powerup_us", "settle", r"settle_powerup_us"),
     ("normal", "code 0 to 63", "normal_rise_us", "settle", r"settle_rise_us"),
     ("normal", "code 63 to 0", "normal_fall_us", "settle", r"settle_fall_us"),
-    ("fast", "enable at code 63", "fast_enable_code63_us", "fast", r"fast_settle_enable_[abc]_us"),
-    ("fast", "code 0 to 63", "fast_rise_us", "fast", r"fast_settle_rise_[abc]_us"),
-    ("fast", "code 63 to 0", "fast_fall_us", "fast", r"fast_settle_fall_[abc]_us"),
+    ("fast", "enable at code 63", "fast_enable_code63_us", "fast", r"settle_enable_[abc]_us"),
+    ("fast", "code 0 to 63", "fast_rise_us", "fast", r"settle_rise_[abc]_us"),
+    ("fast", "code 63 to 0", "fast_fall_us", "fast", r"settle_fall_[abc]_us"),
 )
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 

@@ -999,8 +999,8 @@ def settle_run(folder, model=None, settle=None, fast=None):
                  fast_rise_us=2.0, fast_fall_us=2.2) if model is None else model
     settle = "settle_powerup_us = 870.85\nsettle_rise_us = 785.8\nsettle_fall_us = 786.0\nsettle_us = 870.85\n" \
         if settle is None else settle
-    fast = "fast_settle_enable_a_us = 10\nfast_settle_enable_b_us = 12\nfast_settle_enable_c_us = 11\n" \
-           "fast_settle_rise_a_us = 4\nfast_settle_fall_a_us = 1.1\nfast_settle_fall_b_us = 1.0\n" if fast is None else fast
+    fast = "settle_enable_a_us = 10\nsettle_enable_b_us = 12\nsettle_enable_c_us = 11\n" \
+           "settle_rise_a_us = 4\nsettle_fall_a_us = 1.1\nsettle_fall_b_us = 1.0\n" if fast is None else fast
     for corner in report.CORNERS:
         for bench_name, text in (("settle", settle), ("fast", fast)):
             run = folder / "spec" / bench_name / corner
@@ -1024,7 +1024,7 @@ def test_settle_table_sets_the_model_beside_the_worst_channel(tmp_path):
     assert {row[0] for row in normal_only} == {"normal"}
 
 
-@pytest.mark.parametrize("changes", [dict(fast="fast_settle_rise_a_us = 4\n"), dict(settle="settle_rise_us = 785.8\n"),
+@pytest.mark.parametrize("changes", [dict(fast="settle_rise_a_us = 4\n"), dict(settle="settle_rise_us = 785.8\n"),
                                      dict(settle="settle_powerup_us = 870.85x\nsettle_rise_us = 1\nsettle_fall_us = 1\n"),
                                      dict(model=dict(normal_rise_us=786.0))])
 def test_settle_table_refuses_a_missing_or_garbled_figure(tmp_path, changes):
