@@ -27,43 +27,49 @@ The figures below come from `.ci/run` (the tests, the own layout checks, then `s
 |---|---|---|---|---|---|
 | iref (uA) | extracted core, channels and decoupling | 5 to 20 | 9.657 | 6.978 | 13.14 |
 | iref_typical (uA) | extracted core, channels and decoupling | 9 to 11, at tt | 9.657 |  |  |
-| startup (us) | extracted core, channels and decoupling | at most 20 | 12.37 | 14.86 | 10.25 |
-| dnl (LSB) | extracted core, channels and decoupling | at most 0.5, 20 mismatch samples at tt | 0.03956 |  |  |
-| psrr (dB) | extracted core, channels and decoupling | at least 40 | 68.84 | 66.85 | 68.58 |
-| psrr_stretch (dB) | extracted core, channels and decoupling | at least 50, stretch | 68.84 | 66.85 | 68.58 |
-| noise (uVrms) | extracted core, channels and decoupling | at most 60 | 8.361 | 6.677 | 10.24 |
+| startup (us) | extracted core, channels and decoupling | at most 20 | 12.37 | 14.85 | 10.29 |
+| dnl (LSB) | extracted core, channels and decoupling | at most 0.5, 20 mismatch samples at tt | 0.03896 |  |  |
+| psrr (dB) | extracted core, channels and decoupling | at least 40 | 67.63 | 66.42 | 67.12 |
+| psrr_stretch (dB) | extracted core, channels and decoupling | at least 50, stretch | 67.63 | 66.42 | 67.12 |
+| noise (uVrms) | extracted core, channels and decoupling | at most 60 | 8.359 | 6.675 | 10.24 |
 | buffer_accuracy (mV) | extracted core, channels and decoupling | at most 10, at slow |  | 0.289 |  |
 | power (uW), A and B on, C off | extracted core, channels and decoupling | at most 300, at tt | 189.5 |  |  |
 | lsb_typical (mV) | extracted core, channels and decoupling | 4.5 to 5.5, at tt | 4.826 |  |  |
-| gate_tracking (mV) | extracted core, channels and decoupling | at most 10 | 0.2385 | 0.289 | 0.2995 |
-| buffer_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 83.22 | 87.9 | 74.39 |
-| model_agreement (mV) | model from leaf blocks against the extracted core, channels and decoupling | at most 2 | 0.04397 | 0.001941 | 0.002343 |
-| aggressor_disturb (uV) | extracted core, channels and decoupling, kit schematics of the counter and pin cells | at most 60, at tt | 1.47 |  |  |
-| injector_residue (nA) | extracted core, channels and decoupling | at most 100 | 0.001189 | 0.001023 | 0.001692 |
+| gate_tracking (mV) | extracted core, channels and decoupling | at most 10 | 0.2375 | 0.2899 | 0.2951 |
+| buffer_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 83.01 | 87.72 | 74.17 |
+| model_agreement (mV) | model from leaf blocks against the extracted core, channels and decoupling | at most 2 | 0.04397 | 0.001941 | 0.002342 |
+| aggressor_disturb (uV) | extracted core, channels and decoupling, kit schematics of the counter and pin cells | at most 60, at tt | 1.68 |  |  |
+| fast_settle (us), fast pin high for 40 us | extracted core, channels and decoupling | at most 50 | 9.85 | 13.57 | 6.619 |
+| fast_exit_step (mV) | extracted core, channels and decoupling | at most 0.5 | 0.03544 | 0.04002 | 0.05069 |
+| fast_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 85 | 86.32 | 81.17 |
+| fast_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 15.8 | 17.31 | 14.24 |
+| fast_overshoot (%) | extracted core, channels and decoupling | at most 10 | 7.078 | 6.52 | 7.036 |
+| injector_residue (nA) | extracted core, channels and decoupling | at most 100 | 0.001189 | 0.001075 | 0.001692 |
 | power_three (uW), all three on | extracted core, channels and decoupling | at most 300, at tt | 262.9 |  |  |
-| psrr_low (dB), 1 kHz, codes 0, 32, 63 | extracted core, channels and decoupling | at least 60 | 64.72 | 61.98 | 65.65 |
-| off_current (nA) | extracted core, channels and decoupling | at most 100 | 1.85 | 1.452 | 15.72 |
-| off_gate (mV) | extracted core, channels and decoupling | at most 5 | below 0.001 | below 0.001 | below 0.001 |
-| cross_disturb (mV) | extracted core, channels and decoupling | at most 1 | 0.05149 | 0.02513 | 0.08591 |
-| buffer_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 10.54 | 12.89 | 8.796 |
-| buffer_overshoot (%) | extracted core, channels and decoupling | at most 10 | 1.789 | 2.274 | 1.627 |
-| gate_settle (us) | extracted core, channels and decoupling | at most 1500 | 908.2 | 1167.5 | 681 |
-| step_mismatch (%), worst of three pairs | extracted core, channels and decoupling | at most 2, 20 mismatch samples at tt | 0.8766 |  |  |
-| buffer_offset (mV) | extracted core, channels and decoupling | at most 10, 20 mismatch samples at tt | 1.885 |  |  |
-| model_rejection (dB) | model from leaf blocks against the extracted core, channels and decoupling | at most 3 | 0.1286 | 0.2798 | 0.09511 |
-| model_noise (%) | model from leaf blocks against the extracted core, channels and decoupling | at most 20 | 0.1554 | 0.105 | 0.1712 |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | extracted core, channels and decoupling | at least 60 | 64.02 | 61.48 | 64.93 |
+| off_current (nA) | extracted core, channels and decoupling | at most 100 | 1.877 | 1.477 | 15.77 |
+| off_gate (mV) | extracted core, channels and decoupling | at most 5 | 0.01445 | 0.0139 | 0.0143 |
+| cross_disturb (mV) | extracted core, channels and decoupling | at most 1 | 0.05147 | 0.02512 | 0.08588 |
+| buffer_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 10.57 | 12.93 | 8.829 |
+| buffer_overshoot (%) | extracted core, channels and decoupling | at most 10 | 1.793 | 2.303 | 1.748 |
+| gate_settle (us) | extracted core, channels and decoupling | at most 1500 | 908.7 | 1167.8 | 679.6 |
+| step_mismatch (%), worst of three pairs | extracted core, channels and decoupling | at most 2, 20 mismatch samples at tt | 1.153 |  |  |
+| buffer_offset (mV) | extracted core, channels and decoupling | at most 10, 20 mismatch samples at tt | 2.124 |  |  |
+| model_rejection (dB) | model from leaf blocks against the extracted core, channels and decoupling | at most 3 | 0.1519 | 0.2692 | 0.163 |
+| model_noise (%) | model from leaf blocks against the extracted core, channels and decoupling | at most 20 | 0.1555 | 0.1049 | 0.1712 |
 | channel_accuracy (mV) | extracted channel alone | at most 10 | 0.2468 | 0.3957 | 0.2322 |
 | core_iref (uA) | extracted core alone | 5 to 20 | 9.657 | 6.977 | 13.14 |
 | core_spread (%) | extracted core alone | at most 1 | 0.01356 | 0.1605 | 0.07706 |
 | decap_ibias (pF) | extracted decoupling cell alone | at least 9.5 | 11.87 | 13.27 | 10.55 |
 | decap_idac (pF) | extracted decoupling cell alone | at least 4.75 | 5.932 | 6.63 | 5.271 |
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The locked rows read at "both channels" in the limits file are read on all three channels here, and the locked power row keeps the specification's case (A and B at mid code, C disabled). The rows from aggressor_disturb on are the project's own: channel A's gate disturbance from the digital aggressor, the start-up residue left in the core, the power with all three channels on, the current with every enable low, the level of a disabled gate, the move of channel A's gate while B and C are switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the worst step mismatch over the three channel pairs and the buffer offset under mismatch, the model's rejection and noise against the transistors, and the drawn channel fed by bench currents.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The locked rows read at "both channels" in the limits file are read on all three channels here, and the locked power row keeps the specification's case (A and B at mid code, C disabled). The rows from aggressor_disturb on are the project's own: channel A's gate disturbance from the digital aggressor, the fast-start mode's settling, exit step and follower stability, the start-up residue left in the core, the power with all three channels on, the current with every enable low, the level of a disabled gate, the move of channel A's gate while B and C are switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the worst step mismatch over the three channel pairs and the buffer offset under mismatch, the model's rejection and noise against the transistors, and the drawn channel fed by bench currents.
 
 Every planted fault was caught in the same run:
 
 | fault | caught by |
 |---|---|
+| the bypass switch's two gates left unconnected in the channel's layout script (`fast_bypass_gates_open`) | fast_settle, 150 us (the gate still outside half an LSB at the end of its window) at every corner |
 | every start-up kick path cut in the core's layout script (`core_kick_open`) | startup, 40 us (no start, the whole ramp segment) at every corner |
 | R_s drawn at half length in the core's layout script (`core_rs_half_length`) | iref_typical, 21.64 uA, and core_iref in `signoff/lerbias_core.toml` at tt and fast |
 | the metal5 plate of one stacked C_f square tied to VDD | psrr, 30.1 dB at every corner |
@@ -111,6 +117,7 @@ bash .ci/install && make check                         # the tests, then signoff
 | `make crossings` | every bench once at eight crossings of process, supply, temperature and passives, and the model at two of them (outside CI, recorded in `doc/crossings.md`) |
 | `make enable-sweep` | the start-up bench with every enable low for 1 us to 1 ms before en_a rises, and again before en_c rises (outside CI, recorded in `doc/crossings.md`) |
 | `make model-report` | the model bench at tt, slow and fast, then the model's 64-code linearity, rejection and noise records under `build/model/` (model figures, outside CI) |
+| `make model-settle` | the model, settle and fast benches at tt, slow and fast, then the model's settling in both modes beside the transistors', with their ratio |
 | `make model-fault` | plants R_s at half length in the core's layout script in a copy of the tree and prints the model's step and its agreement with the transistors, with and without it |
 | `make aggressor-corners` | the aggressor bench with all three channels and the bus-coupling run, at tt, slow and fast (outside CI, which runs channel A alone at tt) |
 | `make plots` | the datasheet's simulations into `build/plots/` and every picture in `doc/plots/` (outside CI; needs matplotlib) |
@@ -124,18 +131,19 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 |---|---|---|
 | reference | power-up from a 10 us supply ramp at mid code | iref, iref_typical, injector_residue |
 | startup | the supply ramp with every enable high, then all low and en_a raised alone, then all low and en_c raised alone | startup (the slowest of the three starts) |
-| enable | operating points with every channel off, A alone, A with B, A with C and all three on, then en_b, en_c and both pulsed while A runs | off_current, off_gate, cross_disturb |
+| enable | operating points with every channel off, A alone, A with B, A with C and all three on, and with every channel off and A alone with the disabled channels' fast pins high, then en_b, en_c and both pulsed while A runs | off_current, off_gate, cross_disturb |
 | whole | operating points at codes 0, 9, 18, 27, 32, 45, 54 and 63 on all three channels, then power-up at mid code with channel C off and with all three on; also prints each string's tap span in steps of I_ref x 491.3 Ohm | lsb_typical, gate_tracking, buffer_accuracy, power, power_three |
 | match | operating points at codes 0 and 63 on all three channels, 20 mismatch samples at tt; the step mismatch is the worst of the pairs A-B, A-C and B-C | step_mismatch, buffer_offset |
 | dnl | a staircase through all 64 codes on all three channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
 | psrr | .ac from VDD to the three gate pins at mid code, read at 1 MHz, and at codes 0, 32 and 63 read at 1 kHz (the worst is psrr_low) and 100 Hz (printed); the high logic pins (the enables and the high code bits) follow VDD, as logic on the same supply would | psrr, psrr_stretch, psrr_low |
 | noise | .noise at the three gate pins at mid code, 1 kHz to 10 MHz | noise |
-| stability | the core and channel A with a test current into the string top, codes 0, 32 and 63, with the decoupling cell's idac pin tied to VSS | buffer_phase_margin, buffer_gain_margin, buffer_overshoot |
+| stability | the core and channel A with a test current into the string top, codes 0, 32 and 63, with the decoupling cell's idac pin tied to VSS, first with the fast pin low and then again with it high | buffer_phase_margin, buffer_gain_margin, buffer_overshoot, fast_phase_margin, fast_gain_margin, fast_overshoot |
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms, all three channels | gate_settle |
+| fast | the supply up with every enable low, then all three enables raised at code 63, code 0 at 170 us and code 63 at 320 us, every fast pin high for the first 40 us after each event and each event followed for 150 us; the settled levels from normal-mode operating points; VDD's current with the fast pins high and low, printed | fast_settle, fast_exit_step |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
 | core | lerbias_core alone from a 10 us supply ramp, every output held at 0.9 V through 1 kOhm (in `signoff/lerbias_core.toml`) | core_iref, core_spread |
 | decap | lerbias_decap alone, each line's capacitance to VSS from an .ac current at 1 MHz (in `signoff/lerbias_decap.toml`) | decap_ibias, decap_idac |
-| model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter into the LNA stub), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels | model_agreement, model_rejection, model_noise |
+| model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter into the LNA stub), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels; it also prints the settling times that the model predicts in both modes | model_agreement, model_rejection, model_noise |
 | aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
@@ -144,7 +152,7 @@ The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPI
 
 ## Layout
 
-Three cells are drawn, each by one Magic Tcl script: lerbias_core (the reference and the mirror with its three output sets, `layout/lerbias_core.tcl`), lerbias_channel (`layout/lerbias_channel.tcl`, which sources one short script per block: `layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`) and lerbias_decap (the decoupling at one channel end, `layout/lerbias_decap.tcl`). The top level joins one core, three channels and three decoupling cells, and it is not drawn, so its routes keep their estimated loads (200 Ohm and 0.2 pF a line). Every transistor, resistor and diode comes from the kit's Magic generators. The MIM squares are painted in the scripts, because the kit's generator puts a bottom-plate contact beside every square, which would land on the shared middle plate of a stacked pair. Each cell is extracted as one cell (capacitance only) and simulated from that extraction in every bench, and DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and one row on the cell alone run in its own configuration: `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`.
+Three cells are drawn, each by one Magic Tcl script: lerbias_core (the reference and the mirror with its three output sets, `layout/lerbias_core.tcl`), lerbias_channel (`layout/lerbias_channel.tcl`, which sources one short script per block: `layout/lerbias_dac.tcl`, `lerbias_buffer.tcl`, `lerbias_filter.tcl`, `lerbias_bypass.tcl`) and lerbias_decap (the decoupling at one channel end, `layout/lerbias_decap.tcl`). The top level joins one core, three channels and three decoupling cells, and it is not drawn, so its routes keep their estimated loads (200 Ohm and 0.2 pF a line). Every transistor, resistor and diode comes from the kit's Magic generators. The MIM squares are painted in the scripts, because the kit's generator puts a bottom-plate contact beside every square, which would land on the shared middle plate of a stacked pair. Each cell is extracted as one cell (capacitance only) and simulated from that extraction in every bench, and DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and one row on the cell alone run in its own configuration: `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`.
 
 ![drawn lerbias_core](doc/lerbias_core.png)
 
@@ -165,8 +173,9 @@ The core measures 199.4 um x 241.5 um, 48,145 um2 (47,651 um2 by signoff's count
 | lerbias_dac | 60.9 x 250.5 | the 64 string units as one column in one orientation, two dummies at each end, one p+ ring, every tap taken out on the right; the replica's 24 fingers right below the string with a dummy at each end; one tree column per level, each switch beside the taps it serves; the bit inverters in the tree columns, with an antenna diode on each code line at the foot of its column |
 | lerbias_buffer | 87.5 x 112.7 | the input pair as a cross-coupled quad of 5-finger quarters with dummy fingers at the row ends, in a p+ ring; the mirror loads interdigitated; the tail pair side by side; every PMOS in one n-well with an n+ ring; C_c as two stacked MIM squares above the VDD rail, clear of every device |
 | lerbias_filter | 111.5 x 258.0, over the buffer | C_f as 16 stacked squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer, with the gate on the middle metal4 and VSS on metal3 below and on a metal5 sheet above; R_f as 16 serpentine strips of 250 um with a dummy strip at each side, in its own column under the metal5 sheet; no VDD anywhere in the block |
+| lerbias_bypass | 43.7 x 10.0, above C_f | the fast pin's antenna diode, the inverter, MSP and MSN on shared in and mid tracks, and RB ending at the filter's metal4 gate stub; in comes from the top of the buffer's output column, and fast runs on metal3 from the bottom edge, beside en, up the gap beside the DAC, away from R_f and the gate net |
 
-The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um2.
+The channel measures 182.4 um x 258.0 um, 47,059 um2, under the aim of 50,000 um2; the bypass fits in the strip above C_f, so the outline did not grow.
 
 ![drawn lerbias_decap](doc/lerbias_decap.png)
 
@@ -190,7 +199,7 @@ For the chip's integrator, `make lef` writes a LEF abstract of each drawn cell w
 | `layout/` | the Magic Tcl scripts of the drawn cells, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), the LEF writer (`lef.tcl`), and `render_layout.py`, which makes the pictures |
 | `views/` | the integrator's views: a LEF abstract of each drawn cell (made by `make lef` and `make views`) and the Verilog stub of the top cell |
 | `benches/` | ngspice decks, the LNA stub, the pin drivers, the probes (`probes.spice`), `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `enable_sweep.toml`, `aggressor_corners.toml`) |
-| `model/` | the Python model of gate bias, DAC error, supply rejection and noise from leaf-block simulations, its command bench and its report |
+| `model/` | the Python model of gate bias, DAC error, supply rejection, noise and settling in both modes from leaf-block simulations, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and the views, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review, design failures, the crossings record and the pictures of the drawn cells (made by `make pictures`) |
@@ -221,6 +230,6 @@ Each channel's fast pin acts on that channel alone:
 |---|---|---|
 | low | low or high | gate at VSS, no current; the bypass, if closed, ties the gate to the held-low buffer output |
 | high | low | normal mode: the gate follows the buffer output through R_f C_f (160 us at tt) |
-| high | high | fast mode: the gate follows the buffer output through the bypass, about 12 kOhm with C_f (0.5 us) |
+| high | high | fast mode: the gate follows the buffer output through the bypass, 8.6 to 12.8 kOhm over the corners and codes (9.7 kOhm at tt), with C_f about 0.4 us at tt |
 
 The fast pin is meant for the first 40 us after a channel's enable rises or its code changes. While it is high the rejection and noise rows of the normal mode do not hold, because R_f C_f no longer filters the buffer output. A chip that does not use the mode ties the fast pins low.

@@ -25,6 +25,7 @@ The reference was changed after the plots and the model records were made: MN2's
 | VDD | supply | 1.62 to 1.98 V, shared with digital logic |
 | VSS | supply | the LNA's local ground; every gate bias is referred to it |
 | en_a, en_b, en_c | input | channel enables, 1.8 V CMOS, static. The reference and mirror run while any of them is high |
+| fast_a, fast_b, fast_c | input | fast-start, 1.8 V CMOS, static between events. While high, the channel's R_f is bypassed. Hold high for 40 us after the channel's enable rises or its code changes, then low |
 | code_a[5:0], code_b[5:0], code_c[5:0] | input | 6-bit binary codes, static, no clock |
 | gate_a, gate_b, gate_c | output | gate bias into the LNA's own gate-feed resistor (DC, no load current), pulled to VSS while the channel is disabled |
 
@@ -34,6 +35,14 @@ A chip with two gain stages ties en_c low, and gate_c then sits at VSS.
 |---|---|---|---|
 | all three low | off, 16 nA at most | | gate at VSS |
 | one or more high | on; the start-up fires on every rise of the enables' OR | biased | gate at VSS, no current |
+
+Each fast pin acts on its own channel. A disabled channel keeps its gate at VSS whatever its fast pin does, and with the fast pin low every figure of this sheet other than the fast-start section is that of the normal mode. A chip that does not use the mode ties the fast pins low.
+
+| en | fast | channel |
+|---|---|---|
+| low | low or high | gate at VSS, no current |
+| high | low | normal mode: the gate follows the buffer output through R_f C_f (about 160 us at tt) |
+| high | high | fast mode: the gate follows the buffer output through the bypass, 8.6 to 12.8 kOhm over the corners and codes (9.7 kOhm at tt), with C_f about 0.4 us at tt |
 
 ## Operating conditions
 
@@ -54,31 +63,36 @@ Every row of the specification and every row of our own, from the CI run. The wo
 |---|---|---|---|---|
 | iref (uA) | 5 to 20 | 9.657 | 6.978 | extracted core, channels and decoupling |
 | iref_typical (uA) | 9 to 11, at tt | 9.657 | 9.657 | extracted core, channels and decoupling |
-| startup (us) | at most 20 | 12.37 | 14.86 | extracted core, channels and decoupling |
-| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.03956 | 0.03956 | extracted core, channels and decoupling |
-| psrr (dB) | at least 40 | 68.84 | 66.85 | extracted core, channels and decoupling |
-| psrr_stretch (dB) | at least 50, stretch | 68.84 | 66.85 | extracted core, channels and decoupling |
-| noise (uVrms) | at most 60 | 8.361 | 10.24 | extracted core, channels and decoupling |
+| startup (us) | at most 20 | 12.37 | 14.85 | extracted core, channels and decoupling |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.03896 | 0.03896 | extracted core, channels and decoupling |
+| psrr (dB) | at least 40 | 67.63 | 66.42 | extracted core, channels and decoupling |
+| psrr_stretch (dB) | at least 50, stretch | 67.63 | 66.42 | extracted core, channels and decoupling |
+| noise (uVrms) | at most 60 | 8.359 | 10.24 | extracted core, channels and decoupling |
 | buffer_accuracy (mV) | at most 10, at slow |  | 0.289 | extracted core, channels and decoupling |
 | power (uW), A and B on, C off | at most 300, at tt | 189.5 | 189.5 | extracted core, channels and decoupling |
 | lsb_typical (mV) | 4.5 to 5.5, at tt | 4.826 | 4.826 | extracted core, channels and decoupling |
-| gate_tracking (mV) | at most 10 | 0.2385 | 0.2995 | extracted core, channels and decoupling |
-| buffer_phase_margin (deg) | at least 60 | 83.22 | 74.39 | extracted core, channels and decoupling |
+| gate_tracking (mV) | at most 10 | 0.2375 | 0.2951 | extracted core, channels and decoupling |
+| buffer_phase_margin (deg) | at least 60 | 83.01 | 74.17 | extracted core, channels and decoupling |
 | model_agreement (mV) | at most 2 | 0.04397 | 0.04397 | model from leaf blocks against the extracted core, channels and decoupling |
-| aggressor_disturb (uV) | at most 60, at tt | 1.47 | 1.47 | extracted core, channels and decoupling, kit schematics of the counter and pin cells |
+| aggressor_disturb (uV) | at most 60, at tt | 1.68 | 1.68 | extracted core, channels and decoupling, kit schematics of the counter and pin cells |
+| fast_settle (us), fast pin high for 40 us | at most 50 | 9.85 | 13.57 | extracted core, channels and decoupling |
+| fast_exit_step (mV) | at most 0.5 | 0.03544 | 0.05069 | extracted core, channels and decoupling |
+| fast_phase_margin (deg) | at least 60 | 85 | 81.17 | extracted core, channels and decoupling |
+| fast_gain_margin (dB) | at least 6 | 15.8 | 14.24 | extracted core, channels and decoupling |
+| fast_overshoot (%) | at most 10 | 7.078 | 7.078 | extracted core, channels and decoupling |
 | injector_residue (nA) | at most 100 | 0.001189 | 0.001692 | extracted core, channels and decoupling |
 | power_three (uW), all three on | at most 300, at tt | 262.9 | 262.9 | extracted core, channels and decoupling |
-| psrr_low (dB), 1 kHz, codes 0, 32, 63 | at least 60 | 64.72 | 61.98 | extracted core, channels and decoupling |
-| off_current (nA) | at most 100 | 1.85 | 15.72 | extracted core, channels and decoupling |
-| off_gate (mV) | at most 5 | below 0.001 | below 0.001 | extracted core, channels and decoupling |
-| cross_disturb (mV) | at most 1 | 0.05149 | 0.08591 | extracted core, channels and decoupling |
-| buffer_gain_margin (dB) | at least 6 | 10.54 | 8.796 | extracted core, channels and decoupling |
-| buffer_overshoot (%) | at most 10 | 1.789 | 2.274 | extracted core, channels and decoupling |
-| gate_settle (us) | at most 1500 | 908.2 | 1167.5 | extracted core, channels and decoupling |
-| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 0.8766 | 0.8766 | extracted core, channels and decoupling |
-| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 1.885 | 1.885 | extracted core, channels and decoupling |
-| model_rejection (dB) | at most 3 | 0.1286 | 0.2798 | model from leaf blocks against the extracted core, channels and decoupling |
-| model_noise (%) | at most 20 | 0.1554 | 0.1712 | model from leaf blocks against the extracted core, channels and decoupling |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | at least 60 | 64.02 | 61.48 | extracted core, channels and decoupling |
+| off_current (nA) | at most 100 | 1.877 | 15.77 | extracted core, channels and decoupling |
+| off_gate (mV) | at most 5 | 0.01445 | 0.01445 | extracted core, channels and decoupling |
+| cross_disturb (mV) | at most 1 | 0.05147 | 0.08588 | extracted core, channels and decoupling |
+| buffer_gain_margin (dB) | at least 6 | 10.57 | 8.829 | extracted core, channels and decoupling |
+| buffer_overshoot (%) | at most 10 | 1.793 | 2.303 | extracted core, channels and decoupling |
+| gate_settle (us) | at most 1500 | 908.7 | 1167.8 | extracted core, channels and decoupling |
+| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 1.153 | 1.153 | extracted core, channels and decoupling |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.124 | 2.124 | extracted core, channels and decoupling |
+| model_rejection (dB) | at most 3 | 0.1519 | 0.2692 | model from leaf blocks against the extracted core, channels and decoupling |
+| model_noise (%) | at most 20 | 0.1555 | 0.1712 | model from leaf blocks against the extracted core, channels and decoupling |
 | channel_accuracy (mV) | at most 10 | 0.2468 | 0.3957 | extracted channel alone |
 | core_iref (uA) | 5 to 20 | 9.657 | 6.977 | extracted core alone |
 | core_spread (%) | at most 1 | 0.01356 | 0.1605 | extracted core alone |
@@ -217,7 +231,33 @@ The gate pin settles through R_f C_f (about 160 us at tt). The settle bench powe
 | code 0 to 63 (us) | 819 | 982 | 664 | extracted channel, `make plots` |
 | code 63 to 0 (us) | 821 | 989 | 663 | extracted channel, `make plots` |
 
-The gate_settle row (at most 1500 us) holds the worst of the three at every corner in CI. The reference itself starts within 15 us of the supply ramp (startup row), so the filter sets the settling. A code change must therefore be allowed about 1 ms before the LNA is used at the new bias.
+The gate_settle row (at most 1500 us) holds the worst of the three at every corner in CI. The reference itself starts within 15 us of the supply ramp (startup row), so the filter sets the settling. In normal mode a code change must therefore be allowed about 1 ms before the LNA is used at the new bias. The fast-start mode below shortens this to tens of microseconds.
+
+### Fast-start mode
+
+While a channel's fast pin is high, lerbias_bypass closes a complementary low-threshold switch (MSN nfet_01v8_lvt W 6 L 0.15, MSP pfet_01v8_lvt W 12 L 0.35) in series with a 10 kOhm res_high_po resistor across R_f. The gate then follows the buffer output with a time constant near 0.4 us. The resistor, not the switch, sets that time constant, and it keeps C_f off the buffer output above about 400 kHz, so the follower still drives a resistive load at its crossing. The controller raises the fast pin with the channel's enable or its code change and holds it high for 40 us, then takes it low. The gate is then within half an LSB, and the fast pin's fall moves it by under a tenth of an LSB. The buffer's output stage is unchanged, and a full-scale fall slews at about 0.375 V/us (15 uA into 40 pF) before the RC tail.
+
+![enable, fast pin and gate at the enable event](plots/fast_timing.png)
+
+![settling after full-scale code steps in both modes](plots/fast_settle.png)
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| hold time of the fast pin (us) | 40 | 40 | 40 | the fast bench's timing, and the fast_settle row's condition |
+| settling after the enable at code 63, reference off before (us) | 9.85 | 13.57 | 6.62 | CI, fast bench |
+| the same, model (us) | 9.48 | 12.55 | 6.31 | CI, model bench |
+| settling after code 0 to 63 (us) | 2.06 | 3.06 | 1.62 | CI, fast bench |
+| the same, model (us) | 2.02 | 2.94 | 1.58 | CI, model bench |
+| settling after code 63 to 0 (us) | 2.18 | 3.90 | 1.59 | CI, fast bench |
+| the same, model (us) | 2.15 | 2.67 | 1.70 | CI, model bench |
+| gate's move when the fast pin falls, worst event (mV) | 0.035 | 0.040 | 0.051 | CI, fast bench |
+| bypass resistance, switch and RB, codes 0 / 63 (kOhm) | 9.67 / 9.80 | 10.76 / 12.78 | 8.59 / 8.64 | CI, model bench's bypass leaf |
+| VDD current, three channels at code 63, every fast pin high / low (uA) | 147.14 / 147.14 | 105.63 / 105.63 | 200.94 / 200.94 | CI, fast bench |
+| follower phase margin, fast pin high, worst code (deg) | 85.0 | 86.3 | 81.2 | CI, stability bench |
+| follower gain margin, fast pin high (dB) | 15.8 | 17.3 | 14.2 | CI, stability bench |
+| small-step overshoot, fast pin high (%) | 7.1 | 6.5 | 7.0 | CI, stability bench |
+
+The same events in normal mode take 820 / 981 / 664 us (code 0 to 63) and 817 / 977 / 663 us (code 63 to 0) at tt / slow / fast in the settle bench, and the model gives 820 / 981 / 664 us for both. The enable event is the slowest in fast mode because it holds the reference's start-up (12 to 15 us from the enable, startup row). The model follows that start-up through the core leaf's own transient and the buffer's bias node, and it leaves out the follower's large-signal recovery, which is why it reads 0.69 of the transistors' time for the fall at slow: the output stage must first be turned off through the Miller capacitor, and the gate undershoots by about 18 LSB before it recovers. The fast pin draws no static current (the VDD currents above agree within 3 nA). At the crossings of process, supply, temperature and passives the fast rows were met with fast_settle at most 12.4 us, fast_overshoot at most 8.84 % (sf_cold) and a fast-mode phase margin of at least 78.4 degrees (`doc/crossings.md`).
 
 ## Digital aggressor
 
@@ -283,7 +323,9 @@ For the integrator, `views/` holds a LEF abstract of each drawn cell, written by
 ## Limitations
 
 - The core, the channels and the decoupling cells are drawn and extracted, but the top level is not: the routes between them are estimated as 200 Ohm and 0.2 pF per line.
-- The gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need.
+- In normal mode the gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need. The fast-start mode settles it in under 15 us, but while a fast pin is high its channel's gate sees the buffer output's noise and supply ripple through 10 kOhm, with none of R_f C_f's filtering, and no row of the rejection or noise holds then.
+- The open bypass costs about 1.2 dB of the rejection at 1 MHz and 0.5 to 0.7 dB at 1 kHz (extraction), through MSP's overlap and junctions to VDD. Every rejection row still holds. psrr_low at slow has 1.5 dB of margin, and the crossings of `doc/crossings.md` were not rerun with the bypass.
+- The model predicts fast-mode settling within 8 % except the full-scale fall at slow, where it gives 0.69 of the transistors' time, because it leaves out the follower's large-signal recovery through its Miller capacitor.
 - Rejection at 100 Hz and code 63 is 60.1 dB at slow and 58.7 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.

@@ -52,7 +52,9 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 - **CI with three channels took 31 minutes.** A clean-clone run on commit df3e1d3 took 31 min 12 s against the 30-minute aim. The planted start-up fault reruns the start-up bench at every corner, two corners at a time, and with channel C's start added that bench ran 190 us of the whole circuit, so the fault alone took 545 s. The start-up bench now takes the enables low at 40 us and follows each start for 25 us, with the same row figures, and the run on commit 873e985 took 23 min 24 s with the faults at 303 s. Before that run two other changes were already in: the aggressor, the longest single run, had started last in a run on 7755ab3 (18 minutes in), so its row now stands first among the project's own and it starts right after the locked rows' runs (11 minutes in), and the two configurations run side by side.
 - **The own antenna check could not fail.** `make antenna` counted log lines that begin with "Antenna violation", but Magic's antennacheck writes what it finds into its feedback list and logs only "antennacheck finished.". On the channel without its code-line diodes the check printed 0 violations while the feedback list held 68 areas. The script now clears the feedback list before the check and prints its count and each area after it, and the Makefile fails on any area and on a log without the count. The planted case `no_code_line_diodes` gives 68 areas and the failure line.
 
+- **The bypass's first planted case was not caught.** It left both gates of the bypass switch unconnected in the layout script, and the fault was meant to fail fast_settle. ngspice found the floating gate net singular, the fast bench's normal-mode operating point at code 0 failed, and the bench refused the run at every corner, which signoff counts as a crash and not as a catch (CI run on commit cb8ff05). The case stays in as planted and is listed as a miss in `signoff/pending`. A second case leaves the via between the switch's input track and the buffer output out, so the circuit stays well defined, and fast_settle then reads its whole 150 us window.
+
 ## Model
 
 - **The leaf-block model first missed the gate's rejection at 1 MHz by 1.16 dB.** The extraction holds 2.2 fF from the buffer's Miller zero node to the gate net, a path from VDD onto the gate that bypasses the filter. The model chained the buffer's output and the filter only, so it left that path out. The buffer's deck now measures the current that the buffer couples into its gate pin, and the model passes it through the filter's output impedance; the largest rejection error is 0.31 to 0.35 dB over the corners.
-
+- **The model's rejection error rose to 1.4 dB when the fast-start bypass was added.** The open bypass couples VDD onto the gate net through MSP's overlap and junctions (its gate and n-well sit at VDD while the fast pin is low), and the transistors' 1 MHz rejection at mid code fell from 70.47 to 69.16 dB on the schematic. The model's filter leaf was lerbias_filter alone, so the model kept the old figure, and its rejection error became 1.36, 0.89 and 1.65 dB at tt, slow and fast. The filter's leaf deck now simulates lerbias_filter with the open bypass across it, which also brings the bypass's leakage into the gate level, and the error is back to 0.15 to 0.27 dB.
