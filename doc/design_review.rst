@@ -478,9 +478,11 @@ R41 was found here while the bypass was simulated and drawn.
        inverter). Its worst on-resistance at ss, 1.62 V, -40 C and mid-rail is about 2 kOhm
        (schematic, W 4 and 8 gave 3.1 kOhm), a fifth of the resistor in series.
      - ``fast_settle`` at every corner (9.85, 13.57 and 6.62 us at tt, slow and fast, the enable
-       at code 63 the slowest event), and the fault ``fast_bypass_gates_open``, which leaves both
-       switch gates unconnected in the layout script; the gate then follows R_f C_f and
-       ``fast_settle`` reads its whole 150 us window.
+       at code 63 the slowest event), and the fault ``fast_bypass_input_open``, which leaves the
+       switch's input off the buffer output in the layout script; the gate then follows R_f C_f
+       and ``fast_settle`` reads its whole 150 us window at every corner. The planted case with
+       both switch gates unconnected (``fast_bypass_gates_open``) makes the bench's operating
+       point fail and is a listed miss in ``signoff/pending``.
    * - R39
      - A bypass of a few kOhm puts C_f on the buffer output: 40 pF on an output stage with gm
        near 0.4 mS gives a pole near 1 MHz, under the follower's 3 MHz crossing, and an estimated

@@ -65,11 +65,11 @@ The figures below come from `.ci/run` (the tests, the own layout checks, then `s
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistance and capacitance) and fast (ff, 1.98 V, 85 C, low resistance and capacitance). The locked rows read at "both channels" in the limits file are read on all three channels here, and the locked power row keeps the specification's case (A and B at mid code, C disabled). The rows from aggressor_disturb on are the project's own: channel A's gate disturbance from the digital aggressor, the fast-start mode's settling, exit step and follower stability, the start-up residue left in the core, the power with all three channels on, the current with every enable low, the level of a disabled gate, the move of channel A's gate while B and C are switched, the follower's gain margin and small-step overshoot, the gate's settling to half an LSB after power-up and full-scale code steps, the worst step mismatch over the three channel pairs and the buffer offset under mismatch, the model's rejection and noise against the transistors, and the drawn channel fed by bench currents.
 
-Every planted fault was caught in the same run:
+Every planted fault but one was caught in the same run:
 
 | fault | caught by |
 |---|---|
-| the bypass switch's two gates left unconnected in the channel's layout script (`fast_bypass_gates_open`) | fast_settle, 150 us (the gate still outside half an LSB at the end of its window) at every corner |
+| the bypass's input track left off the buffer output in the channel's layout script (`fast_bypass_input_open`) | fast_settle, 150 us (the gate still outside half an LSB at the end of its window) at every corner |
 | every start-up kick path cut in the core's layout script (`core_kick_open`) | startup, 40 us (no start, the whole ramp segment) at every corner |
 | R_s drawn at half length in the core's layout script (`core_rs_half_length`) | iref_typical, 21.64 uA, and core_iref in `signoff/lerbias_core.toml` at tt and fast |
 | the metal5 plate of one stacked C_f square tied to VDD | psrr, 30.1 dB at every corner |
@@ -78,23 +78,40 @@ Every planted fault was caught in the same run:
 | a metal1 shape across a decoupling square's edge | the own capm.10 check (3 markers), in `signoff/lerbias_decap.toml` |
 | a small gate taken up to the decoupling cell's ibias plate with no diode | the own antenna check (19 feedback areas), in `signoff/lerbias_decap.toml` |
 
+The one miss is `fast_bypass_gates_open`, which leaves both gates of the bypass switch unconnected in the channel's layout script. ngspice finds the floating gate net singular, the fast bench's normal-mode operating point fails, and the bench refuses the run at every corner. signoff counts a refused run as a crash, not a catch, so the case stays in as planted and is listed in `signoff/pending`, and `signoff/lerbias.toml` therefore ends SIGNOFF OPEN rather than PASS. The bypass's input cut, a well-defined circuit, is caught.
+
+The fast-start mode settles every gate within half an LSB in 9.85 / 13.57 / 6.62 us at tt / slow / fast (fast_settle, the enable at code 63 with the reference off before, the slowest of the three events), against 680 to 1168 us in normal mode (gate_settle). The model predicts each settling time from its leaf blocks (R_f and C_f from the filter, the bypass's resistance from its own leaf, the buffer's sink current and bias node, and the core's start-up), and `make model-settle` or `python3 -m model.report settle RUN` sets it beside the transistors'. In the CI run:
+
+| event | tt: model / transistors (us) | slow | fast |
+|---|---|---|---|
+| normal mode, power-up at code 0 | 927.2 / 908.7 | 1186.8 / 1167.8 | 703.6 / 679.6 |
+| normal mode, code 0 to 63 | 820.1 / 819.9 | 981.2 / 981.0 | 664.1 / 664.1 |
+| normal mode, code 63 to 0 | 820.1 / 816.5 | 981.2 / 977.2 | 664.1 / 662.7 |
+| fast mode, enable at code 63 | 9.48 / 9.85 | 12.55 / 13.57 | 6.31 / 6.62 |
+| fast mode, code 0 to 63 | 2.02 / 2.06 | 2.94 / 3.06 | 1.58 / 1.62 |
+| fast mode, code 63 to 0 | 2.15 / 2.18 | 2.67 / 3.90 | 1.70 / 1.59 |
+
+The model is within 8 % of the transistors everywhere but the fast-mode fall at slow (0.69), where the follower's large-signal recovery through its Miller capacitor, which the model leaves out, holds the gate for about a microsecond. The gate moves at most 0.051 mV when a fast pin falls (fast_exit_step), and VDD's current with every fast pin high equals that with every pin low within 3 nA (147.14 uA at tt, three channels at code 63). A disabled gate with its fast pin low now sits 14 uV above VSS at tt (off_gate, below 1 uV before the bypass). That is 3.6 pA through R_f to the held-low buffer output, which we take to be the leakage of MSP's junctions to its n-well at VDD; it was not separated. With the fast pin high the bypass shorts R_f, and a disabled gate sits 0.07 uV above VSS.
+
 Supply rejection below 10 kHz falls with the code, because the gate then follows the string current's own supply sensitivity through the string. MN2's drain is now held by an NMOS cascode (design review R33), and psrr_low holds the rejection at 1 kHz to 60 dB at codes 0, 32 and 63 on every enabled gate; the 100 Hz figure is printed beside it (CI run, every gate within 0.03 dB):
 
 | code | 100 Hz tt / slow / fast (dB) | 1 kHz tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 69.4 / 64.8 / 70.9 | 68.5 / 66.0 / 69.4 |
-| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.7 / 67.3 |
-| 63 | 64.4 / 60.1 / 66.0 | 64.7 / 62.0 / 65.6 |
+| 0 | 69.2 / 64.7 / 70.7 | 67.4 / 65.2 / 68.3 |
+| 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
+| 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
 
-Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt.
+Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt. The fast-start bypass, open with its fast pin low, costs 0.5 to 0.7 dB of psrr_low (64.72 / 61.98 / 65.65 dB before it) and 0.4 to 1.5 dB of the 1 MHz rejection (68.84 / 66.85 / 68.58 dB before it), through MSP's overlap and junctions to VDD (design review R41).
 
 `make model-fault` plants the R_s fault in the core's layout script in a copy of the tree and runs the model there, with its reference block simulated from the faulted core's extraction (commit aee0835, whose reference differs from the CI run's in the start-up sense alone): the model's step moves from 4.825 mV to 10.81 mV at tt with I_ref at 21.64 uA, and the model still agrees with the transistors within 0.0022 mV, 0.36 dB and 0.07%. The drawn core covers 48,145 um2 and the drawn channel 47,059 um2, each under its 50,000 um2 aim, and the decoupling cell 5,844 um2.
 
-In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.47 uV at tt in CI, down from 10.16 uV before the reference's cascode; we take the drop to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1835 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
+In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.68 uV at tt in CI (1.47 uV before the fast-start bypass, 10.16 uV before the reference's cascode); we take the drop from 10.16 uV to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1606 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms point at fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high).
+The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms point at fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high). With the bypass added, the psrr, fast and stability benches were run again at the eight crossings (commit cb8ff05): every fast row was met (fast_settle at most 12.4 us, fast_overshoot at most 8.84 % at sf_cold, fast-mode phase margin at least 78.4 degrees), and psrr_low fell to 60.37 dB at sf_cold. The other benches were not rerun at the crossings with the bypass.
 
-`signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell. Every row of the specification is met, and every part of it is built.
+`signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell, and the listed miss of the planted case `fast_bypass_gates_open`. Every row of the specification and every row of our own is met, and every part of the specification is built.
+
+The rows read on mismatch samples moved when the bypass was added (step_mismatch 0.8766 to 1.153 %, buffer_offset 1.885 to 2.124 mV, dnl 0.03956 to 0.03896 LSB, 20 samples at tt each). The bypass is open in those benches, and we take the move to come from the samples being drawn afresh over a netlist with more devices; this was not separated.
 
 ## Setting up and running
 

@@ -129,7 +129,25 @@ The startup row takes the slowest of the three starts, so its worst figure in th
 
 The low time hardly matters, because the clamps pull the reference current below 1% within a few tens of nanoseconds of the enables falling, and even 1 us low gives a full restart from zero current. Channel C starts the reference alone as A does, so the start-up fires on a rise of any of the three enables.
 
+## Fast-start mode at the crossings
+
+After the fast-start bypass was added, the fast, stability and psrr benches were run again at the eight crossings on commit cb8ff05 (the core, channels with the bypass, and decoupling extracted; `signoff sim benches/crossings.toml psrr fast stability --corner` with the eight crossings and `-j 2`, outside CI, 2026-12-21 from 19:47 UTC while a clean-clone CI run shared the machine). Every fast row was met, and the rejection rows with every fast pin low stayed met. The other benches were not rerun with the bypass.
+
+| crossing | fast_settle (us) | fast_exit_step (mV) | fast PM (deg) | fast GM (dB) | fast overshoot (%) | psrr (dB) | psrr_low (dB) | 100 Hz, printed (dB) | PM, normal (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| cold_high | 12.42 | 0.021 | 89.5 | 15.7 | 6.17 | 68.79 | 64.19 | 64.56 | 92.3 |
+| hot_low | 6.91 | 0.053 | 78.4 | 15.2 | 7.98 | 66.58 | 60.78 | 59.59 | 70.2 |
+| fast_cold | 8.52 | 0.023 | 80.8 | 15.2 | 7.97 | 66.38 | 64.47 | 65.29 | 77.1 |
+| slow_hot | 11.50 | 0.034 | 88.8 | 15.9 | 6.57 | 68.72 | 62.67 | 61.24 | 88.9 |
+| res_high_ff | 10.66 | 0.043 | 88.5 | 16.0 | 5.84 | 69.79 | 64.66 | 64.53 | 89.4 |
+| res_low_ss | 8.69 | 0.038 | 80.4 | 15.4 | 8.30 | 65.83 | 63.12 | 63.41 | 74.5 |
+| sf_cold | 11.19 | 0.041 | 82.7 | 17.6 | 8.84 | 66.56 | 60.37 | 58.69 | 81.6 |
+| fs_cold | 11.56 | 0.032 | 81.6 | 16.9 | 8.76 | 65.60 | 62.20 | 61.41 | 79.4 |
+
+psrr_low is closest to its limit at sf_cold (60.37 dB, 60.7 dB before the bypass), and the fast-mode overshoot at sf_cold (8.84 % against 10 %). The 100 Hz rejection at code 63, which no row holds, is below 60 dB at hot_low (59.59 dB) and sf_cold (58.69 dB), as it was before the bypass (59.7 and 58.8 dB).
+
 ## Not covered
 
 - DNL under mismatch runs at tt only (the dnl row in CI), not at the crossings.
 - The aggressor bench is not run at the crossings. It runs at tt in CI, and `make aggressor-corners` (three channels, tt, slow and fast) was not rerun with channel C.
+- The crossings tables above the fast-start section are from commit b52eeff, before the bypass. With the bypass only the psrr, fast and stability benches were rerun at the crossings; the reference, startup, enable, whole, match, noise, settle, DNL and model runs were not.

@@ -10,7 +10,8 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows | `.ci/run` on a clean clone of commit b52eeff, 2026-12-21 |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit CIRUN, 2026-12-21 |
+| fast | the fast-start pictures: the enable timing and settling in both modes at tt | `signoff sim doc/plots/plots.toml settle fast --corner tt` on commit 257e32b (the circuit of the CI run, core, channels and decoupling extracted), into `build/plots/nominal/` |
 | spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit aee0835, the circuit of the CI run, into `build/plots/spectra/` |
 | plots | gate against code, DNL, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d, the reference before R33 with the reference and mirror as schematic, into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
@@ -178,20 +179,20 @@ Supply rejection is taken from VDD to each gate pin, with the core on the same s
 
 | frequency | tt | slow | fast | source |
 |---|---|---|---|---|
-| 1 kHz, mid code | 66.4 dB | 63.8 dB | 67.3 dB | extraction, psrr_sweep (spectra run) |
-| 1 kHz, worst of codes 0, 32 and 63 | 64.7 dB | 62.0 dB | 65.6 dB | extraction, CI (psrr_low row, at least 60 dB) |
-| 1 MHz, mid code | 68.8 dB | 66.9 dB | 68.6 dB | extraction, CI (psrr row, at least 40 dB) |
-| 100 MHz, mid code | 90.4 dB | 91.4 dB | 89.3 dB | extraction, psrr_sweep (spectra run) |
+| 1 kHz, mid code | 65.5 dB | 63.2 dB | 66.5 dB | extraction, CI (psrr bench at code 32) |
+| 1 kHz, worst of codes 0, 32 and 63 | 64.0 dB | 61.5 dB | 64.9 dB | extraction, CI (psrr_low row, at least 60 dB) |
+| 1 MHz, mid code | 67.6 dB | 66.4 dB | 67.1 dB | extraction, CI (psrr row, at least 40 dB) |
+| 100 MHz, mid code | 90.4 dB | 91.4 dB | 89.3 dB | extraction before the fast-start bypass, psrr_sweep (spectra run) |
 
 Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.03 dB):
 
 | code | 100 Hz, tt / slow / fast (dB) | 1 kHz, tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 69.4 / 64.8 / 70.9 | 68.5 / 66.0 / 69.4 |
-| 32 | 66.5 / 62.1 / 68.1 | 66.4 / 63.7 / 67.3 |
-| 63 | 64.4 / 60.1 / 66.0 | 64.7 / 62.0 / 65.6 |
+| 0 | 69.2 / 64.7 / 70.7 | 67.4 / 65.2 / 68.3 |
+| 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
+| 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
 
-psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.8 dB (sf_cold, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.1 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks within 0.28 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
+psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.37 dB (sf_cold, with the bypass, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.0 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The open fast-start bypass costs 0.5 to 0.7 dB at 1 kHz and 0.4 to 1.5 dB at 1 MHz against the CI run before it (64.7 / 62.0 / 65.6 dB and 68.8 / 66.9 / 68.6 dB), through MSP's overlap and junctions to VDD. The spectrum above was drawn before the bypass was added and was not redrawn. The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks, the filter with the open bypass across it, within 0.27 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
 
 ## Noise
 
@@ -201,7 +202,7 @@ Noise is estimated by .noise at mid code on the three gate pins from 1 kHz to 10
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| integrated, 1 kHz to 10 MHz (uVrms) | 8.36 | 6.68 | 10.24 | extraction, CI (noise row, at most 60) |
+| integrated, 1 kHz to 10 MHz (uVrms) | 8.36 | 6.68 | 10.24 | extraction, CI (noise row, at most 60), fast pins low |
 | density at 1 kHz (nV/rtHz) | 244 | 205 | 279 | extraction, noise_density (spectra run) |
 
 The model splits the total by source at mid code, from its leaf blocks (`make model-report` on commit 1bccf3c, before the reference's cascode, model figures):
@@ -272,17 +273,17 @@ One counter runs on the product's grid, and its supply current is copied into th
 
 | figure (uV) | tt, CI | tt | slow | fast |
 |---|---|---|---|---|
-| product: static error | -0.98 | -18.0 | -14.7 | -27.4 |
+| product: static error | -0.90 | -18.0 | -14.7 | -27.4 |
 | product: settled error | -0.96 | -18.5 | -15.1 | -27.9 |
-| product: error (aggressor_disturb) | 1.47 | 18.5 | 15.1 | 28.0 |
+| product: error (aggressor_disturb) | 1.68 | 18.5 | 15.1 | 28.0 |
 | alternative: static error | -1195 | -2739 | -1928 | -4656 |
-| alternative: error, the peak | 2697 | 4195 | 2692 | 6861 |
-| ratio of the errors | 1835 | 227 | 179 | 245 |
+| alternative: error, the peak | 2699 | 4195 | 2692 | 6861 |
+| ratio of the errors | 1606 | 227 | 179 | 245 |
 | ground difference between the places, window mean | 1447 / 1239 (product / alternative) | 3270 | 2300 | 5510 |
 | product with bus coupling, settled (channel A / B) | not run | 29.5 / 31.8 | 37.9 / 29.3 | 44.5 / 30.0 |
 | alternative with bus coupling, peak at the pin | not run | 8000 | 5800 | 10200 |
 
-The first column is the CI run with channel A alone in each copy, on the extracted core, channels and decoupling. The product's static error fell from -9.67 uV before the reference's cascode to -0.98 uV, which we take to come from the cascoded reference following the sag of its own supply far less; that was not separated. The other three columns come from `make aggressor-corners` on the earlier, two-channel circuit, with both channels in each copy (so twice the stub current in the grid), tt and fast on commit f6ca21f and slow rerun alone on commit 9719809 with a longer run limit, which changed nothing else. Channels A and B gave the same errors on the grid. Those figures are from the extracted channel with the reference, mirror, routes and decoupling as schematic.
+The first column is the CI run with channel A alone in each copy, on the extracted core, channels and decoupling. The product's static error fell from -9.67 uV before the reference's cascode to -0.98 uV (-0.90 uV with the fast-start bypass, whose peak error over the counter turn rose from 1.47 to 1.68 uV), which we take to come from the cascoded reference following the sag of its own supply far less; that was not separated. The other three columns come from `make aggressor-corners` on the earlier, two-channel circuit, with both channels in each copy (so twice the stub current in the grid), tt and fast on commit f6ca21f and slow rerun alone on commit 9719809 with a longer run limit, which changed nothing else. Channels A and B gave the same errors on the grid. Those figures are from the extracted channel with the reference, mirror, routes and decoupling as schematic.
 
 Each stub draws about 0.66 mA at mid code at tt into VSS_lna, so the LNA's ground sits 1.6 mV (one stub) to 3.3 mV (two) above the reference's. A gate voltage made beside the reference carries that difference into the stage whole, as a static error of about a third of a step per stub. The product makes its gate voltage against the LNA's own ground and is off by 10 to 30 uV, about 200 times less. The ratio follows the grid resistance, a bench constant, and is printed rather than held by a row. aggressor_disturb holds the product's error to 60 uV at tt.
 
@@ -309,8 +310,9 @@ In lerbias_core, MN1 sits between the two halves of MN2 with dummy fingers at bo
 | lerbias_dac | 60.9 x 250.5 |
 | lerbias_buffer | 87.5 x 112.7 |
 | lerbias_filter | 111.5 x 258.0, placed over the buffer |
+| lerbias_bypass | 43.7 x 10.0, above C_f beside the gate's metal4 stub |
 
-C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer. The gate net is the middle metal4, with VSS on metal3 below and on a metal5 sheet above, so a supply strap that an integrator runs over the channel on metal5 does not couple onto the gate. R_f runs in its own column beside the array.
+C_f is 16 stacked MIM squares of 25 x 25 um (cap_mim_m3_1 under cap_mim_m3_2, 40.6 pF) above the buffer. The gate net is the middle metal4, with VSS on metal3 below and on a metal5 sheet above, so a supply strap that an integrator runs over the channel on metal5 does not couple onto the gate. R_f runs in its own column beside the array. The fast-start bypass sits in the strip above C_f, next to both ends of R_f, and its fast pin runs on metal3 from the cell's bottom edge, beside en, up the gap beside the DAC, away from R_f and the gate net. The outline did not grow.
 
 ![drawn lerbias_decap](lerbias_decap.png)
 
@@ -326,7 +328,7 @@ For the integrator, `views/` holds a LEF abstract of each drawn cell, written by
 - In normal mode the gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need. The fast-start mode settles it in under 15 us, but while a fast pin is high its channel's gate sees the buffer output's noise and supply ripple through 10 kOhm, with none of R_f C_f's filtering, and no row of the rejection or noise holds then.
 - The open bypass costs about 1.2 dB of the rejection at 1 MHz and 0.5 to 0.7 dB at 1 kHz (extraction), through MSP's overlap and junctions to VDD. Every rejection row still holds. psrr_low at slow has 1.5 dB of margin, and the crossings of `doc/crossings.md` were not rerun with the bypass.
 - The model predicts fast-mode settling within 8 % except the full-scale fall at slow, where it gives 0.69 of the transistors' time, because it leaves out the follower's large-signal recovery through its Miller capacitor.
-- Rejection at 100 Hz and code 63 is 60.1 dB at slow and 58.7 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
+- Rejection at 100 Hz and code 63 is 60.0 dB at slow and 58.7 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - The aggressor bench models the grid as one lumped strap per rail per place at the typical sheet resistance, with no pad inductance, on-die decoupling or substrate coupling, and a single 6-bit counter as the aggressor. The ratio between the routes follows that grid and is a property of the bench.
