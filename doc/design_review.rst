@@ -514,8 +514,10 @@ R41 was found here while the bypass was simulated and drawn.
        the DAC, away from R_f and the gate net (0.13 fF from fast to gate in the extraction). The
        cost was measured, not removed: the
        bypass takes about 1.3 dB from the 1 MHz rejection and 0.6 dB from the 1 kHz rejection
-       at code 63 (schematic, tt). Tying MSP's n-well to its source instead of VDD gave back
-       1.4 dB and 0.4 dB at slow on the schematic and was not drawn.
+       at code 63 (schematic, tt), and above about 10 MHz the rejection now settles near 77 dB
+       instead of rising to about 90 dB at 100 MHz (spectra run, extraction), within the plan's
+       budget of 40 fF onto the gate net for 60 dB. Tying MSP's n-well to its source instead of
+       VDD gave back 1.4 dB and 0.4 dB at slow on the schematic and was not drawn.
      - ``psrr`` and ``psrr_low`` with every fast pin at VSS (67.63, 66.42 and 67.12 dB, and 64.02,
        61.48 and 64.93 dB at tt, slow and fast on the extraction, against 68.84, 66.85, 68.58 and
        64.72, 61.98, 65.65 dB before the bypass), and ``fast_exit_step`` (0.035, 0.040 and 0.051

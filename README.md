@@ -21,7 +21,7 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit b52eeff, 2026-12-21, on this machine with 8 cores, an empty HOME, CI=true and nothing else running, in 28 min 36 s of wall time. `make check` then moved the own layout checks beside signoff, and a clean clone of commit 78f512c, the same circuit and benches, passed again with the same figures in 32 min 49 s, while the enable sweep kept three to four simulations running on the same machine. Three channels run in every bench. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. All four configurations gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds only the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out.
+The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit 711366c, 2026-12-21, on this machine with 8 cores, an empty HOME and CI=true, in 30 min 3 s of wall time, while a plot run (the rejection and noise spectra, two simulations at a time) shared the machine for its first 11 minutes. A clean clone of commit cb8ff05, the same circuit and benches before the second planted case of the bypass, gave the same figures in every configuration. Three channels run in every bench, every fast pin low unless a bench raises it. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml` gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. `signoff/lerbias.toml` gave SIGNOFF OPEN: every row was met and four of its five planted faults were caught, and the fifth is the listed miss below. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out, and the listed miss.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -101,7 +101,7 @@ Supply rejection below 10 kHz falls with the code, because the gate then follows
 | 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
 | 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
 
-Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt. The fast-start bypass, open with its fast pin low, costs 0.5 to 0.7 dB of psrr_low (64.72 / 61.98 / 65.65 dB before it) and 0.4 to 1.5 dB of the 1 MHz rejection (68.84 / 66.85 / 68.58 dB before it), through MSP's overlap and junctions to VDD (design review R41).
+Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt. The fast-start bypass, open with its fast pin low, costs 0.5 to 0.7 dB of psrr_low (64.72 / 61.98 / 65.65 dB before it) and 0.4 to 1.5 dB of the 1 MHz rejection (68.84 / 66.85 / 68.58 dB before it), through MSP's overlap and junctions to VDD (design review R41). Above about 10 MHz the same path holds the rejection near 77 dB, where it rose to about 90 dB at 100 MHz before (datasheet, Supply rejection).
 
 `make model-fault` plants the R_s fault in the core's layout script in a copy of the tree and runs the model there, with its reference block simulated from the faulted core's extraction (commit aee0835, whose reference differs from the CI run's in the start-up sense alone): the model's step moves from 4.825 mV to 10.81 mV at tt with I_ref at 21.64 uA, and the model still agrees with the transistors within 0.0022 mV, 0.36 dB and 0.07%. The drawn core covers 48,145 um2 and the drawn channel 47,059 um2, each under its 50,000 um2 aim, and the decoupling cell 5,844 um2.
 

@@ -10,9 +10,9 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit CIRUN, 2026-12-21 |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit 711366c, 2026-12-21 |
 | fast | the fast-start pictures: the enable timing and settling in both modes at tt | `signoff sim doc/plots/plots.toml settle fast --corner tt` on commit 257e32b (the circuit of the CI run, core, channels and decoupling extracted), into `build/plots/nominal/` |
-| spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit aee0835, the circuit of the CI run, into `build/plots/spectra/` |
+| spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit cb8ff05, the circuit of the CI run with the fast-start bypass, into `build/plots/spectra/` |
 | plots | gate against code, DNL, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d, the reference before R33 with the reference and mirror as schematic, into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |
@@ -182,7 +182,7 @@ Supply rejection is taken from VDD to each gate pin, with the core on the same s
 | 1 kHz, mid code | 65.5 dB | 63.2 dB | 66.5 dB | extraction, CI (psrr bench at code 32) |
 | 1 kHz, worst of codes 0, 32 and 63 | 64.0 dB | 61.5 dB | 64.9 dB | extraction, CI (psrr_low row, at least 60 dB) |
 | 1 MHz, mid code | 67.6 dB | 66.4 dB | 67.1 dB | extraction, CI (psrr row, at least 40 dB) |
-| 100 MHz, mid code | 90.4 dB | 91.4 dB | 89.3 dB | extraction before the fast-start bypass, psrr_sweep (spectra run) |
+| 100 MHz, mid code | 77.0 dB | 77.5 dB | 76.6 dB | extraction, psrr_sweep (spectra run) |
 
 Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.03 dB):
 
@@ -192,7 +192,7 @@ Below about 20 kHz the gate follows the string current's own supply sensitivity 
 | 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
 | 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
 
-psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.37 dB (sf_cold, with the bypass, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.0 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The open fast-start bypass costs 0.5 to 0.7 dB at 1 kHz and 0.4 to 1.5 dB at 1 MHz against the CI run before it (64.7 / 62.0 / 65.6 dB and 68.8 / 66.9 / 68.6 dB), through MSP's overlap and junctions to VDD. The spectrum above was drawn before the bypass was added and was not redrawn. The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks, the filter with the open bypass across it, within 0.27 dB at 1 kHz and 1 MHz (model_rejection). Above 1 MHz the filter's second pole takes the rejection to about 90 dB at 100 MHz.
+psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.37 dB (sf_cold, with the bypass, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.0 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The open fast-start bypass costs 0.5 to 0.7 dB at 1 kHz and 0.4 to 1.5 dB at 1 MHz against the CI run before it (64.7 / 62.0 / 65.6 dB and 68.8 / 66.9 / 68.6 dB), through MSP's overlap and junctions to VDD. The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks, the filter with the open bypass across it, within 0.27 dB at 1 kHz and 1 MHz (model_rejection). Above the follower's crossing the rejection rises to a peak of 81 to 87 dB between 2.5 and 5 MHz and then settles at about 77 dB up to 100 MHz. We take that floor to be the open bypass: the current that VDD couples through MSP's junctions and overlap into the switch's inner node has no path but RB into C_f, so the gate sees VDD as through about 5.6 fF against 40 pF (the ratio that 77 dB gives), whatever RB is. The terms were not separated. Before the bypass the rejection reached about 90 dB at 100 MHz. A switch PMOS in its own n-well tied to its source (the buffer output) instead of VDD would remove the junction part; it was simulated on the schematic (1.4 dB better at 1 MHz and 0.4 dB at 1 kHz at slow) but not drawn.
 
 ## Noise
 
