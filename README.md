@@ -93,6 +93,17 @@ The fast-start mode settles every gate within half an LSB in 9.85 / 13.57 / 6.62
 
 The model is within 8 % of the transistors everywhere but the fast-mode fall at slow (0.69), where the follower's large-signal recovery through its Miller capacitor, which the model leaves out, holds the gate for about a microsecond. The gate moves at most 0.051 mV when a fast pin falls (fast_exit_step), and VDD's current with every fast pin high equals that with every pin low within 3 nA (147.14 uA at tt, three channels at code 63). A disabled gate with its fast pin low now sits 14 uV above VSS at tt (off_gate, below 1 uV before the bypass). That is 3.6 pA through R_f to the held-low buffer output, which we take to be the leakage of MSP's junctions to its n-well at VDD; it was not separated. With the fast pin high the bypass shorts R_f, and a disabled gate sits 0.07 uV above VSS.
 
+The timing of the mode at the enable (hold the fast pin high for 40 us from the enable's rise or the code change, then take it low) and the settling in both modes after full-scale code steps, from `signoff sim doc/plots/plots.toml settle fast --corner tt` on commit 257e32b (the circuit of the CI run, extracted), run folder `build/plots/nominal`:
+
+![enable, fast pin and gate at the enable event](doc/plots/fast_timing.png)
+
+![settling after full-scale code steps in both modes](doc/plots/fast_settle.png)
+
+| supply current, three channels at code 63 (uA) | tt | slow | fast |
+|---|---|---|---|
+| every fast pin high | 147.14 | 105.63 | 200.94 |
+| every fast pin low | 147.14 | 105.63 | 200.94 |
+
 Supply rejection below 10 kHz falls with the code, because the gate then follows the string current's own supply sensitivity through the string. MN2's drain is now held by an NMOS cascode (design review R33), and psrr_low holds the rejection at 1 kHz to 60 dB at codes 0, 32 and 63 on every enabled gate; the 100 Hz figure is printed beside it (CI run, every gate within 0.03 dB):
 
 | code | 100 Hz tt / slow / fast (dB) | 1 kHz tt / slow / fast (dB) |
