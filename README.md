@@ -171,7 +171,7 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
 | core | lerbias_core alone from a 10 us supply ramp, every output held at 0.9 V through 1 kOhm (in `signoff/lerbias_core.toml`) | core_iref, core_spread |
 | decap | lerbias_decap alone, each line's capacitance to VSS from an .ac current at 1 MHz (in `signoff/lerbias_decap.toml`) | decap_ibias, decap_idac |
-| model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter into the LNA stub), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels; it also prints the settling times that the model predicts in both modes | model_agreement, model_rejection, model_noise |
+| model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter with the open bypass across it into the LNA stub, lerbias_bypass between ideal sources), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels; it also prints the settling times that the model predicts in both modes | model_agreement, model_rejection, model_noise |
 | aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
 The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.

@@ -4,7 +4,7 @@ lerbias sets the gate bias of up to three gain stages of a wideband receiver LNA
 
     gate(code) = V_GS,replica(I_DAC) + code x I_DAC x R_unit + V_os,buffer
 
-Each figure below names its source: the extraction (the drawn lerbias_core, every lerbias_channel and every lerbias_decap simulated from their Magic extractions, capacitance only, with estimated loads on the routes between them), an earlier run whose reference and mirror were schematic (named where it is used), or the Python model in `model/`, whose parameters come from simulations of the leaf blocks alone at each corner (the extracted core, and the replica, the DAC, the buffer and the filter cut from the extracted channel).
+Each figure below names its source: the extraction (the drawn lerbias_core, every lerbias_channel and every lerbias_decap simulated from their Magic extractions, capacitance only, with estimated loads on the routes between them), an earlier run whose reference and mirror were schematic (named where it is used), or the Python model in `model/`, whose parameters come from simulations of the leaf blocks alone at each corner (the extracted core, and the replica, the DAC, the buffer, the filter and the fast-start bypass cut from the extracted channel).
 
 The runs behind this sheet:
 
