@@ -3,6 +3,8 @@ lerbias_channel alone: tap, buffer output and gate at codes 0 and 63 from bench 
 .include benches/lna_stub.spice
 .include benches/channel_pins.spice
 
+xcha vdd 0 en fast idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
+
 * Bench currents stand in for the mirror outputs (10 uA into the string, 5 uA of buffer
 * bias), each through the estimated route from the reference. Only operating points run,
 * so the channel-end decoupling is left out.

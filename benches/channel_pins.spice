@@ -1,9 +1,7 @@
-* Channel A on its own with its pin drivers, route loads and LNA load
-* Benches define vvdd (node vdd) and drive idac_src and ibias_src. Enable, fast pin and code
-* bits come from 1.8 V CMOS through 1 kOhm; every code source sits at code 0 and the fast pin
-* low until a bench alters them.
-
-xcha vdd 0 en fast idac ibias code5 code4 code3 code2 code1 code0 gate lerbias_channel
+* Pin drivers, route loads and LNA load of channel A on its own
+* Benches define vvdd (node vdd), drive idac_src and ibias_src, and instantiate the channel as
+* xcha on the nets below. Enable, fast pin and code bits come from 1.8 V CMOS through 1 kOhm;
+* every code source sits at code 0 and the fast pin low until a bench alters them.
 
 * ESTIMATED ROUTES
 * 200 Ohm and 0.2 pF per current line, split as a pi section. The channel-end decoupling is

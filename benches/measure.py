@@ -10,6 +10,8 @@ SETTLED_LSB = 0.01  # largest move of a held DNL level over the last quarter of 
 HELD_CODE = 0.05  # largest distance of the pins' code from the one meant (trapezoidal ringing on the pins is a few mV)
 LOOP_START_GAIN = 100.0  # 40 dB: where a loop gain read from the closed loop is trusted
 FOLLOWING = 0.01  # largest |H - 1| of a working follower at the lowest frequency
+INJECTED_CURRENT = 1.0  # A, the stability bench's shunt injection
+INJECTION_MATCH = 1e-6  # largest error in V of the series source's 1 V, or of its 0 V in the other sweeps
 COUNT_READ = 0.01  # largest distance of the counter's decoded value from the count expected mid-cycle
 START_MATCH = 1e-7  # largest gap in V between an operating point and the transient's first sample
 ROUTE_MATCH = 1e-3  # largest gap in V between the two copies' stubs on ideal grids, which share devices and code
@@ -184,6 +186,29 @@ def unwrapped_phase(values):
 def follower_loop_gain(closed_loop):
     """Loop gain T = H / (1 - H) of a unity follower from its closed-loop response H."""
     return [gain / (1.0 - gain) for gain in closed_loop]
+
+
+def double_injection_loop_gain(voltage_x, voltage_y, current_y, injected=INJECTED_CURRENT):
+    """Loop gain T at a break by Tian's double injection, negative feedback read as positive T.
+
+    voltage_x and voltage_y are the driving and the driven side of the break under a series
+    voltage injection, and current_y the current into the driven side under a shunt current
+    `injected` into the driving side (R. Tian et al., "Striving for small-signal stability",
+    IEEE Circuits and Devices Magazine, 2001).
+    """
+    if not len(voltage_x) == len(voltage_y) == len(current_y) or not voltage_x:
+        raise MeasureError("the two injections need matching samples")
+    loop = []
+    for vx, vy, iy in zip(voltage_x, voltage_y, current_y):
+        if vy == 0 or iy == 0:
+            raise MeasureError("no signal reaches the driven side of the break")
+        voltage_ratio = -vx / vy
+        current_ratio = (injected - iy) / iy
+        denominator = voltage_ratio + current_ratio + 2.0
+        if denominator == 0:
+            raise MeasureError("the two injections give no loop gain")
+        loop.append((voltage_ratio * current_ratio - 1.0) / denominator)
+    return loop
 
 
 def first_crossing(freq, loop_gain, start_gain=LOOP_START_GAIN):
@@ -584,33 +609,61 @@ def bench_noise(folder):
     _print("iref_ua", 1e6 * min(totals[f"iref_{c}"][0] for c in CHANNELS))
 
 
+def _complex(data, name):
+    return [complex(real, imag) for real, imag in zip(data[f"{name}_re"], data[f"{name}_im"])]
+
+
+def _injection_sweeps(folder, prefix, code):
+    """Frequencies, loop gain by double injection and closed-loop response of one code."""
+    voltage = read_columns(_path(folder, f"{prefix}_{code}_voltage.dat"),
+                           ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
+    current = read_columns(_path(folder, f"{prefix}_{code}_current.dat"),
+                           ["frequency", "out_re", "out_im", "inn_re", "inn_im", "iinn_re", "iinn_im"])
+    closed = read_columns(_path(folder, f"{prefix}_{code}.dat"),
+                          ["frequency", "out_re", "out_im", "inn_re", "inn_im", "tap_re", "tap_im"])
+    freq = voltage["frequency"]
+    for other in (current["frequency"], closed["frequency"]):
+        if len(other) != len(freq) or any(abs(f / g - 1.0) > 1e-6 for f, g in zip(freq, other)):
+            raise MeasureError(f"{prefix}, code {code}: the three sweeps do not share their frequencies")
+
+    # The series source carries 1 V in its own sweep and nothing in the other two. A level
+    # left over from the sweep before means that an alter between them did not take.
+    for name, data, volts in (("voltage", voltage, 1.0), ("current", current, 0.0), ("closed-loop", closed, 0.0)):
+        out, inn = _complex(data, "out"), _complex(data, "inn")
+        if any(abs(y - x - volts) > INJECTION_MATCH * max(1.0, abs(x)) for x, y in zip(out, inn)):
+            raise MeasureError(f"{prefix}, code {code}: the series source is not at {volts:g} V in the {name} sweep")
+
+    loop = double_injection_loop_gain(_complex(voltage, "out"), _complex(voltage, "inn"), _complex(current, "iinn"))
+    response = [out / tap for out, tap in zip(_complex(closed, "out"), _complex(closed, "tap"))]
+    return freq, loop, response
+
+
 def _stability_mode(folder, prefix, label):
     """Loop and step figures of one pass of the stability bench, printed under `label`."""
     ops = read_columns(_path(folder, f"{prefix}_codes.dat"), ["code", "iref"])
     if sorted(int(c) for c in ops["code"]) != [0, 32, 63]:
         raise MeasureError(f"{prefix}: stability must be run at codes 0, 32 and 63")
     check_running(ops["iref"], prefix)
-    phase, gain, peaking, beyond = [], [], [], []
+    phase, gain, peaking, beyond, closed_phase = [], [], [], [], []
     for code in (int(c) for c in ops["code"]):
-        data = read_columns(_path(folder, f"{prefix}_{code}.dat"),
-                           ["frequency", "out_re", "out_im", "tap_re", "tap_im"])
-        closed = [complex(ore, oim) / complex(tre, tim) for ore, oim, tre, tim in
-                  zip(data["out_re"], data["out_im"], data["tap_re"], data["tap_im"])]
+        freq, loop, closed = _injection_sweeps(folder, prefix, code)
         if abs(closed[0] - 1.0) > FOLLOWING:
             raise MeasureError(f"{prefix}, code {code}: the output does not follow the tap (gain {abs(closed[0]):.4g})")
-        loop = follower_loop_gain(closed)
-        phase.append(phase_margin(data["frequency"], loop))
-        gain.append(gain_margin(data["frequency"], loop))
-        loop_peaking, fed_forward = peaking_db(data["frequency"], closed, loop)
+        phase.append(phase_margin(freq, loop))
+        gain.append(gain_margin(freq, loop))
+        loop_peaking, fed_forward = peaking_db(freq, closed, loop)
         peaking.append(loop_peaking)
         beyond.append(fed_forward)
+        closed_phase.append(phase_margin(freq, follower_loop_gain(closed)))
         _print(f"{label}phase_margin_code{code}_deg", phase[-1])
         _print(f"{label}gain_margin_code{code}_db", gain[-1])
         _print(f"{label}peaking_code{code}_db", peaking[-1])
+        _print(f"{label}closed_loop_phase_margin_code{code}_deg", closed_phase[-1])
     _print(f"{label}phase_margin_deg", min(phase))
     _print(f"{label}gain_margin_db", min(gain))
     _print(f"{label}peaking_db", max(peaking))
     _print(f"{label}feedforward_gain_db", max(beyond))
+    _print(f"{label}closed_loop_phase_margin_deg", min(closed_phase))
 
     start = read_columns(_path(folder, "stability_step.dat"), ["start"])["start"][0]
     overshoot, settle = [], []
@@ -623,6 +676,8 @@ def _stability_mode(folder, prefix, label):
         _print(f"{label}step_settle_code{code}_ns", 1e9 * seconds)
     _print(f"{label}overshoot_pct", max(overshoot))
     _print(f"{label}step_settle_ns", 1e9 * max(settle))
+    data = read_columns(_path(folder, f"{prefix}_inn_step_0.dat"), ["time", "out", "tap"])
+    _print(f"{label}inn_step_overshoot_pct", step_response(data["time"], data["out"], start)[0])
     return min(ops["iref"])
 
 

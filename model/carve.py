@@ -318,3 +318,117 @@ def top_core(top_text, outputs):
     if missing:
         raise ModelError(f"the top level's routes do not reach {missing}")
     return kept
+
+
+# OPENING THE FOLLOWER'S LOOP
+
+OPEN_CHANNEL = "lerbias_channel_open"
+OPEN_INPUT = "inn"
+PAIR_DEVICE = "nfet_01v8_lvt"
+INVERTING_HALF = ("out", "xbuffer_fold")      # gate, and drain or source
+NON_INVERTING_HALF = ("tap", "xbuffer_first")
+WORD = re.compile(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+")
+
+
+def statements(lines):
+    """Physical line numbers of each statement, a '+' line with the statement it continues."""
+    groups = []
+    for number, raw in enumerate(lines):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not groups:
+                raise ModelError("netlist starts with a continuation line")
+            groups[-1].append(number)
+        else:
+            groups.append([number])
+    return groups
+
+
+def statement_text(lines, group):
+    return " ".join([lines[group[0]].strip()] + [lines[number].strip()[1:].strip() for number in group[1:]])
+
+
+def replace_word(lines, group, index, new):
+    """Put `new` in place of word `index` of a statement, leaving every other character as it was."""
+    count = 0
+    for number in group:
+        raw = lines[number]
+        start = raw.index("+") + 1 if number != group[0] else 0
+        for found in WORD.finditer(raw, start):
+            if count == index:
+                lines[number] = raw[:found.start()] + new + raw[found.end():]
+                return
+            count += 1
+    raise ModelError(f"statement has no word {index}: {statement_text(lines, group)}")
+
+
+def device_width(words):
+    """Total width of one device line, its w times m and mult."""
+    values = {}
+    for word in words:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key.lower()] = value
+    try:
+        return float(values["w"]) * float(values.get("m", 1)) * float(values.get("mult", 1))
+    except (KeyError, ValueError):
+        raise ModelError(f"no plain width in {' '.join(words)}") from None
+
+
+def pair_half(words, half):
+    """True for an input pair finger whose gate and drain or source are the nets of `half`."""
+    if words[0][0].lower() not in "xm":
+        return False
+    model = [word for word in words if "=" not in word][-1].lower()
+    nets = [net.lower() for net in element_nodes(" ".join(words))]
+    gate, channel = half
+    return model.endswith(PAIR_DEVICE) and len(nets) == 4 and nets[1] == gate and channel in (nets[0], nets[2])
+
+
+def open_channel(netlist_text, name=OPEN_CHANNEL):
+    """Copy of lerbias_channel with the follower's loop opened at its inverting input.
+
+    The copy has two more pins, out (the buffer output) and inn, and the gates of the input
+    pair's inverting half are moved from out to inn. Returns the subcircuit's text, the number of
+    fingers moved and their total width.
+    """
+    lines = netlist_text.splitlines()
+    groups = statements(lines)
+    words = [words_of(statement_text(lines, group)) for group in groups]
+    start = next((k for k, found in enumerate(words)
+                  if found[0].lower() == ".subckt" and len(found) > 1 and found[1] == CHANNEL), None)
+    if start is None:
+        raise ModelError(f"the netlist has no {CHANNEL}")
+    stop = next((k for k in range(start + 1, len(groups)) if words[k][0].lower() in (".ends", ".subckt")), None)
+    if stop is None or words[stop][0].lower() != ".ends":
+        raise ModelError(f"{CHANNEL} has no .ends")
+
+    ports = [word for word in words[start][2:] if "=" not in word]
+    parameters = [word for word in words[start][2:] if "=" in word]
+    body = range(start + 1, stop)
+    nets = {net.lower() for k in body if not words[k][0].startswith(".")
+            for net in element_nodes(" ".join(words[k]))}
+    if INVERTING_HALF[0] in {port.lower() for port in ports} or INVERTING_HALF[0] not in nets:
+        raise ModelError(f"{CHANNEL} has no inner net {INVERTING_HALF[0]}")
+    if OPEN_INPUT in nets | {port.lower() for port in ports}:
+        raise ModelError(f"{CHANNEL} already has a net {OPEN_INPUT}")
+
+    moved = [k for k in body if pair_half(words[k], INVERTING_HALF)]
+    other = [k for k in body if pair_half(words[k], NON_INVERTING_HALF)]
+    if not moved:
+        raise ModelError(f"no {PAIR_DEVICE} finger with its gate on {INVERTING_HALF[0]} and its drain or source "
+                         f"on {INVERTING_HALF[1]}")
+    width = sum(device_width(words[k]) for k in moved)
+    other_width = sum(device_width(words[k]) for k in other)
+    if abs(width - other_width) > 1e-6 * max(width, other_width):
+        raise ModelError(f"the inverting half of the input pair is {width:g} wide in {len(moved)} fingers, "
+                         f"the other half {other_width:g} in {len(other)}")
+
+    copied = list(lines)
+    for k in moved:
+        replace_word(copied, groups[k], 2, OPEN_INPUT)
+    header = " ".join([".subckt", name] + ports + [INVERTING_HALF[0], OPEN_INPUT] + parameters)
+    inside = copied[groups[start][-1] + 1:groups[stop][0]]
+    return "\n".join([header] + inside + [f".ends {name}"]) + "\n", len(moved), width

@@ -6,7 +6,9 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import measure  # noqa: E402
+from model import ModelError, carve  # noqa: E402
 
 
 def write(folder, name, header, rows):
@@ -530,27 +532,94 @@ def second_order_step(time, start, before, step, damping, omega):
     return values
 
 
-def stability_mode_files(folder, prefix, poles, damping, irefs):
+def solve(first, second, right):
+    """(x, y) of a*x + b*y = r for the rows first = (a, b) and second, right = (r1, r2)."""
+    determinant = first[0] * second[1] - first[1] * second[0]
+    return ((right[0] * second[1] - first[1] * right[1]) / determinant,
+            (first[0] * right[1] - right[0] * second[0]) / determinant)
+
+
+def broken_loop(gain, z_out, z_load, injected=1.0):
+    """Double injection into a driver v_x = -gain v_y + z_out i_out, i_out flowing into it, whose
+    input is the load z_load at y.
+
+    Returns v_x and v_y under 1 V in series from x to y, and the current into y under a current
+    `injected` into x.
+    """
+    # 1 V series source: v_y - v_x = 1, and i_out = -v_y / z_load
+    vx, vy = solve((-1.0, 1.0), (1.0, gain + z_out / z_load), (1.0, 0.0))
+    # Shunt current: v_x = v_y, and the current splits between the load and the driver
+    node, _ = solve((1.0, -1.0), (1.0 / z_out, 1.0 / z_load + gain / z_out), (0.0, injected))
+    return vx, vy, node / z_load
+
+
+def synthetic_loop(f):
+    """Driver gain, output impedance and load of a two-stage follower opened at its input gates."""
+    s = 2j * math.pi * f
+    gain = 1e4 / ((1 + 1j * f / 100.0) * (1 + 1j * f / 3e6))
+    z_out = 20e3 / (1 + 1j * f / 30e6)
+    z_load = 50.0 + 1.0 / (s * 2e-12)
+    return gain, z_out, z_load
+
+
+SWEEP = [10 ** (1 + k / 20) for k in range(141)]  # 10 Hz to 100 MHz, 20 points a decade
+
+
+def test_double_injection_reads_the_loaded_loop_gain():
+    samples = [broken_loop(*synthetic_loop(f)) for f in SWEEP]
+    loop = measure.double_injection_loop_gain(*zip(*samples))
+    exact = [gain * z_load / (z_load + z_out) for gain, z_out, z_load in map(synthetic_loop, SWEEP)]
+    for value, expected in zip(loop, exact):
+        assert abs(value / expected - 1) < 1e-9
+    # The load matters near the crossing, so a formula that drops it is caught
+    unloaded = [synthetic_loop(f)[0] for f in SWEEP]
+    assert max(abs(value / gain - 1) for value, gain in zip(loop, unloaded)) > 0.05
+
+
+def test_double_injection_of_a_dead_break_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_loop_gain([-1.0], [0.0], [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_loop_gain([-1.0], [1e-3], [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection_loop_gain([-1.0, -1.0], [1e-3], [1e-9])
+
+
+LOOP_COLUMNS = ["frequency", "out_re", "out_im", "inn_re", "inn_im"]
+
+
+def stability_mode_files(folder, prefix, poles, damping, irefs, closed_poles=None, inn_damping=0.6):
+    """Files of one pass: loop gains from poles, the closed loop from closed_poles (default poles)."""
     write(folder, f"{prefix}_codes.dat", ["scale", "code", "iref"],
           [[0.0, code, iref] for code, iref in zip((0, 32, 63), irefs)])
-    for code, pole2 in zip((0, 32, 63), poles):
+    for code, pole2, closed_pole2 in zip((0, 32, 63), poles, closed_poles or poles):
         freq, gain = three_pole(pole2)
-        rows = []
-        for f, t in zip(freq, gain):
+        voltage, current, closed = [], [], []
+        for f, t, h in zip(freq, gain, three_pole(closed_pole2)[1]):
+            _, z_out, z_load = synthetic_loop(f)
+            vx, vy, iy = broken_loop(t * (z_load + z_out) / z_load, z_out, z_load)
+            voltage.append([f, vx.real, vx.imag, vy.real, vy.imag])
+            node = iy * z_load
+            current.append([f, node.real, node.imag, node.real, node.imag, iy.real, iy.imag])
             tap = 0.2 + 0.1j
-            out = tap * t / (1.0 + t)
-            rows.append([f, out.real, out.imag, tap.real, tap.imag])
-        write(folder, f"{prefix}_{code}.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
+            out = tap * h / (1.0 + h)
+            closed.append([f, out.real, out.imag, out.real, out.imag, tap.real, tap.imag])
+        write(folder, f"{prefix}_{code}_voltage.dat", LOOP_COLUMNS, voltage)
+        write(folder, f"{prefix}_{code}_current.dat", LOOP_COLUMNS + ["iinn_re", "iinn_im"], current)
+        write(folder, f"{prefix}_{code}.dat", LOOP_COLUMNS + ["tap_re", "tap_im"], closed)
     time = [k * 5e-9 for k in range(1201)]
     for code, zeta in zip((0, 63), damping):
         out = second_order_step(time, 2e-6, 0.6, 0.005, zeta, 2 * math.pi * 3e6)
         write(folder, f"{prefix}_step_{code}.dat", ["time", "out", "tap"], [[t, v, 0.6] for t, v in zip(time, out)])
+    out = second_order_step(time, 2e-6, 0.6, -0.2e-3, inn_damping, 2 * math.pi * 3e6)
+    write(folder, f"{prefix}_inn_step_0.dat", ["time", "out", "tap"], [[t, v, 0.6] for t, v in zip(time, out)])
 
 
 def stability_files(folder, poles, damping=(0.7, 0.7), irefs=(10e-6, 10e-6, 10e-6),
-                    fast_poles=(3e6, 3e6, 3e6), fast_damping=(0.9, 0.9), fast_irefs=(10e-6, 10e-6, 10e-6)):
+                    fast_poles=(3e6, 3e6, 3e6), fast_damping=(0.9, 0.9), fast_irefs=(10e-6, 10e-6, 10e-6),
+                    closed_poles=None):
     """Normal-mode files from poles, damping and irefs, and the fast pass's from their fast_ twins."""
-    stability_mode_files(folder, "stability", poles, damping, irefs)
+    stability_mode_files(folder, "stability", poles, damping, irefs, closed_poles)
     stability_mode_files(folder, "stability_fast", fast_poles, fast_damping, fast_irefs)
     write(folder, "stability_step.dat", ["start"], [[2e-6]])
 
@@ -645,13 +714,98 @@ def test_peaking_splits_at_a_decade_above_the_crossing():
     assert outside == pytest.approx(20 * math.log10(2.0))
 
 
+def rewrite(path, change):
+    """Rewrite a data file through change(name, column), which returns the new column."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = measure.read_columns(str(path), names)
+    columns = [change(name, data[name]) for name in names]
+    write(os.path.dirname(path), os.path.basename(path), names, zip(*columns))
+
+
 def test_stability_of_a_follower_that_does_not_follow_fails(tmp_path):
     stability_files(str(tmp_path), (1e6, 3e6, 10e6))
-    data = measure.read_columns(str(tmp_path / "stability_32.dat"), ["frequency", "out_re", "out_im", "tap_re", "tap_im"])
-    rows = [[f, -ore, -oim, tre, tim] for f, ore, oim, tre, tim in
-            zip(data["frequency"], data["out_re"], data["out_im"], data["tap_re"], data["tap_im"])]
-    write(str(tmp_path), "stability_32.dat", ["frequency", "out_re", "out_im", "tap_re", "tap_im"], rows)
+    rewrite(tmp_path / "stability_32.dat",
+            lambda name, column: [-value for value in column] if name[:3] in ("out", "inn") else column)
+    with pytest.raises(measure.MeasureError, match="follow"):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("poles", [(1e6, 3e6, 10e6), (10e6, 3e6, 1e6)])
+def test_stability_rows_read_the_double_injection(tmp_path, capsys, poles):
+    # The closed loop reads a 10 MHz second pole at every code, the double injection the poles
+    stability_files(str(tmp_path), poles, closed_poles=(10e6, 10e6, 10e6))
+    measure.bench_stability(str(tmp_path))
+    found = figures(capsys)
+    worst, closed = three_pole(1e6), three_pole(10e6)
+    assert found["phase_margin_deg"] == [pytest.approx(measure.phase_margin(*worst), abs=1e-3)]
+    assert found["gain_margin_db"] == [pytest.approx(reference_gain_margin(1e6), abs=0.2)]
+    assert found["closed_loop_phase_margin_deg"] == [pytest.approx(measure.phase_margin(*closed), abs=1e-3)]
+    assert found["closed_loop_phase_margin_deg"][0] > found["phase_margin_deg"][0] + 20
+    code = (0, 32, 63)[poles.index(1e6)]
+    assert found[f"phase_margin_code{code}_deg"] == found["phase_margin_deg"]
+    assert found["closed_loop_phase_margin_code32_deg"] == found["closed_loop_phase_margin_deg"]
+
+
+def test_stability_prints_the_step_at_the_inverting_input(tmp_path, capsys):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    measure.bench_stability(str(tmp_path))
+    found = figures(capsys)
+    expected = 100 * math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.36))
+    assert found["inn_step_overshoot_pct"] == [pytest.approx(expected, rel=0.02)]
+    assert found["fast_inn_step_overshoot_pct"] == found["inn_step_overshoot_pct"]
+
+
+@pytest.mark.parametrize("name", ["stability_32_voltage.dat", "stability_0_current.dat", "stability_fast_63_voltage.dat",
+                                  "stability_fast_32_current.dat", "stability_inn_step_0.dat",
+                                  "stability_fast_inn_step_0.dat"])
+def test_stability_without_an_injection_file_fails(tmp_path, name):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    os.remove(tmp_path / name)
     with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("name", ["stability_0_voltage.dat", "stability_63_current.dat"])
+def test_stability_with_a_garbled_injection_file_fails(tmp_path, name):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_stability(str(tmp_path))
+
+
+def test_stability_without_the_injected_current_fails(tmp_path):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    path = tmp_path / "stability_fast_0_current.dat"
+    path.write_text(path.read_text().splitlines()[0].replace("iinn_re", "iout_re") + "\n"
+                    + "\n".join(path.read_text().splitlines()[1:]) + "\n")
+    with pytest.raises(measure.MeasureError, match="iinn_re"):
+        measure.bench_stability(str(tmp_path))
+
+
+@pytest.mark.parametrize("name, source", [("stability_32_voltage.dat", 0.0), ("stability_32_current.dat", 1.0),
+                                          ("stability_32.dat", 1e-3)])
+def test_stability_refuses_a_series_source_left_at_the_wrong_level(tmp_path, name, source):
+    # An alter that did not take leaves the series source's ac level of the sweep before
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    with open(tmp_path / name) as handle:
+        names = handle.readline().split()
+    data = measure.read_columns(str(tmp_path / name), names)
+    rewrite(tmp_path / name, lambda column_name, column:
+            [out + source for out in data["out_re"]] if column_name == "inn_re" else
+            data["out_im"] if column_name == "inn_im" else column)
+    with pytest.raises(measure.MeasureError, match="series source"):
+        measure.bench_stability(str(tmp_path))
+
+
+def test_stability_sweeps_on_different_frequencies_fail(tmp_path):
+    stability_files(str(tmp_path), (1e6, 3e6, 10e6))
+    rewrite(tmp_path / "stability_fast_63_current.dat",
+            lambda name, column: [value * 1.01 for value in column] if name == "frequency" else column)
+    with pytest.raises(measure.MeasureError, match="frequencies"):
         measure.bench_stability(str(tmp_path))
 
 
@@ -1464,3 +1618,72 @@ def test_fast_events_out_of_order_fail(tmp_path, times):
           [[times[name] for name in ("enable", "fall", "rise", "stop", "hold")]])
     with pytest.raises(measure.MeasureError):
         measure.bench_fast(str(tmp_path))
+
+
+# OPENED CHANNEL
+
+FLAT_CHANNEL = """* extracted cells
+.subckt lerbias_decap ibias idac VSS
+X0 ibias VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
+.ends
+.subckt lerbias_channel VDD VSS en fast idac ibias code[5] code[4] code[3] code[2] code[1] code[0] gate
+X0 xbuffer_tail out xbuffer_fold VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=4
+X1 xbuffer_fold
++   out   xbuffer_tail VSS sky130_fd_pr__nfet_01v8_lvt
++ ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=4
+X2 xbuffer_first tap xbuffer_tail VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=4
+X3 xbuffer_tail tap xbuffer_first VSS sky130_fd_pr__nfet_01v8_lvt ad=2.9 pd=20.29 as=2.9 ps=20.29 w=20 l=4
+X4 xbuffer_fold xbuffer_fold xbuffer_fold VSS sky130_fd_pr__nfet_01v8_lvt ad=5.8 pd=40.58 as=0 ps=0 w=20 l=4
+X5 xbuffer_first xbuffer_first xbuffer_first VSS sky130_fd_pr__nfet_01v8_lvt ad=5.8 pd=40.58 as=0 ps=0 w=20 l=4
+X6 xbuffer_fold out VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=2
+X7 out fast xbypass_mid VSS sky130_fd_pr__nfet_01v8_lvt ad=0.93 pd=6.62 as=0.495 ps=3.33 w=3 l=0.15
+X8 VSS ibias out VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=2
+X9 xbuffer_vdd_out xbuffer_first out VDD sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=2
+X10 out gate VSS sky130_fd_pr__res_high_po_0p35 l=250
+* R_f
+C0 out xbuffer_fold 1.2f
+C1 out VSS 3.4f
+.ends lerbias_channel
+.subckt lerbias_core VDD VSS
+X0 VDD VSS VSS sky130_fd_pr__res_high_po w=1 l=40
+.ends lerbias_core
+"""
+
+
+def test_open_channel_moves_the_inverting_fingers_alone():
+    text, fingers, width = carve.open_channel(FLAT_CHANNEL)
+    assert (fingers, width) == (2, 40.0)
+    lines = FLAT_CHANNEL.splitlines()
+    start, stop = lines.index(next(line for line in lines if line.startswith(".subckt lerbias_channel"))), \
+        lines.index(".ends lerbias_channel")
+    expected = [lines[start].replace("lerbias_channel", "lerbias_channel_open") + " out inn"] + lines[start + 1:stop]
+    expected[1] = expected[1].replace("xbuffer_tail out", "xbuffer_tail inn")
+    assert expected[3] == "+   out   xbuffer_tail VSS sky130_fd_pr__nfet_01v8_lvt"
+    expected[3] = "+   inn   xbuffer_tail VSS sky130_fd_pr__nfet_01v8_lvt"
+    assert text == "\n".join(expected + [".ends lerbias_channel_open"]) + "\n"
+    ports, elements = carve.subcircuits(text)["lerbias_channel_open"]
+    assert ports[-2:] == ["out", "inn"]
+    assert sum(carve.element_nodes(line)[1] == "inn" for line in elements) == 2
+
+
+def test_open_channel_without_an_inverting_finger_fails():
+    text = FLAT_CHANNEL.replace("X0 xbuffer_tail out", "X0 xbuffer_tail outx").replace("+   out ", "+   outx ")
+    with pytest.raises(ModelError, match="no nfet_01v8_lvt finger"):
+        carve.open_channel(text)
+
+
+@pytest.mark.parametrize("change", [("w=20 l=4\nX2", "w=10 l=4\nX2"),
+                                    ("X3 xbuffer_tail tap", "X3 xbuffer_tail tap_n"),
+                                    ("X0 xbuffer_tail out xbuffer_fold", "X0 xbuffer_tail out xbuffer_fold_n")])
+def test_open_channel_with_unequal_halves_fails(change):
+    with pytest.raises(ModelError, match="other half"):
+        carve.open_channel(FLAT_CHANNEL.replace(*change))
+
+
+@pytest.mark.parametrize("change", [(".subckt lerbias_channel VDD", ".subckt lerbias_chan VDD"),
+                                    (".ends lerbias_channel\n", ""),
+                                    ("X10 out gate", "X10 inn gate"),
+                                    ("* extracted cells\n", "+ extracted cells\n")])
+def test_open_channel_of_a_garbled_netlist_fails(change):
+    with pytest.raises(ModelError):
+        carve.open_channel(FLAT_CHANNEL.replace(*change))

@@ -165,7 +165,7 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 | dnl | a staircase through all 64 codes on all three channels, read at the buffer outputs, 20 mismatch samples at tt | dnl |
 | psrr | .ac from VDD to the three gate pins at mid code, read at 1 MHz, and at codes 0, 32 and 63 read at 1 kHz (the worst is psrr_low) and 100 Hz (printed); the high logic pins (the enables and the high code bits) follow VDD, as logic on the same supply would | psrr, psrr_stretch, psrr_low |
 | noise | .noise at the three gate pins at mid code, 1 kHz to 10 MHz | noise |
-| stability | the core and channel A with a test current into the string top, codes 0, 32 and 63, with the decoupling cell's idac pin tied to VSS, first with the fast pin low and then again with it high | buffer_phase_margin, buffer_gain_margin, buffer_overshoot, fast_phase_margin, fast_gain_margin, fast_overshoot |
+| stability | a command bench (`python3 benches/stability.py`): the core and channel A, its follower opened at the gates of its inverting input in a bench copy of the extraction, with double injection there and a test current into the string top, codes 0, 32 and 63, with the decoupling cell's idac pin tied to VSS, first with the fast pin low and then again with it high | buffer_phase_margin, buffer_gain_margin, buffer_overshoot, fast_phase_margin, fast_gain_margin, fast_overshoot |
 | settle | power-up at code 0, then code 63 at 2 ms and code 0 at 4 ms, all three channels | gate_settle |
 | fast | the supply up with every enable low, then all three enables raised at code 63, code 0 at 170 us and code 63 at 320 us, every fast pin high for the first 40 us after each event and each event followed for 150 us; the settled levels from normal-mode operating points; VDD's current with the fast pins high and low, printed | fast_settle, fast_exit_step |
 | channel | lerbias_channel alone from bench currents, codes 0 and 63 (in `signoff/lerbias_channel.toml`) | channel_accuracy |
@@ -174,7 +174,9 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 | model | a command bench (`python3 -m model.bench`): the leaf blocks simulated alone (the reference with its mirror, the replica, lerbias_dac from an ideal current, lerbias_buffer in unity gain from an ideal bias current, lerbias_filter with the open bypass across it into the LNA stub, lerbias_bypass between ideal sources), the model's gate, rejection and noise computed from them, and the whole circuit simulated to check them on all three channels; it also prints the settling times that the model predicts in both modes | model_agreement, model_rejection, model_noise |
 | aggressor | two copies of the circuit, each with a reference place and an LNA place joined to the pads by 2.35 Ohm metal4 straps on VDD and VSS behind 1 Ohm pads, and a sky130_fd_sc_hd counter toggling at 50 MHz at the LNA: the product (channel A at the LNA, fed by current) and the alternative of the specification (channel A beside the reference, its gate pin wired to the LNA); the LNA stub's gate pin against its own VSS, against the same copy on ideal grids, 3 us from the operating point | aggressor_disturb |
 
-The stability bench never opens the loop, because no source can be inserted inside the drawn channel. A test current into the string top moves the tap, and the follower's loop gain is T = H / (1 - H) with H = v(out) / v(tap). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot.
+The stability bench opens the follower's loop at its inverting input. No source can be inserted inside the drawn channel, so `benches/stability.py` writes a bench copy of the extracted channel, lerbias_channel_open, in which the gates of the inverting half of the input pair (the nfet_01v8_lvt fingers with their gate on out and their drain or source on xbuffer_fold) move to a new pin inn, and out becomes a pin too. It refuses a netlist where no such finger is found, or where their total width differs from the other half's (gate on tap, drain or source on xbuffer_first). The deck joins inn to out again through a series voltage source, with a shunt current source on out, and the loop gain follows from Tian's double injection: T_v = -v(out) / v(inn) with 1 V in series, T_i = i_x / i_y with 1 A into out, where i_y flows from out into inn, and T = (T_v T_i - 1) / (T_v + T_i + 2). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz.
+
+A loop gain read from the closed-loop response, T = H / (1 - H) with H = v(out) / v(tap) under a test current into the string top, misses the load of MP1's gates, about 2.2 pF. When the signal comes from the tap, the pair's tail bootstraps them, and that method read 74 degrees at the fast corner and code 0 where the double injection reads 56. It is still run for the peaking and for the check that the output follows the tap, and its phase margin is printed as closed_loop_phase_margin_deg. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot, and a 0.2 mV step in series with the inverting input at code 0 gives inn_step_overshoot_pct, which is printed only.
 
 The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPICE compatibility mode that signoff sets for the kit, every .dc point of this circuit restarted with gmin stepping and took about 4 s, while the staircase takes about 70 s for all 64 codes. The measurement checks that each level has settled within 1% of an LSB before it is used.
 
@@ -226,7 +228,7 @@ For the chip's integrator, `make lef` writes a LEF abstract of each drawn cell w
 | `spice/` | the levels above: lerbias_core (reference and mirror), lerbias_channel and the top cell lerbias, with estimated route loads |
 | `layout/` | the Magic Tcl scripts of the drawn cells, the own capm.10 deck (`capm10.drc`) and antenna check (`antenna.tcl`), the LEF writer (`lef.tcl`), and `render_layout.py`, which makes the pictures |
 | `views/` | the integrator's views: a LEF abstract of each drawn cell (made by `make lef` and `make views`) and the Verilog stub of the top cell |
-| `benches/` | ngspice decks, the LNA stub, the pin drivers, the probes (`probes.spice`), `measure.py`, which turns each deck's data into figures, and the configurations of the runs outside CI (`crossings.toml`, `enable_sweep.toml`, `aggressor_corners.toml`) |
+| `benches/` | ngspice decks, the LNA stub, the pin drivers, the probes (`probes.spice`), `measure.py`, which turns each deck's data into figures, `stability.py`, which writes the stability bench's opened channel and runs its deck, and the configurations of the runs outside CI (`crossings.toml`, `enable_sweep.toml`, `aggressor_corners.toml`) |
 | `model/` | the Python model of gate bias, DAC error, supply rejection, noise and settling in both modes from leaf-block simulations, its command bench and its report |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurements, the model and the views, and the planted faults in `tests/faults/` |
