@@ -522,3 +522,9 @@ R41 was found here while the bypass was simulated and drawn.
        61.48 and 64.93 dB at tt, slow and fast on the extraction, against 68.84, 66.85, 68.58 and
        64.72, 61.98, 65.65 dB before the bypass), and ``fast_exit_step`` (0.035, 0.040 and 0.051
        mV at tt, slow and fast, under the 0.5 mV limit).
+   * - R42
+     - The closed-loop reading hid MP1's gate load, which the pair's tail bootstraps; opened at the
+       inverting input, the fast corner gave 56 degrees.
+     - serious
+     - Double injection at the inverting input; pair 100/4 um.
+     - ``buffer_phase_margin``, ``fast_phase_margin`` (stability bench).

@@ -166,12 +166,12 @@ proc lerbias_buffer::draw {} {
     # fingers per quarter, with a dummy finger at each row end.
     set pair_x 25.1
     set pitch 4.29
-    device XMPLO sky130_fd_pr__nfet_01v8_lvt $pair_x 16.87 w 20 l 4 nf 12 guard 0 topc 1 botc 0
-    device XMPHI sky130_fd_pr__nfet_01v8_lvt $pair_x 41.56 w 20 l 4 nf 12 guard 0 topc 0 botc 1
+    device XMPLO sky130_fd_pr__nfet_01v8_lvt $pair_x 26.87 w 10 l 4 nf 12 guard 0 topc 1 botc 0
+    device XMPHI sky130_fd_pr__nfet_01v8_lvt $pair_x 41.56 w 10 l 4 nf 12 guard 0 topc 0 botc 1
     # Drain nets left and right of the middle, per row
     set rows {
-        {first fold {tail 20.0 21.0 fold 26.5 27.5 first 33.0 34.0}}
-        {fold first {first 45.0 46.0 fold 51.5 52.5 tail 58.0 59.0}}
+        {first fold {tail 28.0 29.0 fold 30.5 31.5 first 33.0 34.0}}
+        {fold first {first 45.0 46.0 fold 47.5 48.5 tail 50.0 51.0}}
     }
     foreach row $rows {
         lassign $row left right bands
@@ -206,7 +206,7 @@ proc lerbias_buffer::draw {} {
         rect metal1 [expr {$pair_x + 0.03}] $ytie1 [expr {$pair_x + 1.2}] $ytie2
         rect metal1 [expr {$pair_x + 11 * $pitch + 3.3}] $ytie1 [expr {$pair_x + 12 * $pitch + 0.26}] $ytie2
     }
-    # Substrate taps between the rows, for latch-up distance in the 20 um fingers
+    # Substrate taps between the rows, for latch-up distance
     tap p 19.5 39.2 82.5 39.8 li
 
     set inp_bus {38.4 39.1}
@@ -320,10 +320,10 @@ proc lerbias_buffer::draw {} {
         $strap_en    0.0  74.0 {3.3 4.1  9.85 10.35  68.8 69.3  73.25 73.75} \
         $strap_enb   6.2  78.0 {6.3 6.8  8.6 9.4  12.15 12.65  67.95 68.45  77.1 77.9} \
         $strap_ibias 0.0  14.3 {3.3 4.1  10.6 11.4  13.66 14.16} \
-        $strap_tail  7.5  59.2 {7.6 8.4  20.0 21.0  58.0 59.0} \
+        $strap_tail  7.5  51.2 {7.6 8.4  28.0 29.0  50.0 51.0} \
         $strap_first 17.5 72.1 {17.6 18.4  33.0 34.0  45.0 46.0  69.8 70.295  71.0 72.0} \
         $strap_out   4.5  $cc_y {4.6 5.4  73.0 74.0} \
-        $strap_fold  26.4 78.1 {26.5 27.5  51.5 52.5  69.8 70.295  77.0 78.0}]
+        $strap_fold  30.4 78.1 {30.5 31.5  47.5 48.5  69.8 70.295  77.0 78.0}]
     foreach {strap y1 y2 taps} $straps {
         rect metal3 [lindex $strap 0] $y1 [lindex $strap 1] $y2
         foreach {ty1 ty2} $taps {

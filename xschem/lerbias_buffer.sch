@@ -37,13 +37,13 @@ C {lab_pin.sym} -140 150 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -140 120 0 1 {name=l16 lab=VSS}
 T {tail, 10 uA} -50 110 0 0 0.2 0.2 {}
 T {INPUT PAIR} -200 -320 0 0 0.2 0.2 {}
-T {large area for flicker noise, W/L = 50 for weak inversion at code 0} -200 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -60 0 0 {name=MP1 W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {L = 4 for flicker noise and matching; W = 100 because the inverting gate loads the output (phase margin)} -200 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 -60 0 0 {name=MP1 W=100 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -160 -90 0 1 {name=l17 lab=fold}
 C {lab_pin.sym} -200 -60 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} -160 -30 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} -160 -60 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -60 0 0 {name=MP2 W=200 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -60 0 0 {name=MP2 W=100 L=4 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 40 -90 0 1 {name=l21 lab=first}
 C {lab_pin.sym} 0 -60 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 40 -30 0 1 {name=l23 lab=tail}

@@ -21,6 +21,7 @@ Each note gives what failed, why, and what changed. Figures are from schematic s
 
 ## Buffer
 
+- **Phase margin of 56 degrees at fast, read as 74.** The stability bench took the follower's loop gain from its closed-loop response, T = H / (1 - H) with H = v(out) / v(tap). A signal that enters at the tap moves the pair's tail with it, which bootstraps the inverting input's gate capacitance (MP1, 200/4 um, about 2.2 pF at the crossing), so that capacitance appeared as a feed-forward zero worth about 18 degrees. Opened at MP1's gates by double injection (extracted channel, commit e988633), the loop gave 63.1, 66.5 and 56.4 degrees at tt, slow and fast, and 53.2, 57.6, 55.1 and 59.2 degrees at the hot_low, fast_cold, res_low_ss and fs_cold crossings. The bench now reads the loop by double injection, and MP1 and MP2 are 100/4 um, which halves that load; the worst margin is 77.4 degrees at the CI corners and 72.9 at the crossings. Two other mends were tried on the extracted netlist with the devices edited, and set aside. The pair at 200/2 um gave at least 69.8 degrees, but its lower output resistance cut the loop gain below 1 kHz, and psrr_low fell to 60.3 dB at slow and 58.6 dB at sf_cold. C_c 25 % larger with R_z at 50 um gave 67 to 70 degrees at fast and the worst crossings and took 0.4 dB from psrr_low at slow, and larger squares do not fit the channel, whose height R_f sets.
 - **Low first-stage gain with L = 2 um in the input pair.** The pair's output conductance limited the gain. The pair is at L = 4 um now, and the open-loop gain is 74 to 76 dB over the corners.
 
 ## Whole circuit
