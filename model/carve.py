@@ -11,6 +11,7 @@ LEAF_PORTS = CHANNEL_PORTS + ("tap", "out")
 LEAVES = ("dac", "buffer", "filter", "bypass")
 PREFIXES = {"xdac_": "dac", "xbuffer_": "buffer", "xfilter_": "filter", "xbypass_": "bypass"}
 TAPS = 64
+WORD = re.compile(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+")  # a word, keeping quoted or braced expressions whole
 
 
 # NETLIST TEXT
@@ -56,7 +57,7 @@ def subcircuits(text):
 
 def words_of(line):
     """Whitespace-separated words, keeping quoted or braced expressions whole."""
-    return re.findall(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+", line)
+    return WORD.findall(line)
 
 
 def element_nodes(line):
@@ -327,7 +328,6 @@ OPEN_INPUT = "inn"
 PAIR_DEVICE = "nfet_01v8_lvt"
 INVERTING_HALF = ("out", "xbuffer_fold")      # gate, and drain or source
 NON_INVERTING_HALF = ("tap", "xbuffer_first")
-WORD = re.compile(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+")
 
 
 def statements(lines):
