@@ -16,20 +16,30 @@ WORD = re.compile(r"(?:'[^']*'|\{[^}]*\}|[^\s'{])+")  # a word, keeping quoted o
 
 # NETLIST TEXT
 
-def logical_lines(text):
-    """Lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
+def statements(lines):
+    """Physical line numbers of each statement, a '+' line with the statement it continues."""
+    groups = []
+    for number, raw in enumerate(lines):
         line = raw.strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not lines:
+            if not groups:
                 raise ModelError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
+            groups[-1].append(number)
         else:
-            lines.append(line)
-    return lines
+            groups.append([number])
+    return groups
+
+
+def statement_text(lines, group):
+    return " ".join([lines[group[0]].strip()] + [lines[number].strip()[1:].strip() for number in group[1:]])
+
+
+def logical_lines(text):
+    """Lines with '+' continuations joined and comments dropped."""
+    lines = text.splitlines()
+    return [statement_text(lines, group) for group in statements(lines)]
 
 
 def subcircuits(text):
@@ -328,26 +338,6 @@ OPEN_INPUT = "inn"
 PAIR_DEVICE = "nfet_01v8_lvt"
 INVERTING_HALF = ("out", "xbuffer_fold")      # gate, and drain or source
 NON_INVERTING_HALF = ("tap", "xbuffer_first")
-
-
-def statements(lines):
-    """Physical line numbers of each statement, a '+' line with the statement it continues."""
-    groups = []
-    for number, raw in enumerate(lines):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not groups:
-                raise ModelError("netlist starts with a continuation line")
-            groups[-1].append(number)
-        else:
-            groups.append([number])
-    return groups
-
-
-def statement_text(lines, group):
-    return " ".join([lines[group[0]].strip()] + [lines[number].strip()[1:].strip() for number in group[1:]])
 
 
 def replace_word(lines, group, index, new):
