@@ -231,6 +231,7 @@ $(PYTHON) doc/plots/plot_fast.py settle $(PLOT_RUNS)/nominal doc/plots/fast_sett
 $(PYTHON) doc/plots/plot_fast.py timing $(PLOT_RUNS)/nominal doc/plots/fast_timing.png
 $(PYTHON) doc/plots/plot_psrr.py $(PLOT_RUNS)/spectra doc/plots/psrr.png
 $(PYTHON) doc/plots/plot_noise.py $(PLOT_RUNS)/spectra doc/plots/noise.png
+$(PYTHON) doc/plots/plot_loop.py $(PLOT_RUNS)/stability doc/plots/loop_gain.png
 $(PYTHON) doc/plots/plot_lna.py $(PLOT_RUNS)/spectra doc/plots/lna.png
 $(PYTHON) doc/plots/plot_step_temperature.py $(PLOT_RUNS)/temperature doc/plots/step_temperature.png
 $(PYTHON) doc/plots/plot_aggressor.py build/aggressor_corners/spec/aggressor_both/tt doc/plots/aggressor.png
@@ -246,6 +247,7 @@ plots: netlists layout
 	signoff sim $(PLOT_CONFIG) psrr_sweep noise_density lna_sweep --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/spectra 2>&1 | tee $(PLOT_RUNS)/spectra.log
 	signoff sim $(PLOT_CONFIG) step_temperature --corner tt,slow,fast --at temp=$(PLOT_TEMPS) -j 2 --out $(PLOT_RUNS)/temperature 2>&1 | tee $(PLOT_RUNS)/temperature.log
 	signoff sim $(PLOT_CONFIG) dnl --corner tt -j 2 --out $(PLOT_RUNS)/dnl_mismatch 2>&1 | tee $(PLOT_RUNS)/dnl_mismatch.log
+	signoff sim $(PLOT_CONFIG) stability --corner tt,slow,fast -j 2 --out $(PLOT_RUNS)/stability 2>&1 | tee $(PLOT_RUNS)/stability.log
 	$(DRAW_PLOTS)
 
 # Redraws every picture from runs already made.

@@ -27,37 +27,37 @@ The figures below come from `.ci/run` (the tests, the own layout checks, then `s
 |---|---|---|---|---|---|
 | iref (uA) | extracted core, channels and decoupling | 5 to 20 | 9.657 | 6.978 | 13.14 |
 | iref_typical (uA) | extracted core, channels and decoupling | 9 to 11, at tt | 9.657 |  |  |
-| startup (us) | extracted core, channels and decoupling | at most 20 | 12.37 | 14.85 | 10.29 |
-| dnl (LSB) | extracted core, channels and decoupling | at most 0.5, 20 mismatch samples at tt | 0.03896 |  |  |
-| psrr (dB) | extracted core, channels and decoupling | at least 40 | 67.63 | 66.42 | 67.12 |
-| psrr_stretch (dB) | extracted core, channels and decoupling | at least 50, stretch | 67.63 | 66.42 | 67.12 |
-| noise (uVrms) | extracted core, channels and decoupling | at most 60 | 8.359 | 6.675 | 10.24 |
-| buffer_accuracy (mV) | extracted core, channels and decoupling | at most 10, at slow |  | 0.289 |  |
-| power (uW), A and B on, C off | extracted core, channels and decoupling | at most 300, at tt | 189.5 |  |  |
+| startup (us) | extracted core, channels and decoupling | at most 20 | 12.37 | 14.86 | 10.26 |
+| dnl (LSB) | extracted core, channels and decoupling | at most 0.5, 20 mismatch samples at tt | 0.03867 |  |  |
+| psrr (dB) | extracted core, channels and decoupling | at least 40 | 67.91 | 67.5 | 67.18 |
+| psrr_stretch (dB) | extracted core, channels and decoupling | at least 50, stretch | 67.91 | 67.5 | 67.18 |
+| noise (uVrms) | extracted core, channels and decoupling | at most 60 | 8.367 | 6.681 | 10.25 |
+| buffer_accuracy (mV) | extracted core, channels and decoupling | at most 10, at slow |  | 0.2914 |  |
+| power (uW), A and B on, C off | extracted core, channels and decoupling | at most 300, at tt | 189.3 |  |  |
 | lsb_typical (mV) | extracted core, channels and decoupling | 4.5 to 5.5, at tt | 4.826 |  |  |
-| gate_tracking (mV) | extracted core, channels and decoupling | at most 10 | 0.2375 | 0.2899 | 0.2951 |
-| buffer_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 83.01 | 87.72 | 74.17 |
-| model_agreement (mV) | model from leaf blocks against the extracted core, channels and decoupling | at most 2 | 0.04397 | 0.001941 | 0.002342 |
-| aggressor_disturb (uV) | extracted core, channels and decoupling, kit schematics of the counter and pin cells | at most 60, at tt | 1.68 |  |  |
-| fast_settle (us), fast pin high for 40 us | extracted core, channels and decoupling | at most 50 | 9.85 | 13.57 | 6.619 |
-| fast_exit_step (mV) | extracted core, channels and decoupling | at most 0.5 | 0.03544 | 0.04002 | 0.05069 |
-| fast_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 85 | 86.32 | 81.17 |
-| fast_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 15.8 | 17.31 | 14.24 |
-| fast_overshoot (%) | extracted core, channels and decoupling | at most 10 | 7.078 | 6.52 | 7.036 |
-| injector_residue (nA) | extracted core, channels and decoupling | at most 100 | 0.001189 | 0.001075 | 0.001692 |
-| power_three (uW), all three on | extracted core, channels and decoupling | at most 300, at tt | 262.9 |  |  |
-| psrr_low (dB), 1 kHz, codes 0, 32, 63 | extracted core, channels and decoupling | at least 60 | 64.02 | 61.48 | 64.93 |
-| off_current (nA) | extracted core, channels and decoupling | at most 100 | 1.877 | 1.477 | 15.77 |
+| gate_tracking (mV) | extracted core, channels and decoupling | at most 10 | 0.2413 | 0.2923 | 0.3592 |
+| buffer_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 81.82 | 78.46 | 77.41 |
+| model_agreement (mV) | model from leaf blocks against the extracted core, channels and decoupling | at most 2 | 0.04397 | 0.001941 | 0.002343 |
+| aggressor_disturb (uV) | extracted core, channels and decoupling, kit schematics of the counter and pin cells | at most 60, at tt | 1.695 |  |  |
+| fast_settle (us), fast pin high for 40 us | extracted core, channels and decoupling | at most 50 | 9.794 | 13.43 | 6.579 |
+| fast_exit_step (mV) | extracted core, channels and decoupling | at most 0.5 | 0.02951 | 0.04063 | 0.0434 |
+| fast_phase_margin (deg) | extracted core, channels and decoupling | at least 60 | 77.9 | 72.45 | 76.59 |
+| fast_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 17.1 | 19.36 | 16.49 |
+| fast_overshoot (%) | extracted core, channels and decoupling | at most 10 | 5.054 | 6.738 | 5.187 |
+| injector_residue (nA) | extracted core, channels and decoupling | at most 100 | 0.001189 | 0.0009575 | 0.001696 |
+| power_three (uW), all three on | extracted core, channels and decoupling | at most 300, at tt | 262.6 |  |  |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | extracted core, channels and decoupling | at least 60 | 63.98 | 61.61 | 64.88 |
+| off_current (nA) | extracted core, channels and decoupling | at most 100 | 1.875 | 1.476 | 15.29 |
 | off_gate (mV) | extracted core, channels and decoupling | at most 5 | 0.01445 | 0.0139 | 0.0143 |
-| cross_disturb (mV) | extracted core, channels and decoupling | at most 1 | 0.05147 | 0.02512 | 0.08588 |
-| buffer_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 10.57 | 12.93 | 8.829 |
-| buffer_overshoot (%) | extracted core, channels and decoupling | at most 10 | 1.793 | 2.303 | 1.748 |
-| gate_settle (us) | extracted core, channels and decoupling | at most 1500 | 908.7 | 1167.8 | 679.6 |
-| step_mismatch (%), worst of three pairs | extracted core, channels and decoupling | at most 2, 20 mismatch samples at tt | 1.153 |  |  |
-| buffer_offset (mV) | extracted core, channels and decoupling | at most 10, 20 mismatch samples at tt | 2.124 |  |  |
-| model_rejection (dB) | model from leaf blocks against the extracted core, channels and decoupling | at most 3 | 0.1519 | 0.2692 | 0.163 |
-| model_noise (%) | model from leaf blocks against the extracted core, channels and decoupling | at most 20 | 0.1555 | 0.1049 | 0.1712 |
-| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.2468 | 0.3957 | 0.2322 |
+| cross_disturb (mV) | extracted core, channels and decoupling | at most 1 | 0.05147 | 0.02517 | 0.08587 |
+| buffer_gain_margin (dB) | extracted core, channels and decoupling | at least 6 | 11.36 | 13.94 | 10.55 |
+| buffer_overshoot (%) | extracted core, channels and decoupling | at most 10 | 0.8842 | 2.565 | 0.8095 |
+| gate_settle (us) | extracted core, channels and decoupling | at most 1500 | 908.1 | 1167.3 | 679.9 |
+| step_mismatch (%), worst of three pairs | extracted core, channels and decoupling | at most 2, 20 mismatch samples at tt | 1.053 |  |  |
+| buffer_offset (mV) | extracted core, channels and decoupling | at most 10, 20 mismatch samples at tt | 3.461 |  |  |
+| model_rejection (dB) | model from leaf blocks against the extracted core, channels and decoupling | at most 3 | 0.1397 | 0.2652 | 0.1473 |
+| model_noise (%) | model from leaf blocks against the extracted core, channels and decoupling | at most 20 | 0.1549 | 0.1043 | 0.1701 |
+| channel_accuracy (mV) | extracted channel alone | at most 10 | 0.2505 | 0.3917 | 0.2874 |
 | core_iref (uA) | extracted core alone | 5 to 20 | 9.657 | 6.977 | 13.14 |
 | core_spread (%) | extracted core alone | at most 1 | 0.01356 | 0.1605 | 0.07706 |
 | decap_ibias (pF) | extracted decoupling cell alone | at least 9.5 | 11.87 | 13.27 | 10.55 |
@@ -80,20 +80,20 @@ Every planted fault but one was caught in the same run:
 
 The one miss is `fast_bypass_gates_open`, which leaves both gates of the bypass switch unconnected in the channel's layout script. ngspice finds the floating gate net singular, the fast bench's normal-mode operating point fails, and the bench refuses the run at every corner. signoff counts a refused run as a crash, not a catch, so the case stays in as planted and is listed in `signoff/pending`, and `signoff/lerbias.toml` therefore ends SIGNOFF OPEN rather than PASS. The bypass's input cut, a well-defined circuit, is caught.
 
-The fast-start mode settles every gate within half an LSB in 9.85 / 13.57 / 6.62 us at tt / slow / fast (fast_settle, the enable at code 63 with the reference off before, the slowest of the three events), against 680 to 1168 us in normal mode (gate_settle). The model predicts each settling time from its leaf blocks (R_f and C_f from the filter, the bypass's resistance from its own leaf, the buffer's sink current and bias node, and the core's start-up), and `make model-settle` or `python3 -m model.report settle RUN` sets it beside the transistors'. In the CI run:
+The fast-start mode settles every gate within half an LSB in 9.79 / 13.43 / 6.58 us at tt / slow / fast (fast_settle, the enable at code 63 with the reference off before, the slowest of the three events), against 680 to 1167 us in normal mode (gate_settle). The model predicts each settling time from its leaf blocks (R_f and C_f from the filter, the bypass's resistance from its own leaf, the buffer's sink current and bias node, and the core's start-up), and `make model-settle` or `python3 -m model.report settle RUN` sets it beside the transistors'. In the CI run:
 
 | event | tt: model / transistors (us) | slow | fast |
 |---|---|---|---|
-| normal mode, power-up at code 0 | 927.2 / 908.7 | 1186.8 / 1167.8 | 703.6 / 679.6 |
-| normal mode, code 0 to 63 | 820.1 / 819.9 | 981.2 / 981.0 | 664.1 / 664.1 |
-| normal mode, code 63 to 0 | 820.1 / 816.5 | 981.2 / 977.2 | 664.1 / 662.7 |
-| fast mode, enable at code 63 | 9.48 / 9.85 | 12.55 / 13.57 | 6.31 / 6.62 |
-| fast mode, code 0 to 63 | 2.02 / 2.06 | 2.94 / 3.06 | 1.58 / 1.62 |
-| fast mode, code 63 to 0 | 2.15 / 2.18 | 2.67 / 3.90 | 1.70 / 1.59 |
+| normal mode, power-up at code 0 | 927.1 / 908.1 | 1186.8 / 1167.3 | 703.5 / 679.9 |
+| normal mode, code 0 to 63 | 820.1 / 820.0 | 981.2 / 978.9 | 664.1 / 664.1 |
+| normal mode, code 63 to 0 | 820.1 / 816.4 | 981.2 / 997.6 | 664.1 / 662.2 |
+| fast mode, enable at code 63 | 9.48 / 9.79 | 12.55 / 13.43 | 6.31 / 6.58 |
+| fast mode, code 0 to 63 | 2.02 / 2.00 | 2.94 / 2.95 | 1.58 / 1.58 |
+| fast mode, code 63 to 0 | 2.15 / 2.10 | 2.67 / 3.72 | 1.70 / 1.52 |
 
-The model is within 8 % of the transistors everywhere but the fast-mode fall at slow (0.69), where the follower's large-signal recovery through its Miller capacitor, which the model leaves out, holds the gate for about a microsecond. The gate moves at most 0.051 mV when a fast pin falls (fast_exit_step), and VDD's current with every fast pin high equals that with every pin low within 3 nA (147.14 uA at tt, three channels at code 63). A disabled gate with its fast pin low now sits 14 uV above VSS at tt (off_gate, below 1 uV before the bypass). That is 3.6 pA through R_f to the held-low buffer output, which we take to be the leakage of MSP's junctions to its n-well at VDD; it was not separated. With the fast pin high the bypass shorts R_f, and a disabled gate sits 0.07 uV above VSS.
+The model is within 7 % of the transistors everywhere but the fast-mode falls at slow (0.72) and fast (1.12). At slow the follower's large-signal recovery through its Miller capacitor, which the model leaves out, holds the gate for about a microsecond; at fast the transistors settle sooner than the model's RC tail, which was not separated. The gate moves at most 0.043 mV when a fast pin falls (fast_exit_step), and VDD's current with every fast pin high equals that with every pin low within 10 nA (147.03 uA at tt, three channels at code 63). A disabled gate with its fast pin low now sits 14 uV above VSS at tt (off_gate, below 1 uV before the bypass). That is 3.6 pA through R_f to the held-low buffer output, which we take to be the leakage of MSP's junctions to its n-well at VDD; it was not separated. With the fast pin high the bypass shorts R_f, and a disabled gate sits 0.07 uV above VSS.
 
-The timing of the mode at the enable (hold the fast pin high for 40 us from the enable's rise or the code change, then take it low) and the settling in both modes after full-scale code steps, from `signoff sim doc/plots/plots.toml settle fast --corner tt` on commit 257e32b (the circuit of the CI run, extracted), run folder `build/plots/nominal`:
+The timing of the mode at the enable (hold the fast pin high for 40 us from the enable's rise or the code change, then take it low) and the settling in both modes after full-scale code steps, from `signoff sim doc/plots/plots.toml settle fast --samples 0 --corner tt` on commit 3d75706 (the circuit of the CI run, extracted), run folder `build/plots/nominal`:
 
 ![enable, fast pin and gate at the enable event](doc/plots/fast_timing.png)
 
@@ -101,28 +101,28 @@ The timing of the mode at the enable (hold the fast pin high for 40 us from the 
 
 | supply current, three channels at code 63 (uA) | tt | slow | fast |
 |---|---|---|---|
-| every fast pin high | 147.14 | 105.63 | 200.94 |
-| every fast pin low | 147.14 | 105.63 | 200.94 |
+| every fast pin high | 147.03 | 105.55 | 200.80 |
+| every fast pin low | 147.03 | 105.54 | 200.79 |
 
 Supply rejection below 10 kHz falls with the code, because the gate then follows the string current's own supply sensitivity through the string. MN2's drain is now held by an NMOS cascode (design review R33), and psrr_low holds the rejection at 1 kHz to 60 dB at codes 0, 32 and 63 on every enabled gate; the 100 Hz figure is printed beside it (CI run, every gate within 0.03 dB):
 
 | code | 100 Hz tt / slow / fast (dB) | 1 kHz tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 69.2 / 64.7 / 70.7 | 67.4 / 65.2 / 68.3 |
-| 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
-| 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
+| 0 | 69.2 / 64.7 / 70.6 | 67.1 / 65.0 / 67.8 |
+| 32 | 66.4 / 62.1 / 67.9 | 65.4 / 63.2 / 66.3 |
+| 63 | 64.3 / 60.1 / 65.9 | 64.0 / 61.6 / 64.9 |
 
-Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt. The fast-start bypass, open with its fast pin low, costs 0.5 to 0.7 dB of psrr_low (64.72 / 61.98 / 65.65 dB before it) and 0.4 to 1.5 dB of the 1 MHz rejection (68.84 / 66.85 / 68.58 dB before it), through MSP's overlap and junctions to VDD (design review R41). Above about 10 MHz the same path holds the rejection near 77 dB, where it rose to about 90 dB at 100 MHz before (datasheet, Supply rejection).
+Before the cascode, code 63 gave 35.6 dB at 100 Hz and 38.8 dB at 1 kHz at tt. When the fast-start bypass was added, open with its fast pin low, it took 0.5 to 0.7 dB from psrr_low and 0.4 to 1.5 dB from the 1 MHz rejection, through MSP's overlap and junctions to VDD (design review R41). Above about 10 MHz the same path holds the rejection near 78 dB, where it rose to about 90 dB at 100 MHz before (datasheet, Supply rejection).
 
 `make model-fault` plants the R_s fault in the core's layout script in a copy of the tree and runs the model there, with its reference block simulated from the faulted core's extraction (commit aee0835, whose reference differs from the CI run's in the start-up sense alone): the model's step moves from 4.825 mV to 10.81 mV at tt with I_ref at 21.64 uA, and the model still agrees with the transistors within 0.0022 mV, 0.36 dB and 0.07%. The drawn core covers 48,145 um2 and the drawn channel 47,059 um2, each under its 50,000 um2 aim, and the decoupling cell 5,844 um2.
 
-In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.68 uV at tt in CI (1.47 uV before the fast-start bypass, 10.16 uV before the reference's cascode); we take the drop from 10.16 uV to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1606 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
+In the aggressor bench the product's error (channel A's gate pin against the LNA stub's own VSS, against the same copy on ideal grids) was 1.70 uV at tt in CI (1.47 uV before the fast-start bypass, 10.16 uV before the reference's cascode); we take the drop from 10.16 uV to come from the cascoded reference following the sag of its own supply far less, which was not separated. The alternative that the specification describes, the same channel beside the reference with its gate pin wired to the stub, was off by 2.70 mV (static -1.19 mV, the ground difference between the places), 1591 times more. These two are printed figures, not rows. `make aggressor-corners` now runs all three channels in each copy, but it was not rerun with channel C. The figures from its last run, with two channels, were 18.5, 15.1 and 28.0 uV for the product at tt, slow and fast and 4.20, 2.69 and 6.86 mV for the alternative (tt and fast on commit f6ca21f, slow rerun alone on 9719809). The datasheet gives the whole table and what the bench leaves out.
 
-The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the enable low-time sweep (all but its 1 ms point at fast, which had not ended) were rerun outside CI on the circuit of the CI run (commit b52eeff, the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.5 uW at hot_low and 319.2 uW at res_low_ss with all three channels on. psrr_low was met at every crossing, at 60.7 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.31% (sf_cold and cold_high). With the bypass added, the psrr, fast and stability benches were run again at the eight crossings (commit cb8ff05): every fast row was met (fast_settle at most 12.4 us, fast_overshoot at most 8.84 % at sf_cold, fast-mode phase margin at least 78.4 degrees), and psrr_low fell to 60.37 dB at sf_cold. The other benches were not rerun at the crossings with the bypass.
+The crossings of process, supply, temperature and passives, the nominal DNL at slow, fast and the crossings, the model at two crossings, and the fast bench at the crossings were rerun outside CI on commit 3d75706, the circuit of the CI run (the core, channels and decoupling extracted), and are recorded in `doc/crossings.md`. Every row was met there, apart from three rows that are held at tt only: iref_typical and lsb_typical, which follow the reference by design, and power_three, which reaches 321.1 uW at hot_low and 319.0 uW at res_low_ss with all three channels on. The follower's phase margin by double injection was at least 72.9 degrees (hot_low) with the fast pin low and 70.7 degrees (fs_cold) with it high. psrr_low was met at every crossing, at 60.44 dB at worst (sf_cold, code 63), and the worst step mismatch over the three pairs was 1.47% (cold_high). The enable low-time sweep in the same record is from commit b52eeff, before the bypass and the narrower input pair, and was not rerun.
 
 `signoff/pending` holds the six 'tool:' rows for the capm.10 and antenna rules that signoff's DRC leaves out, two for each drawn cell, and the listed miss of the planted case `fast_bypass_gates_open`. Every row of the specification and every row of our own is met, and every part of the specification is built.
 
-The rows read on mismatch samples moved when the bypass was added (step_mismatch 0.8766 to 1.153 %, buffer_offset 1.885 to 2.124 mV, dnl 0.03956 to 0.03896 LSB, 20 samples at tt each). The bypass is open in those benches, and we take the move to come from the samples being drawn afresh over a netlist with more devices; this was not separated.
+buffer_offset rose from 2.124 to 3.461 mV (worst of 20 samples at tt) when the follower's input pair was narrowed from 200/4 to 100/4 um for its phase margin. Halving the pair's area alone would give a factor of 1.41; the rest we take to be the samples drawn afresh over a changed netlist, which was not separated. step_mismatch (1.053 %) and dnl (0.03867 LSB) moved by less than a tenth.
 
 ## Setting up and running
 
@@ -176,7 +176,11 @@ Most benches instantiate the whole circuit (`benches/harness.spice`). Stability 
 
 The stability bench opens the follower's loop at its inverting input. No source can be inserted inside the drawn channel, so `benches/stability.py` writes a bench copy of the extracted channel, lerbias_channel_open, in which the gates of the inverting half of the input pair (the nfet_01v8_lvt fingers with their gate on out and their drain or source on xbuffer_fold) move to a new pin inn, and out becomes a pin too. It refuses a netlist where no such finger is found, or where their total width differs from the other half's (gate on tap, drain or source on xbuffer_first). The deck joins inn to out again through a series voltage source, with a shunt current source on out, and the loop gain follows from Tian's double injection: T_v = -v(out) / v(inn) with 1 V in series, T_i = i_x / i_y with 1 A into out, where i_y flows from out into inn, and T = (T_v T_i - 1) / (T_v + T_i + 2). The phase margin is read at the first unity crossing, the gain margin wherever the phase passes 180 degrees above it, and the sweep stops at 100 MHz.
 
-A loop gain read from the closed-loop response, T = H / (1 - H) with H = v(out) / v(tap) under a test current into the string top, misses the load of MP1's gates, about 2.2 pF. When the signal comes from the tap, the pair's tail bootstraps them, and that method read 74 degrees at the fast corner and code 0 where the double injection reads 56. It is still run for the peaking and for the check that the output follows the tap, and its phase margin is printed as closed_loop_phase_margin_deg. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot, and a 0.2 mV step in series with the inverting input at code 0 gives inn_step_overshoot_pct, which is printed only.
+A loop gain read from the closed-loop response, T = H / (1 - H) with H = v(out) / v(tap) under a test current into the string top, leaves out the load of MP1's gates, because a signal that enters at the tap moves the pair's tail with it and bootstraps them. That reading is still made, for the peaking and for the check that the output follows the tap, and its phase margin is printed as closed_loop_phase_margin_deg: in the CI run it gives 96.7, 99.6 and 89.2 degrees at the worst code at tt, slow and fast, where the double injection gives 81.8, 78.5 and 77.4. A 0.5 uA step into the string top at codes 0 and 63 gives the overshoot, and a 0.2 mV step in series with the inverting input at code 0 gives inn_step_overshoot_pct, which is printed only.
+
+The loop gain in normal mode at codes 0, 32 and 63, from `signoff sim doc/plots/plots.toml stability --corner tt,slow,fast` on commit 3d75706 (the circuit of the CI run, extracted), run folder `build/plots/stability`:
+
+![follower loop gain, magnitude and phase](doc/plots/loop_gain.png)
 
 The dnl bench steps the code in a transient rather than a .dc sweep. In the HSPICE compatibility mode that signoff sets for the kit, every .dc point of this circuit restarted with gmin stepping and took about 4 s, while the staircase takes about 70 s for all 64 codes. The measurement checks that each level has settled within 1% of an LSB before it is used.
 

@@ -11,8 +11,9 @@ The runs behind this sheet:
 | run | what it gives | made by |
 |---|---|---|
 | CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit 711366c, 2026-12-21 |
-| fast | the fast-start pictures: the enable timing and settling in both modes at tt | `signoff sim doc/plots/plots.toml settle fast --corner tt` on commit 257e32b (the circuit of the CI run, core, channels and decoupling extracted), into `build/plots/nominal/` |
-| spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit cb8ff05, the circuit of the CI run with the fast-start bypass, into `build/plots/spectra/` |
+| fast | the fast-start pictures: the enable timing and settling in both modes at tt | `signoff sim doc/plots/plots.toml settle fast --samples 0 --corner tt` on commit 3d75706 (the circuit of the CI run, core, channels and decoupling extracted), into `build/plots/nominal/` |
+| spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit 3d75706, the circuit of the CI run, into `build/plots/spectra/` |
+| stability | the follower's loop gain against frequency | `signoff sim doc/plots/plots.toml stability --corner tt,slow,fast` (the stability step of `make plots`) on commit 3d75706, the circuit of the CI run, into `build/plots/stability/` |
 | plots | gate against code, DNL, settling, step against temperature, LNA stub current and gm | `make plots` on commit fe9b43d, the reference before R33 with the reference and mirror as schematic, into `build/plots/`; the step-against-temperature sweep rerun on commit f3f250d after its deck gained channel C |
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |
@@ -64,37 +65,37 @@ Every row of the specification and every row of our own, from the CI run. The wo
 |---|---|---|---|---|
 | iref (uA) | 5 to 20 | 9.657 | 6.978 | extracted core, channels and decoupling |
 | iref_typical (uA) | 9 to 11, at tt | 9.657 | 9.657 | extracted core, channels and decoupling |
-| startup (us) | at most 20 | 12.37 | 14.85 | extracted core, channels and decoupling |
-| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.03896 | 0.03896 | extracted core, channels and decoupling |
-| psrr (dB) | at least 40 | 67.63 | 66.42 | extracted core, channels and decoupling |
-| psrr_stretch (dB) | at least 50, stretch | 67.63 | 66.42 | extracted core, channels and decoupling |
-| noise (uVrms) | at most 60 | 8.359 | 10.24 | extracted core, channels and decoupling |
-| buffer_accuracy (mV) | at most 10, at slow |  | 0.289 | extracted core, channels and decoupling |
-| power (uW), A and B on, C off | at most 300, at tt | 189.5 | 189.5 | extracted core, channels and decoupling |
+| startup (us) | at most 20 | 12.37 | 14.86 | extracted core, channels and decoupling |
+| dnl (LSB) | at most 0.5, 20 mismatch samples at tt | 0.03867 | 0.03867 | extracted core, channels and decoupling |
+| psrr (dB) | at least 40 | 67.91 | 67.18 | extracted core, channels and decoupling |
+| psrr_stretch (dB) | at least 50, stretch | 67.91 | 67.18 | extracted core, channels and decoupling |
+| noise (uVrms) | at most 60 | 8.367 | 10.25 | extracted core, channels and decoupling |
+| buffer_accuracy (mV) | at most 10, at slow |  | 0.2914 | extracted core, channels and decoupling |
+| power (uW), A and B on, C off | at most 300, at tt | 189.3 | 189.3 | extracted core, channels and decoupling |
 | lsb_typical (mV) | 4.5 to 5.5, at tt | 4.826 | 4.826 | extracted core, channels and decoupling |
-| gate_tracking (mV) | at most 10 | 0.2375 | 0.2951 | extracted core, channels and decoupling |
-| buffer_phase_margin (deg) | at least 60 | 83.01 | 74.17 | extracted core, channels and decoupling |
+| gate_tracking (mV) | at most 10 | 0.2413 | 0.3592 | extracted core, channels and decoupling |
+| buffer_phase_margin (deg) | at least 60 | 81.82 | 77.41 | extracted core, channels and decoupling |
 | model_agreement (mV) | at most 2 | 0.04397 | 0.04397 | model from leaf blocks against the extracted core, channels and decoupling |
-| aggressor_disturb (uV) | at most 60, at tt | 1.68 | 1.68 | extracted core, channels and decoupling, kit schematics of the counter and pin cells |
-| fast_settle (us), fast pin high for 40 us | at most 50 | 9.85 | 13.57 | extracted core, channels and decoupling |
-| fast_exit_step (mV) | at most 0.5 | 0.03544 | 0.05069 | extracted core, channels and decoupling |
-| fast_phase_margin (deg) | at least 60 | 85 | 81.17 | extracted core, channels and decoupling |
-| fast_gain_margin (dB) | at least 6 | 15.8 | 14.24 | extracted core, channels and decoupling |
-| fast_overshoot (%) | at most 10 | 7.078 | 7.078 | extracted core, channels and decoupling |
-| injector_residue (nA) | at most 100 | 0.001189 | 0.001692 | extracted core, channels and decoupling |
-| power_three (uW), all three on | at most 300, at tt | 262.9 | 262.9 | extracted core, channels and decoupling |
-| psrr_low (dB), 1 kHz, codes 0, 32, 63 | at least 60 | 64.02 | 61.48 | extracted core, channels and decoupling |
-| off_current (nA) | at most 100 | 1.877 | 15.77 | extracted core, channels and decoupling |
+| aggressor_disturb (uV) | at most 60, at tt | 1.695 | 1.695 | extracted core, channels and decoupling, kit schematics of the counter and pin cells |
+| fast_settle (us), fast pin high for 40 us | at most 50 | 9.794 | 13.43 | extracted core, channels and decoupling |
+| fast_exit_step (mV) | at most 0.5 | 0.02951 | 0.0434 | extracted core, channels and decoupling |
+| fast_phase_margin (deg) | at least 60 | 77.9 | 72.45 | extracted core, channels and decoupling |
+| fast_gain_margin (dB) | at least 6 | 17.1 | 16.49 | extracted core, channels and decoupling |
+| fast_overshoot (%) | at most 10 | 5.054 | 6.738 | extracted core, channels and decoupling |
+| injector_residue (nA) | at most 100 | 0.001189 | 0.001696 | extracted core, channels and decoupling |
+| power_three (uW), all three on | at most 300, at tt | 262.6 | 262.6 | extracted core, channels and decoupling |
+| psrr_low (dB), 1 kHz, codes 0, 32, 63 | at least 60 | 63.98 | 61.61 | extracted core, channels and decoupling |
+| off_current (nA) | at most 100 | 1.875 | 15.29 | extracted core, channels and decoupling |
 | off_gate (mV) | at most 5 | 0.01445 | 0.01445 | extracted core, channels and decoupling |
-| cross_disturb (mV) | at most 1 | 0.05147 | 0.08588 | extracted core, channels and decoupling |
-| buffer_gain_margin (dB) | at least 6 | 10.57 | 8.829 | extracted core, channels and decoupling |
-| buffer_overshoot (%) | at most 10 | 1.793 | 2.303 | extracted core, channels and decoupling |
-| gate_settle (us) | at most 1500 | 908.7 | 1167.8 | extracted core, channels and decoupling |
-| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 1.153 | 1.153 | extracted core, channels and decoupling |
-| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 2.124 | 2.124 | extracted core, channels and decoupling |
-| model_rejection (dB) | at most 3 | 0.1519 | 0.2692 | model from leaf blocks against the extracted core, channels and decoupling |
-| model_noise (%) | at most 20 | 0.1555 | 0.1712 | model from leaf blocks against the extracted core, channels and decoupling |
-| channel_accuracy (mV) | at most 10 | 0.2468 | 0.3957 | extracted channel alone |
+| cross_disturb (mV) | at most 1 | 0.05147 | 0.08587 | extracted core, channels and decoupling |
+| buffer_gain_margin (dB) | at least 6 | 11.36 | 10.55 | extracted core, channels and decoupling |
+| buffer_overshoot (%) | at most 10 | 0.8842 | 2.565 | extracted core, channels and decoupling |
+| gate_settle (us) | at most 1500 | 908.1 | 1167.3 | extracted core, channels and decoupling |
+| step_mismatch (%), worst of three pairs | at most 2, 20 mismatch samples at tt | 1.053 | 1.053 | extracted core, channels and decoupling |
+| buffer_offset (mV) | at most 10, 20 mismatch samples at tt | 3.461 | 3.461 | extracted core, channels and decoupling |
+| model_rejection (dB) | at most 3 | 0.1397 | 0.2652 | model from leaf blocks against the extracted core, channels and decoupling |
+| model_noise (%) | at most 20 | 0.1549 | 0.1701 | model from leaf blocks against the extracted core, channels and decoupling |
+| channel_accuracy (mV) | at most 10 | 0.2505 | 0.3917 | extracted channel alone |
 | core_iref (uA) | 5 to 20 | 9.657 | 6.977 | extracted core alone |
 | core_spread (%) | at most 1 | 0.01356 | 0.1605 | extracted core alone |
 | decap_ibias (pF) | at least 9.5 | 11.87 | 10.55 | extracted decoupling cell alone |
@@ -179,20 +180,20 @@ Supply rejection is taken from VDD to each gate pin, with the core on the same s
 
 | frequency | tt | slow | fast | source |
 |---|---|---|---|---|
-| 1 kHz, mid code | 65.5 dB | 63.2 dB | 66.5 dB | extraction, CI (psrr bench at code 32) |
-| 1 kHz, worst of codes 0, 32 and 63 | 64.0 dB | 61.5 dB | 64.9 dB | extraction, CI (psrr_low row, at least 60 dB) |
-| 1 MHz, mid code | 67.6 dB | 66.4 dB | 67.1 dB | extraction, CI (psrr row, at least 40 dB) |
-| 100 MHz, mid code | 77.0 dB | 77.5 dB | 76.6 dB | extraction, psrr_sweep (spectra run) |
+| 1 kHz, mid code | 65.4 dB | 63.2 dB | 66.3 dB | extraction, CI (psrr bench at code 32) |
+| 1 kHz, worst of codes 0, 32 and 63 | 64.0 dB | 61.6 dB | 64.9 dB | extraction, CI (psrr_low row, at least 60 dB) |
+| 1 MHz, mid code | 67.9 dB | 67.5 dB | 67.2 dB | extraction, CI (psrr row, at least 40 dB) |
+| 100 MHz, mid code | 78.1 dB | 78.6 dB | 77.6 dB | extraction, psrr_sweep (spectra run) |
 
 Below about 20 kHz the gate follows the string current's own supply sensitivity and the buffer's, and the R_f C_f pole has not yet started to help. Tap k moves by the current error times (k R_unit + 1/gm_replica), so the rejection at low frequency falls with the code. MN2's drain is held by an NMOS cascode, and I_ref moves by 0.08, 0.15 and 0.06 %/V at tt, slow and fast (the model's reference block, outputs at their operating voltages, the enables on the supply), against 4.6 %/V before the cascode. The psrr bench reads every enabled gate at codes 0, 32 and 63 (CI run, the three gates within 0.03 dB):
 
 | code | 100 Hz, tt / slow / fast (dB) | 1 kHz, tt / slow / fast (dB) |
 |---|---|---|
-| 0 | 69.2 / 64.7 / 70.7 | 67.4 / 65.2 / 68.3 |
-| 32 | 66.4 / 62.0 / 67.9 | 65.5 / 63.2 / 66.5 |
-| 63 | 64.2 / 60.0 / 65.9 | 64.1 / 61.5 / 65.0 |
+| 0 | 69.2 / 64.7 / 70.6 | 67.1 / 65.0 / 67.8 |
+| 32 | 66.4 / 62.1 / 67.9 | 65.4 / 63.2 / 66.3 |
+| 63 | 64.3 / 60.1 / 65.9 | 64.0 / 61.6 / 64.9 |
 
-psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.37 dB (sf_cold, with the bypass, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.0 dB at slow and as little as 58.7 dB at the crossings (sf_cold). The open fast-start bypass costs 0.5 to 0.7 dB at 1 kHz and 0.4 to 1.5 dB at 1 MHz against the CI run before it (64.7 / 62.0 / 65.6 dB and 68.8 / 66.9 / 68.6 dB), through MSP's overlap and junctions to VDD. The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks, the filter with the open bypass across it, within 0.27 dB at 1 kHz and 1 MHz (model_rejection). Above the follower's crossing the rejection rises to a peak of 81 to 87 dB between 2.5 and 5 MHz and then settles at about 77 dB up to 100 MHz. We take that floor to be the open bypass: the current that VDD couples through MSP's junctions and overlap into the switch's inner node has no path but RB into C_f, so the gate sees VDD as through about 5.6 fF against 40 pF (the ratio that 77 dB gives), whatever RB is. The terms were not separated. Before the bypass the rejection reached about 90 dB at 100 MHz. A switch PMOS in its own n-well tied to its source (the buffer output) instead of VDD would remove the junction part; it was simulated on the schematic (1.4 dB better at 1 MHz and 0.4 dB at 1 kHz at slow) but not drawn.
+psrr_low holds the 1 kHz column to 60 dB at every corner, and the crossings give at least 60.44 dB (sf_cold, `doc/crossings.md`). At 100 Hz, which no row holds, code 63 gives 60.1 dB at slow and as little as 58.8 dB at the crossings (sf_cold). When the fast-start bypass was added, open, it took 0.5 to 0.7 dB at 1 kHz and 0.4 to 1.5 dB at 1 MHz, through MSP's overlap and junctions to VDD. The terms behind the lower 100 Hz figure were not separated. The model predicts the rejection from its leaf blocks, the filter with the open bypass across it, within 0.27 dB at 1 kHz and 1 MHz (model_rejection). Near the follower's crossing the rejection rises to a peak of 78 to 84 dB between 2.5 and 4.5 MHz, falls to 70 to 72 dB near 10 MHz and then settles at about 78 dB at 100 MHz. We take that floor to be the open bypass: the current that VDD couples through MSP's junctions and overlap into the switch's inner node has no path but RB into C_f, so the gate sees VDD as through about 5 fF against 40 pF (the ratio that 78 dB gives), whatever RB is. The terms were not separated. Before the bypass the rejection reached about 90 dB at 100 MHz. A switch PMOS in its own n-well tied to its source (the buffer output) instead of VDD would remove the junction part; it was simulated on the schematic (1.4 dB better at 1 MHz and 0.4 dB at 1 kHz at slow) but not drawn.
 
 ## Noise
 
@@ -202,7 +203,7 @@ Noise is estimated by .noise at mid code on the three gate pins from 1 kHz to 10
 
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
-| integrated, 1 kHz to 10 MHz (uVrms) | 8.36 | 6.68 | 10.24 | extraction, CI (noise row, at most 60), fast pins low |
+| integrated, 1 kHz to 10 MHz (uVrms) | 8.37 | 6.68 | 10.25 | extraction, CI (noise row, at most 60), fast pins low |
 | density at 1 kHz (nV/rtHz) | 244 | 205 | 279 | extraction, noise_density (spectra run) |
 
 The model splits the total by source at mid code, from its leaf blocks (`make model-report` on commit 1bccf3c, before the reference's cascode, model figures):
@@ -219,6 +220,25 @@ The model splits the total by source at mid code, from its leaf blocks (`make mo
 The model's total lies within 0.17% of the transistors' at every corner (model_noise, CI run).
 
 The filter resistor sets the floor. The reference and mirror arrive with a gain that grows with the code, as dI (code R_unit + 1/gm_replica).
+
+## Follower stability
+
+The follower is a two-stage Miller amplifier: an nfet_01v8_lvt input pair (W 100, L 4 each) on a pfet_01v8_lvt mirror load, a pfet_01v8_lvt common-source output stage with a 15 uA sink, and C_c of 5 pF (two stacked MIM squares) behind a res_high_po nulling resistor. Its output drives R_f, or the bypass while the fast pin is high, and its own inverting input. That input's gate capacitance is the largest load at the crossing, which is why the pair is no wider than 100 um.
+
+The stability bench opens the loop at the gates of the inverting input, in a copy of the extracted channel, and reads it by double injection (README, Benches). A loop gain taken from the closed-loop response reads 12 to 21 degrees more, because a signal that enters at the tap moves the pair's tail and bootstraps those gates.
+
+![loop gain of the follower at codes 0, 32 and 63](plots/loop_gain.png)
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| phase margin, worst of codes 0, 32 and 63 (deg) | 81.8 | 78.5 | 77.4 | CI, stability bench |
+| gain margin (dB) | 11.4 | 13.9 | 10.6 | CI, stability bench |
+| overshoot after a 0.5 uA step into the string top, codes 0 and 63 (%) | 0.88 | 2.57 | 0.81 | CI, stability bench |
+| phase margin, fast pin high (deg) | 77.9 | 72.4 | 76.6 | CI, stability bench |
+| gain margin, fast pin high (dB) | 17.1 | 19.4 | 16.5 | CI, stability bench |
+| overshoot, fast pin high (%) | 5.1 | 6.7 | 5.2 | CI, stability bench |
+
+At the eight crossings of `doc/crossings.md` the phase margin is at least 72.9 degrees (hot_low), and at least 70.7 degrees with the fast pin high (fs_cold).
 
 ## Settling
 
@@ -245,20 +265,17 @@ While a channel's fast pin is high, lerbias_bypass closes a complementary low-th
 | figure | tt | slow | fast | source |
 |---|---|---|---|---|
 | hold time of the fast pin (us) | 40 | 40 | 40 | the fast bench's timing, and the fast_settle row's condition |
-| settling after the enable at code 63, reference off before (us) | 9.85 | 13.57 | 6.62 | CI, fast bench |
+| settling after the enable at code 63, reference off before (us) | 9.79 | 13.43 | 6.58 | CI, fast bench |
 | the same, model (us) | 9.48 | 12.55 | 6.31 | CI, model bench |
-| settling after code 0 to 63 (us) | 2.06 | 3.06 | 1.62 | CI, fast bench |
+| settling after code 0 to 63 (us) | 2.00 | 2.95 | 1.58 | CI, fast bench |
 | the same, model (us) | 2.02 | 2.94 | 1.58 | CI, model bench |
-| settling after code 63 to 0 (us) | 2.18 | 3.90 | 1.59 | CI, fast bench |
+| settling after code 63 to 0 (us) | 2.10 | 3.72 | 1.52 | CI, fast bench |
 | the same, model (us) | 2.15 | 2.67 | 1.70 | CI, model bench |
-| gate's move when the fast pin falls, worst event (mV) | 0.035 | 0.040 | 0.051 | CI, fast bench |
+| gate's move when the fast pin falls, worst event (mV) | 0.030 | 0.041 | 0.043 | CI, fast bench |
 | bypass resistance, switch and RB, codes 0 / 63 (kOhm) | 9.67 / 9.80 | 10.76 / 12.78 | 8.59 / 8.64 | CI, model bench's bypass leaf |
-| VDD current, three channels at code 63, every fast pin high / low (uA) | 147.14 / 147.14 | 105.63 / 105.63 | 200.94 / 200.94 | CI, fast bench |
-| follower phase margin, fast pin high, worst code (deg) | 85.0 | 86.3 | 81.2 | CI, stability bench |
-| follower gain margin, fast pin high (dB) | 15.8 | 17.3 | 14.2 | CI, stability bench |
-| small-step overshoot, fast pin high (%) | 7.1 | 6.5 | 7.0 | CI, stability bench |
+| VDD current, three channels at code 63, every fast pin high / low (uA) | 147.03 / 147.03 | 105.55 / 105.54 | 200.80 / 200.79 | CI, fast bench |
 
-The same events in normal mode take 820 / 981 / 664 us (code 0 to 63) and 817 / 977 / 663 us (code 63 to 0) at tt / slow / fast in the settle bench, and the model gives 820 / 981 / 664 us for both. The enable event is the slowest in fast mode because it holds the reference's start-up (12 to 15 us from the enable, startup row). The model follows that start-up through the core leaf's own transient and the buffer's bias node, and it leaves out the follower's large-signal recovery, which is why it reads 0.69 of the transistors' time for the fall at slow: the output stage must first be turned off through the Miller capacitor, and the gate undershoots by about 18 LSB before it recovers. The fast pin draws no static current (the VDD currents above agree within 3 nA). At the crossings of process, supply, temperature and passives the fast rows were met with fast_settle at most 12.4 us, fast_overshoot at most 8.84 % (sf_cold) and a fast-mode phase margin of at least 78.4 degrees (`doc/crossings.md`).
+The same events in normal mode take 820 / 979 / 664 us (code 0 to 63) and 816 / 998 / 662 us (code 63 to 0) at tt / slow / fast in the settle bench, and the model gives 820 / 981 / 664 us for both. The enable event is the slowest in fast mode because it holds the reference's start-up (12 to 15 us from the enable, startup row). The model follows that start-up through the core leaf's own transient and the buffer's bias node, and it leaves out the follower's large-signal recovery, which is why it reads 0.72 of the transistors' time for the fall at slow: the output stage must first be turned off through the Miller capacitor, and the gate undershoots by about 18 LSB before it recovers. At fast it reads 1.12 times the transistors' fall, which was not separated. The fast pin draws no static current (the VDD currents above agree within 10 nA). At the crossings of process, supply, temperature and passives the fast rows were met with fast_settle at most 12.2 us, fast_overshoot at most 7.1 % (res_low_ss) and a fast-mode phase margin of at least 70.7 degrees (`doc/crossings.md`).
 
 ## Digital aggressor
 
@@ -326,9 +343,9 @@ For the integrator, `views/` holds a LEF abstract of each drawn cell, written by
 
 - The core, the channels and the decoupling cells are drawn and extracted, but the top level is not: the routes between them are estimated as 200 Ohm and 0.2 pF per line.
 - In normal mode the gate needs about 1 ms to settle after power-up or a code change, set by the R_f C_f pole that the noise and rejection rows need. The fast-start mode settles it in under 15 us, but while a fast pin is high its channel's gate sees the buffer output's noise and supply ripple through 10 kOhm, with none of R_f C_f's filtering, and no row of the rejection or noise holds then.
-- The open bypass costs about 1.2 dB of the rejection at 1 MHz and 0.5 to 0.7 dB at 1 kHz (extraction), through MSP's overlap and junctions to VDD. Every rejection row still holds. psrr_low at slow has 1.5 dB of margin, and the crossings of `doc/crossings.md` were not rerun with the bypass.
-- The model predicts fast-mode settling within 8 % except the full-scale fall at slow, where it gives 0.69 of the transistors' time, because it leaves out the follower's large-signal recovery through its Miller capacitor.
-- Rejection at 100 Hz and code 63 is 60.0 dB at slow and 58.7 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
+- The open bypass costs about 1.2 dB of the rejection at 1 MHz and 0.5 to 0.7 dB at 1 kHz (extraction), through MSP's overlap and junctions to VDD. Every rejection row still holds. psrr_low has 1.6 dB of margin at slow and 0.44 dB at the sf_cold crossing (`doc/crossings.md`).
+- The model predicts fast-mode settling within 7 % except the full-scale falls: at slow it gives 0.72 of the transistors' time, because it leaves out the follower's large-signal recovery through its Miller capacitor, and at fast 1.12 times, which was not separated.
+- Rejection at 100 Hz and code 63 is 60.1 dB at slow and 58.8 dB at the sf_cold crossing; psrr_low holds 1 kHz only.
 - The step moves with temperature (4.1 to 5.8 mV from -40 to 85 C at tt). The exponent of that law (T^0.83) was measured but its mechanism not separated.
 - Noise is a small-signal estimate from .noise. ngspice has no periodic noise analysis, and its devices are silent in transient.
 - The aggressor bench models the grid as one lumped strap per rail per place at the typical sheet resistance, with no pad inductance, on-die decoupling or substrate coupling, and a single 6-bit counter as the aggressor. The ratio between the routes follows that grid and is a property of the bench.
