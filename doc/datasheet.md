@@ -35,7 +35,7 @@ A chip with two gain stages ties en_c low, and gate_c then sits at VSS.
 
 | enables | reference and mirror | a channel whose enable is high | a channel whose enable is low |
 |---|---|---|---|
-| all three low | off, 16 nA at most | | gate at VSS |
+| all three low | off, 16 nA at most at the tt, slow and fast corners | | gate at VSS |
 | one or more high | on; the start-up fires on every rise of the enables' OR | biased | gate at VSS, no current |
 
 Each fast pin acts on its own channel. A disabled channel keeps its gate at VSS whatever its fast pin does, and with the fast pin low every figure of this sheet other than the fast-start section is that of the normal mode. A chip that does not use the mode ties the fast pins low.
