@@ -139,7 +139,7 @@ and the whole bench's operating points). These findings were fixed after the fir
        output, so a real second crossing would have passed unseen. The break also cannot be made
        inside a drawn cell.
      - serious
-     - The loop gain now comes from the closed-loop response, T = H / (1 - H) with
+     - The loop gain was taken from the closed-loop response (by double injection since R42), T = H / (1 - H) with
        H = v(out) / v(tap), driven by a test current into the string top, so it runs on the
        extracted channel. The bench prints the phase margin at the first crossing, the gain margin
        at every 180 degree crossing above it, the closed-loop peaking up to a decade above the

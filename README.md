@@ -21,7 +21,7 @@ lerbias is the gate-bias generator for the gain stages of a wideband receiver LN
 
 ## Results
 
-The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit 711366c, 2026-12-21, on this machine with 8 cores, an empty HOME and CI=true, in 30 min 3 s of wall time, while a plot run (the rejection and noise spectra, two simulations at a time) shared the machine for its first 11 minutes. A clean clone of commit cb8ff05, the same circuit and benches before the second planted case of the bypass, gave the same figures in every configuration. Three channels run in every bench, every fast pin low unless a bench raises it. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml` gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. `signoff/lerbias.toml` gave SIGNOFF OPEN: every row was met and four of its five planted faults were caught, and the fifth is the listed miss below. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out, and the listed miss.
+The figures below come from `.ci/run` (the tests, the own layout checks, then `signoff run` on `signoff/lerbias.toml`, `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml`) on a clean clone of commit 451a5df, 2026-12-22, on this machine with 8 cores, an empty HOME and CI=true, in 18 min 16 s of wall time on an otherwise idle machine. The tables were first filled from `signoff sim` runs of the same circuit and benches, and the CI run gave the same figures. Three channels run in every bench, every fast pin low unless a bench raises it. The core, the channels and the decoupling cells are drawn, and every bench simulates them from their extractions (Magic, capacitance only). Only the routes between the cells keep estimated loads (200 Ohm and 0.2 pF a line), and the aggressor bench also simulates the kit's sky130_fd_sc_hd counter and pin cells from their SPICE netlists, which is why signoff words that one row as met on the schematic. The model's three rows compare the Python model, whose parameters come from the leaf blocks alone, with that same whole circuit. `signoff/lerbias_core.toml`, `signoff/lerbias_channel.toml` and `signoff/lerbias_decap.toml` gave SIGNOFF PASS, each drawn cell with DRC clean in both decks and LVS matched. `signoff/lerbias.toml` gave SIGNOFF OPEN: every row was met and four of its five planted faults were caught, and the fifth is the listed miss below. In the same run the own capm.10 check found 0 markers and Magic's antenna check 0 feedback areas on every drawn cell. `signoff/pending` holds the six 'tool:' rows for those two rules, two for each drawn cell, which signoff's DRC leaves out, and the listed miss.
 
 | row | netlists | limit | tt | slow | fast |
 |---|---|---|---|---|---|

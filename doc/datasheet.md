@@ -10,7 +10,7 @@ The runs behind this sheet:
 
 | run | what it gives | made by |
 |---|---|---|
-| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit 711366c, 2026-12-21 |
+| CI | every row, at tt, slow and fast, 20 mismatch samples at tt for the sampled rows, and the model's settling beside the transistors' (`python3 -m model.report settle` on the run's folder) | `.ci/run` on a clean clone of commit 451a5df, 2026-12-22 |
 | fast | the fast-start pictures: the enable timing and settling in both modes at tt | `signoff sim doc/plots/plots.toml settle fast --samples 0 --corner tt` on commit 3d75706 (the circuit of the CI run, core, channels and decoupling extracted), into `build/plots/nominal/` |
 | spectra | rejection and noise against frequency at mid code | `signoff sim doc/plots/plots.toml psrr_sweep noise_density --corner tt,slow,fast` (the spectra step of `make plots`) on commit 3d75706, the circuit of the CI run, into `build/plots/spectra/` |
 | stability | the follower's loop gain against frequency | `signoff sim doc/plots/plots.toml stability --corner tt,slow,fast` (the stability step of `make plots`) on commit 3d75706, the circuit of the CI run, into `build/plots/stability/` |
