@@ -18,7 +18,7 @@ The runs behind this sheet:
 | model | the model's linearity, rejection and noise records and noise breakdown | `make model-report` on commit 1bccf3c, the reference before R33, into `build/model/` |
 | aggressor | the aggressor bench with both channels and the coupling run at tt, slow and fast, and its picture | `make aggressor-corners` on commit f6ca21f (tt, fast) and its slow run alone on commit 9719809, into `build/aggressor_corners/`, with two channels |
 
-The reference was changed after the plots and the model records were made: MN2's branch gained an NMOS cascode and the cascode-bias diodes grew from L 4 to L 6 (design review R33), which moved I_ref at tt from 10.04 to 9.66 uA and the step from 5.016 to 4.826 mV. Only the rejection and noise spectra were rerun on the new circuit. The gate, step, temperature, LNA, linearity, settling and model tables below come from the earlier circuit, with the reference and mirror as schematic, and say so. The aggressor table and picture come from the two-channel circuit before the third stage, and were not rerun: `make aggressor-corners` with three channels takes about 20 minutes per transient at tt. The CI run's aggressor figure is from the present circuit.
+The reference was changed after the plots and the model records were made: MN2's branch gained an NMOS cascode and the cascode-bias diodes grew from L 4 to L 6 (design review R33), which moved I_ref at tt from 10.04 to 9.66 uA and the step from 5.016 to 4.826 mV. Only the rejection and noise spectra, the fast-start pictures and the loop gain were rerun on the present circuit, whose follower input pair is also narrower (100/4 um, Follower stability). The gate, step, temperature, LNA, linearity, settling and model tables below come from the earlier circuit, with the reference and mirror as schematic, and say so. The aggressor table and picture come from the two-channel circuit before the third stage, and were not rerun: `make aggressor-corners` with three channels takes about 20 minutes per transient at tt. The CI run's aggressor figure is from the present circuit.
 
 ## Pins
 
