@@ -613,7 +613,7 @@ def _complex(data, name):
     return [complex(real, imag) for real, imag in zip(data[f"{name}_re"], data[f"{name}_im"])]
 
 
-def _injection_sweeps(folder, prefix, code):
+def injection_sweeps(folder, prefix, code):
     """Frequencies, loop gain by double injection and closed-loop response of one code."""
     voltage = read_columns(_path(folder, f"{prefix}_{code}_voltage.dat"),
                            ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
@@ -646,7 +646,7 @@ def _stability_mode(folder, prefix, label):
     check_running(ops["iref"], prefix)
     phase, gain, peaking, beyond, closed_phase = [], [], [], [], []
     for code in (int(c) for c in ops["code"]):
-        freq, loop, closed = _injection_sweeps(folder, prefix, code)
+        freq, loop, closed = injection_sweeps(folder, prefix, code)
         if abs(closed[0] - 1.0) > FOLLOWING:
             raise MeasureError(f"{prefix}, code {code}: the output does not follow the tap (gain {abs(closed[0]):.4g})")
         phase.append(phase_margin(freq, loop))

@@ -12,17 +12,8 @@ LIMIT_DEG = 60.0  # buffer_phase_margin and fast_phase_margin
 
 def loop_gain(run, corner, prefix, code):
     """Frequencies and the loop gain by double injection of one code, as the bench reads it."""
-    voltage = runs.table(run, "stability", corner, f"{prefix}_{code}_voltage.dat",
-                         ["frequency", "out_re", "out_im", "inn_re", "inn_im"])
-    current = runs.table(run, "stability", corner, f"{prefix}_{code}_current.dat",
-                         ["frequency", "iinn_re", "iinn_im"])
-    if not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-6):
-        raise runs.RunError(f"{corner}, {prefix}, code {code}: the two sweeps differ in frequency")
-    loop = measure.double_injection_loop_gain(
-        list(voltage["out_re"] + 1j * voltage["out_im"]),
-        list(voltage["inn_re"] + 1j * voltage["inn_im"]),
-        list(current["iinn_re"] + 1j * current["iinn_im"]))
-    return voltage["frequency"], np.array(loop)
+    frequency, loop, _ = measure.injection_sweeps(runs.folder(run, "stability", corner), prefix, code)
+    return np.array(frequency), np.array(loop)
 
 
 def plot(run, output):
